@@ -1,0 +1,74 @@
+"""canard: build the stage's cells from the design file, and check them.
+
+    canard layout  --cell cap_array [--spec spec/stage.toml] [--out build/gds/cap_array.gds]
+    canard netlist --cell cap_array [--spec spec/stage.toml] [--out build/netlist/cap_array.spice]
+    canard check   --cell cap_array [--gds ...] [--schematic ...] [--tolerance 1]
+
+Each step exits non-zero and names what is missing when it cannot run.
+"""
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from . import DEFAULT_SPEC, ROOT, CanardError, netlist
+from .layout import kit
+
+CELLS = ["cap_array"]
+
+
+def layout(args):
+    out = Path(args.out or f"build/gds/{args.cell}.gds").resolve()
+    klayout = shutil.which("klayout")
+    if not klayout:
+        raise CanardError("klayout is not on PATH")
+    env = dict(os.environ, KLAYOUT_PATH=str(kit.kit_root() / "libs.tech/klayout"))
+    command = [klayout, "-zz", "-r", str(ROOT / "canard/layout/run.py"), "-rd", f"root={ROOT}", "-rd", f"cell={args.cell}",
+               "-rd", f"spec={Path(args.spec).resolve()}", "-rd", f"out={out}"]
+    done = subprocess.run(command, env=env, text=True, capture_output=True)
+    sys.stdout.write(done.stdout)
+    if done.returncode != 0 or not out.is_file():
+        sys.stderr.write(done.stderr)
+        raise CanardError(f"layout of {args.cell} failed (klayout exit {done.returncode})")
+
+
+def make_netlist(args):
+    out = netlist.write(args.cell, args.spec, args.out or f"build/netlist/{args.cell}.spice")
+    print(f"{args.cell}: schematic -> {out}")
+
+
+def check(args):
+    from .check.layout import check as run_check
+    report = run_check(args.gds or f"build/gds/{args.cell}.gds", args.schematic or f"build/netlist/{args.cell}.spice",
+                       args.cell, args.tolerance)
+    print(report.text())
+    return 0 if report.passed else 1
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="canard", description=__doc__.split("\n")[0])
+    sub = parser.add_subparsers(dest="command", required=True)
+    for name, helptext in (("layout", "draw a cell's GDS"), ("netlist", "write a cell's SPICE schematic"), ("check", "layout rule checker")):
+        one = sub.add_parser(name, help=helptext)
+        if name != "check":
+            one.add_argument("--cell", choices=CELLS, default="cap_array")
+            one.add_argument("--spec", default=str(DEFAULT_SPEC))
+            one.add_argument("--out")
+        else:
+            one.add_argument("--cell", default="cap_array", help="the top cell and the schematic's subcircuit")
+            one.add_argument("--gds")
+            one.add_argument("--schematic")
+            one.add_argument("--tolerance", type=float, default=1.0, help="centroid tolerance in grid steps")
+    args = parser.parse_args(argv)
+    try:
+        return {"layout": layout, "netlist": make_netlist, "check": check}[args.command](args) or 0
+    except CanardError as error:
+        print(f"canard {args.command}: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

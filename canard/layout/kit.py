@@ -1,0 +1,64 @@
+"""The kit's layer numbers and rule values, read from the kit's own files under $PDK_ROOT.
+
+Layer numbers come from the KLayout layer properties (sg13g2.lyp), rule values from the
+PCell library's technology parameters (sg13g2_tech.json). Nothing here is copied from the
+kit: a missing PDK_ROOT, kit or entry fails, naming it.
+"""
+
+import json
+import os
+import re
+from functools import lru_cache
+from pathlib import Path
+
+from .. import CanardError
+
+KIT = "ihp-sg13g2"
+
+
+def kit_root(kit=KIT):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CanardError("PDK_ROOT is not set: the kit's files can't be found")
+    path = Path(root, kit)
+    if not path.is_dir():
+        raise CanardError(f"kit {kit} is not under PDK_ROOT ({root})")
+    return path
+
+
+@lru_cache(maxsize=None)
+def layers(kit=KIT):
+    """{'Metal5.drawing': (67, 0), 'Metal5.text': (67, 25), ...} from the kit's .lyp."""
+    path = kit_root(kit) / "libs.tech/klayout/tech/sg13g2.lyp"
+    try:
+        text = path.read_text()
+    except OSError:
+        raise CanardError(f"kit {kit}: no layer properties file {path}") from None
+    found = {}
+    for name, layer, datatype in re.findall(r"<name>([\w.]+)</name>\s*<source>(\d+)/(\d+)", text):
+        found.setdefault(name, (int(layer), int(datatype)))
+    return found
+
+
+def layer(name, kit=KIT):
+    try:
+        return layers(kit)[name]
+    except KeyError:
+        raise CanardError(f"kit {kit}: no layer {name} in its layer properties") from None
+
+
+@lru_cache(maxsize=None)
+def _rules(kit=KIT):
+    path = kit_root(kit) / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+    try:
+        return json.loads(path.read_text())["techParams"]
+    except (OSError, ValueError, KeyError):
+        raise CanardError(f"kit {kit}: no readable technology parameters in {path}") from None
+
+
+def rule(name, kit=KIT):
+    """A rule value in um, such as rule('TV2_c'), the TopMetal1 enclosure of TopVia2."""
+    try:
+        return float(_rules(kit)[name])
+    except (KeyError, TypeError, ValueError):
+        raise CanardError(f"kit {kit}: no rule {name} in its technology parameters") from None
