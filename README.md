@@ -1,0 +1,49 @@
+# CANARD
+
+Capacitor And Amplifier Residue Designer: sizes, draws and signs off the front stage of a
+background-calibrated pipelined ADC on IHP SG13G2 (1.2 V sg13_lv_nmos, sg13_lv_pmos,
+cap_cmim), and a two-port 8T register file for the calibration weights. The plan is in
+architecture.md of the shared folder; this repository holds what is built of it.
+
+Built so far: the stage's capacitor array (cell `cap_array`), its generators, its ratio
+bench, the project's layout rule checker, and the sign-off configurations. Everything not
+built or not met yet is listed, a row each, in `signoff/pending`.
+
+## Set-up (a fresh Debian machine with the kit and the EDA tools installed)
+
+    apt-get update && apt-get install -y make patch
+    python3 -m pip install -e '.[test]'
+
+The project needs these tools on PATH, as this machine has them: `ngspice`, `klayout`,
+`magic`, `netgen` and `signoff`, with `PDK_ROOT` pointing at the folder that holds
+`ihp-sg13g2`. `signoff` is the sign-off command the project relies on; only a last line
+`SIGNOFF PASS` means signed off (`SIGNOFF OPEN` means that everything failing is on the
+pending list, which is not a sign-off).
+
+## The main job, on the default specification
+
+    make signoff
+
+builds every layout (`build/gds/`) and schematic (`build/netlist/`) from `spec/stage.toml`,
+runs the layout checker, then `signoff run signoff/stage.toml` and
+`signoff run signoff/regfile.toml`. Another design file: `make signoff SPEC=my.toml`.
+
+## The tests
+
+    make test
+
+## Layout of the repository
+
+- `spec/stage.toml`: the design's parameters (array unit size and counts, with their reason).
+- `signoff/`: the locked specification (`*.limits.toml`, copied unchanged), the
+  configurations `stage.toml` and `regfile.toml`, and `pending`.
+- `canard/layout/`: PCell wrapper (`pcells.py`), kit look-ups (`kit.py`), common-centroid
+  placer (`placer.py`), router (`router.py`), the array generator (`cap_array.py`).
+- `canard/netlist.py`: SPICE schematics, from the parameters alone (a path apart from the layout).
+- `canard/check/layout.py`: the layout rule checker (`canard check`): closed dummy ring and
+  coinciding group centroids, read from the GDS and the schematic.
+- `benches/`: ngspice benches (`ratio.py` with `ratio.sp`).
+- `tests/`: pytest; `tests/cases/` the project's own test inputs, `tests/faults/` the
+  planted faults (patches applied to a copy by `signoff`).
+- `docs/`: the design-review table (`review.md`), the array's figures (`cap_array.md`) and
+  the CI time ledger (`time-ledger.md`).
