@@ -13,7 +13,7 @@ kit's switch for its MIM mismatch, which only acts where the header loads a _mis
 Prints err_pct (the figure ratio.err_pct) once: the side whose error is larger in magnitude,
 so that a mismatch sample gives one value; err_p_pct, err_n_pct and each group's capacitance
 in fF are printed beside it.
-Stdlib only; exits non-zero, naming the cause, when anything can't be read or run.
+Exits non-zero, naming the cause, when anything can't be read or run.
 """
 
 import argparse
@@ -25,6 +25,9 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))  # this tree's canard, also in signoff's patched copies
+
+from canard import CanardError, spice  # noqa: E402
 CELL = "cap_array"
 PORTS = ["sum_p", "sum_n", "cs1_p", "cs2_p", "cf_p", "cs1_n", "cs2_n", "cf_n", "vss"]
 FREQ = 1e6
@@ -37,15 +40,7 @@ class BenchError(Exception):
 
 def read_cell(netlist):
     """The netlist's text with mm_ok=1 on every cap_cmim, and the cell's port order."""
-    try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise BenchError(f"netlist {netlist}: {error.strerror}") from None
-    text = text.replace("\n+", " ")
-    head = re.search(rf"(?im)^\.subckt\s+{CELL}\s+(.*)$", text)
-    if not head:
-        raise BenchError(f"netlist {netlist}: no subcircuit {CELL}")
-    ports = head[1].split()
+    ports, _, text = spice.subckt(netlist, CELL)
     if sorted(ports) != sorted(PORTS):
         raise BenchError(f"netlist {netlist}: {CELL} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
     body = re.sub(r"(?im)^(x\S*\s+\S+\s+\S+\s+cap_cmim\b(?:(?!\bmm_ok\s*=).)*)$", r"\1 mm_ok=1", text)
@@ -132,7 +127,7 @@ def main(argv=None):
             errors[side] = err_pct(ratio)
             print(f"err_{side}_pct = {errors[side]:.6f}")
         print(f"err_pct = {worst(errors):.6f}")
-    except BenchError as error:
+    except (BenchError, CanardError) as error:
         print(f"ratio bench: {error}", file=sys.stderr)
         return 1
     return 0

@@ -21,7 +21,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import CanardError
+from .. import CanardError, spice
 from ..layout import kit
 
 # Conductors bottom to top, with the cut above each; MIM (the top plate) joins TopMetal1 through Vmim.
@@ -61,16 +61,9 @@ class Report:
 
 def read_schematic(path, cell):
     """{(top net, bottom net): units} of the cap_cmim lines in subcircuit `cell`, and its ports."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CanardError(f"schematic {path}: {error.strerror}") from None
-    text = text.replace("\n+", " ")
-    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)\n(.*?)^\.ends\b", text)
-    if not match:
-        raise CanardError(f"schematic {path}: no subcircuit {cell} ending in .ends")
+    ports, body, _ = spice.subckt(path, cell, "schematic")
     groups = {}
-    for line in match[2].split("\n"):
+    for line in body.split("\n"):
         line = line.strip()
         if not line or line.startswith("*"):
             continue
@@ -88,7 +81,7 @@ def read_schematic(path, cell):
         groups[key] = groups.get(key, 0) + m
     if not groups:
         raise CanardError(f"schematic {path}: {cell} holds no cap_cmim")
-    return groups, match[1].split()
+    return groups, ports
 
 
 def read_units(path, cell):

@@ -64,6 +64,10 @@ the Magic-extracted array (parasitics "c", no wire resistance).
   same run): cs1_p 3.66 fF, cs2_p 3.62 fF, cf_p 7.16 fF, in proportion to the units (4, 4, 8),
   so it moves the ratio by under 0.01 %. From sum_p to the n side: 0.5 to 1.0 fF a net.
 - Wiring capacitance (signoff's cap_array.wiring_fF): 1071 fF over all nets.
+- The summing node's own load from the array (same extracted netlist), for the sizing
+  model's Cp and beta: sum_p to vss 97.5 fF, to the substrate node 7.7 fF, and 56.2 fF from
+  sum_p to sum_n, mostly where each side's TopMetal2 lines pass over the other side's top
+  plates; in differential mode that bridge loads each summing node with twice its value.
 - A Cs1 one unit larger (fault cs1_one_unit_larger): +12.5 % by hand ((5 + 4) / 8 - 1);
   tests/test_ratio_bench.py reads +12.500 % from the schematic; signoff's fault run fails
   spec:cap_ratio with it.
