@@ -5,6 +5,7 @@ xdut {PORTS} cap_array
 {SOURCES}
 .control
 set num_threads=1
+set numdgt=10
 ac lin 1 {FREQ} {FREQ}
 {LETS}
 {PRINTS}
