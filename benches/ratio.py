@@ -40,12 +40,12 @@ class BenchError(Exception):
 
 def read_cell(netlist):
     """The netlist's text with mm_ok=1 on every cap_cmim, and the cell's port order."""
-    ports, _, text = spice.subckt(netlist, CELL)
+    ports, cell_body, text = spice.subckt(netlist, CELL)
     if sorted(ports) != sorted(PORTS):
         raise BenchError(f"netlist {netlist}: {CELL} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
-    body = re.sub(r"(?im)^(x\S*\s+\S+\s+\S+\s+cap_cmim\b(?:(?!\bmm_ok\s*=).)*)$", r"\1 mm_ok=1", text)
-    if not re.search(r"(?im)^x\S*\s+\S+\s+\S+\s+cap_cmim\b", body):
+    if not re.search(r"(?im)^x\S*\s+\S+\s+\S+\s+cap_cmim\b", cell_body):
         raise BenchError(f"netlist {netlist}: {CELL} holds no cap_cmim")
+    body = re.sub(r"(?im)^(x\S*\s+\S+\s+\S+\s+cap_cmim\b(?:(?!\bmm_ok\s*=).)*)$", r"\1 mm_ok=1", text)
     return body, ports
 
 
