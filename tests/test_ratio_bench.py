@@ -50,24 +50,18 @@ def test_unit_capacitance_against_kit_formula(tmp_path):
     assert values["err_pct"] == pytest.approx(0.0, abs=1e-4)
 
 
-def test_cs1_one_unit_larger_against_hand_value(tmp_path):
-    """Hand value: (5 + 4) / 8 - 1 = +12.5 % with equal units."""
+@pytest.mark.parametrize("changes, hand", [
+    ({"n_cs1": 5}, 12.5),        # (5 + 4) / 8 - 1 = +12.5 % with equal units
+    ({"n_cf": 9}, -100 / 9),     # 8 / 9 - 1 = -11.11 %: a swapped sense would print +12.5 %
+], ids=["cs1_one_unit_larger", "cf_one_unit_larger"])
+def test_one_unit_larger_against_hand_value(tmp_path, changes, hand):
     need_tools("ngspice")
-    spice, _ = schematic(tmp_path, n_cs1=5)
+    spice, _ = schematic(tmp_path, **changes)
     done, values = run(spice, header(tmp_path), tmp_path)
     assert done.returncode == 0, done.stderr
-    assert values["err_p_pct"] == pytest.approx(12.5, abs=1e-3)
-    assert values["err_n_pct"] == pytest.approx(12.5, abs=1e-3)
-    assert values["err_pct"] == pytest.approx(12.5, abs=1e-3)
-
-
-def test_cf_one_unit_larger_has_the_other_sign(tmp_path):
-    """Hand value: 8 / 9 - 1 = -11.11 %: a swapped sense would print +12.5 %."""
-    need_tools("ngspice")
-    spice, _ = schematic(tmp_path, n_cf=9)
-    done, values = run(spice, header(tmp_path), tmp_path)
-    assert done.returncode == 0, done.stderr
-    assert values["err_pct"] == pytest.approx(-100 / 9, abs=1e-3)
+    assert values["err_p_pct"] == pytest.approx(hand, abs=1e-3)
+    assert values["err_n_pct"] == pytest.approx(hand, abs=1e-3)
+    assert values["err_pct"] == pytest.approx(hand, abs=1e-3)
 
 
 def test_mismatch_samples_are_fixed_by_seed(tmp_path):
