@@ -3,6 +3,9 @@
     canard layout  --cell cap_array [--spec spec/stage.toml] [--out build/gds/cap_array.gds]
     canard netlist --cell cap_array [--spec spec/stage.toml] [--out build/netlist/cap_array.spice]
     canard check   --cell cap_array [--gds ...] [--schematic ...] [--tolerance 1]
+    canard gmid build [--jobs N] [--corner tt ...] [--device sg13_lv_nmos ...]
+    canard gmid query --device sg13_lv_nmos --corner tt --gm-id 15 --l 0.5 --vds 0.6 [--vsb 0]
+    canard gmid doc [--tables build/gmid] [--out build/gmid/doc]
 
 Each step exits non-zero and names what is missing when it cannot run.
 """
@@ -48,6 +51,24 @@ def check(args):
     return 0 if report.passed else 1
 
 
+def gmid(args):
+    from .gmid import doc, sweep, table
+    if args.action == "build":
+        sweep.build(out=args.tables, limits=args.limits, jobs=args.jobs, devices=args.device, only=args.corner)
+    elif args.action == "doc":
+        for path in doc.write(args.tables, args.out):
+            print(f"gmid doc: {path}")
+    else:
+        if not (args.device and args.corner and len(args.device) == len(args.corner) == 1):
+            raise CanardError("a query takes one --device and one --corner")
+        if args.gm_id is None or args.l is None or args.vds is None:
+            raise CanardError("a query takes --gm-id, --l and --vds")
+        found = table.open_table(args.device[0], args.corner[0], args.tables).by_gm_id(args.gm_id, args.l, args.vds, args.vsb)
+        units = {"vgs": "V", "id_w": "A/um", "gm_gds": "", "ft": "Hz", "cgg_w": "F/um"}
+        for name, value in found.items():
+            print(f"{name} = {value:.6g} {units[name]}".rstrip())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="canard", description=__doc__.split("\n")[0])
     sub = parser.add_subparsers(dest="command", required=True)
@@ -62,9 +83,21 @@ def main(argv=None):
             one.add_argument("--gds")
             one.add_argument("--schematic")
             one.add_argument("--tolerance", type=float, default=1.0, help="centroid tolerance in grid steps")
+    tables = sub.add_parser("gmid", help="gm/ID tables of the lv devices: build, query, document")
+    tables.add_argument("action", choices=["build", "query", "doc"])
+    tables.add_argument("--tables", default="build/gmid", help="the tables' folder")
+    tables.add_argument("--limits", default=str(ROOT / "signoff/stage.limits.toml"), help="the corners' source")
+    tables.add_argument("--jobs", type=int, help="parallel ngspice runs (at most the cores this process may use)")
+    tables.add_argument("--corner", action="append", help="build or query this corner only (repeatable)")
+    tables.add_argument("--device", action="append", help="build or query this device only (repeatable)")
+    tables.add_argument("--gm-id", type=float)
+    tables.add_argument("--l", type=float, help="channel length in um")
+    tables.add_argument("--vds", type=float)
+    tables.add_argument("--vsb", type=float, default=0.0)
+    tables.add_argument("--out", default="build/gmid/doc", help="where doc writes the page and plots")
     args = parser.parse_args(argv)
     try:
-        return {"layout": layout, "netlist": make_netlist, "check": check}[args.command](args) or 0
+        return {"layout": layout, "netlist": make_netlist, "check": check, "gmid": gmid}[args.command](args) or 0
     except CanardError as error:
         print(f"canard {args.command}: {error}", file=sys.stderr)
         return 2

@@ -1,7 +1,9 @@
-"""Reading SPICE netlists: one subcircuit's ports and body."""
+"""Reading SPICE netlists (one subcircuit's ports and body) and ngspice raw files."""
 
 import re
 from pathlib import Path
+
+import numpy as np
 
 from . import CanardError
 
@@ -17,3 +19,31 @@ def subckt(path, cell, what="netlist"):
     if not match:
         raise CanardError(f"{what} {path}: no subcircuit {cell} ending in .ends")
     return match[1].split(), match[2], text
+
+
+def read_raw(path):
+    """(header fields, {vector name: numpy array}) of an ngspice binary raw file of real data."""
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise CanardError(f"raw file {path}: {error.strerror}") from None
+    mark = data.find(b"Binary:\n")
+    if mark < 0:
+        raise CanardError(f"raw file {path}: no binary section")
+    head = data[:mark].decode(errors="replace")
+    fields = dict(re.findall(r"(?m)^([A-Za-z. ]+):[ \t]*(.*)$", head))
+    if "complex" in fields.get("Flags", ""):
+        raise CanardError(f"raw file {path}: complex data, only real sweeps are read")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise CanardError(f"raw file {path}: no variable or point count in its header") from None
+    names = re.findall(r"(?m)^\s+\d+\s+(\S+)\s+\S+\s*$", head.split("\nVariables:", 1)[-1])
+    if len(names) != count:
+        raise CanardError(f"raw file {path}: {len(names)} variables listed, {count} declared")
+    body = data[mark + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise CanardError(f"raw file {path}: {len(body)} bytes of data, {8 * count * points} expected (truncated?)")
+    table = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    return fields, {name: table[:, k].copy() for k, name in enumerate(names)}
