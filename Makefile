@@ -1,18 +1,37 @@
 # CANARD: build every cell from the design file, check it, sign it off.
-#   make            layouts, schematics and the project's own layout check
+#   make            gm/ID tables, layouts, schematics and the project's own layout check
 #   make signoff    the main job: all of the above, then signoff run on both configurations
 #   make test       the project's tests
+#   make docs       copies the generated gm/ID page and plots into docs/
 PYTHON ?= python3
 SPEC ?= spec/stage.toml
 CANARD = $(PYTHON) -m canard
 CELLS = cap_array
 
+CORNERS = tt ss_hot ff_cold sf fs
+DEVICES = sg13_lv_nmos sg13_lv_pmos
+GMID = $(foreach corner,$(CORNERS),$(foreach device,$(DEVICES),build/gmid/$(corner)/$(device).npz))
+GMID_SRC = canard/gmid/sweep.py canard/spice.py signoff/stage.limits.toml \
+	$(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/*MOSlv.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/*moslv_*.lib)
+GMID_DOC = build/gmid/doc/gmid_figures.md
+
 GDS = $(CELLS:%=build/gds/%.gds)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 LAYOUT_SRC = $(wildcard canard/*.py canard/layout/*.py)
 
-.PHONY: all layout netlist check signoff signoff-stage signoff-regfile test clean
-all: layout netlist check
+.PHONY: all gmid gmid-doc docs layout netlist check signoff signoff-stage signoff-regfile test clean
+all: gmid layout netlist check
+
+gmid: $(GMID)
+$(GMID) &: $(GMID_SRC)
+	$(CANARD) gmid build
+
+gmid-doc: $(GMID_DOC)
+$(GMID_DOC): $(GMID) canard/gmid/doc.py canard/gmid/table.py
+	$(CANARD) gmid doc
+
+docs: gmid-doc
+	cp $(GMID_DOC) build/gmid/doc/gmid_*.png docs/
 
 layout: $(GDS)
 build/gds/%.gds: $(SPEC) $(LAYOUT_SRC)
@@ -26,7 +45,7 @@ check: layout netlist
 	$(CANARD) check --cell cap_array
 
 signoff: all signoff-stage signoff-regfile
-signoff-stage: layout netlist
+signoff-stage: layout netlist gmid-doc
 	signoff run signoff/stage.toml
 signoff-regfile:
 	signoff run signoff/regfile.toml

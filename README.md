@@ -5,8 +5,9 @@ background-calibrated pipelined ADC on IHP SG13G2 (1.2 V sg13_lv_nmos, sg13_lv_p
 cap_cmim), and a two-port 8T register file for the calibration weights. The plan is in
 architecture.md of the shared folder; this repository holds what is built of it.
 
-Built so far: the stage's capacitor array (cell `cap_array`), its generators, its ratio
-bench, the project's layout rule checker, and the sign-off configurations. Everything not
+Built so far: the gm/ID tables of both lv devices at every corner, the stage's capacitor
+array (cell `cap_array`), its generators, its ratio bench, the project's layout rule checker,
+and the sign-off configurations. Everything not
 built or not met yet is listed, a row each, in `signoff/pending`.
 
 ## Set-up (a fresh Debian machine with the kit and the EDA tools installed)
@@ -24,9 +25,11 @@ pending list, which is not a sign-off).
 
     make signoff
 
+sweeps the gm/ID tables (`build/gmid/`, 1 minute on 8 cores, 4 on 2) and writes their page,
 builds every layout (`build/gds/`) and schematic (`build/netlist/`) from `spec/stage.toml`,
 runs the layout checker, then `signoff run signoff/stage.toml` and
 `signoff run signoff/regfile.toml`. Another design file: `make signoff SPEC=my.toml`.
+A gm/ID query: `canard gmid query --device sg13_lv_nmos --corner tt --gm-id 15 --l 0.5 --vds 0.6`.
 
 ## The tests
 
@@ -39,11 +42,14 @@ runs the layout checker, then `signoff run signoff/stage.toml` and
   configurations `stage.toml` and `regfile.toml`, and `pending`.
 - `canard/layout/`: PCell wrapper (`pcells.py`), kit look-ups (`kit.py`), common-centroid
   placer (`placer.py`), router (`router.py`), the array generator (`cap_array.py`).
+- `canard/gmid/`: the gm/ID tables' sweep (`sweep.py`), look-up and inverse queries (`table.py`),
+  and their generated page and plots (`doc.py`); `docs/gmid.md` describes them.
 - `canard/netlist.py`: SPICE schematics, from the parameters alone (a path apart from the layout).
 - `canard/check/layout.py`: the layout rule checker (`canard check`): closed dummy ring and
   coinciding group centroids, read from the GDS and the schematic.
 - `benches/`: ngspice benches (`ratio.py` with `ratio.sp`).
 - `tests/`: pytest; `tests/cases/` the project's own test inputs, `tests/faults/` the
   planted faults (patches applied to a copy by `signoff`).
-- `docs/`: the design-review table (`review.md`), the array's figures (`cap_array.md`) and
-  the CI time ledger (`time-ledger.md`).
+- `docs/`: the design-review table (`review.md`), the gm/ID tables (`gmid.md`, with the
+  generated `gmid_figures.md` and plots that `make docs` copies in), the array's figures
+  (`cap_array.md`) and the CI time ledger (`time-ledger.md`).
