@@ -31,7 +31,7 @@ $(GMID_DOC): $(GMID) canard/gmid/doc.py canard/gmid/table.py
 	$(CANARD) gmid doc
 
 docs: gmid-doc
-	cp $(GMID_DOC) build/gmid/doc/gmid_*.png docs/
+	cp $(GMID_DOC) $(foreach corner,tt ss_hot ff_cold,build/gmid/doc/gmid_$(corner).png) docs/
 
 layout: $(GDS)
 build/gds/%.gds: $(SPEC) $(LAYOUT_SRC)

@@ -5,7 +5,6 @@ import os
 import re
 import shutil
 import subprocess
-import zipfile
 
 import numpy as np
 import pytest
@@ -59,9 +58,7 @@ def line(t, name, l_um, vds, vsb=0.0):
 
 def stored(t, name, l_um, vgs, vds, vsb):
     """The stored element at a grid point, found by index rather than through the look-up."""
-    index = [int(np.nonzero(np.isclose(t.axes[axis], value))[0][0])
-             for axis, value in (("l_um", l_um), ("vsb", vsb), ("vds", vds), ("vgs", vgs))]
-    return float(t.data[name][tuple(index)])
+    return float(line(t, name, l_um, vds, vsb)[int(np.nonzero(np.isclose(t.axes["vgs"], vgs))[0][0])])
 
 
 # second simulations at one bias
@@ -343,6 +340,21 @@ def test_sweep_off_its_grid_fails(tmp_path, monkeypatch, old, new, cause):
     assert not list(tmp_path.rglob("*.npz"))
 
 
+def test_table_that_would_not_load_is_not_written(tmp_path, monkeypatch):
+    need_tools("ngspice")
+    original = sweep.quantities
+
+    def with_a_hole(op, width_um):
+        found = original(op, width_um)
+        found["vth"][0, 10, 10] = np.nan
+        return found
+
+    monkeypatch.setattr(sweep, "quantities", with_a_hole)
+    with pytest.raises(CanardError, match=r"vth holds a value that is not a number; no table was written"):
+        sweep.build(out=tmp_path, grid=SMALL, only=["tt"], devices=[NMOS], progress=io.StringIO())
+    assert not list(tmp_path.rglob("*.npz"))
+
+
 @pytest.fixture()
 def raw_file(tmp_path):
     need_tools("ngspice")
@@ -440,4 +452,3 @@ def test_table_records_its_grid_corner_device_and_kit(tables):
     assert t.meta["finger_um"] == sweep.FINGER_UM and t.meta["simulator"].startswith("ngspice")
     assert t.meta["kit"]["kit"] == "ihp-sg13g2" and len(t.meta["kit"]["sha256"]) == len(sweep.KIT_FILES)
     assert list(t.axes["l_um"]) == [0.13, 0.5] and t.axes["vgs"][-1] == 1.08 and len(t.axes["vds"]) == 55
-    assert isinstance(zipfile.ZipFile(t.path).namelist(), list)

@@ -7,7 +7,6 @@ from . import sweep
 from .table import open_table
 
 CORNERS = ("tt", "ss_hot", "ff_cold", "sf", "fs")
-PLOTTED = ("tt", "ss_hot", "ff_cold")
 LENGTHS_UM = (0.13, 0.26, 0.5, 1.0, 2.0)
 GM_ID = (10.0, 15.0)
 VDS = (0.6, 0.3)
@@ -167,4 +166,4 @@ def write(tables_folder="build/gmid", out="build/gmid/doc", progress=sys.stderr)
     out.mkdir(parents=True, exist_ok=True)
     path = out / "gmid_figures.md"
     path.write_text(page(tables, checks))
-    return [path] + plots(tables, out, PLOTTED)
+    return [path] + plots(tables, out)

@@ -23,7 +23,7 @@ LENGTHS_UM = (0.13, 0.15, 0.18, 0.22, 0.26, 0.3, 0.36, 0.5, 0.7, 1.0, 1.4, 2.0, 
 VGS_STEP = 0.01
 VDS_STEP = 0.02
 VSB_VALUES = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
-# every per-W figure holds for devices drawn in fingers of this width (see the gm/ID document)
+# per-W figures hold for this finger width only: the kit's ID/W moves with the width of a finger
 FINGER_UM = 5.0
 EXTRA_PROCESSES = ("sf", "fs")
 LIMITS = ROOT / "signoff" / "stage.limits.toml"
@@ -132,7 +132,7 @@ class RunFailed(Exception):
 
 
 def run(device, corner, length_um, grid, folder, kit=kitfiles.KIT):
-    """Sweeps one device at one corner and length; {value: array[vsb, vds, vgs]} of the raw op values."""
+    """Sweeps one device at one corner and length: ({op value: array[vsb, vds, vgs]}, simulator version)."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kitfiles.kit_root(kit) / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     (folder / "sweep.sp").write_text(deck(device, corner, length_um, grid))
@@ -265,6 +265,15 @@ def build(out="build/gmid", limits=LIMITS, jobs=None, grid=Grid(), devices=None,
         if not isinstance(error, (RunFailed, CanardError)):
             raise error
         raise CanardError(f"run {device} {corner.name} L = {length:g} um failed: {error}; no table was written")
+    from .table import load
+
+    try:
+        for corner in chosen:
+            for device in devices:
+                load(staging / corner.name / f"{device}.npz")
+    except CanardError as error:
+        shutil.rmtree(staging, ignore_errors=True)
+        raise CanardError(f"{error}; no table was written") from None
     written = []
     for corner in chosen:
         for device in devices:

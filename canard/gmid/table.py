@@ -10,8 +10,8 @@ from .sweep import QUANTITIES
 
 AXES = ("l_um", "vsb", "vds", "vgs")
 META_KEYS = ("device", "corner", "process", "vdd", "temp", "finger_um", "kit", "units")
-# ratios with the current or gds below them are undefined where VDS is 0
-UNDEFINED_AT_ZERO_VDS = ("gm_id", "gm_gds")
+# gm/ID is undefined where VDS is 0, as ID is 0 there
+UNDEFINED_AT_ZERO_VDS = ("gm_id",)
 INVERSE = ("vgs", "id_w", "gm_gds", "ft", "cgg_w")
 POWER_LAW = ("id_w", "gm_gds", "ft", "cgg_w", "cgs_w", "cgd_w", "cdb_w", "sid_w")
 

@@ -25,7 +25,7 @@ pending list, which is not a sign-off).
 
     make signoff
 
-sweeps the gm/ID tables (`build/gmid/`, 1 minute on 8 cores, 4 on 2) and writes their page,
+sweeps the gm/ID tables (`build/gmid/`, about 1 minute on 8 cores and 4 on 2) and writes their page,
 builds every layout (`build/gds/`) and schematic (`build/netlist/`) from `spec/stage.toml`,
 runs the layout checker, then `signoff run signoff/stage.toml` and
 `signoff run signoff/regfile.toml`. Another design file: `make signoff SPEC=my.toml`.
