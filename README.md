@@ -2,8 +2,8 @@
 
 Capacitor And Amplifier Residue Designer: sizes, draws and signs off the front stage of a
 background-calibrated pipelined ADC on IHP SG13G2 (1.2 V sg13_lv_nmos, sg13_lv_pmos,
-cap_cmim), and a two-port 8T register file for the calibration weights. The plan is in
-architecture.md of the shared folder; this repository holds what is built of it.
+cap_cmim), and a two-port 8T register file for the calibration weights. The plan is the
+shared folder's "CANARD architecture"; this repository holds what is built of it.
 
 Built so far: the gm/ID tables of both lv devices at every corner, the stage's capacitor
 array (cell `cap_array`), its generators, its ratio bench, the project's layout rule checker,
