@@ -69,7 +69,7 @@ def run_side(side, cell_text, ports, header, folder):
         raise BenchError(f"ngspice timed out on {path}") from None
     log = done.stdout + done.stderr
     (folder / f"ratio_{side}.log").write_text(log)
-    bad = [line for line in log.split("\n") if re.match(r"\s*(error|fatal)\b", line, re.I) or "singular" in line.lower()]
+    bad = spice.ngspice_errors(log)
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice failed on side {side} ({(bad or ['exit code %d' % done.returncode])[0].strip()}); see {folder}/ratio_{side}.log")
     found = {}

@@ -21,6 +21,12 @@ def subckt(path, cell, what="netlist"):
     return match[1].split(), match[2], text
 
 
+def ngspice_errors(log):
+    """The lines of an ngspice log that void a run: errors, fatal errors, a singular matrix, an aborted analysis."""
+    return [line.strip() for line in log.split("\n")
+            if re.match(r"\s*(error|fatal)\b", line, re.I) or "singular" in line.lower() or "aborted" in line.lower()]
+
+
 def read_raw(path):
     """(header fields, {vector name: numpy array}) of an ngspice binary raw file of real data."""
     try:

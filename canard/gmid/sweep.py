@@ -147,8 +147,7 @@ def run(device, corner, length_um, grid, folder, kit=kitfiles.KIT):
         log.write_text("ngspice did not finish\n")
         raise RunFailed(f"ngspice did not finish; see {log}") from None
     log.write_text(done.stdout + done.stderr)
-    bad = [line.strip() for line in (done.stdout + done.stderr).split("\n")
-           if re.match(r"\s*(error|fatal)\b", line, re.I) or "singular" in line.lower() or "aborted" in line.lower()]
+    bad = spice.ngspice_errors(done.stdout + done.stderr)
     if done.returncode != 0 or bad:
         raise RunFailed(f"{(bad or ['exit code %d' % done.returncode])[0]}; see {log}")
     vgs = grid.axis(grid.vgs_step, corner.vdd)
