@@ -1,8 +1,8 @@
 # CANARD: build every cell from the design file, check it, sign it off.
-#   make            gm/ID tables, layouts, schematics and the project's own layout check
+#   make            gm/ID tables, the sizing model, layouts, schematics and the project's own layout check
 #   make signoff    the main job: all of the above, then signoff run on both configurations
-#   make test       the project's tests
-#   make docs       copies the generated gm/ID page and plots into docs/
+#   make test       the project's tests (they read the gm/ID tables, which it builds first)
+#   make docs       copies the generated gm/ID and sizing pages and the gm/ID plots into docs/
 PYTHON ?= python3
 SPEC ?= spec/stage.toml
 CANARD = $(PYTHON) -m canard
@@ -15,12 +15,16 @@ GMID_SRC = canard/gmid/sweep.py canard/spice.py signoff/stage.limits.toml \
 	$(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/*MOSlv.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/*moslv_*.lib)
 GMID_DOC = build/gmid/doc/gmid_figures.md
 
+SIZING = build/sizing/stage.json
+SIZING_PAGE = build/sizing/sizing.md
+SIZING_SRC = $(wildcard canard/sizing/*.py) canard/gmid/table.py $(SPEC) signoff/stage.limits.toml
+
 GDS = $(CELLS:%=build/gds/%.gds)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 LAYOUT_SRC = $(wildcard canard/*.py canard/layout/*.py)
 
-.PHONY: all gmid gmid-doc docs layout netlist check signoff signoff-stage signoff-regfile test clean
-all: gmid layout netlist check
+.PHONY: all gmid gmid-doc size docs layout netlist check signoff signoff-stage signoff-regfile test clean
+all: gmid size layout netlist check
 
 gmid: $(GMID)
 $(GMID) &: $(GMID_SRC)
@@ -30,27 +34,31 @@ gmid-doc: $(GMID_DOC)
 $(GMID_DOC): $(GMID) canard/gmid/doc.py canard/gmid/table.py
 	$(CANARD) gmid doc
 
-docs: gmid-doc
-	cp $(GMID_DOC) $(foreach corner,tt ss_hot ff_cold,build/gmid/doc/gmid_$(corner).png) docs/
+size: $(SIZING)
+$(SIZING) $(SIZING_PAGE) &: $(SIZING_SRC) $(GMID)
+	$(CANARD) size --spec $(SPEC) --out build/sizing
+
+docs: gmid-doc size
+	cp $(GMID_DOC) $(SIZING_PAGE) $(foreach corner,tt ss_hot ff_cold,build/gmid/doc/gmid_$(corner).png) docs/
 
 layout: $(GDS)
-build/gds/%.gds: $(SPEC) $(LAYOUT_SRC)
-	$(CANARD) layout --cell $* --spec $(SPEC) --out $@
+build/gds/%.gds: $(SIZING) $(LAYOUT_SRC)
+	$(CANARD) layout --cell $* --sizing $(SIZING) --out $@
 
 netlist: $(NETLISTS)
-build/netlist/%.spice: $(SPEC) canard/netlist.py canard/params.py
-	$(CANARD) netlist --cell $* --spec $(SPEC) --out $@
+build/netlist/%.spice: $(SIZING) canard/netlist.py canard/params.py
+	$(CANARD) netlist --cell $* --sizing $(SIZING) --out $@
 
 check: layout netlist
 	$(CANARD) check --cell cap_array
 
 signoff: all signoff-stage signoff-regfile
-signoff-stage: layout netlist gmid-doc
+signoff-stage: layout netlist gmid-doc size
 	signoff run signoff/stage.toml
 signoff-regfile:
 	signoff run signoff/regfile.toml
 
-test:
+test: $(GMID)
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -1,11 +1,12 @@
 """canard: build the stage's cells from the design file, and check them.
 
-    canard layout  --cell cap_array [--spec spec/stage.toml] [--out build/gds/cap_array.gds]
-    canard netlist --cell cap_array [--spec spec/stage.toml] [--out build/netlist/cap_array.spice]
+    canard layout  --cell cap_array [--sizing build/sizing/stage.json] [--out build/gds/cap_array.gds]
+    canard netlist --cell cap_array [--sizing build/sizing/stage.json] [--out build/netlist/cap_array.spice]
     canard check   --cell cap_array [--gds ...] [--schematic ...] [--tolerance 1]
     canard gmid build [--jobs N] [--corner tt ...] [--device sg13_lv_nmos ...]
     canard gmid query --device sg13_lv_nmos --corner tt --gm-id 15 --l 0.5 --vds 0.6 [--vsb 0]
     canard gmid doc [--tables build/gmid] [--out build/gmid/doc]
+    canard size    [--spec spec/stage.toml] [--limits signoff/stage.limits.toml] [--tables build/gmid] [--out build/sizing]
 
 Each step exits non-zero and names what is missing when it cannot run.
 """
@@ -17,7 +18,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import DEFAULT_SPEC, ROOT, CanardError, netlist
+from . import DEFAULT_SPEC, ROOT, CanardError, netlist, params
 from .layout import kit
 
 CELLS = ["cap_array"]
@@ -30,7 +31,7 @@ def layout(args):
         raise CanardError("klayout is not on PATH")
     env = dict(os.environ, KLAYOUT_PATH=str(kit.kit_root() / "libs.tech/klayout"))
     command = [klayout, "-zz", "-r", str(ROOT / "canard/layout/run.py"), "-rd", f"root={ROOT}", "-rd", f"cell={args.cell}",
-               "-rd", f"spec={Path(args.spec).resolve()}", "-rd", f"out={out}"]
+               "-rd", f"sizing={Path(args.sizing).resolve()}", "-rd", f"out={out}"]
     done = subprocess.run(command, env=env, text=True, capture_output=True)
     sys.stdout.write(done.stdout)
     if done.returncode != 0 or not out.is_file():
@@ -39,7 +40,7 @@ def layout(args):
 
 
 def make_netlist(args):
-    out = netlist.write(args.cell, args.spec, args.out or f"build/netlist/{args.cell}.spice")
+    out = netlist.write(args.cell, args.sizing, args.out or f"build/netlist/{args.cell}.spice")
     print(f"{args.cell}: schematic -> {out}")
 
 
@@ -69,6 +70,28 @@ def gmid(args):
             print(f"{name} = {value:.6g} {units[name]}".rstrip())
 
 
+def size(args):
+    from .sizing import opamp, report, study
+    from .sizing import spec as sizing_spec
+    specification = sizing_spec.specification(args.limits)
+    design = sizing_spec.design(args.spec)
+    tables = opamp.Tables(args.tables)
+    result = study.Study(specification, design, tables, jobs=args.jobs).run()
+    data = report.record(result, specification, design, tables)
+    out = Path(args.out)
+    if not data["feasible"]:
+        (out / "stage.json").unlink(missing_ok=True)
+        out.mkdir(parents=True, exist_ok=True)
+        (out / "sizing.md").write_text(report.markdown(data))
+        raise CanardError(f"infeasible: {data['infeasible']} (report in {out / 'sizing.md'})")
+    for path in report.write(data, out):
+        print(f"size: {path}")
+    rows = data["rows"]
+    print(f"size: {data['opamp']['version']}, T0 {rows['loop_gain']['predicted']:.1f} dB, settling "
+          f"{rows['settling']['predicted']:.2e} % of FS, {rows['supply_current']['predicted']:.3f} mA, "
+          f"SNR {rows['snr_ktc']['predicted']:.1f} dB")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="canard", description=__doc__.split("\n")[0])
     sub = parser.add_subparsers(dest="command", required=True)
@@ -76,7 +99,7 @@ def main(argv=None):
         one = sub.add_parser(name, help=helptext)
         if name != "check":
             one.add_argument("--cell", choices=CELLS, default="cap_array")
-            one.add_argument("--spec", default=str(DEFAULT_SPEC))
+            one.add_argument("--sizing", default=str(params.DEFAULT_SIZING), help="the sizing result (make size)")
             one.add_argument("--out")
         else:
             one.add_argument("--cell", default="cap_array", help="the top cell and the schematic's subcircuit")
@@ -95,9 +118,15 @@ def main(argv=None):
     tables.add_argument("--vds", type=float)
     tables.add_argument("--vsb", type=float, default=0.0)
     tables.add_argument("--out", default="build/gmid/doc", help="where doc writes the page and plots")
+    sizing = sub.add_parser("size", help="the sizing model: capacitors and the opamp study")
+    sizing.add_argument("--spec", default=str(DEFAULT_SPEC), help="the design file")
+    sizing.add_argument("--limits", default=str(ROOT / "signoff/stage.limits.toml"), help="the specification's rows and corners")
+    sizing.add_argument("--tables", default="build/gmid", help="the gm/ID tables' folder")
+    sizing.add_argument("--out", default="build/sizing", help="where stage.json and the page go")
+    sizing.add_argument("--jobs", type=int, help="candidates evaluated at once (at most the cores this process may use)")
     args = parser.parse_args(argv)
     try:
-        return {"layout": layout, "netlist": make_netlist, "check": check, "gmid": gmid}[args.command](args) or 0
+        return {"layout": layout, "netlist": make_netlist, "check": check, "gmid": gmid, "size": size}[args.command](args) or 0
     except CanardError as error:
         print(f"canard {args.command}: {error}", file=sys.stderr)
         return 2

@@ -44,7 +44,8 @@ def test_drawn_array_passes(tmp_path):
     need_tools("klayout")
     gds, spice = tmp_path / "cap_array.gds", tmp_path / "cap_array.spice"
     for step, out in (("layout", gds), ("netlist", spice)):
-        done = subprocess.run([sys.executable, "-m", "canard", step, "--cell", "cap_array", "--out", str(out)],
+        done = subprocess.run([sys.executable, "-m", "canard", step, "--cell", "cap_array", "--out", str(out),
+                               "--sizing", str(CASES / "checker" / "sizing_4_4_8.json")],
                               cwd=ROOT, capture_output=True, text=True)
         assert done.returncode == 0, done.stdout + done.stderr
     report = checker.check(gds, spice, "cap_array")

@@ -213,6 +213,29 @@ def test_inverse_query_between_grid_points_against_direct_simulation(tables, tmp
     assert found["gm_gds"] == pytest.approx(direct["gm"] / direct["gds"], rel=0.01)
 
 
+@pytest.mark.parametrize("device", [NMOS, PMOS])
+def test_query_by_current_against_direct_simulation(tables, tmp_path, device):
+    """The bias of a given current density between every axis's grid points, as the sizing model asks it."""
+    l_um, vds, vsb = math.sqrt(0.36 * 0.5), 0.55, 0.15
+    density = 2e-6
+    found = tables["tt", device].by_current(density, l_um, vds, vsb)
+    direct = simulate(tmp_path, "op.sp", device, l_um, found["vgs"], vds, vsb)
+    assert direct["id"] / sweep.FINGER_UM == pytest.approx(density, rel=0.02)
+    assert found["gm_id"] == pytest.approx(direct["gm"] / direct["id"], rel=0.01)
+    assert found["gm_gds"] == pytest.approx(direct["gm"] / direct["gds"], rel=0.02)
+    assert found["vdsat"] == pytest.approx(direct["vdss"], rel=0.02)
+
+
+def test_query_by_current_just_past_the_line_fails(tables):
+    t = tables["tt", NMOS]
+    top = float(line(t, "id_w", 0.5, 0.6)[-1])
+    assert t.by_current(top * 0.999, 0.5, 0.6)["vgs"] == pytest.approx(1.2, abs=0.01)
+    with pytest.raises(CanardError, match="lies outside"):
+        t.by_current(top * 1.001, 0.5, 0.6)
+    with pytest.raises(CanardError, match="must be above 0"):
+        t.by_current(0.0, 0.5, 0.6)
+
+
 @pytest.mark.parametrize("query, cause", [
     (("id_w", 0.129, 0.6, 0.6), "l_um = 0.129 lies outside the table's 0.13 to 0.5"),
     (("id_w", 0.501, 0.6, 0.6), "l_um = 0.501 lies outside"),

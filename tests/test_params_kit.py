@@ -5,18 +5,19 @@ import pytest
 from canard import CanardError, params
 from canard.layout import kit
 
-GOOD = "[array]\nunit_um = {unit}\nn_cs1 = 4\nn_cs2 = 4\nn_cf = 8\n"
+GOOD = '{{"array": {{"unit_um": {unit}, "n_cs1": 4, "n_cs2": 4, "n_cf": 8}}}}'
 
 
 def write(tmp_path, text):
-    path = tmp_path / "spec.toml"
+    path = tmp_path / "stage.json"
     path.write_text(text)
     return path
 
 
-def test_default_design_file():
-    array = params.array()
+def test_sizing_result_is_read(tmp_path):
+    array = params.array(write(tmp_path, GOOD.format(unit=10.8)))
     assert array.groups() == {"cs1_p": 4, "cs2_p": 4, "cf_p": 8, "cs1_n": 4, "cs2_n": 4, "cf_n": 8}
+    assert params.DEFAULT_SIZING.name == "stage.json" and params.DEFAULT_SIZING.parent.name == "sizing"
 
 
 def test_unit_at_and_just_past_the_kit_minimum(tmp_path):
@@ -32,22 +33,22 @@ def test_unit_at_and_just_past_the_kit_maximum(tmp_path):
 
 
 @pytest.mark.parametrize("text, cause", [
-    ("[array]\nunit_um = 10.8\nn_cs1 = 4\nn_cs2 = 4\n", "missing key array.n_cf"),
-    ("[array]\nunit_um = 10.8\nn_cs1 = 4.5\nn_cs2 = 4\nn_cf = 8\n", "array.n_cs1 = 4.5 is not an integer"),
-    ("[array]\nunit_um = '10.8'\nn_cs1 = 4\nn_cs2 = 4\nn_cf = 8\n", "array.unit_um = '10.8' is not a number"),
-    ("[array]\nunit_um = 10.8\nn_cs1 = 0\nn_cs2 = 4\nn_cf = 8\n", "array.n_cs1 = 0 must be at least 1"),
-    ("[array]\nunit_um = 10.8\nn_cs1 = 4\nn_cs2 = 4\nn_cf = 8\nn_cs3 = 1\n", "unknown key array.n_cs3"),
-    ("[array\nunit_um = 10.8\n", "not TOML"),
-    ("[other]\n", "no [array] table"),
+    ('{"array": {"unit_um": 10.8, "n_cs1": 4, "n_cs2": 4}}', "missing key array.n_cf"),
+    ('{"array": {"unit_um": 10.8, "n_cs1": 4.5, "n_cs2": 4, "n_cf": 8}}', "array.n_cs1 = 4.5 is not an integer"),
+    ('{"array": {"unit_um": "10.8", "n_cs1": 4, "n_cs2": 4, "n_cf": 8}}', "array.unit_um = '10.8' is not a number"),
+    ('{"array": {"unit_um": 10.8, "n_cs1": 0, "n_cs2": 4, "n_cf": 8}}', "array.n_cs1 = 0 must be at least 1"),
+    ('{"array": {"unit_um": 10.8, "n_cs1": 4, "n_cs2": 4, ', "not JSON"),
+    ('{"other": {}}', "no array entry"),
+    ('[1, 2]', "no array entry"),
 ])
-def test_garbled_design_file_fails(tmp_path, text, cause):
+def test_garbled_sizing_result_fails(tmp_path, text, cause):
     with pytest.raises(CanardError, match=cause.replace("[", r"\[").replace(".", r"\.")):
         params.array(write(tmp_path, text))
 
 
-def test_missing_design_file_fails(tmp_path):
-    with pytest.raises(CanardError, match="absent.toml"):
-        params.array(tmp_path / "absent.toml")
+def test_missing_sizing_result_fails(tmp_path):
+    with pytest.raises(CanardError, match="absent.json.*make size"):
+        params.array(tmp_path / "absent.json")
 
 
 def test_kit_values_are_the_kits():

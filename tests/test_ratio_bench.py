@@ -23,7 +23,7 @@ def header(folder, mismatch=False, seed=1):
 
 
 def schematic(folder, **changes):
-    array = replace(params.array(), **changes)
+    array = replace(params.Array(unit_um=10.8, n_cs1=4, n_cs2=4, n_cf=8), **changes)
     path = folder / "cap_array.spice"
     path.write_text(netlist.cap_array(array))
     return path, array

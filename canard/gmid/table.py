@@ -61,6 +61,40 @@ class Table:
                 per_length[name].append((weight, found[name]))
         return {name: float(_blend(name, pairs)) for name, pairs in per_length.items()}
 
+    def by_current(self, id_w, l_um, vds, vsb=0.0):
+        """Every quantity, and VGS, at the bias where ID/W has the given value (A/um).
+
+        The crossing is found on each neighbouring grid line, with VGS interpolated in log ID
+        (ID is exponential in VGS below threshold), and the lines are blended at fixed ID/W.
+        """
+        if not id_w > 0:
+            raise CanardError(f"{self}: ID/W must be above 0, not {id_w:g}")
+        vgs_axis = self.axes["vgs"]
+        names = ("vgs",) + tuple(self.data)
+        per_length = {name: [] for name in names}
+        for il, weight, lines in self._cell(l_um, vds, vsb):
+            found = dict.fromkeys(names, 0.0)
+            for (ib, idr), w in lines:
+                line = self.data["id_w"][il, ib, idr]
+                where = (f"L = {self.axes['l_um'][il]:g} um, VDS = {self.axes['vds'][idr]:g} V, "
+                         f"VSB = {self.axes['vsb'][ib]:g} V")
+                if not (line[0] < id_w <= line[-1]):
+                    raise CanardError(f"{self}: ID/W {id_w:.4g} A/um lies outside {line[0]:.3g} to {line[-1]:.3g} "
+                                      f"at {where} (VGS 0 to {vgs_axis[-1]:g} V)")
+                k = min(int(np.searchsorted(line, id_w)) - 1, line.size - 2)
+                low, high = max(line[k], 1e-30), line[k + 1]
+                f = float(np.log(id_w / low) / np.log(high / low)) if high > low else 0.0
+                for name in names:
+                    values = vgs_axis if name == "vgs" else self.data[name][il, ib, idr]
+                    found[name] += w * (values[k] + f * (values[k + 1] - values[k]))
+            for name in names:
+                per_length[name].append((weight, found[name]))
+        result = {name: float(_blend(name, pairs)) for name, pairs in per_length.items()}
+        result["id_w"] = float(id_w)
+        if not all(np.isfinite(value) for value in result.values()):
+            raise CanardError(f"{self}: undefined values at ID/W {id_w:.4g} A/um, L = {l_um} um, VDS = {vds} V")
+        return result
+
     def _crossing(self, gm_id, il, ib, idr):
         """(k, f): gm/ID falls through the given value between VGS points k and k + 1, above its peak."""
         line = self.data["gm_id"][il, ib, idr]

@@ -110,10 +110,10 @@ def draw(array, ring=True):
     return layout, top, placement
 
 
-def main(spec=None, out=None, ring=True):
+def main(sizing=None, out=None, ring=True):
     from pathlib import Path
     from .. import params
-    layout, top, placement = draw(params.array(spec), ring=ring)
+    layout, top, placement = draw(params.array(sizing), ring=ring)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))

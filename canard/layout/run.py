@@ -1,4 +1,4 @@
-"""Entry for `klayout -zz -r canard/layout/run.py -rd root=. -rd cell=cap_array -rd spec=FILE -rd out=FILE.gds`."""
+"""Entry for `klayout -zz -r canard/layout/run.py -rd root=. -rd cell=cap_array -rd sizing=FILE -rd out=FILE.gds`."""
 import sys
 import traceback
 
@@ -9,7 +9,7 @@ try:
     generators = {"cap_array": cap_array.main}
     if cell not in generators:  # noqa: F821
         raise CanardError(f"no layout generator for cell {cell}")  # noqa: F821
-    generators[cell](spec, out)  # noqa: F821
+    generators[cell](sizing, out)  # noqa: F821
 except Exception as error:  # klayout -zz does not set an exit code for an uncaught error in every version
     if not isinstance(error, CanardError):
         traceback.print_exc()

@@ -1,0 +1,388 @@
+"""Fully differential folded-cascode opamp with gain-boosted cascodes, sized from the gm/ID tables.
+
+Every device carries a fixed current, so at each corner its bias is found from its current
+density at its own drain-source and source-bulk voltages. The differential half circuit
+is then a small-signal network (nodes x, f, q, o, gn, gp below) solved for the loop gain,
+the step response and the output noise. Units are SI throughout.
+
+    x   summing node, the input pair's gate        f   drain of the NMOS sink
+    q   drain of the PMOS source                   o   output
+    gn  gate of the NMOS cascode (booster output)  gp  gate of the PMOS cascode
+"""
+
+import math
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+from .. import CanardError
+from ..gmid.table import open_table
+
+DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+KINDS = {
+    "pmos_input": {"input": "pmos", "tail": "pmos", "sink": "nmos", "ncasc": "nmos", "pcasc": "pmos", "source": "pmos"},
+    "nmos_input": {"input": "nmos", "tail": "nmos", "sink": "nmos", "ncasc": "nmos", "pcasc": "pmos", "source": "pmos"},
+}
+# the current source that also carries the input pair's current
+FOLD = {"pmos_input": "sink", "nmos_input": "source"}
+# the booster of each cascode senses that cascode's source, near a rail
+BOOSTER_VERSION = {"ncasc": "pmos_input", "pcasc": "nmos_input"}
+SIZING_VDS = {"input": 0.3, "tail": 0.2, "sink": 0.2, "source": 0.2, "ncasc": 0.25, "pcasc": 0.25}
+X, F, Q, O, GN, GP = range(6)
+NODES = 6
+FINGER_MAX_UM = 10.0
+
+
+class Tables:
+    """The gm/ID tables, opened once a device and corner."""
+
+    def __init__(self, folder="build/gmid"):
+        self.folder, self.open, self.memo = folder, {}, {}
+
+    def __call__(self, kind, corner):
+        key = (kind, corner)
+        if key not in self.open:
+            self.open[key] = open_table(DEVICES[kind], corner, self.folder)
+        return self.open[key]
+
+    def finger_um(self):
+        return float(self("nmos", "tt").meta["finger_um"])
+
+
+@dataclass(frozen=True)
+class Device:
+    role: str
+    kind: str
+    l_um: float
+    fingers: int
+    finger_um: float
+    current: float
+
+    @property
+    def w_um(self):
+        return self.fingers * self.finger_um
+
+
+@dataclass(frozen=True)
+class Amp:
+    version: str
+    devices: dict
+    i_in: float
+    i_out: float
+    boosters: dict = field(default_factory=dict)
+    cmfb_share: float = 0.0
+    cascodes: tuple = ("ncasc", "pcasc")
+
+    def supply_current(self):
+        """Supply current of the amplifier, both sides, with its boosters and their common-mode loops."""
+        own = 2 * (self.i_in + self.i_out)
+        return own * (1 + self.cmfb_share) + sum(b.supply_current() for b in self.boosters.values())
+
+
+def currents(version, i_in, i_out):
+    fold = FOLD[version]
+    other = "source" if fold == "sink" else "sink"
+    return {"input": i_in, "tail": 2 * i_in, fold: i_in + i_out, other: i_out, "ncasc": i_out, "pcasc": i_out}
+
+
+def size(version, i_in, i_out, input_role, roles, tables, corner="tt", cascodes=("ncasc", "pcasc")):
+    """Devices of one amplifier: each role's width from its gm/ID and L at the sizing corner,
+    drawn in fingers of the tables' finger width."""
+    finger = tables.finger_um()
+    if finger > FINGER_MAX_UM:
+        raise CanardError(f"the tables' finger, {finger} um, is wider than {FINGER_MAX_UM} um")
+    devices = {}
+    for role, current in currents(version, i_in, i_out).items():
+        if role in ("ncasc", "pcasc") and role not in cascodes:
+            continue
+        choice = input_role if role == "input" else roles[role]
+        kind = KINDS[version][role]
+        density = tables(kind, corner).by_gm_id(choice.gm_id, choice.l_um, SIZING_VDS[role])["id_w"]
+        fingers = max(1, math.ceil(current / density / finger - 1e-9))
+        devices[role] = Device(role, kind, choice.l_um, fingers, finger, current)
+    return devices
+
+
+def bias(device, tables, corner, vds, vsb, derate=False):
+    """Small-signal values of a device carrying its current at the given |VDS| and |VSB|.
+
+    derate: a PMOS gets at most the NMOS's gm/gds at the same gm/ID, L, VDS and VSB.
+    """
+    if not 0 < vds <= tables(device.kind, corner.name).axes["vds"][-1]:
+        raise CanardError(f"{device.role} ({device.kind}) has no room at {corner.name}: VDS {vds:.3f} V")
+    vsb = min(max(vsb, 0.0), 0.6)
+    found = tables(device.kind, corner.name).by_current(device.current / device.w_um, device.l_um, vds, vsb)
+    gm = found["gm_id"] * device.current
+    gain = found["gm_gds"]
+    if derate and device.kind == "pmos":
+        gain = min(gain, tables("nmos", corner.name).by_gm_id(found["gm_id"], device.l_um, vds, vsb)["gm_gds"])
+    w = device.w_um
+    return {"vgs": found["vgs"], "vds": vds, "vsb": vsb, "vdsat": found["vdsat"], "gm_id": found["gm_id"], "gm_gds": gain,
+            "gm": gm, "gds": gm / gain, "cgg": found["cgg_w"] * w, "cgs": found["cgs_w"] * w, "cgd": found["cgd_w"] * w,
+            "cdb": found["cdb_w"] * w, "sid": found["sid_w"] * w, "ft": found["ft"]}
+
+
+def rails(amp, tables, corner, margin, derate=False):
+    """The cascodes' source voltages, each held by its booster or bias at the current source's
+    Vdsat plus margin: the sink's drain and the source's drop below VDD."""
+    key = ("rails", amp.devices["sink"], amp.devices["source"], corner, margin, derate)
+    if key not in tables.memo:
+        tables.memo[key] = _rails(amp, tables, corner, margin, derate)
+    return tables.memo[key]
+
+
+def _rails(amp, tables, corner, margin, derate):
+    vn, vp = 0.2, 0.2
+    for _ in range(4):
+        sink = bias(amp.devices["sink"], tables, corner, vn, 0.0, derate)
+        source = bias(amp.devices["source"], tables, corner, vp, 0.0, derate)
+        vn, vp = sink["vdsat"] + margin, source["vdsat"] + margin
+    return vn, vp
+
+
+def output_window(amp, tables, corner, margin):
+    """Lowest and highest output at which the output devices keep Vdsat plus margin."""
+    vn, vp = rails(amp, tables, corner, margin)
+    vout = corner.vdd / 2
+    for _ in range(3):
+        if "ncasc" in amp.cascodes:
+            ncasc = bias(amp.devices["ncasc"], tables, corner, max(vout - vn, 0.02), vn)
+            low = vn + ncasc["vdsat"] + margin
+        else:
+            low = bias(amp.devices["sink"], tables, corner, max(vout, 0.02), 0.0)["vdsat"] + margin
+        if "pcasc" in amp.cascodes:
+            pcasc = bias(amp.devices["pcasc"], tables, corner, max(corner.vdd - vp - vout, 0.02), vp)
+            high = corner.vdd - vp - pcasc["vdsat"] - margin
+        else:
+            high = corner.vdd - bias(amp.devices["source"], tables, corner, max(corner.vdd - vout, 0.02), 0.0)["vdsat"] - margin
+        vout = (low + high) / 2
+    return low, high
+
+
+def input_range(amp, tables, corner, margin, vicm):
+    """Lowest and highest input common mode at which the input pair and its tail keep Vdsat plus margin."""
+    vn, vp = rails(amp, tables, corner, margin)
+    if amp.version == "pmos_input":
+        inp = bias(amp.devices["input"], tables, corner, max(0.3, 0.02), 0.0)
+        for _ in range(3):
+            tail_node = vicm + inp["vgs"]
+            inp = bias(amp.devices["input"], tables, corner, max(tail_node - vn, 0.02), 0.0)
+            tail = bias(amp.devices["tail"], tables, corner, max(corner.vdd - tail_node, 0.02), 0.0)
+        return vn + inp["vdsat"] + margin - inp["vgs"], corner.vdd - tail["vdsat"] - margin - inp["vgs"]
+    top = corner.vdd - vp
+    inp = bias(amp.devices["input"], tables, corner, 0.3, 0.2)
+    for _ in range(3):
+        tail_node = max(vicm - inp["vgs"], 0.02)
+        inp = bias(amp.devices["input"], tables, corner, max(top - tail_node, 0.02), tail_node)
+        tail = bias(amp.devices["tail"], tables, corner, tail_node, 0.0)
+    return tail["vdsat"] + margin + inp["vgs"], top - inp["vdsat"] - margin + inp["vgs"]
+
+
+def operating_point(amp, tables, corner, vout, vicm, margin, derate=False):
+    """Every device's small-signal values with the output at vout and the input common mode at vicm."""
+    vdd = corner.vdd
+    vn, vp = rails(amp, tables, corner, margin, derate)
+    if "ncasc" not in amp.cascodes:
+        vn = vout
+    if "pcasc" not in amp.cascodes:
+        vp = vdd - vout
+    top = vdd - vp
+    low = vn if "ncasc" in amp.cascodes else 0.0
+    high = top if "pcasc" in amp.cascodes else vdd
+    if not low < vout < high:
+        raise CanardError(f"{amp.version}: output {vout:.3f} V lies outside {low:.3f} to {high:.3f} V at {corner.name}")
+    d = amp.devices
+    op = {"sink": bias(d["sink"], tables, corner, vn, 0.0, derate),
+          "source": bias(d["source"], tables, corner, vp, 0.0, derate)}
+    if "ncasc" in amp.cascodes:
+        op["ncasc"] = bias(d["ncasc"], tables, corner, vout - vn, vn, derate)
+    if "pcasc" in amp.cascodes:
+        op["pcasc"] = bias(d["pcasc"], tables, corner, top - vout, vp, derate)
+    if amp.version == "pmos_input":
+        vds = 0.3
+        for _ in range(4):
+            op["input"] = bias(d["input"], tables, corner, vds, 0.0, derate)
+            tail_node = vicm + op["input"]["vgs"]
+            vds = tail_node - vn
+        op["tail"] = bias(d["tail"], tables, corner, vdd - tail_node, 0.0, derate)
+    else:
+        tail_node = 0.2
+        for _ in range(4):
+            op["input"] = bias(d["input"], tables, corner, top - tail_node, tail_node, derate)
+            tail_node = vicm - op["input"]["vgs"]
+        op["tail"] = bias(d["tail"], tables, corner, tail_node, 0.0, derate)
+    nodes = {"vn": vn, "vq": top, "vout": vout, "vicm": vicm, "tail": tail_node}
+    if "ncasc" in op:
+        nodes["gn"] = vn + op["ncasc"]["vgs"]
+    if "pcasc" in op:
+        nodes["gp"] = top - op["pcasc"]["vgs"]
+    return op, nodes
+
+
+def booster_loads(amp, tables, corner, op, nodes, margin, derate=False):
+    """Each booster as a transconductor into its output conductance and capacitance."""
+    loads = {}
+    for role, booster in amp.boosters.items():
+        sensed, driven = (nodes["vn"], nodes["gn"]) if role == "ncasc" else (nodes["vq"], nodes["gp"])
+        bop, _ = operating_point(booster, tables, corner, driven, sensed, margin, derate)
+        g_out = output_conductance(booster.version, bop)
+        at_output = [bop[r] for r in ("ncasc", "pcasc") if r in bop]
+        at_output += [bop[r] for r, c in (("sink", "ncasc"), ("source", "pcasc")) if c not in bop]
+        loads[role] = {"gm": bop["input"]["gm"], "g": g_out, "gain": bop["input"]["gm"] / g_out,
+                       "c_out": sum(dev["cdb"] + dev["cgd"] for dev in at_output),
+                       "c_in": bop["input"]["cgg"], "op": bop}
+    return loads
+
+
+def output_conductance(version, op):
+    """DC output conductance of an unboosted folded cascode."""
+    fold_n = op["sink"]["gds"] + (op["input"]["gds"] if version == "pmos_input" else 0.0)
+    fold_p = op["source"]["gds"] + (op["input"]["gds"] if version == "nmos_input" else 0.0)
+
+    def looking_in(role, g_source):
+        if role not in op:
+            return g_source
+        casc = op[role]
+        return casc["gds"] * g_source / (g_source + casc["gm"] + casc["gds"])
+
+    return looking_in("ncasc", fold_n) + looking_in("pcasc", fold_p)
+
+
+@dataclass
+class Network:
+    """The differential half circuit in the amplify phase: C dv/dt + G v = Cs e_x dvin/dt."""
+    G: np.ndarray
+    C: np.ndarray
+    cs: float
+    gm_in: float
+    fold: int
+    noise: list  # (drain node, source node or None, A2/Hz)
+
+
+def _stamp_cap(C, a, b, value):
+    for i, j, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
+        if i is not None and j is not None:
+            C[i, j] += sign * value
+
+
+def _stamp_mos(G, d, g, s, gm, gds):
+    """i = gm (vg - vs) + gds (vd - vs), leaving d and entering s; None is AC ground."""
+    for node, sign in ((d, 1), (s, -1)):
+        if node is None:
+            continue
+        for ctrl, value in ((g, gm), (s, -gm - gds), (d, gds)):
+            if ctrl is not None:
+                G[node, ctrl] += sign * value
+
+
+def _stamp_device_caps(C, d, g, s, dev):
+    _stamp_cap(C, g, s, dev["cgs"])
+    _stamp_cap(C, g, d, dev["cgd"])
+    _stamp_cap(C, g, None, max(dev["cgg"] - dev["cgs"] - dev["cgd"], 0.0))
+    _stamp_cap(C, d, None, dev["cdb"])
+
+
+def network(amp, op, loads, cs, cf, cp, c_load):
+    G, C = np.zeros((NODES, NODES)), np.zeros((NODES, NODES))
+    fold = F if amp.version == "pmos_input" else Q
+    placement = {"input": (fold, X, None), "sink": (F, None, None), "source": (Q, None, None),
+                 "ncasc": (O, GN, F), "pcasc": (O, GP, Q)}
+    noise = []
+    for role, (d, g, s) in placement.items():
+        dev = op[role]
+        _stamp_mos(G, d, g, s, dev["gm"], dev["gds"])
+        _stamp_device_caps(C, d, g, s, dev)
+        noise.append((d, s, dev["sid"]))
+    for role, node, gate in (("ncasc", F, GN), ("pcasc", Q, GP)):
+        load = loads.get(role)
+        if load:
+            G[gate, node] += load["gm"]
+            G[gate, gate] += load["g"]
+            _stamp_cap(C, gate, None, load["c_out"])
+            _stamp_cap(C, node, None, load["c_in"])
+        else:
+            # an unboosted cascode's gate is a bias line: AC ground through a large bias capacitor
+            G[gate, gate] += 1.0
+            _stamp_cap(C, gate, None, 1e-12)
+    _stamp_cap(C, X, None, cs + cp)
+    _stamp_cap(C, X, O, cf)
+    _stamp_cap(C, O, None, c_load)
+    return Network(G, C, cs, op["input"]["gm"], fold, noise)
+
+
+def loop_gain(net, omega):
+    """Return ratio of the input pair's gm, with the stage's input held: T = -v_x/v_t."""
+    G = net.G.copy()
+    G[net.fold, X] -= net.gm_in
+    omega = np.atleast_1d(omega)
+    rhs = np.zeros((omega.size, NODES, 1), dtype=complex)
+    rhs[:, net.fold, 0] = -net.gm_in
+    return -np.linalg.solve(G[None] + 1j * omega[:, None, None] * net.C[None], rhs)[:, X, 0]
+
+
+def loop_figures(net):
+    """T0 (at 1 Hz), the loop's unity-gain frequency and phase margin."""
+    t0 = abs(loop_gain(net, 2 * math.pi)[0])
+    omega = 2 * math.pi * np.logspace(3, 11.5, 341)
+    t = loop_gain(net, omega)
+    magnitude = np.abs(t)
+    below = np.nonzero(magnitude < 1)[0]
+    if t0 <= 1 or not below.size:
+        raise CanardError(f"the loop has no unity-gain crossing below {omega[-1] / 2 / math.pi:.3g} Hz (T0 {t0:.3g})")
+    k = int(below[0])
+    f = math.log(magnitude[k - 1]) / math.log(magnitude[k - 1] / magnitude[k])
+    ugf = math.exp(math.log(omega[k - 1]) + f * math.log(omega[k] / omega[k - 1]))
+    phase = np.unwrap(np.angle(t))
+    margin = 180 + math.degrees(phase[k - 1] + f * (phase[k] - phase[k - 1]))
+    return t0, ugf / (2 * math.pi), margin
+
+
+def expm(a):
+    """Matrix exponential by scaling and squaring of a Taylor series."""
+    norm = np.linalg.norm(a, 1)
+    squarings = max(0, math.ceil(math.log2(norm / 0.25))) if norm > 0.25 else 0
+    a = a / 2 ** squarings
+    term = result = np.eye(a.shape[0])
+    for k in range(1, 24):
+        term = term @ a / k
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+def step_error(net, times):
+    """Relative output error |v_o(t) - v_o(inf)|/|v_o(inf)| after a step on Cs, and v_o(inf) per volt."""
+    injected = np.zeros(NODES)
+    injected[X] = net.cs
+    v0 = np.linalg.solve(net.C, injected)
+    final_matrix = net.G.copy()
+    final_matrix[X, :] = net.C[X, :]
+    final = np.linalg.solve(final_matrix, injected)
+    system = -np.linalg.solve(net.C, net.G)
+    if np.max(np.linalg.eigvals(system).real) > 1e-3 * np.max(np.abs(np.linalg.eigvals(system))):
+        raise CanardError("the closed loop is unstable (a pole in the right half plane)")
+    errors = [abs((expm(system * t) @ v0)[O] - final[O]) / abs(final[O]) for t in np.atleast_1d(times)]
+    return np.array(errors), final[O], v0[X]
+
+
+def output_noise(net, f_low=1e3, f_high=1e11, points=400):
+    """Integrated output noise (V2) of the half circuit's devices in the closed loop."""
+    freqs = np.logspace(math.log10(f_low), math.log10(f_high), points)
+    matrices = net.G[None] + 2j * math.pi * freqs[:, None, None] * net.C[None]
+    sources = np.zeros((NODES, len(net.noise)), dtype=complex)
+    for k, (d, s, _) in enumerate(net.noise):
+        sources[d, k] -= 1.0
+        if s is not None:
+            sources[s, k] += 1.0
+    responses = np.linalg.solve(matrices, np.broadcast_to(sources, (points,) + sources.shape))[:, O, :]
+    density = np.abs(responses) ** 2 @ np.array([sid for _, _, sid in net.noise])
+    return float(np.sum((density[1:] + density[:-1]) / 2 * np.diff(freqs)))
+
+
+def common_source_gain(nmos, pmos, tables, corner, vout):
+    """A0 of an NMOS common-source stage with a PMOS current-source load, both carrying nmos.current
+    with the output at vout: the same bias look-ups as the opamp."""
+    n = bias(nmos, tables, corner, vout, 0.0)
+    p = bias(replace(pmos, current=nmos.current), tables, corner, corner.vdd - vout, 0.0)
+    return n["gm"] / (n["gds"] + p["gds"]), n, p

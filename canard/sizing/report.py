@@ -1,0 +1,317 @@
+"""build/sizing/stage.json and the generated sizing page, both from one study's result."""
+
+import json
+import math
+from pathlib import Path
+
+from .. import ROOT
+from . import stage
+from .study import file_hash, residue_swing, worst
+
+SIDES = ("-swing", "0", "+swing")
+
+
+def _round(value, digits=5):
+    if isinstance(value, float):
+        return float(f"{value:.{digits}g}") if math.isfinite(value) else None
+    if isinstance(value, dict):
+        return {key: _round(item, digits) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [_round(item, digits) for item in value]
+    return value
+
+
+def _where(path):
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def _devices(amp, chosen_corners=None, key="op"):
+    out = {}
+    for role, dev in amp.devices.items():
+        entry = {"kind": dev.kind, "w_um": dev.w_um, "l_um": dev.l_um, "ng": dev.fingers, "finger_um": dev.finger_um,
+                 "current_ua": dev.current * 1e6}
+        if chosen_corners:
+            entry["bias"] = {name: {q: f["halves"]["mid"][key][role][q] for q in ("vgs", "vds", "vsb", "vdsat", "gm_id", "gm_gds")}
+                             for name, f in chosen_corners.items()}
+        out[role] = entry
+    return out
+
+
+def _candidate_row(c):
+    row = {"version": c["version"], "input_gm_id": c["input_gm_id"], "input_l_um": c["input_l_um"],
+           "source_gm_id": c["source_gm_id"], "feasible": c["feasible"], "why": c["why"]}
+    if "amp" in c:
+        row.update({"i_in_ua": c["amp"].i_in * 1e6, "supply_ma": c["current"] * 1e3, "t0_min_db": c["t0_min_db"],
+                    "settle_pct_fs": c["settle_pct_fs"], "snr_db": c["snr_db"]})
+    return row
+
+
+def record(result, spec, design, tables):
+    """Everything the report and the generators need, as plain numbers."""
+    array = result["array"]
+    typ = stage.mim("typ")
+    unit_area = array.unit_um ** 2
+    meta = tables("nmos", "tt").meta
+    out = {
+        "generated_by": "canard size (canard/sizing); do not edit",
+        "specification": {"path": _where(spec.path), "sha256": file_hash(spec.path)},
+        "design_file": {"path": _where(design.path), "sha256": file_hash(design.path)},
+        "tables": {"simulator": meta["simulator"], "kit": meta["kit"]["kit"], "changelog": meta["kit"]["changelog"],
+                   "finger_um": meta["finger_um"]},
+        "array": {"unit_um": array.unit_um, "n_cs1": array.n_cs1, "n_cs2": array.n_cs2, "n_cf": array.n_cf,
+                  "unit_ff": typ.unit(array.unit_um) * 1e15, "c_side_pf": typ.unit(array.unit_um) * 4 * array.n_cs1 * 1e12,
+                  "c_needed_pf": result["c_needed"] * 1e12,
+                  "ratio_sigma_pct": stage.ratio_sigma_pct(array.units_cs, array.n_cf, unit_area, typ.sigma_unit)},
+        "swing_v": residue_swing(spec, design),
+        "settle_ns": design.amplify_ns - design.decision_ns,
+        "rounds": [{"scale": r["scale"], "unit_um": r["array"].unit_um, "n_cs1": r["array"].n_cs1,
+                    "c_side_pf": typ.unit(r["array"].unit_um) * 4 * r["array"].n_cs1 * 1e12,
+                    "chosen": None if r["chosen"] is None else _candidate_row(r["chosen"])} for r in result["rounds"]],
+        "candidates": [_candidate_row(c) for c in result["candidates"]],
+    }
+    chosen = result["chosen"]
+    out["feasible"] = chosen is not None
+    if chosen is None:
+        closest = min(result["candidates"], key=lambda c: (c["why"].count(";"), c.get("current", math.inf)))
+        out["infeasible"] = closest["why"]
+        return _round(out)
+    amp = chosen["amp"]
+    corners = {}
+    for name, f in chosen["corners"].items():
+        caps = f["caps"]
+        cs, cf, cp = caps["cs"], caps["cf"], f["cp"]
+        a0 = 10 ** (f["a0_db"] / 20)
+        gain = stage.realised_gain(cs, cf, cp, a0)
+        step = stage.dac_step(design.vr, cs, cf)
+        r_pos = stage.residue_step(gain, step, 1)
+        corners[name] = {
+            "t0_db": f["t0_db"], "t0_min_db": f["t0_min_db"], "a0_db": f["a0_db"], "beta": f["beta"],
+            "ugf_mhz": f["ugf_hz"] / 1e6, "pm_deg": f["pm_deg"], "vocm": f["vocm"], "window": list(f["window"]),
+            "cs_pf": cs * 1e12, "cf_pf": cf * 1e12, "cp_ff": cp * 1e15, "cp_array_ff": caps["cp_array"] * 1e15,
+            "c_load_ff": f["c_out"] * 1e15, "c_external_ff": caps["c_external"] * 1e15,
+            "settle_pct_fs": f["settle_pct_fs"], "settle_error_uv": f["settle_error_v"] * 1e6, "slew_ns": f["slew_ns"],
+            "doublet_uv": f["doublet_v"] * 1e6,
+            "tau_ns": f["tau_ns"], "noise_uv": f["noise_uv"], "sampled_uv": math.sqrt(f["noise_sampled_v2"]) * 1e6,
+            "amplify_uv": math.sqrt(f["noise_amplify_v2"]) * 1e6, "snr_db": f["snr_db"],
+            "gain": gain, "gain_error": 1 - gain / ((cs + cf) / cf), "vda": step, "r_pos": r_pos, "r_neg": -r_pos,
+            "r1_pos": stage.fragment_step(r_pos, cs / 2, cs), "r2_pos": stage.fragment_step(r_pos, cs / 2, cs),
+            "halved_t0_min_db": (result["halved"].get("t0_min_db") or {}).get(name),
+            "derated_t0_min_db": result["derated"].get(name),
+            "limits": result["limits"][name],
+            "boosters": {role: {"gain": load["gain"],
+                                "ugf_mhz": load["gm"] / (2 * math.pi * (load["c_out"] + f["halves"]["mid"]["op"][role]["cgg"])) / 1e6}
+                         for role, load in f["halves"]["mid"]["loads"].items()},
+        }
+    bias_current = design.bias_branches * design.bias_branch_ua
+    out["opamp"] = {
+        "version": chosen["version"], "input_gm_id": chosen["input_gm_id"], "input_l_um": chosen["input_l_um"],
+        "source_gm_id": chosen["source_gm_id"],
+        "i_in_ua": amp.i_in * 1e6, "i_out_ua": amp.i_out * 1e6, "vicm": chosen["vicm"],
+        "supply_ma": chosen["current"] * 1e3,
+        "current_ua": {"main": 2 * (amp.i_in + amp.i_out) * 1e6,
+                       **{f"booster_{role}": b.supply_current() * 1e6 for role, b in amp.boosters.items()},
+                       "bias": bias_current},
+        "devices": _devices(amp, chosen["corners"]),
+        "boosters": {role: {"version": b.version, "i_ua": b.i_in * 1e6, "cmfb_share": b.cmfb_share,
+                            "devices": _devices(b)} for role, b in amp.boosters.items()},
+    }
+    out["corners"] = corners
+    out["halved"] = {key: value for key, value in result["halved"].items() if key != "t0_min_db"}
+    if "halved_runnable" in result:
+        out["halved_runnable"] = result["halved_runnable"]
+    worsts = {}
+    for figure, sense in (("t0_min_db", "min"), ("settle_pct_fs", "max"), ("snr_db", "min"),
+                          ("halved_t0_min_db", "min"), ("derated_t0_min_db", "min")):
+        values = {name: c[figure] for name, c in corners.items() if isinstance(c[figure], (int, float))}
+        if values:
+            worsts[figure] = dict(zip(("corner", "value"), worst(values, sense)))
+    out["worst"] = worsts
+    out["rows"] = {
+        "loop_gain": {"bound": spec.loop_gain_db, "predicted": worsts["t0_min_db"]["value"], "met": worsts["t0_min_db"]["value"] >= spec.loop_gain_db},
+        "settling": {"bound": spec.settling_pct_fs, "predicted": worsts["settle_pct_fs"]["value"], "met": worsts["settle_pct_fs"]["value"] <= spec.settling_pct_fs},
+        "supply_current": {"bound": spec.supply_ma, "predicted": chosen["current"] * 1e3, "met": chosen["current"] * 1e3 <= spec.supply_ma},
+        "snr_ktc": {"bound": spec.snr_db, "predicted": worsts["snr_db"]["value"], "met": worsts["snr_db"]["value"] >= spec.snr_db, "stretch": True},
+        "cap_ratio_mismatch": {"bound": spec.ratio_pct, "predicted": 3 * out["array"]["ratio_sigma_pct"],
+                               "met": 3 * out["array"]["ratio_sigma_pct"] <= spec.ratio_pct, "stretch": True},
+    }
+    return _round(out)
+
+
+def write(data, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    staged = folder / "stage.json.tmp"
+    staged.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    page = folder / "sizing.md"
+    page.write_text(markdown(data))
+    staged.replace(folder / "stage.json")
+    return folder / "stage.json", page
+
+
+def _f(value, digits=1, missing="-"):
+    if value is None:
+        return missing
+    if isinstance(value, str):
+        return value
+    return f"{value:.{digits}f}"
+
+
+def markdown(d):
+    lines = [
+        "# Sizing: the stage's capacitors and the opamp study",
+        "",
+        "Generated by `canard size` (`make size`) from the specification "
+        f"{d['specification']['path']} (sha256 {d['specification']['sha256']}) and the design file "
+        f"{d['design_file']['path']} (sha256 {d['design_file']['sha256']}), with the gm/ID tables that "
+        f"{d['tables']['simulator']} swept on {d['tables']['kit']} ({d['tables']['changelog']}); `make docs` copies it "
+        "here. Do not edit. The model and its assumptions are described in the sizing model's page (docs/sizing_model.md).",
+        "",
+    ]
+    if not d["feasible"]:
+        lines += ["## Infeasible", "", f"No candidate meets the binding rows. Closest: {d['infeasible']}.", ""]
+        lines += _candidates(d)
+        return "\n".join(lines) + "\n"
+    a, o = d["array"], d["opamp"]
+    corners = d["corners"]
+    names = list(corners)
+    lines += [
+        "## Capacitor array",
+        "",
+        "| unit side | units Cs1 / Cs2 / Cf a side | unit (tt) | Cs + Cf a side | kT/C need a side | 3 sigma of (Cs1+Cs2)/Cf |",
+        "|---|---|---|---|---|---|",
+        f"| {a['unit_um']:g} um | {a['n_cs1']} / {a['n_cs2']} / {a['n_cf']} | {a['unit_ff']:.2f} fF | {a['c_side_pf']:.3f} pF "
+        f"| {a['c_needed_pf']:.3f} pF | {3 * a['ratio_sigma_pct']:.3f} % |",
+        "",
+        "## Rows of the specification, as predicted",
+        "",
+        "| row | bound | predicted (worst corner) | met |",
+        "|---|---|---|---|",
+    ]
+    units = {"loop_gain": ("dB", 1), "settling": ("% of FS", 5), "supply_current": ("mA", 3), "snr_ktc": ("dB", 1),
+             "cap_ratio_mismatch": ("%", 3)}
+    for row, entry in d["rows"].items():
+        unit, digits = units[row]
+        stretch = " (stretch)" if entry.get("stretch") else ""
+        lines.append(f"| {row}{stretch} | {_f(entry['bound'], digits)} {unit} | {_f(entry['predicted'], digits)} {unit} "
+                     f"| {'yes' if entry['met'] else 'no'} |")
+    lines += [
+        "",
+        f"## Opamp: {o['version'].replace('_', ' ')} folded cascode, both cascode pairs gain-boosted",
+        "",
+        f"Input pair at gm/ID {o['input_gm_id']:g} (at tt) and L = {o['input_l_um']:g} um, {o['i_in_ua']:.1f} uA a side; "
+        f"current sources at gm/ID {o['source_gm_id']:g} (at tt); cascode branches {o['i_out_ua']:.1f} uA a side; "
+        f"input common mode {o['vicm']:.3f} V at every corner.",
+        "",
+        "| corner | T0 at -0.38 / 0 / +0.38 V (dB) | A0 (dB) | beta | loop UGF (MHz) | phase margin (deg) | noise (uV rms) | SNR (dB) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for name in names:
+        c = corners[name]
+        t0 = " / ".join(_f(c["t0_db"][side]) for side in SIDES)
+        lines.append(f"| {name} | {t0} | {_f(c['a0_db'])} | {c['beta']:.4f} | {_f(c['ugf_mhz'])} | {_f(c['pm_deg'])} "
+                     f"| {_f(c['noise_uv'])} | {_f(c['snr_db'], 2)} |")
+    lines += [
+        "",
+        f"Settling of a {2 * d['swing_v']:.2f} V differential step (the opposite extreme residue to the other) in "
+        f"{d['settle_ns']:g} ns, the amplify phase less the comparator and q-logic budget:",
+        "",
+        "| corner | slewing (ns) | loop time constant (ns) | error (uV) | change from the booster doublet (uV) | error (% of FS) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for name in names:
+        c = corners[name]
+        lines.append(f"| {name} | {_f(c['slew_ns'], 2)} | {_f(c['tau_ns'], 2)} | {c['settle_error_uv']:.3g} | {c['doublet_uv']:.3g} "
+                     f"| {c['settle_pct_fs']:.2e} |")
+    lines += [
+        "",
+        "| corner | output window (V) | Cs / Cf (pF) | Cp (fF) | load C_Leff (fF) | sampled / amplify noise (uV) | booster gain n / p | booster UGF n / p (MHz) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for name in names:
+        c = corners[name]
+        b = c["boosters"]
+        lines.append(f"| {name} | {c['window'][0]:.3f} to {c['window'][1]:.3f} | {c['cs_pf']:.3f} / {c['cf_pf']:.3f} "
+                     f"| {_f(c['cp_ff'])} | {_f(c['c_load_ff'])} | {_f(c['sampled_uv'])} / {_f(c['amplify_uv'])} "
+                     f"| {_f(b['ncasc']['gain'])} / {_f(b['pcasc']['gain'])} | {_f(b['ncasc']['ugf_mhz'])} / {_f(b['pcasc']['ugf_mhz'])} |")
+    halved = d["halved"]
+    worst = d["worst"]
+    lines += ["", "## Input-pair length halved, and PMOS gds at the NMOS self-gain", ""]
+    if halved["valid"]:
+        lines.append(f"With the input pair's length halved to {halved['l_um']:g} um (same width and current) the least "
+                     f"T0 is {_f(worst['halved_t0_min_db']['value'])} dB at {worst['halved_t0_min_db']['corner']}.")
+    else:
+        lines.append(f"Input-pair length halved: {halved['why']}.")
+        other = d.get("halved_runnable")
+        if other:
+            pairs = ", ".join(f"{name} {other['t0_as_sized'][name]:.1f} to {_f(other['t0_min_db'].get(name))} dB"
+                              for name in other["t0_as_sized"])
+            lines += ["", f"Where the fault can run: the best feasible candidate with a pair of at least twice the kit's "
+                      f"shortest length ({other['version']}, gm/ID {other['input_gm_id']:g}, L {other['input_l_um']:g} um) goes "
+                      f"from the least T0 as sized to the least T0 with L = {other['l_um']:g} um: {pairs}."]
+    derated = worst.get("derated_t0_min_db")
+    if derated:
+        least = worst["t0_min_db"]["value"]
+        rests = least - max(derated["value"], d["rows"]["loop_gain"]["bound"])
+        lines += ["", f"With every PMOS's gm/gds held to the NMOS's at the same gm/ID, L, VDS and VSB, the least T0 is "
+                  f"{_f(derated['value'])} dB at {derated['corner']}, against {_f(least)} dB with the kit's PMOS model. "
+                  f"{_f(rests)} dB of the {_f(least - d['rows']['loop_gain']['bound'])} dB margin to the loop_gain row rests on "
+                  "the PMOS model's gds alone."]
+    lines += ["", "| corner | T0 as sized (dB) | input length halved (dB) | PMOS gds at NMOS self-gain (dB) |", "|---|---|---|---|"]
+    for name in names:
+        c = corners[name]
+        lines.append(f"| {name} | {_f(c['t0_min_db'])} | {_f(c['halved_t0_min_db'], 1, 'invalid')} | {_f(c['derated_t0_min_db'])} |")
+    lines += ["", "## Ratios to the physical limits", "",
+              "| corner | gm the settling needs (mS) | peak gm/ID of the input device | least current (mA) | opamp current over it | Cs + Cf over the kT/C minimum |",
+              "|---|---|---|---|---|---|"]
+    for name in names:
+        lim = corners[name]["limits"]
+        lines.append(f"| {name} | {lim['gm_needed'] * 1e3:.3f} | {_f(lim['gm_id_peak'])} | {lim['i_min'] * 1e3:.3f} "
+                     f"| {_f(lim['current_ratio'], 2)} | {_f(lim['c_ratio'], 2)} |")
+    lines += ["", "## Stage gain and sub-DAC step", "",
+              "| corner | G^ | 1 - G^/2 | V^da (V) | R(+1) (V) | R(-1) (V) | R_1(+1) = R_2(+1) (V) |", "|---|---|---|---|---|---|---|"]
+    for name in names:
+        c = corners[name]
+        lines.append(f"| {name} | {c['gain']:.6f} | {c['gain_error']:.3e} | {c['vda']:.4f} | {c['r_pos']:.6f} | {c['r_neg']:.6f} "
+                     f"| {c['r1_pos']:.6f} |")
+    lines += ["", "## Supply current", "", "| branch | current (uA) |", "|---|---|"]
+    for branch, value in o["current_ua"].items():
+        lines.append(f"| {branch.replace('_', ' ')} | {value:.1f} |")
+    lines.append(f"| total | {o['supply_ma'] * 1e3:.1f} |")
+    lines += ["", "## Devices", "", "Widths are drawn in fingers of the tables' finger width. Bias at tt, output at mid-window.", "",
+              "| device | type | W (um) | L (um) | fingers | current (uA) | VGS (V) | VDS (V) | gm/ID | gm/gds |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for role, dev in o["devices"].items():
+        b = dev["bias"][names[0]]
+        lines.append(f"| {role} | {dev['kind']} | {dev['w_um']:g} | {dev['l_um']:g} | {dev['ng']} | {dev['current_ua']:.1f} "
+                     f"| {b['vgs']:.3f} | {b['vds']:.3f} | {b['gm_id']:.1f} | {b['gm_gds']:.1f} |")
+    for role, booster in o["boosters"].items():
+        for name, dev in booster["devices"].items():
+            lines.append(f"| booster {role} {name} | {dev['kind']} | {dev['w_um']:g} | {dev['l_um']:g} | {dev['ng']} "
+                         f"| {dev['current_ua']:.1f} | | | | |")
+    lines += [""] + _candidates(d)
+    return "\n".join(lines) + "\n"
+
+
+def _candidates(d):
+    lines = ["## The study", "",
+             "Capacitor rounds (the array grows while the best design still meets the binding rows, until snr_ktc is met):", "",
+             "| round | unit (um) | Cs1 units | Cs + Cf a side (pF) | chosen | supply (mA) | SNR (dB) |", "|---|---|---|---|---|---|---|"]
+    for k, r in enumerate(d["rounds"], 1):
+        c = r["chosen"]
+        chosen = ("none feasible" if c is None else
+                  f"{c['version']}, input gm/ID {c['input_gm_id']:g} L {c['input_l_um']:g}, sources gm/ID {c['source_gm_id']:g}")
+        lines.append(f"| {k} | {r['unit_um']:g} | {r['n_cs1']} | {r['c_side_pf']:.3f} | {chosen} "
+                     f"| {_f(c and c['supply_ma'], 3)} | {_f(c and c['snr_db'], 2)} |")
+    lines += ["", "Candidates of the array that was kept, each at the least current that settles at every corner:", "",
+              "| version | input gm/ID | input L (um) | sources gm/ID | input current (uA) | supply (mA) | least T0 (dB) | settling (% of FS) | SNR (dB) | meets the binding rows |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for c in d["candidates"]:
+        verdict = "yes" if c["feasible"] else f"no: {c['why']}"
+        settle = f"{c['settle_pct_fs']:.2e}" if "settle_pct_fs" in c else "-"
+        lines.append(f"| {c['version']} | {c['input_gm_id']:g} | {c['input_l_um']:g} | {c['source_gm_id']:g} | {_f(c.get('i_in_ua'))} "
+                     f"| {_f(c.get('supply_ma'), 3)} | {_f(c.get('t0_min_db'))} | {settle} | {_f(c.get('snr_db'), 2)} | {verdict} |")
+    return lines + [""]

@@ -1,0 +1,213 @@
+"""Reads what the sizing model needs: the specification's rows and corners, and the design file.
+
+A missing, misspelt or garbled key fails, naming the file and the key.
+"""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import DEFAULT_SPEC, ROOT, CanardError
+
+DEFAULT_LIMITS = ROOT / "signoff" / "stage.limits.toml"
+VERSIONS = ("pmos_input", "nmos_input")
+ROLES = ("tail", "ncasc", "pcasc")
+BOOSTER_ROLES = ("input", "tail", "sink", "source", "ncasc", "pcasc")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    cap: str
+
+
+@dataclass(frozen=True)
+class Specification:
+    path: Path
+    corners: tuple
+    loop_gain_db: float
+    settling_pct_fs: float
+    supply_ma: float
+    snr_db: float
+    ratio_pct: float
+    offset_mv: float
+
+    def corner(self, name):
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        raise CanardError(f"specification {self.path}: no corner {name}")
+
+
+@dataclass(frozen=True)
+class Role:
+    gm_id: float
+    l_um: float
+
+
+@dataclass(frozen=True)
+class Design:
+    path: Path
+    vr: float
+    amplify_ns: float
+    decision_ns: float
+    unit_max_um: float
+    unit_grid_um: float
+    cp_per_unit_ff: float
+    amp_noise_share: float
+    next_stage: float
+    comparators: int
+    comparator_ff: float
+    cmfb_sense_ff: float
+    wire_ff: float
+    versions: tuple
+    input_gm_id: tuple
+    input_l_um: tuple
+    source_gm_id: tuple
+    source_l_um: float
+    output_current: float
+    vds_margin: float
+    t0_margin_db: float
+    settle_margin: float
+    roles: dict
+    booster_roles: dict
+    booster_cmfb: float
+    booster_min_ua: float
+    booster_ugf_ratio: float
+    bias_branches: int
+    bias_branch_ua: float
+
+
+def _read(path, what):
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text()), path
+    except OSError as error:
+        raise CanardError(f"{what} {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CanardError(f"{what} {path}: not TOML ({error})") from None
+
+
+def _number(where, table, key, kind=float, low=None, high=None, low_open=False):
+    if not isinstance(table, dict) or key not in table:
+        raise CanardError(f"{where}: missing key {key}")
+    value = table[key]
+    wrong = isinstance(value, bool) or not isinstance(value, (int, float)) or (kind is int and not isinstance(value, int))
+    if wrong:
+        raise CanardError(f"{where}: {key} = {value!r} is not {'an integer' if kind is int else 'a number'}")
+    if low is not None and (value <= low if low_open else value < low):
+        raise CanardError(f"{where}: {key} = {value!r} must be {'above' if low_open else 'at least'} {low}")
+    if high is not None and value > high:
+        raise CanardError(f"{where}: {key} = {value!r} must be at most {high}")
+    return kind(value)
+
+
+def _numbers(where, table, key, low, high):
+    if not isinstance(table, dict) or key not in table:
+        raise CanardError(f"{where}: missing key {key}")
+    values = table[key]
+    if not isinstance(values, list) or not values:
+        raise CanardError(f"{where}: {key} must be a list of numbers")
+    return tuple(_number(where, {key: value}, key, low=low, high=high) for value in values)
+
+
+def specification(path=None):
+    """The rows the sizing model designs for, and the corners, from a limits file."""
+    table, path = _read(path or DEFAULT_LIMITS, "specification")
+    corners = []
+    for index, entry in enumerate(table.get("corner") or []):
+        where = f"specification {path}: corner {index + 1}"
+        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str) or not isinstance(entry.get("process"), str):
+            raise CanardError(f"{where}: missing key name or process")
+        cap = entry.get("cap", "typ")
+        if cap not in ("typ", "wcs", "bcs"):
+            raise CanardError(f"{where}: cap = {cap!r} is not typ, wcs or bcs")
+        corners.append(Corner(entry["name"], entry["process"], _number(where, entry, "vdd", low=0, low_open=True),
+                              _number(where, entry, "temp", low=-273.15, low_open=True), cap))
+    if not corners:
+        raise CanardError(f"specification {path}: no [[corner]]")
+    rows = {entry.get("name"): entry for entry in table.get("spec") or [] if isinstance(entry, dict)}
+
+    def bound(row, key):
+        if row not in rows:
+            raise CanardError(f"specification {path}: no [[spec]] row {row}")
+        return _number(f"specification {path}: row {row}", rows[row], key)
+
+    return Specification(path=path, corners=tuple(corners), loop_gain_db=bound("loop_gain", "min"),
+                         settling_pct_fs=bound("settling", "max"), supply_ma=bound("supply_current", "max"),
+                         snr_db=bound("snr_ktc", "min"), ratio_pct=bound("cap_ratio_mismatch", "max"),
+                         offset_mv=bound("cmp_offset_zero", "max"))
+
+
+def design(path=None):
+    """The design file's sizing tables: the stage, the array, the load and the opamp's choices."""
+    table, path = _read(path or DEFAULT_SPEC, "design file")
+    known = ("stage", "array", "load", "opamp", "booster", "bias")
+    if extra := sorted(set(table) - set(known)):
+        raise CanardError(f"design file {path}: unknown table [{extra[0]}]")
+    for name in known:
+        if not isinstance(table.get(name), dict):
+            raise CanardError(f"design file {path}: no [{name}] table")
+
+    def where(name):
+        return f"design file {path}: [{name}]"
+
+    def expect(name, keys):
+        if extra := sorted(set(table[name]) - set(keys)):
+            raise CanardError(f"{where(name)}: unknown key {name}.{extra[0]}")
+
+    def role(section, name):
+        entry = table[section].get(name)
+        if not isinstance(entry, dict):
+            raise CanardError(f"{where(section)}: missing key {name} (a table of gm_id and l_um)")
+        here = f"{where(section)} {name}"
+        if extra := sorted(set(entry) - {"gm_id", "l_um"}):
+            raise CanardError(f"{here}: unknown key {extra[0]}")
+        return Role(_number(here, entry, "gm_id", low=1, high=30), _number(here, entry, "l_um", low=0.13, high=4.0))
+
+    stage, array, load, opamp, booster, bias = (table[name] for name in ("stage", "array", "load", "opamp", "booster", "bias"))
+    expect("stage", ("vr", "amplify_ns", "decision_ns"))
+    expect("array", ("unit_max_um", "unit_grid_um", "cp_per_unit_ff", "amp_noise_share"))
+    expect("load", ("next_stage", "comparators", "comparator_ff", "cmfb_sense_ff", "wire_ff"))
+    expect("opamp", ("versions", "input_gm_id", "input_l_um", "source_gm_id", "source_l_um", "output_current",
+                     "vds_margin", "t0_margin_db", "settle_margin") + ROLES)
+    expect("booster", BOOSTER_ROLES + ("cmfb", "min_ua", "ugf_ratio"))
+    expect("bias", ("branches", "branch_ua"))
+    versions = opamp.get("versions")
+    if not isinstance(versions, list) or not versions or any(v not in VERSIONS for v in versions):
+        raise CanardError(f"{where('opamp')}: versions = {versions!r} must list {' and/or '.join(VERSIONS)}")
+    amplify = _number(where("stage"), stage, "amplify_ns", low=0, low_open=True)
+    return Design(
+        path=path,
+        vr=_number(where("stage"), stage, "vr", low=0, low_open=True),
+        amplify_ns=amplify,
+        decision_ns=_number(where("stage"), stage, "decision_ns", low=0, high=amplify),
+        unit_max_um=_number(where("array"), array, "unit_max_um", low=0, low_open=True),
+        unit_grid_um=_number(where("array"), array, "unit_grid_um", low=0.005),
+        cp_per_unit_ff=_number(where("array"), array, "cp_per_unit_ff", low=0),
+        amp_noise_share=_number(where("array"), array, "amp_noise_share", low=0, high=0.95),
+        next_stage=_number(where("load"), load, "next_stage", low=0),
+        comparators=_number(where("load"), load, "comparators", kind=int, low=0),
+        comparator_ff=_number(where("load"), load, "comparator_ff", low=0),
+        cmfb_sense_ff=_number(where("load"), load, "cmfb_sense_ff", low=0),
+        wire_ff=_number(where("load"), load, "wire_ff", low=0),
+        versions=tuple(versions),
+        input_gm_id=_numbers(where("opamp"), opamp, "input_gm_id", 1, 30),
+        input_l_um=_numbers(where("opamp"), opamp, "input_l_um", 0.13, 4.0),
+        source_gm_id=_numbers(where("opamp"), opamp, "source_gm_id", 1, 30),
+        source_l_um=_number(where("opamp"), opamp, "source_l_um", low=0.13, high=4.0),
+        output_current=_number(where("opamp"), opamp, "output_current", low=1.0, high=4.0),
+        vds_margin=_number(where("opamp"), opamp, "vds_margin", low=0, high=0.3),
+        t0_margin_db=_number(where("opamp"), opamp, "t0_margin_db", low=0),
+        settle_margin=_number(where("opamp"), opamp, "settle_margin", low=1),
+        roles={name: role("opamp", name) for name in ROLES},
+        booster_roles={name: role("booster", name) for name in BOOSTER_ROLES},
+        booster_cmfb=_number(where("booster"), booster, "cmfb", low=0),
+        booster_min_ua=_number(where("booster"), booster, "min_ua", low=0, low_open=True),
+        booster_ugf_ratio=_number(where("booster"), booster, "ugf_ratio", low=1),
+        bias_branches=_number(where("bias"), bias, "branches", kind=int, low=0),
+        bias_branch_ua=_number(where("bias"), bias, "branch_ua", low=0),
+    )

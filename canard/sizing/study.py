@@ -1,0 +1,411 @@
+"""The sizing study: capacitors from kT/C and mismatch, then the opamp, PMOS-input against
+NMOS-input, each sized for the least current that settles, and judged at every corner."""
+
+import hashlib
+import math
+import multiprocessing
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from .. import CanardError
+from ..gmid.sweep import workers
+from . import opamp, stage
+from .spec import Role
+
+CMP_OFFSETS = 2  # a wrong decision moves the residue by twice the offset row's bound
+I_LOW, I_HIGH = 5e-6, 800e-6
+BISECTIONS = 8
+ROUNDS = 4
+SHRINK = 0.6
+
+
+def noise_budget(spec, design):
+    """Full-scale sine power (+-0.75 Vr) and the noise power (V2) that snr_ktc allows."""
+    signal = (0.75 * design.vr) ** 2 / 2
+    return signal, signal / 10 ** (spec.snr_db / 10)
+
+
+def residue_swing(spec, design):
+    """Largest residue, differential: half of Vr plus twice the comparator offset bound."""
+    return 0.5 * design.vr + CMP_OFFSETS * spec.offset_mv * 1e-3
+
+
+class Study:
+    def __init__(self, spec, design, tables, jobs=None):
+        self.spec, self.design, self.tables = spec, design, tables
+        self.jobs = max(1, min(jobs or workers(), workers()))
+        self.margin = design.vds_margin
+        self.swing = residue_swing(spec, design)
+        self.full_scale = design.vr
+        self.settle_time = (design.amplify_ns - design.decision_ns) * 1e-9
+        self.settle_limit = spec.settling_pct_fs / 100 * self.full_scale
+        self.step = 2 * self.swing
+        self.signal, self.noise_allowed = noise_budget(spec, design)
+
+    # capacitors
+
+    def capacitors(self, scale=1.0):
+        """The array for scale times the capacitance at which sampled noise takes (1 - amp_noise_share)
+        of the noise that snr_ktc allows, at the worst corner, and for cap_ratio_mismatch."""
+        need = 0.0
+        budget = (1 - self.design.amp_noise_share) * self.noise_allowed
+        for corner in self.spec.corners:
+            spread = stage.mim(corner.cap).carea / stage.mim("typ").carea
+            need = max(need, 2 * stage.BOLTZMANN * (corner.temp + 273.15) / budget / spread)
+        sigma_allowed = self.spec.ratio_pct / 3 / 100
+        min_area = 2 * (stage.mim("typ").sigma_unit / sigma_allowed) ** 2
+        return stage.size_array(need * scale, self.design.unit_max_um, self.design.unit_grid_um, min_area), need * scale
+
+    def caps_at(self, array, corner):
+        model = stage.mim(corner.cap)
+        unit = model.unit(array.unit_um, corner.temp)
+        cs, cf = unit * array.units_cs, unit * array.n_cf
+        cp = self.design.cp_per_unit_ff * 1e-15 * (array.units_cs + array.n_cf)
+        d = self.design
+        external = d.next_stage * (cs + cf) + (d.comparators * d.comparator_ff + d.cmfb_sense_ff + d.wire_ff) * 1e-15
+        return {"unit": unit, "cs": cs, "cf": cf, "cp_array": cp, "c_external": external}
+
+    # the opamp
+
+    def build_amp(self, version, i_in, input_role, source_gm_id):
+        d = self.design
+        sources = Role(source_gm_id, d.source_l_um)
+        roles = dict(d.roles, sink=sources, source=sources)
+        devices = opamp.size(version, i_in, d.output_current * i_in, input_role, roles, self.tables)
+        return opamp.Amp(version, devices, i_in, d.output_current * i_in, boosters={}, cmfb_share=0.0)
+
+    def add_boosters(self, amp, array):
+        """A booster on each cascode pair, its unity-gain frequency ugf_ratio times the loop's closed-loop
+        bandwidth at the slowest corner (it must stay under the fold node's pole, which the report shows)."""
+        d = self.design
+        worst = self._slowest_corner()
+        caps = self.caps_at(array, worst)
+        vout = sum(opamp.output_window(amp, self.tables, worst, self.margin)) / 2
+        vicm = self.input_cm(amp)
+        op, nodes = opamp.operating_point(amp, self.tables, worst, vout, vicm, self.margin)
+        cp = caps["cp_array"] + op["input"]["cgg"]
+        beta = caps["cf"] / (caps["cs"] + caps["cf"] + cp)
+        c_out = caps["c_external"] + caps["cf"] * (1 - beta) + op["ncasc"]["cdb"] + op["pcasc"]["cdb"]
+        target = d.booster_ugf_ratio * beta * op["input"]["gm"] / c_out
+        gm_id = d.booster_roles["input"].gm_id
+        boosters = {}
+        for role in ("ncasc", "pcasc"):
+            i_b = d.booster_min_ua * 1e-6
+            for _ in range(3):
+                c_gate = op[role]["cgg"] + self._booster_self_cap(self._booster(role, i_b))
+                i_b = max(target * c_gate / gm_id, d.booster_min_ua * 1e-6)
+            boosters[role] = self._booster(role, i_b)
+        return replace(amp, boosters=boosters, cmfb_share=0.0)
+
+    def _booster(self, role, i_b):
+        d = self.design
+        version = opamp.BOOSTER_VERSION[role]
+        roles = {name: d.booster_roles[name] for name in ("tail", "sink", "source", "ncasc", "pcasc")}
+        # a booster's output sits near the rail opposite its input: only its fold side is cascoded
+        cascodes = ("ncasc",) if version == "pmos_input" else ("pcasc",)
+        devices = opamp.size(version, i_b, i_b, d.booster_roles["input"], roles, self.tables, cascodes=cascodes)
+        return opamp.Amp(version, devices, i_b, i_b, cmfb_share=d.booster_cmfb, cascodes=cascodes)
+
+    def _booster_self_cap(self, booster):
+        d = booster.devices
+        tt = self.spec.corner("tt") if any(c.name == "tt" for c in self.spec.corners) else self.spec.corners[0]
+        at_output = [r for r in ("ncasc", "pcasc") if r in d]
+        at_output += ["sink" if "ncasc" not in d else "source"]
+        op = {role: opamp.bias(d[role], self.tables, tt, 0.25, 0.0) for role in at_output}
+        return sum(op[r]["cdb"] + op[r]["cgd"] for r in op)
+
+    def _slowest_corner(self):
+        for corner in self.spec.corners:
+            if corner.name == "ss_hot":
+                return corner
+        return min(self.spec.corners, key=lambda c: c.vdd)
+
+    def input_cm(self, amp):
+        """One input common mode for every corner: the middle of the range that all of them allow."""
+        low, high = -1.0, 10.0
+        for corner in self.spec.corners:
+            vicm = 0.2 if amp.version == "pmos_input" else 0.7
+            for _ in range(2):
+                lo, hi = opamp.input_range(amp, self.tables, corner, self.margin, vicm)
+                vicm = (lo + hi) / 2
+            low, high = max(low, lo), min(high, hi)
+        if low > high:
+            raise CanardError(f"{amp.version}: no input common mode keeps the input pair and tail in saturation "
+                              f"at every corner ({low:.3f} V over {high:.3f} V)")
+        return (low + high) / 2
+
+    def corner_figures(self, amp, array, corner, vicm, derate=False, settle=True, noise=True, loop=True):
+        """Loop gain over the output range, settling of the largest step and output noise at one corner."""
+        caps = self.caps_at(array, corner)
+        low, high = opamp.output_window(amp, self.tables, corner, self.margin)
+        vocm = (low + high) / 2
+        halves = {}
+        for name, vout in (("low", vocm - self.swing / 2), ("mid", vocm), ("high", vocm + self.swing / 2)):
+            op, nodes = opamp.operating_point(amp, self.tables, corner, vout, vicm, self.margin, derate)
+            loads = opamp.booster_loads(amp, self.tables, corner, op, nodes, self.margin, derate)
+            cp = caps["cp_array"] + op["input"]["cgg"]
+            net = opamp.network(amp, op, loads, caps["cs"], caps["cf"], caps["cp_array"], caps["c_external"])
+            if loop or name == "mid":
+                t0, ugf, pm = opamp.loop_figures(net)
+            else:
+                t0 = ugf = pm = None
+            halves[name] = {"op": op, "nodes": nodes, "loads": loads, "net": net, "t0": t0, "ugf": ugf, "pm": pm, "cp": cp}
+        mid = halves["mid"]
+        beta = caps["cf"] / (caps["cs"] + caps["cf"] + mid["cp"])
+        t0_swing = (halves["low"]["t0"] + halves["high"]["t0"]) / 2 if loop else mid["t0"]
+        out = {
+            "corner": corner.name, "vocm": vocm, "window": (low, high), "vicm": vicm,
+            "t0_db": {"-swing": _db(t0_swing), "0": _db(mid["t0"]), "+swing": _db(t0_swing)},
+            "t0_min_db": _db(min(t0_swing, mid["t0"])),
+            "ugf_hz": mid["ugf"], "pm_deg": mid["pm"], "beta": beta, "cp": mid["cp"], "caps": caps,
+            "a0_db": _db(min(t0_swing, mid["t0"]) / beta), "halves": halves,
+        }
+        if settle:
+            out.update(self.settling(amp, halves, beta, caps))
+        if noise:
+            out.update(self.noise(mid["net"], caps, corner, beta))
+        return out
+
+    def settling(self, amp, halves, beta, caps):
+        """Slewing, then linear settling of the half circuit at each end of the swing; the worse end counts.
+
+        The same step with boosters a thousand times faster (same DC gain) leaves out the doublet, and the
+        difference is the doublet's tail.
+        """
+        worst = None
+        for name in ("low", "high"):
+            half = halves[name]
+            op = half["op"]
+            errors, per_volt, x_per_volt = opamp.step_error(half["net"], [self.settle_time])
+            fast = {role: dict(load, gm=load["gm"] * 1e3, g=load["g"] * 1e3) for role, load in half["loads"].items()}
+            no_doublet = opamp.network(amp, op, fast, caps["cs"], caps["cf"], caps["cp_array"], caps["c_external"])
+            c_out = (caps["c_external"] + caps["cf"] * (1 - beta) + op["ncasc"]["cdb"] + op["pcasc"]["cdb"]
+                     + op["ncasc"]["cgd"] + op["pcasc"]["cgd"])
+            slew_rate = 2 * min(amp.i_in, amp.i_out) / c_out
+            linear_in = 2 / op["input"]["gm_id"]
+            x_step = abs(x_per_volt / per_volt) * self.step
+            if x_step > linear_in:
+                linear_out = linear_in / abs(x_per_volt / per_volt)
+                slew = (self.step - linear_out) / slew_rate
+            else:
+                linear_out, slew = self.step, 0.0
+            remaining = [max(self.settle_time - slew, 0.0)]
+            error = linear_out * opamp.step_error(half["net"], remaining)[0][0]
+            error_no_doublet = linear_out * opamp.step_error(no_doublet, remaining)[0][0]
+            figures = {"settle_error_v": float(error), "doublet_v": float(error - error_no_doublet),
+                       "slew_ns": float(slew) * 1e9, "c_out": c_out,
+                       "slew_v_per_ns": slew_rate * 1e-9,
+                       "tau_ns": 1e9 / (2 * math.pi * half["ugf"]) if half["ugf"] else None}
+            if worst is None or error > worst["settle_error_v"]:
+                worst = figures
+        worst["settle_pct_fs"] = 100 * worst["settle_error_v"] / self.full_scale
+        return worst
+
+    def noise(self, net, caps, corner, beta):
+        sampled = stage.sampled_noise(caps["cs"], caps["cf"], corner.temp)
+        amplify_out = 2 * opamp.output_noise(net)
+        gain = (caps["cs"] + caps["cf"]) / caps["cf"]
+        amplify = amplify_out / gain ** 2
+        total = sampled + amplify
+        return {"noise_sampled_v2": sampled, "noise_amplify_v2": amplify, "noise_uv": 1e6 * math.sqrt(total),
+                "snr_db": 10 * math.log10(self.signal / total)}
+
+    def least_current(self, version, input_role, source_gm_id, array):
+        """The least input-branch current at which the largest step settles at every corner."""
+        def meets(i_in):
+            amp = self.add_boosters(self.build_amp(version, i_in, input_role, source_gm_id), array)
+            vicm = self.input_cm(amp)
+            for corner in self.spec.corners:
+                figures = self.corner_figures(amp, array, corner, vicm, noise=False, loop=False)
+                if figures["settle_error_v"] > self.settle_limit / self.design.settle_margin:
+                    return False
+            return True
+
+        low, high = I_LOW, I_HIGH
+        if not _safe(meets, high):
+            return None
+        for _ in range(BISECTIONS):
+            middle = math.sqrt(low * high)
+            if _safe(meets, middle):
+                high = middle
+            else:
+                low = middle
+        return high
+
+    def candidate(self, version, gm_id, l_um, source_gm_id, array):
+        input_role = Role(gm_id, l_um)
+        record = {"version": version, "input_gm_id": gm_id, "input_l_um": l_um, "source_gm_id": source_gm_id}
+        i_in = self.least_current(version, input_role, source_gm_id, array)
+        if i_in is None:
+            return dict(record, feasible=False, why="settling: no current up to the study's ceiling settles every corner")
+        amp = self.add_boosters(self.build_amp(version, i_in, input_role, source_gm_id), array)
+        return self.judge(amp, array, record)
+
+    def judge(self, amp, array, record):
+        vicm = self.input_cm(amp)
+        corners = {c.name: self.corner_figures(amp, array, c, vicm) for c in self.spec.corners}
+        current = amp.supply_current() + self.design.bias_branches * self.design.bias_branch_ua * 1e-6
+        t0_min = min(f["t0_min_db"] for f in corners.values())
+        settle = max(f["settle_pct_fs"] for f in corners.values())
+        snr = min(f["snr_db"] for f in corners.values())
+        why = []
+        if t0_min < self.spec.loop_gain_db + self.design.t0_margin_db:
+            why.append(f"loop_gain: T0 {t0_min:.1f} dB under {self.spec.loop_gain_db:g} dB plus the "
+                       f"{self.design.t0_margin_db:g} dB design margin")
+        if settle > self.spec.settling_pct_fs / self.design.settle_margin:
+            why.append(f"settling: {settle:.4f} % of FS over {self.spec.settling_pct_fs:g} % / {self.design.settle_margin:g}")
+        if current * 1e3 > self.spec.supply_ma:
+            why.append(f"supply_current: {current * 1e3:.3f} mA over {self.spec.supply_ma:g} mA")
+        record.update({"amp": amp, "vicm": vicm, "corners": corners, "current": current, "t0_min_db": t0_min,
+                       "settle_pct_fs": settle, "snr_db": snr, "feasible": not why, "why": "; ".join(why)})
+        return record
+
+    def run(self):
+        """Opamp searches at growing capacitance: the largest array whose best design still meets the
+        binding rows, until snr_ktc is met; a search a round."""
+        rounds, best = [], None
+        scale, feasible, infeasible = 1.0, None, None
+        for _ in range(ROUNDS):
+            array, c_needed = self.capacitors(scale)
+            candidates = self.candidates(array)
+            chosen = pick(candidates, self.spec.snr_db)
+            rounds.append({"scale": scale, "array": array, "c_needed": c_needed, "candidates": candidates,
+                           "chosen": chosen})
+            if chosen is None:
+                infeasible = scale
+                if feasible is None and len(rounds) > 1:
+                    break
+                scale = scale * SHRINK if feasible is None else math.sqrt(feasible * scale)
+                continue
+            if best is None or chosen["snr_db"] > best["chosen"]["snr_db"]:
+                best = rounds[-1]
+            if chosen["snr_db"] >= self.spec.snr_db:
+                break
+            feasible = scale
+            shortfall = 10 ** ((self.spec.snr_db - chosen["snr_db"]) / 10)
+            scale = scale * shortfall * 1.02 if infeasible is None else math.sqrt(scale * infeasible)
+        final = best or rounds[-1]
+        result = {"array": final["array"], "c_needed": final["c_needed"], "rounds": rounds,
+                  "candidates": final["candidates"], "chosen": final["chosen"]}
+        if final["chosen"] is not None:
+            result["halved"] = self.halved(final["chosen"], final["array"])
+            # the fault's outcome where it can be run: the best feasible candidate whose halved pair stays in the kit
+            l_min = float(self.tables("nmos", "tt").axes["l_um"][0])
+            runnable = [c for c in final["candidates"] if c["feasible"] and c["input_l_um"] / 2 >= l_min - 1e-9]
+            if runnable and not result["halved"]["valid"]:
+                other = min(runnable, key=lambda c: c["current"])
+                result["halved_runnable"] = dict(self.halved(other, final["array"]), version=other["version"],
+                                                 input_gm_id=other["input_gm_id"], input_l_um=other["input_l_um"],
+                                                 t0_as_sized={n: f["t0_min_db"] for n, f in other["corners"].items()})
+            result["derated"] = self.derated(final["chosen"], final["array"])
+            result["limits"] = self.physical_limits(final["chosen"], final["array"])
+        return result
+
+    def candidates(self, array):
+        """Every candidate of the design file's grid at this array, in the grid's order; the candidates
+        are independent, so they run in a pool of at most the cores this process may use."""
+        grid = [(v, g, l, s) for v in self.design.versions for g in self.design.input_gm_id
+                for l in self.design.input_l_um for s in self.design.source_gm_id]
+        if self.jobs == 1 or len(grid) == 1:
+            return [self.candidate(*point, array) for point in grid]
+        global _WORK
+        _WORK = (self, array)
+        with ProcessPoolExecutor(self.jobs, mp_context=multiprocessing.get_context("fork")) as pool:
+            return list(pool.map(_candidate, grid))
+
+    def halved(self, chosen, array):
+        amp = chosen["amp"]
+        l_half = amp.devices["input"].l_um / 2
+        l_min = float(self.tables(amp.devices["input"].kind, "tt").axes["l_um"][0])
+        if l_half < l_min - 1e-9:
+            return {"l_um": l_half, "valid": False,
+                    "why": f"{l_half:g} um lies under the kit's shortest length, {l_min:g} um: the fault run is invalid"}
+        halved = replace(amp, devices=dict(amp.devices, input=replace(amp.devices["input"], l_um=l_half)))
+        vicm = chosen["vicm"]
+        corners = {}
+        for corner in self.spec.corners:
+            try:
+                figures = self.corner_figures(halved, array, corner, vicm, settle=False, noise=False)
+                corners[corner.name] = figures["t0_min_db"]
+            except CanardError as error:
+                corners[corner.name] = str(error)
+        return {"l_um": l_half, "valid": True, "t0_min_db": corners}
+
+    def derated(self, chosen, array):
+        corners = {}
+        for corner in self.spec.corners:
+            try:
+                figures = self.corner_figures(chosen["amp"], array, corner, chosen["vicm"], derate=True, settle=False,
+                                              noise=False)
+                corners[corner.name] = figures["t0_min_db"]
+            except CanardError as error:
+                corners[corner.name] = str(error)
+        return corners
+
+    def physical_limits(self, chosen, array):
+        """Opamp current over the gm-limited least current for the settling, and capacitance over kT/C."""
+        out = {}
+        for corner in self.spec.corners:
+            figures = chosen["corners"][corner.name]
+            caps, beta = figures["caps"], figures["beta"]
+            c_out = figures["c_out"]
+            constants = math.log(self.step / self.settle_limit)
+            gm_needed = constants * c_out / (beta * self.settle_time)
+            table = self.tables(chosen["amp"].devices["input"].kind, corner.name)
+            l_um = chosen["amp"].devices["input"].l_um
+            k = int(np.argmin(np.abs(table.axes["vds"] - 0.3)))
+            il = int(np.argmin(np.abs(table.axes["l_um"] - l_um)))
+            peak = float(np.nanmax(table.data["gm_id"][il, 0, k]))
+            i_min = 2 * gm_needed / peak
+            c_min = 2 * stage.BOLTZMANN * (corner.temp + 273.15) / self.noise_allowed
+            out[corner.name] = {"gm_needed": gm_needed, "gm_id_peak": peak, "i_min": i_min,
+                                "current_ratio": chosen["current"] / i_min, "c_ktc_min": c_min,
+                                "c_ratio": (caps["cs"] + caps["cf"]) / c_min}
+        return out
+
+
+_WORK = None
+
+
+def _candidate(point):
+    work, array = _WORK
+    return work.candidate(*point, array)
+
+
+def pick(candidates, snr_db):
+    """Among the candidates that meet the binding rows: the least current of those that meet snr_ktc,
+    or the best SNR if none does; None if no candidate meets the binding rows."""
+    feasible = [c for c in candidates if c["feasible"]]
+    if not feasible:
+        return None
+    meeting = [c for c in feasible if c["snr_db"] >= snr_db]
+    if meeting:
+        return min(meeting, key=lambda c: c["current"])
+    return max(feasible, key=lambda c: c["snr_db"])
+
+
+def worst(values, sense):
+    """(key, value) of the worst entry: sense 'min' for a lower bound, 'max' for an upper one."""
+    if not values:
+        raise CanardError("no value to judge")
+    chooser = min if sense == "min" else max
+    key = chooser(values, key=lambda k: values[k])
+    return key, values[key]
+
+
+def _db(value):
+    return 20 * math.log10(value)
+
+
+def _safe(function, *args):
+    try:
+        return function(*args)
+    except CanardError:
+        return False
+
+
+def file_hash(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]

@@ -1,0 +1,387 @@
+"""The sizing model against hand values and a second simulation, limits just past, and inputs it must refuse.
+
+The opamp cases read the gm/ID tables in build/gmid (make test builds them first); a missing
+table fails, naming make gmid.
+"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from canard import CanardError
+from canard.sizing import opamp, spec, stage, study
+from canard.sizing.spec import Role
+from conftest import CASES, ROOT, need_tools
+
+GMID = ROOT / "build" / "gmid"
+ONE_CANDIDATE = {"versions": '["nmos_input"]', "input_gm_id": "[18]", "input_l_um": "[0.13]", "source_gm_id": "[18]"}
+
+
+@pytest.fixture(scope="module")
+def tables():
+    return opamp.Tables(GMID)
+
+
+@pytest.fixture(scope="module")
+def specification():
+    return spec.specification()
+
+
+@pytest.fixture(scope="module")
+def design():
+    return spec.design()
+
+
+@pytest.fixture(scope="module")
+def judged(specification, design, tables):
+    """One candidate of the default design file, judged at every corner."""
+    work = study.Study(specification, design, tables)
+    array, _ = work.capacitors()
+    return work, array, work.candidate("nmos_input", 18, 0.13, 18, array)
+
+
+def design_text(**changes):
+    text = (ROOT / "spec" / "stage.toml").read_text()
+    for key, value in changes.items():
+        text, count = re.subn(rf"(?m)^{key} = .*$", f"{key} = {value}", text)
+        assert count == 1, key
+    return text
+
+
+# stage formulas against hand values
+
+def test_realised_gain_against_hand_value():
+    assert stage.realised_gain(1e-12, 1e-12, 0.2e-12, 1000) == pytest.approx(2 / (1 + 2.2 / 1000), rel=1e-12)
+
+
+def test_dropping_cp_changes_the_gain_by_its_hand_value():
+    with_cp = stage.realised_gain(1e-12, 1e-12, 0.2e-12, 1000)
+    without = stage.realised_gain(1e-12, 1e-12, 0.0, 1000)
+    assert without - with_cp == pytest.approx(2 / (1 + 2.0 / 1000) - 2 / (1 + 2.2 / 1000), rel=1e-9)
+    assert without - with_cp == pytest.approx(3.98e-4, rel=1e-2)
+
+
+def test_dac_step_and_residues_against_hand_values():
+    step = stage.dac_step(0.6, 1e-12, 1e-12)
+    assert step == pytest.approx(0.3)
+    gain = stage.realised_gain(1e-12, 1e-12, 0.2e-12, 1000)
+    assert stage.residue_step(gain, step, 1) == pytest.approx(0.3 * 2 / 1.0022)
+    assert stage.residue_step(gain, step, -1) == pytest.approx(-0.3 * 2 / 1.0022)
+    assert stage.residue_step(gain, step, 0) == 0
+    # fragments of unequal halves, so that a swapped Cs_i would show
+    assert stage.fragment_step(0.6, 0.25e-12, 1e-12) == pytest.approx(0.15)
+    assert stage.fragment_step(0.6, 0.75e-12, 1e-12) == pytest.approx(0.45)
+
+
+def test_feedback_factor_and_sampled_noise_against_hand_values():
+    assert stage.feedback_factor(1e-12, 1e-12, 0.2e-12) == pytest.approx(1 / 2.2)
+    # 2kT/C at 27 C on 1 pF a side: 2 x 1.380649e-23 x 300.15 / 1e-12
+    assert stage.sampled_noise(0.5e-12, 0.5e-12, 27) == pytest.approx(8.288e-9, rel=1e-3)
+
+
+def test_mim_model_is_the_kits():
+    typ, wcs, bcs = (stage.mim(c) for c in ("typ", "wcs", "bcs"))
+    assert typ.unit(10.8) == pytest.approx(176.688e-15, rel=1e-9)   # 1.5 fF/um2 x 116.64 + 0.04 fF/um x 43.2
+    assert wcs.unit(10.8) - typ.unit(10.8) == pytest.approx(0.1 * 1.5e-15 * 116.64, rel=1e-9)
+    assert typ.unit(10.8) - bcs.unit(10.8) == pytest.approx(0.1 * 1.5e-15 * 116.64, rel=1e-9)
+    assert typ.sigma_unit == 0.01
+    assert typ.side_for(typ.unit(10.8)) == pytest.approx(10.8)
+
+
+def test_ratio_sigma_against_hand_value():
+    # 1 % x sqrt(1/(8 x 116.64) + 1/(8 x 116.64)), the figure of the drawn 4/4/8 array at 10.8 um
+    assert stage.ratio_sigma_pct(8, 8, 116.64, 0.01) == pytest.approx(0.0463, abs=1e-4)
+
+
+def test_array_counts_and_unit():
+    array = stage.size_array(3.4e-12, 12.0, 0.1)
+    assert (array.n_cs1, array.n_cs2, array.n_cf) == (4, 4, 8)
+    assert stage.mim("typ").unit(array.unit_um) * 16 >= 3.4e-12
+    assert stage.mim("typ").unit(array.unit_um - 0.1) * 16 < 3.4e-12
+
+
+def test_array_unit_is_never_below_the_kit_minimum():
+    assert stage.size_array(1e-15, 12.0, 0.005).unit_um == pytest.approx(1.14)
+    with pytest.raises(CanardError, match="under the kit's smallest"):
+        stage.size_array(1e-12, 1.135, 0.005)
+
+
+def test_array_count_grows_just_past_the_largest_unit():
+    fits = 16 * stage.mim("typ").unit(12.0)
+    assert stage.size_array(fits, 12.0, 0.1).n_cs1 == 4
+    assert stage.size_array(fits * 1.001, 12.0, 0.1).n_cs1 == 5
+
+
+def test_array_meets_the_mismatch_area():
+    array = stage.size_array(1e-15, 12.0, 0.1, min_area_um2=450.0)
+    assert 2 * array.n_cs1 * array.unit_um ** 2 >= 450.0
+    assert stage.ratio_sigma_pct(2 * array.n_cs1, array.n_cf, array.unit_um ** 2, 0.01) <= 0.2 / 3
+
+
+# the worst corner, in both orders
+
+@pytest.mark.parametrize("values, sense, expect", [
+    ({"tt": 70.0, "ss_hot": 65.0}, "min", ("ss_hot", 65.0)),
+    ({"ss_hot": 65.0, "tt": 70.0}, "min", ("ss_hot", 65.0)),
+    ({"tt": 0.01, "ss_hot": 0.02}, "max", ("ss_hot", 0.02)),
+    ({"ss_hot": 0.02, "tt": 0.01}, "max", ("ss_hot", 0.02)),
+])
+def test_worst_corner_in_either_order(values, sense, expect):
+    assert study.worst(values, sense) == expect
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(CanardError, match="no value"):
+        study.worst({}, "min")
+
+
+# the small-signal network against hand values
+
+def single_pole(gm=1e-3, g_out=1e-6, cs=1e-12, cf=1e-12, cp=0.0, c_load=1e-12):
+    """A transconductor gm with output conductance g_out in the feedback network: nodes x and o only."""
+    G, C = np.zeros((opamp.NODES, opamp.NODES)), np.zeros((opamp.NODES, opamp.NODES))
+    G[opamp.O, opamp.X] += gm
+    G[opamp.O, opamp.O] += g_out
+    for node in (opamp.F, opamp.Q, opamp.GN, opamp.GP):
+        G[node, node], C[node, node] = 1.0, 1e-15
+    opamp._stamp_cap(C, opamp.X, None, cs + cp)
+    opamp._stamp_cap(C, opamp.X, opamp.O, cf)
+    opamp._stamp_cap(C, opamp.O, None, c_load)
+    return opamp.Network(G, C, cs, gm, opamp.O, [(opamp.O, None, 4e-24)])
+
+
+def test_loop_gain_of_a_single_pole_network_against_hand_value():
+    net = single_pole()
+    t0, ugf, margin = opamp.loop_figures(net)
+    beta = 1 / 2
+    assert t0 == pytest.approx(1e-3 / 1e-6 * beta, rel=1e-3)
+    # the output sees C_load plus Cf in series with Cs: 1.5 pF; loop unity gain beta gm / C
+    assert ugf == pytest.approx(beta * 1e-3 / 1.5e-12 / (2 * math.pi), rel=0.02)
+    assert margin == pytest.approx(90, abs=3)
+
+
+def test_step_error_of_a_single_pole_network_against_hand_value():
+    net = single_pole()
+    tau = 1.5e-12 / (0.5 * 1e-3)
+    errors, per_volt, _ = opamp.step_error(net, [3 * tau, 6 * tau])
+    # settles to -Cs/Cf / (1 + 1/T0) per volt; at t = 0+ the capacitive divider puts the output at
+    # +1/3 per volt (Cs = Cf = C_load), so the error starts at 4/3 of the final value and decays with tau
+    assert per_volt == pytest.approx(-1 / (1 + 2 / 1000), rel=1e-6)
+    assert errors[0] == pytest.approx(4 / 3 * math.exp(-3), rel=0.02)
+    assert errors[1] == pytest.approx(4 / 3 * math.exp(-6), rel=0.02)
+
+
+def test_output_noise_of_a_single_pole_network_against_hand_value():
+    net = single_pole()
+    # a current noise S at the output: S/gm2 input-referred, times (1/beta)^2, over pi/2 times the loop's bandwidth
+    bandwidth = 0.5 * 1e-3 / 1.5e-12 / (2 * math.pi)
+    hand = 4e-24 / 1e-6 * 4 * math.pi / 2 * bandwidth
+    assert opamp.output_noise(net) == pytest.approx(hand, rel=0.03)
+
+
+def test_expm_against_the_exponential_of_a_diagonal():
+    a = np.diag([-1.0, -50.0, -2e3])
+    assert np.allclose(opamp.expm(a * 0.01), np.diag(np.exp(np.diag(a) * 0.01)), rtol=1e-10, atol=1e-300)
+
+
+# the opamp model
+
+def test_t0_against_the_hand_formula(judged):
+    work, array, candidate = judged
+    figures = candidate["corners"]["ss_hot"]
+    half = figures["halves"]["mid"]
+    op, loads, caps = half["op"], half["loads"], figures["caps"]
+
+    def looking_in(role, g_source, boost):
+        casc = op[role]
+        return casc["gds"] * g_source / (g_source + casc["gm"] * (1 + boost) + casc["gds"])
+
+    fold_n = op["sink"]["gds"]
+    fold_p = op["source"]["gds"] + op["input"]["gds"]
+    g_out = looking_in("ncasc", fold_n, loads["ncasc"]["gain"]) + looking_in("pcasc", fold_p, loads["pcasc"]["gain"])
+    inp = op["input"]
+    beta = caps["cf"] / (caps["cs"] + caps["cf"] + caps["cp_array"] + inp["cgg"])
+    hand = op["input"]["gm"] / g_out * beta
+    assert half["t0"] == pytest.approx(hand, rel=0.03)
+
+
+def test_supply_current_is_the_sum_of_the_branches(judged, design):
+    _, _, candidate = judged
+    amp = candidate["amp"]
+    branches = 2 * amp.i_in + 2 * amp.i_out
+    for booster in amp.boosters.values():
+        branches += (2 * booster.i_in + 2 * booster.i_out) * (1 + design.booster_cmfb)
+    branches += design.bias_branches * design.bias_branch_ua * 1e-6
+    assert candidate["current"] == pytest.approx(branches, rel=1e-12)
+
+
+def test_current_limit_just_past_the_models_need(judged, specification, design, tables):
+    work, array, candidate = judged
+    need = candidate["current"] * 1e3
+    for bound, feasible in ((need * 1.001, True), (need * 0.999, False)):
+        tight = study.Study(replace(specification, supply_ma=bound), design, tables)
+        record = tight.judge(candidate["amp"], array, {})
+        assert record["feasible"] is feasible
+        assert ("supply_current" in record["why"]) is not feasible
+
+
+def test_loop_gain_limit_just_past_the_models_figure(judged, specification, design, tables):
+    work, array, candidate = judged
+    least = candidate["t0_min_db"] - design.t0_margin_db
+    for bound, feasible in ((least - 0.01, True), (least + 0.01, False)):
+        tight = study.Study(replace(specification, loop_gain_db=bound), design, tables)
+        assert tight.judge(candidate["amp"], array, {})["feasible"] is feasible
+
+
+def test_halving_below_the_kits_shortest_length_is_invalid(judged):
+    work, array, candidate = judged
+    halved = work.halved(candidate, array)
+    assert halved["valid"] is False and "invalid" in halved["why"]
+
+
+def test_pmos_gds_at_the_nmos_self_gain_lowers_t0(judged):
+    work, array, candidate = judged
+    derated = work.derated(candidate, array)
+    for name, figures in candidate["corners"].items():
+        assert derated[name] < figures["t0_min_db"]
+
+
+def test_common_source_gain_against_an_ngspice_operating_point(tables, specification, tmp_path):
+    need_tools("ngspice")
+    tt = specification.corner("tt")
+    finger = tables.finger_um()
+    nmos = opamp.Device("cs", "nmos", 0.5, 4, finger, 40e-6)
+    pmos = opamp.Device("load", "pmos", 1.0, 4, finger, 40e-6)
+    a0, n, p = opamp.common_source_gain(nmos, pmos, tables, tt, 0.6)
+    deck = (CASES / "sizing" / "common_source.sp").read_text()
+    values = {"PROCESS": "tt", "TEMP": tt.temp, "VDD": tt.vdd, "VGS_N": f"{n['vgs']:.6f}", "VBP": f"{tt.vdd - p['vgs']:.6f}",
+              "VOUT": 0.6, "WN": nmos.w_um, "LN": nmos.l_um, "NGN": nmos.fingers, "WP": pmos.w_um, "LP": pmos.l_um,
+              "NGP": pmos.fingers}
+    for key, value in values.items():
+        deck = deck.replace("{" + key + "}", str(value))
+    (tmp_path / "cs.sp").write_text(deck)
+    shutil.copy(f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
+    done = subprocess.run(["ngspice", "-b", "cs.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env=dict(os.environ, PDK="ihp-sg13g2"), timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)$", done.stdout)}
+    assert {"id_n", "id_p", "gm_n", "gds_n", "gds_p"} <= set(found), done.stdout
+    assert abs(found["id_n"]) == pytest.approx(40e-6, rel=0.02)
+    assert abs(found["id_p"]) == pytest.approx(40e-6, rel=0.03)
+    simulated = found["gm_n"] / (found["gds_n"] + found["gds_p"])
+    assert a0 == pytest.approx(simulated, rel=0.03)
+
+
+# the command, the design file and the specification
+
+def run_size(tmp_path, design_file=None, limits=None):
+    command = [sys.executable, "-m", "canard", "size", "--tables", str(GMID), "--out", str(tmp_path / "out")]
+    if design_file:
+        command += ["--spec", str(design_file)]
+    if limits:
+        command += ["--limits", str(limits)]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
+
+
+def test_infeasible_specification_names_the_row(tmp_path):
+    design_file = tmp_path / "design.toml"
+    design_file.write_text(design_text(**ONE_CANDIDATE))
+    limits = tmp_path / "limits.toml"
+    limits.write_text(re.sub(r'(name = "supply_current"\nfigure = "supply.i_amp_ma"\nmax = )1.5', r"\g<1>0.3",
+                             (ROOT / "signoff" / "stage.limits.toml").read_text()))
+    assert "max = 0.3" in limits.read_text()
+    done = run_size(tmp_path, design_file, limits)
+    assert done.returncode != 0
+    assert "infeasible" in done.stderr and "supply_current" in done.stderr, done.stderr
+    assert not (tmp_path / "out" / "stage.json").exists()
+    assert "Infeasible" in (tmp_path / "out" / "sizing.md").read_text()
+
+
+@pytest.mark.parametrize("change, cause", [
+    (("vr", "'0.6'"), "vr = '0.6' is not a number"),
+    (("decision_ns", "41"), "decision_ns = 41 must be at most 40"),
+    (("versions", '["folded"]'), "versions"),
+    (("input_l_um", "[0.1]"), "input_l_um = 0.1 must be at least 0.13"),
+    (("comparators", "5.5"), "comparators = 5.5 is not an integer"),
+])
+def test_garbled_design_file_fails(tmp_path, change, cause):
+    path = tmp_path / "design.toml"
+    path.write_text(design_text(**{change[0]: change[1]}))
+    with pytest.raises(CanardError, match=re.escape(cause)):
+        spec.design(path)
+
+
+@pytest.mark.parametrize("text, cause", [
+    ("[stage]\n", "no [array] table"),
+    ("[stage\n", "not TOML"),
+])
+def test_broken_design_file_fails(tmp_path, text, cause):
+    path = tmp_path / "design.toml"
+    path.write_text(text)
+    with pytest.raises(CanardError, match=re.escape(cause)):
+        spec.design(path)
+
+
+def test_missing_key_and_unknown_table_fail(tmp_path):
+    path = tmp_path / "design.toml"
+    path.write_text(re.sub(r"(?m)^cp_per_unit_ff = .*\n", "", design_text()))
+    with pytest.raises(CanardError, match="missing key cp_per_unit_ff"):
+        spec.design(path)
+    path.write_text(design_text() + "\n[amplifier]\ngain = 1\n")
+    with pytest.raises(CanardError, match=re.escape("unknown table [amplifier]")):
+        spec.design(path)
+    path.write_text(design_text().replace("tail = {gm_id = 10, l_um = 1.0}", "tail = {gm_id = 10}", 1))
+    with pytest.raises(CanardError, match="missing key l_um"):
+        spec.design(path)
+
+
+def test_missing_design_file_fails(tmp_path):
+    with pytest.raises(CanardError, match="absent.toml"):
+        spec.design(tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("edit, cause", [
+    (lambda t: t.replace('name = "loop_gain"', 'name = "loop_gain_x"'), "no [[spec]] row loop_gain"),
+    (lambda t: t.replace("max = 1.5", "max = 'high'"), "max = 'high' is not a number"),
+    (lambda t: t.replace('cap = "wcs"', 'cap = "worst"'), "cap = 'worst' is not typ, wcs or bcs"),
+    (lambda t: t.replace("vdd = 1.08", "vdd = 0"), "vdd = 0 must be above 0"),
+    (lambda t: t.replace("[[corner]]", "[[corner]", 1), "not TOML"),
+])
+def test_garbled_specification_fails(tmp_path, edit, cause):
+    path = tmp_path / "limits.toml"
+    path.write_text(edit((ROOT / "signoff" / "stage.limits.toml").read_text()))
+    with pytest.raises(CanardError, match=re.escape(cause)):
+        spec.specification(path)
+
+
+def test_missing_tables_fail(tmp_path, specification, design):
+    work = study.Study(specification, design, opamp.Tables(tmp_path / "none"))
+    with pytest.raises(CanardError, match="make gmid"):
+        work.build_amp("nmos_input", 100e-6, Role(18, 0.13), 18)
+
+
+def test_missing_kit_fails(monkeypatch):
+    stage.mim.cache_clear()
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(CanardError, match="PDK_ROOT"):
+        stage.mim("typ")
+    stage.mim.cache_clear()
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_pick_prefers_the_binding_rows_then_snr_then_current(order):
+    base = [{"feasible": True, "snr_db": 71.0, "current": 1.0e-3},
+            {"feasible": True, "snr_db": 72.5, "current": 1.4e-3},
+            {"feasible": False, "snr_db": 73.0, "current": 0.9e-3}]
+    candidates = [base[k] for k in order]
+    assert study.pick(candidates, 72.0) is base[1]
+    assert study.pick(candidates, 74.0) is base[1]           # none meets snr: the best SNR
+    assert study.pick(candidates, 70.0) is base[0]           # both meet it: the least current
+    assert study.pick([base[2]], 72.0) is None
