@@ -20,6 +20,10 @@ class Array:
     n_cs2: int
     n_cf: int
 
+    @property
+    def units_cs(self):
+        return self.n_cs1 + self.n_cs2
+
     def groups(self):
         """Unit counts of the six groups, both sides of the differential stage."""
         return {f"{part}_{side}": count for side in ("p", "n")

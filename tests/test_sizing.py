@@ -362,9 +362,14 @@ def test_garbled_specification_fails(tmp_path, edit, cause):
 
 
 def test_missing_tables_fail(tmp_path, specification, design):
-    work = study.Study(specification, design, opamp.Tables(tmp_path / "none"))
+    work = study.Study(specification, design, opamp.Tables(tmp_path / "none"), jobs=1)
     with pytest.raises(CanardError, match="make gmid"):
         work.build_amp("nmos_input", 100e-6, Role(18, 0.13), 18)
+    # a table that cannot be read stops the study: it is not taken as a candidate that does not settle
+    array, _ = work.capacitors()
+    with pytest.raises(CanardError, match="make gmid") as caught:
+        work.candidate("nmos_input", 18, 0.13, 18, array)
+    assert not isinstance(caught.value, opamp.Unworkable)
 
 
 def test_missing_kit_fails(monkeypatch):

@@ -1,15 +1,3 @@
-"""Fully differential folded-cascode opamp with gain-boosted cascodes, sized from the gm/ID tables.
-
-Every device carries a fixed current, so at each corner its bias is found from its current
-density at its own drain-source and source-bulk voltages. The differential half circuit
-is then a small-signal network (nodes x, f, q, o, gn, gp below) solved for the loop gain,
-the step response and the output noise. Units are SI throughout.
-
-    x   summing node, the input pair's gate        f   drain of the NMOS sink
-    q   drain of the PMOS source                   o   output
-    gn  gate of the NMOS cascode (booster output)  gp  gate of the PMOS cascode
-"""
-
 import math
 from dataclasses import dataclass, field, replace
 
@@ -28,9 +16,17 @@ FOLD = {"pmos_input": "sink", "nmos_input": "source"}
 # the booster of each cascode senses that cascode's source, near a rail
 BOOSTER_VERSION = {"ncasc": "pmos_input", "pcasc": "nmos_input"}
 SIZING_VDS = {"input": 0.3, "tail": 0.2, "sink": 0.2, "source": 0.2, "ncasc": 0.25, "pcasc": 0.25}
+# nodes of the differential half circuit (SI units throughout): x the summing node at the
+# input pair's gates, f the NMOS sink's drain, q the PMOS source's drain, o the output,
+# gn and gp the NMOS and PMOS cascode gates, driven by their boosters
 X, F, Q, O, GN, GP = range(6)
 NODES = 6
 FINGER_MAX_UM = 10.0
+
+
+class Unworkable(CanardError):
+    """A design point that has no operating point or no working loop: a candidate that fails, not a
+    check that cannot run."""
 
 
 class Tables:
@@ -109,13 +105,19 @@ def bias(device, tables, corner, vds, vsb, derate=False):
     derate: a PMOS gets at most the NMOS's gm/gds at the same gm/ID, L, VDS and VSB.
     """
     if not 0 < vds <= tables(device.kind, corner.name).axes["vds"][-1]:
-        raise CanardError(f"{device.role} ({device.kind}) has no room at {corner.name}: VDS {vds:.3f} V")
-    vsb = min(max(vsb, 0.0), 0.6)
-    found = tables(device.kind, corner.name).by_current(device.current / device.w_um, device.l_um, vds, vsb)
+        raise Unworkable(f"{device.role} ({device.kind}) has no room at {corner.name}: VDS {vds:.3f} V")
+    table = tables(device.kind, corner.name)
+    nmos = tables("nmos", corner.name) if derate and device.kind == "pmos" else None
+    vsb = max(vsb, 0.0)
+    # a bias off the tables' grid is a design point without room, not a missing input
+    try:
+        found = table.by_current(device.current / device.w_um, device.l_um, vds, vsb)
+        gain = found["gm_gds"]
+        if nmos is not None:
+            gain = min(gain, nmos.by_gm_id(found["gm_id"], device.l_um, vds, vsb)["gm_gds"])
+    except CanardError as error:
+        raise Unworkable(f"{device.role} ({device.kind}) at {corner.name}: {error}") from None
     gm = found["gm_id"] * device.current
-    gain = found["gm_gds"]
-    if derate and device.kind == "pmos":
-        gain = min(gain, tables("nmos", corner.name).by_gm_id(found["gm_id"], device.l_um, vds, vsb)["gm_gds"])
     w = device.w_um
     return {"vgs": found["vgs"], "vds": vds, "vsb": vsb, "vdsat": found["vdsat"], "gm_id": found["gm_id"], "gm_gds": gain,
             "gm": gm, "gds": gm / gain, "cgg": found["cgg_w"] * w, "cgs": found["cgs_w"] * w, "cgd": found["cgd_w"] * w,
@@ -190,7 +192,7 @@ def operating_point(amp, tables, corner, vout, vicm, margin, derate=False):
     low = vn if "ncasc" in amp.cascodes else 0.0
     high = top if "pcasc" in amp.cascodes else vdd
     if not low < vout < high:
-        raise CanardError(f"{amp.version}: output {vout:.3f} V lies outside {low:.3f} to {high:.3f} V at {corner.name}")
+        raise Unworkable(f"{amp.version}: output {vout:.3f} V lies outside {low:.3f} to {high:.3f} V at {corner.name}")
     d = amp.devices
     op = {"sink": bias(d["sink"], tables, corner, vn, 0.0, derate),
           "source": bias(d["source"], tables, corner, vp, 0.0, derate)}
@@ -328,7 +330,7 @@ def loop_figures(net):
     magnitude = np.abs(t)
     below = np.nonzero(magnitude < 1)[0]
     if t0 <= 1 or not below.size:
-        raise CanardError(f"the loop has no unity-gain crossing below {omega[-1] / 2 / math.pi:.3g} Hz (T0 {t0:.3g})")
+        raise Unworkable(f"the loop has no unity-gain crossing below {omega[-1] / 2 / math.pi:.3g} Hz (T0 {t0:.3g})")
     k = int(below[0])
     f = math.log(magnitude[k - 1]) / math.log(magnitude[k - 1] / magnitude[k])
     ugf = math.exp(math.log(omega[k - 1]) + f * math.log(omega[k] / omega[k - 1]))
@@ -361,7 +363,7 @@ def step_error(net, times):
     final = np.linalg.solve(final_matrix, injected)
     system = -np.linalg.solve(net.C, net.G)
     if np.max(np.linalg.eigvals(system).real) > 1e-3 * np.max(np.abs(np.linalg.eigvals(system))):
-        raise CanardError("the closed loop is unstable (a pole in the right half plane)")
+        raise Unworkable("the closed loop is unstable (a pole in the right half plane)")
     errors = [abs((expm(system * t) @ v0)[O] - final[O]) / abs(final[O]) for t in np.atleast_1d(times)]
     return np.array(errors), final[O], v0[X]
 

@@ -1,17 +1,16 @@
-"""build/sizing/stage.json and the generated sizing page, both from one study's result."""
-
+import hashlib
 import json
 import math
 from pathlib import Path
 
 from .. import ROOT
 from . import stage
-from .study import file_hash, residue_swing, worst
+from .study import residue_swing, worst
 
 SIDES = ("-swing", "0", "+swing")
 
 
-def _round(value, digits=5):
+def _round(value, digits=7):
     if isinstance(value, float):
         return float(f"{value:.{digits}g}") if math.isfinite(value) else None
     if isinstance(value, dict):
@@ -19,6 +18,10 @@ def _round(value, digits=5):
     if isinstance(value, (list, tuple)):
         return [_round(item, digits) for item in value]
     return value
+
+
+def file_hash(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
 
 
 def _where(path):

@@ -1,27 +1,14 @@
-"""Reads what the sizing model needs: the specification's rows and corners, and the design file.
-
-A missing, misspelt or garbled key fails, naming the file and the key.
-"""
-
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import DEFAULT_SPEC, ROOT, CanardError
+from ..gmid.sweep import Corner
 
 DEFAULT_LIMITS = ROOT / "signoff" / "stage.limits.toml"
 VERSIONS = ("pmos_input", "nmos_input")
 ROLES = ("tail", "ncasc", "pcasc")
 BOOSTER_ROLES = ("input", "tail", "sink", "source", "ncasc", "pcasc")
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    cap: str
 
 
 @dataclass(frozen=True)

@@ -1,9 +1,3 @@
-"""The stage's analog errors and its capacitors: the realised gain, the sub-DAC step, R(Dc),
-the feedback factor, kT/C and the capacitor ratio's mismatch.
-
-Capacitances are in farads, voltages in volts, temperatures in degrees Celsius.
-"""
-
 import math
 import re
 from dataclasses import dataclass
@@ -11,6 +5,7 @@ from functools import lru_cache
 
 from .. import CanardError
 from ..layout import kit as kitfiles
+from ..params import Array
 
 BOLTZMANN = 1.380649e-23
 # the kit's smallest cap_cmim side (MIM.a) and largest area (MIM.g)
@@ -119,18 +114,6 @@ def mim(corner="typ", kit=kitfiles.KIT):
     where = f"kit {kit}: cornerCAP.lib {section}"
     # cap_cmim hands the core model w and l divided by 1e-6, so CJ is per um2 and CJSW per um
     return Mim(corner, _evaluate(carea.group(1), where), cperim, tc1, tc2, tnom, float(spread.group(1)))
-
-
-@dataclass(frozen=True)
-class Array:
-    unit_um: float
-    n_cs1: int
-    n_cs2: int
-    n_cf: int
-
-    @property
-    def units_cs(self):
-        return self.n_cs1 + self.n_cs2
 
 
 def size_array(c_side, unit_max_um, grid_um, min_area_um2=0.0, kit=kitfiles.KIT):

@@ -1,12 +1,7 @@
-"""The sizing study: capacitors from kT/C and mismatch, then the opamp, PMOS-input against
-NMOS-input, each sized for the least current that settles, and judged at every corner."""
-
-import hashlib
 import math
 import multiprocessing
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
-from pathlib import Path
 
 import numpy as np
 
@@ -118,10 +113,8 @@ class Study:
         return sum(op[r]["cdb"] + op[r]["cgd"] for r in op)
 
     def _slowest_corner(self):
-        for corner in self.spec.corners:
-            if corner.name == "ss_hot":
-                return corner
-        return min(self.spec.corners, key=lambda c: c.vdd)
+        """The corner of lowest supply, the hottest of those."""
+        return min(self.spec.corners, key=lambda c: (c.vdd, -c.temp))
 
     def input_cm(self, amp):
         """One input common mode for every corner: the middle of the range that all of them allow."""
@@ -133,8 +126,8 @@ class Study:
                 vicm = (lo + hi) / 2
             low, high = max(low, lo), min(high, hi)
         if low > high:
-            raise CanardError(f"{amp.version}: no input common mode keeps the input pair and tail in saturation "
-                              f"at every corner ({low:.3f} V over {high:.3f} V)")
+            raise opamp.Unworkable(f"{amp.version}: no input common mode keeps the input pair and tail in "
+                                   f"saturation at every corner ({low:.3f} V over {high:.3f} V)")
         return (low + high) / 2
 
     def corner_figures(self, amp, array, corner, vicm, derate=False, settle=True, noise=True, loop=True):
@@ -166,7 +159,7 @@ class Study:
         if settle:
             out.update(self.settling(amp, halves, beta, caps))
         if noise:
-            out.update(self.noise(mid["net"], caps, corner, beta))
+            out.update(self.noise(mid["net"], caps, corner))
         return out
 
     def settling(self, amp, halves, beta, caps):
@@ -179,7 +172,7 @@ class Study:
         for name in ("low", "high"):
             half = halves[name]
             op = half["op"]
-            errors, per_volt, x_per_volt = opamp.step_error(half["net"], [self.settle_time])
+            _, per_volt, x_per_volt = opamp.step_error(half["net"], [self.settle_time])
             fast = {role: dict(load, gm=load["gm"] * 1e3, g=load["g"] * 1e3) for role, load in half["loads"].items()}
             no_doublet = opamp.network(amp, op, fast, caps["cs"], caps["cf"], caps["cp_array"], caps["c_external"])
             c_out = (caps["c_external"] + caps["cf"] * (1 - beta) + op["ncasc"]["cdb"] + op["pcasc"]["cdb"]
@@ -204,7 +197,7 @@ class Study:
         worst["settle_pct_fs"] = 100 * worst["settle_error_v"] / self.full_scale
         return worst
 
-    def noise(self, net, caps, corner, beta):
+    def noise(self, net, caps, corner):
         sampled = stage.sampled_noise(caps["cs"], caps["cf"], corner.temp)
         amplify_out = 2 * opamp.output_noise(net)
         gain = (caps["cs"] + caps["cf"]) / caps["cf"]
@@ -241,8 +234,11 @@ class Study:
         i_in = self.least_current(version, input_role, source_gm_id, array)
         if i_in is None:
             return dict(record, feasible=False, why="settling: no current up to the study's ceiling settles every corner")
-        amp = self.add_boosters(self.build_amp(version, i_in, input_role, source_gm_id), array)
-        return self.judge(amp, array, record)
+        try:
+            amp = self.add_boosters(self.build_amp(version, i_in, input_role, source_gm_id), array)
+            return self.judge(amp, array, record)
+        except opamp.Unworkable as error:
+            return dict(record, feasible=False, why=f"no working point: {error}")
 
     def judge(self, amp, array, record):
         vicm = self.input_cm(amp)
@@ -330,7 +326,7 @@ class Study:
             try:
                 figures = self.corner_figures(halved, array, corner, vicm, settle=False, noise=False)
                 corners[corner.name] = figures["t0_min_db"]
-            except CanardError as error:
+            except opamp.Unworkable as error:
                 corners[corner.name] = str(error)
         return {"l_um": l_half, "valid": True, "t0_min_db": corners}
 
@@ -341,7 +337,7 @@ class Study:
                 figures = self.corner_figures(chosen["amp"], array, corner, chosen["vicm"], derate=True, settle=False,
                                               noise=False)
                 corners[corner.name] = figures["t0_min_db"]
-            except CanardError as error:
+            except opamp.Unworkable as error:
                 corners[corner.name] = str(error)
         return corners
 
@@ -403,9 +399,7 @@ def _db(value):
 def _safe(function, *args):
     try:
         return function(*args)
-    except CanardError:
+    except opamp.Unworkable:
         return False
 
 
-def file_hash(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]

@@ -24,7 +24,7 @@ stage. The skewed corners sf and fs are added at the typical corner's supply and
 | axis | values |
 |---|---|
 | L | 0.13, 0.15, 0.18, 0.22, 0.26, 0.3, 0.36, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0 um |
-| VSB | 0 to 0.6 V in steps of 0.1 V |
+| VSB | 0 to 0.6 V in steps of 0.1 V, then 0.75 and 0.9 V |
 | VDS | 0 to the corner's supply in steps of 20 mV |
 | VGS | 0 to the corner's supply in steps of 10 mV |
 

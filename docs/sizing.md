@@ -32,15 +32,15 @@ Settling of a 0.76 V differential step (the opposite extreme residue to the othe
 
 | corner | slewing (ns) | loop time constant (ns) | error (uV) | change from the booster doublet (uV) | error (% of FS) |
 |---|---|---|---|---|---|
-| tt | 6.84 | 2.91 | 9.01 | -1.91 | 1.50e-03 |
+| tt | 6.84 | 2.91 | 9 | -1.91 | 1.50e-03 |
 | ss_hot | 7.31 | 3.81 | 88.6 | -27.1 | 1.48e-02 |
-| ff_cold | 6.35 | 2.49 | 1.16 | -0.178 | 1.94e-04 |
+| ff_cold | 6.35 | 2.49 | 1.16 | -0.179 | 1.94e-04 |
 
 | corner | output window (V) | Cs / Cf (pF) | Cp (fF) | load C_Leff (fF) | sampled / amplify noise (uV) | booster gain n / p | booster UGF n / p (MHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.340 to 0.864 | 2.279 / 2.279 | 403.8 | 3994.9 | 42.6 / 66.8 | 102.1 / 27.6 | 151.7 / 144.1 |
+| tt | 0.340 to 0.863 | 2.279 / 2.279 | 403.8 | 3994.9 | 42.6 / 66.8 | 102.1 / 27.5 | 151.7 / 144.1 |
 | ss_hot | 0.421 to 0.673 | 2.506 / 2.506 | 401.6 | 4437.2 | 46.8 / 70.2 | 80.9 / 20.6 | 123.6 / 116.6 |
-| ff_cold | 0.287 to 1.032 | 2.053 / 2.053 | 407.0 | 3643.9 | 39.6 / 64.9 | 120.9 / 36.4 | 174.4 / 167.6 |
+| ff_cold | 0.287 to 1.032 | 2.053 / 2.053 | 407.0 | 3643.9 | 39.6 / 64.9 | 120.9 / 36.3 | 174.4 / 167.1 |
 
 ## Input-pair length halved, and PMOS gds at the NMOS self-gain
 
@@ -52,7 +52,7 @@ With every PMOS's gm/gds held to the NMOS's at the same gm/ID, L, VDS and VSB, t
 |---|---|---|---|
 | tt | 76.5 | invalid | 61.5 |
 | ss_hot | 66.4 | invalid | 52.0 |
-| ff_cold | 80.6 | invalid | 66.7 |
+| ff_cold | 80.6 | invalid | 66.6 |
 
 ## Ratios to the physical limits
 
@@ -66,9 +66,9 @@ With every PMOS's gm/gds held to the NMOS's at the same gm/ID, L, VDS and VSB, t
 
 | corner | G^ | 1 - G^/2 | V^da (V) | R(+1) (V) | R(-1) (V) | R_1(+1) = R_2(+1) (V) |
 |---|---|---|---|---|---|---|
-| tt | 1.999700 | 1.493e-04 | 0.3000 | 0.599910 | -0.599910 | 0.299960 |
-| ss_hot | 1.999000 | 4.777e-04 | 0.3000 | 0.599710 | -0.599710 | 0.299860 |
-| ff_cold | 1.999800 | 9.339e-05 | 0.3000 | 0.599940 | -0.599940 | 0.299970 |
+| tt | 1.999701 | 1.494e-04 | 0.3000 | 0.599910 | -0.599910 | 0.299955 |
+| ss_hot | 1.999045 | 4.777e-04 | 0.3000 | 0.599713 | -0.599713 | 0.299857 |
+| ff_cold | 1.999813 | 9.356e-05 | 0.3000 | 0.599944 | -0.599944 | 0.299972 |
 
 ## Supply current
 
@@ -87,8 +87,8 @@ Widths are drawn in fingers of the tables' finger width. Bias at tt, output at m
 | device | type | W (um) | L (um) | fingers | current (uA) | VGS (V) | VDS (V) | gm/ID | gm/gds |
 |---|---|---|---|---|---|---|---|---|---|
 | input | nmos | 55 | 0.13 | 11 | 167.1 | 0.486 | 0.548 | 18.3 | 13.6 |
-| tail | nmos | 70 | 1 | 14 | 334.1 | 0.398 | 0.474 | 10.5 | 28.5 |
-| source | pmos | 620 | 1 | 124 | 334.1 | 0.451 | 0.177 | 13.9 | 31.7 |
+| tail | nmos | 70 | 1 | 14 | 334.2 | 0.398 | 0.474 | 10.5 | 28.5 |
+| source | pmos | 620 | 1 | 124 | 334.2 | 0.451 | 0.177 | 13.9 | 31.7 |
 | sink | nmos | 80 | 1 | 16 | 167.1 | 0.342 | 0.181 | 14.1 | 18.4 |
 | ncasc | nmos | 95 | 0.5 | 19 | 167.1 | 0.334 | 0.420 | 18.2 | 20.8 |
 | pcasc | pmos | 340 | 0.5 | 68 | 167.1 | 0.443 | 0.421 | 18.3 | 102.4 |
@@ -98,8 +98,8 @@ Widths are drawn in fingers of the tables' finger width. Bias at tt, output at m
 | booster ncasc source | pmos | 95 | 1 | 19 | 23.9 | | | | |
 | booster ncasc ncasc | nmos | 15 | 0.5 | 3 | 23.9 | | | | |
 | booster pcasc input | nmos | 30 | 0.5 | 6 | 84.4 | | | | |
-| booster pcasc tail | nmos | 35 | 1 | 7 | 168.8 | | | | |
-| booster pcasc source | pmos | 645 | 1 | 129 | 168.8 | | | | |
+| booster pcasc tail | nmos | 35 | 1 | 7 | 168.9 | | | | |
+| booster pcasc source | pmos | 645 | 1 | 129 | 168.9 | | | | |
 | booster pcasc sink | nmos | 85 | 1 | 17 | 84.4 | | | | |
 | booster pcasc pcasc | pmos | 175 | 0.5 | 35 | 84.4 | | | | |
 
@@ -111,7 +111,7 @@ Capacitor rounds (the array grows while the best design still meets the binding 
 |---|---|---|---|---|---|---|
 | 1 | 11.4 | 4 | 3.148 | nmos_input, input gm/ID 18 L 0.13, sources gm/ID 14 | 0.967 | 70.01 |
 | 2 | 11.8 | 6 | 5.058 | none feasible | - | - |
-| 3 | 11.5 | 5 | 4.004 | nmos_input, input gm/ID 18 L 0.13, sources gm/ID 14 | 1.212 | 71.02 |
+| 3 | 11.5 | 5 | 4.004 | nmos_input, input gm/ID 18 L 0.13, sources gm/ID 14 | 1.211 | 71.01 |
 | 4 | 11.2 | 6 | 4.559 | nmos_input, input gm/ID 18 L 0.13, sources gm/ID 14 | 1.378 | 71.53 |
 
 Candidates of the array that was kept, each at the least current that settles at every corner:
@@ -122,18 +122,18 @@ Candidates of the array that was kept, each at the least current that settles at
 | pmos_input | 18 | 0.13 | 14 | 191.9 | 1.641 | 65.7 | 1.63e-02 | 71.66 | no: loop_gain: T0 65.7 dB under 60 dB plus the 6 dB design margin; supply_current: 1.641 mA over 1.5 mA |
 | pmos_input | 18 | 0.13 | 18 | 188.2 | 1.597 | 67.8 | 1.38e-02 | 71.17 | no: supply_current: 1.597 mA over 1.5 mA |
 | pmos_input | 18 | 0.18 | 12 | 216.2 | 1.904 | 63.8 | 1.51e-02 | 71.77 | no: loop_gain: T0 63.8 dB under 60 dB plus the 6 dB design margin; supply_current: 1.904 mA over 1.5 mA |
-| pmos_input | 18 | 0.18 | 14 | 203.7 | 1.745 | 66.6 | 1.53e-02 | 71.53 | no: supply_current: 1.745 mA over 1.5 mA |
+| pmos_input | 18 | 0.18 | 14 | 203.7 | 1.745 | 66.6 | 1.53e-02 | 71.52 | no: supply_current: 1.745 mA over 1.5 mA |
 | pmos_input | 18 | 0.18 | 18 | 195.8 | 1.643 | 68.5 | 1.61e-02 | 71.04 | no: supply_current: 1.643 mA over 1.5 mA |
 | pmos_input | 18 | 0.26 | 12 | 234.0 | 2.054 | 63.7 | 1.51e-02 | 71.63 | no: loop_gain: T0 63.7 dB under 60 dB plus the 6 dB design margin; supply_current: 2.054 mA over 1.5 mA |
 | pmos_input | 18 | 0.26 | 14 | 220.5 | 1.887 | 66.6 | 1.46e-02 | 71.39 | no: supply_current: 1.887 mA over 1.5 mA |
 | pmos_input | 18 | 0.26 | 18 | 211.9 | 1.776 | 68.6 | 1.44e-02 | 70.90 | no: supply_current: 1.776 mA over 1.5 mA |
 | nmos_input | 18 | 0.13 | 12 | 170.4 | 1.420 | 64.3 | 1.61e-02 | 71.86 | no: loop_gain: T0 64.3 dB under 60 dB plus the 6 dB design margin |
 | nmos_input | 18 | 0.13 | 14 | 167.1 | 1.378 | 66.4 | 1.48e-02 | 71.53 | yes |
-| nmos_input | 18 | 0.13 | 18 | 167.1 | 1.377 | 68.1 | 1.52e-02 | 70.83 | yes |
+| nmos_input | 18 | 0.13 | 18 | 167.1 | 1.378 | 68.1 | 1.52e-02 | 70.83 | yes |
 | nmos_input | 18 | 0.18 | 12 | 184.5 | 1.531 | 64.1 | 1.49e-02 | 71.70 | no: loop_gain: T0 64.1 dB under 60 dB plus the 6 dB design margin; supply_current: 1.531 mA over 1.5 mA |
 | nmos_input | 18 | 0.18 | 14 | 177.3 | 1.452 | 66.0 | 1.54e-02 | 71.38 | yes |
 | nmos_input | 18 | 0.18 | 18 | 177.3 | 1.451 | 67.8 | 1.55e-02 | 70.66 | yes |
 | nmos_input | 18 | 0.26 | 12 | 195.8 | 1.635 | 64.1 | 1.37e-02 | 71.59 | no: loop_gain: T0 64.1 dB under 60 dB plus the 6 dB design margin; supply_current: 1.635 mA over 1.5 mA |
-| nmos_input | 18 | 0.26 | 14 | 191.9 | 1.573 | 65.8 | 1.47e-02 | 71.22 | no: loop_gain: T0 65.8 dB under 60 dB plus the 6 dB design margin; supply_current: 1.573 mA over 1.5 mA |
+| nmos_input | 18 | 0.26 | 14 | 191.9 | 1.573 | 65.8 | 1.47e-02 | 71.23 | no: loop_gain: T0 65.8 dB under 60 dB plus the 6 dB design margin; supply_current: 1.573 mA over 1.5 mA |
 | nmos_input | 18 | 0.26 | 18 | 188.2 | 1.530 | 67.6 | 1.66e-02 | 70.50 | no: supply_current: 1.530 mA over 1.5 mA |
 
