@@ -390,3 +390,36 @@ def test_pick_prefers_the_binding_rows_then_snr_then_current(order):
     assert study.pick(candidates, 74.0) is base[1]           # none meets snr: the best SNR
     assert study.pick(candidates, 70.0) is base[0]           # both meet it: the least current
     assert study.pick([base[2]], 72.0) is None
+
+
+def test_settling_limit_just_past_the_models_figure(judged, specification, design, tables):
+    work, array, candidate = judged
+    bound = candidate["settle_pct_fs"] * design.settle_margin
+    for limit, feasible in ((bound * 1.001, True), (bound * 0.999, False)):
+        tight = study.Study(replace(specification, settling_pct_fs=limit), design, tables)
+        record = tight.judge(candidate["amp"], array, {})
+        assert record["feasible"] is feasible
+        assert ("settling" in record["why"]) is not feasible
+
+
+def test_slewing_time_against_hand_value(judged):
+    """Slewing at twice the input branch current into the output's load, until the output error is the
+    pair's linear range, 2/(gm/ID), over beta; the error it starts from is the step times the network's
+    relative error at t = 0+ (4/3 in the single-pole case above)."""
+    work, array, candidate = judged
+    figures = candidate["corners"]["ss_hot"]
+    halves = figures["halves"]
+    hand = []
+    for name in ("low", "high"):
+        (at_start,), _, _ = opamp.step_error(halves[name]["net"], [0.0])
+        rate = 2 * candidate["amp"].i_in / figures["c_out"]
+        hand.append((work.step * at_start - 2 / halves[name]["op"]["input"]["gm_id"] / figures["beta"]) / rate)
+    assert figures["slew_ns"] * 1e-9 == pytest.approx(hand[0], rel=0.03) or \
+        figures["slew_ns"] * 1e-9 == pytest.approx(hand[1], rel=0.03)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_slowest_corner_in_either_order(specification, design, tables, order):
+    corners = tuple(specification.corners[k] for k in order)
+    work = study.Study(replace(specification, corners=corners), design, tables)
+    assert work._slowest_corner().name == "ss_hot"

@@ -354,7 +354,8 @@ def expm(a):
 
 
 def step_error(net, times):
-    """Relative output error |v_o(t) - v_o(inf)|/|v_o(inf)| after a step on Cs, and v_o(inf) per volt."""
+    """Relative output error |v_o(t) - v_o(inf)|/|v_o(inf)| after a step on Cs, v_o(inf) per volt, and the
+    input pair's error |v_x(0+) - v_x(inf)| per volt, the feedthrough of the capacitors at t = 0+."""
     injected = np.zeros(NODES)
     injected[X] = net.cs
     v0 = np.linalg.solve(net.C, injected)
@@ -365,7 +366,7 @@ def step_error(net, times):
     if np.max(np.linalg.eigvals(system).real) > 1e-3 * np.max(np.abs(np.linalg.eigvals(system))):
         raise Unworkable("the closed loop is unstable (a pole in the right half plane)")
     errors = [abs((expm(system * t) @ v0)[O] - final[O]) / abs(final[O]) for t in np.atleast_1d(times)]
-    return np.array(errors), final[O], v0[X]
+    return np.array(errors), final[O], abs(v0[X] - final[X])
 
 
 def output_noise(net, f_low=1e3, f_high=1e11, points=400):

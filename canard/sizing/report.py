@@ -32,13 +32,13 @@ def _where(path):
         return str(path)
 
 
-def _devices(amp, chosen_corners=None, key="op"):
+def _devices(amp, chosen_corners=None):
     out = {}
     for role, dev in amp.devices.items():
         entry = {"kind": dev.kind, "w_um": dev.w_um, "l_um": dev.l_um, "ng": dev.fingers, "finger_um": dev.finger_um,
                  "current_ua": dev.current * 1e6}
         if chosen_corners:
-            entry["bias"] = {name: {q: f["halves"]["mid"][key][role][q] for q in ("vgs", "vds", "vsb", "vdsat", "gm_id", "gm_gds")}
+            entry["bias"] = {name: {q: f["halves"]["mid"]["op"][role][q] for q in ("vgs", "vds", "vsb", "vdsat", "gm_id", "gm_gds")}
                              for name, f in chosen_corners.items()}
         out[role] = entry
     return out
@@ -66,13 +66,14 @@ def record(result, spec, design, tables):
         "tables": {"simulator": meta["simulator"], "kit": meta["kit"]["kit"], "changelog": meta["kit"]["changelog"],
                    "finger_um": meta["finger_um"]},
         "array": {"unit_um": array.unit_um, "n_cs1": array.n_cs1, "n_cs2": array.n_cs2, "n_cf": array.n_cf,
-                  "unit_ff": typ.unit(array.unit_um) * 1e15, "c_side_pf": typ.unit(array.unit_um) * 4 * array.n_cs1 * 1e12,
+                  "unit_ff": typ.unit(array.unit_um) * 1e15,
+                  "c_side_pf": typ.unit(array.unit_um) * (array.units_cs + array.n_cf) * 1e12,
                   "c_needed_pf": result["c_needed"] * 1e12,
                   "ratio_sigma_pct": stage.ratio_sigma_pct(array.units_cs, array.n_cf, unit_area, typ.sigma_unit)},
         "swing_v": residue_swing(spec, design),
         "settle_ns": design.amplify_ns - design.decision_ns,
         "rounds": [{"scale": r["scale"], "unit_um": r["array"].unit_um, "n_cs1": r["array"].n_cs1,
-                    "c_side_pf": typ.unit(r["array"].unit_um) * 4 * r["array"].n_cs1 * 1e12,
+                    "c_side_pf": typ.unit(r["array"].unit_um) * (r["array"].units_cs + r["array"].n_cf) * 1e12,
                     "chosen": None if r["chosen"] is None else _candidate_row(r["chosen"])} for r in result["rounds"]],
         "candidates": [_candidate_row(c) for c in result["candidates"]],
     }
@@ -101,7 +102,8 @@ def record(result, spec, design, tables):
             "tau_ns": f["tau_ns"], "noise_uv": f["noise_uv"], "sampled_uv": math.sqrt(f["noise_sampled_v2"]) * 1e6,
             "amplify_uv": math.sqrt(f["noise_amplify_v2"]) * 1e6, "snr_db": f["snr_db"],
             "gain": gain, "gain_error": 1 - gain / ((cs + cf) / cf), "vda": step, "r_pos": r_pos, "r_neg": -r_pos,
-            "r1_pos": stage.fragment_step(r_pos, cs / 2, cs), "r2_pos": stage.fragment_step(r_pos, cs / 2, cs),
+            "r1_pos": stage.fragment_step(r_pos, cs * array.n_cs1 / array.units_cs, cs),
+            "r2_pos": stage.fragment_step(r_pos, cs * array.n_cs2 / array.units_cs, cs),
             "halved_t0_min_db": (result["halved"].get("t0_min_db") or {}).get(name),
             "derated_t0_min_db": result["derated"].get(name),
             "limits": result["limits"][name],
@@ -275,11 +277,12 @@ def markdown(d):
         lines.append(f"| {name} | {lim['gm_needed'] * 1e3:.3f} | {_f(lim['gm_id_peak'])} | {lim['i_min'] * 1e3:.3f} "
                      f"| {_f(lim['current_ratio'], 2)} | {_f(lim['c_ratio'], 2)} |")
     lines += ["", "## Stage gain and sub-DAC step", "",
-              "| corner | G^ | 1 - G^/2 | V^da (V) | R(+1) (V) | R(-1) (V) | R_1(+1) = R_2(+1) (V) |", "|---|---|---|---|---|---|---|"]
+              "G^ and R use A0 at the least T0 over the output range (T0 over beta), and Cs, Cf and Cp as drawn.", "",
+              "| corner | G^ | 1 - G^/2 | V^da (V) | R(+1) (V) | R(-1) (V) | R_1(+1) (V) | R_2(+1) (V) |", "|---|---|---|---|---|---|---|---|"]
     for name in names:
         c = corners[name]
         lines.append(f"| {name} | {c['gain']:.6f} | {c['gain_error']:.3e} | {c['vda']:.4f} | {c['r_pos']:.6f} | {c['r_neg']:.6f} "
-                     f"| {c['r1_pos']:.6f} |")
+                     f"| {c['r1_pos']:.6f} | {c['r2_pos']:.6f} |")
     lines += ["", "## Supply current", "", "| branch | current (uA) |", "|---|---|"]
     for branch, value in o["current_ua"].items():
         lines.append(f"| {branch.replace('_', ' ')} | {value:.1f} |")

@@ -172,22 +172,25 @@ class Study:
         for name in ("low", "high"):
             half = halves[name]
             op = half["op"]
-            _, per_volt, x_per_volt = opamp.step_error(half["net"], [self.settle_time])
+            (at_start,), per_volt, x_per_volt = opamp.step_error(half["net"], [0.0])
             fast = {role: dict(load, gm=load["gm"] * 1e3, g=load["g"] * 1e3) for role, load in half["loads"].items()}
             no_doublet = opamp.network(amp, op, fast, caps["cs"], caps["cf"], caps["cp_array"], caps["c_external"])
             c_out = (caps["c_external"] + caps["cf"] * (1 - beta) + op["ncasc"]["cdb"] + op["pcasc"]["cdb"]
                      + op["ncasc"]["cgd"] + op["pcasc"]["cgd"])
             slew_rate = 2 * min(amp.i_in, amp.i_out) / c_out
             linear_in = 2 / op["input"]["gm_id"]
-            x_step = abs(x_per_volt / per_volt) * self.step
-            if x_step > linear_in:
-                linear_out = linear_in / abs(x_per_volt / per_volt)
-                slew = (self.step - linear_out) / slew_rate
+            # the step's input (volts on Cs) that moves the output by self.step, and the errors it starts with
+            drive = self.step / abs(per_volt)
+            output_error, input_error = drive * abs(per_volt) * at_start, drive * x_per_volt
+            if input_error > linear_in:
+                # slewing until the output error has fallen to the pair's linear range over beta
+                start = linear_in / beta
+                slew = max(output_error - start, 0.0) / slew_rate
             else:
-                linear_out, slew = self.step, 0.0
+                start, slew = output_error, 0.0
             remaining = [max(self.settle_time - slew, 0.0)]
-            error = linear_out * opamp.step_error(half["net"], remaining)[0][0]
-            error_no_doublet = linear_out * opamp.step_error(no_doublet, remaining)[0][0]
+            error = start * opamp.step_error(half["net"], remaining)[0][0] / at_start
+            error_no_doublet = start * opamp.step_error(no_doublet, remaining)[0][0] / opamp.step_error(no_doublet, [0.0])[0][0]
             figures = {"settle_error_v": float(error), "doublet_v": float(error - error_no_doublet),
                        "slew_ns": float(slew) * 1e9, "c_out": c_out,
                        "slew_v_per_ns": slew_rate * 1e-9,
