@@ -252,7 +252,7 @@ class Study:
         snr = min(f["snr_db"] for f in corners.values())
         why = []
         if t0_min < self.spec.loop_gain_db + self.design.t0_margin_db:
-            why.append(f"loop_gain: T0 {t0_min:.1f} dB under {self.spec.loop_gain_db:g} dB plus the "
+            why.append(f"loop_gain: T0 {t0_min:.2f} dB under {self.spec.loop_gain_db:g} dB plus the "
                        f"{self.design.t0_margin_db:g} dB design margin")
         if settle > self.spec.settling_pct_fs / self.design.settle_margin:
             why.append(f"settling: {settle:.4f} % of FS over {self.spec.settling_pct_fs:g} % / {self.design.settle_margin:g}")

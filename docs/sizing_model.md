@@ -27,8 +27,9 @@ Cs = Cs1 + Cs2 in two equal halves and Cf = Cs.
 
 Cp is the summing node's capacitance in differential mode: the array's own parasitic,
 taken from the design file as `cp_per_unit_ff` times the number of units (13.6 fF a unit
-from the extracted 4/4/8 array, where a sum_p to sum_n bridge counts twice), plus the
-input pair's gate capacitance from the tables. A0 is T0/beta of the study's opamp at the
+from the extracted 4/4/8 array, where a sum_p to sum_n bridge counts twice; the drawn
+5/5/10 array extracts 15.7 fF a unit, the capacitor array's page), plus the input pair's
+gate capacitance from the tables. A0 is T0/beta of the study's opamp at the
 same corner. After layout the prediction test will read Cs1, Cs2, Cf and Cp from the
 extracted array instead; that test is not built yet.
 
@@ -54,8 +55,8 @@ smallest cap_cmim (1.14 um).
 When the chosen opamp leaves snr_ktc short, the array grows by the shortfall and the
 opamp study runs again. When no design meets the binding rows at the larger array, the
 next round takes the geometric mean of the last array that worked and the one that did
-not. There are at most four rounds, and the largest array whose design meets the binding
-rows is kept.
+not. There are at most four rounds. The round kept is the one whose chosen design has the
+best SNR, which is the largest array that still meets the binding rows.
 
 ## Opamp
 
@@ -104,9 +105,10 @@ CMFB sense capacitor and wiring) are part of it. From this network:
   sources and cascodes, integrated at the output over 1 kHz to 100 GHz and referred to
   the input by G^2, plus 2kT/(Cs + Cf).
 
-Each booster's unity-gain frequency is set at `ugf_ratio` (3) times the loop's
-closed-loop bandwidth beta gm/C at ss_hot. Its current is at least `min_ua` and its common-mode loop
-draws `cmfb` (half) of its own current. The bias network is `branches` times `branch_ua`.
+Each booster's unity-gain frequency is set at `ugf_ratio` (3) times the loop's closed-loop
+bandwidth beta gm/C at the corner of lowest supply. Its current is at least `min_ua`, and
+its common-mode loop draws `cmfb` (half) of its own current. The bias network draws
+`branches` times `branch_ua`.
 
 For each version, input L and current-source gm/ID of the design file's grid, the input
 current is the least (by bisection, 2 % steps) at which the largest step settles to a
@@ -130,7 +132,6 @@ page names the part of the T0 margin that rests on the PMOS gds alone.
 | the boosters' and bias network's own noise, and the switches' noise | SNR is optimistic |
 | the boosters' second pole and their common-mode loops | common-mode loops are taken as ideal (R11), and their stability is left to the opamp's benches |
 | the switched-capacitor CMFB's effect other than its sense capacitor load | the CMFB's refresh is not modelled |
-| the right-half-plane zero through Cgd of the input pair | it is included in the network's capacitances; no separate zero is added |
 | finger widths other than 5 um | the tables hold for 5 um fingers only (the gm/ID tables' page) |
 
 ## Checks of the model
@@ -145,6 +146,7 @@ simulation at one point:
 | unit capacitance at each MIM corner, ratio sigma | the kit's formula, 176.688 fF at 10.8 um; 0.0463 % for 4/4/8 | 1e-9, 1e-4 % |
 | T0, unity-gain frequency, phase margin | a single-pole network by hand | 0.1 %, 2 %, 3 degrees |
 | step error | the same network: 4/3 exp(-t/tau), from its capacitive divider | 2 % |
+| slewing time | twice the input branch current into the output load, down to 2/(gm/ID) over beta | 3 % |
 | integrated noise | the same network: S/gm^2 (1/beta)^2 (pi/2) f_u | 3 % |
 | T0 of the sized opamp at ss_hot | gm_in over the boosted cascodes' output conductance, times beta | 3 % |
 | supply current | the sum of the branch currents | exact |
@@ -163,22 +165,23 @@ figure per corner.
 
 | figure | value |
 |---|---|
-| chosen opamp | NMOS-input folded cascode, input 55/0.13 um at 167 uA a side, current sources at gm/ID 14 |
-| least T0 (ss_hot, +-0.38 V) | 66.4 dB, 6.4 dB over the loop_gain row |
-| settling error at 32 ns (ss_hot) | 88.6 uV, 0.0148 % of FS against the 0.05 % row |
-| supply current | 1.378 mA against 1.5 mA |
-| SNR (ss_hot) | 71.5 dB, 0.5 dB short of the stretch row snr_ktc |
-| array | 6 / 6 / 12 units of 11.2 um, 4.56 pF a side at tt |
-| T0 with PMOS gds at the NMOS self-gain | 52.0 dB at ss_hot: the whole 6.4 dB margin rests on the PMOS model's gds |
+| chosen opamp | NMOS-input folded cascode, input 50/0.13 um at 157 uA a side, current sources at gm/ID 14 |
+| least T0 (ss_hot, +-0.38 V) | 66.3 dB, 6.3 dB over the loop_gain row |
+| settling error at 32 ns (ss_hot) | 88.1 uV, 0.0147 % of FS against the 0.05 % row |
+| supply current | 1.346 mA against 1.5 mA |
+| SNR (ss_hot) | 71.0 dB, 1.0 dB short of the stretch row snr_ktc |
+| array | 5 / 5 / 10 units of 11.5 um, 4.00 pF a side at tt |
+| T0 with PMOS gds at the NMOS self-gain | 51.8 dB at ss_hot: the whole 6.3 dB margin rests on the PMOS model's gds |
 | input length halved | 65 nm, outside the kit's lengths: the fault run is invalid (R15) |
 
-The PMOS-input version needs more current at every point of the grid (1.641 against
-1.378 mA with the chosen input length and source gm/ID). Its input pair is about twice as
-wide at the same gm/ID (120 against 55 um), which loads the summing node and the fold node
-more. Both versions miss snr_ktc within 1.5 mA. The current sources must run at high gm/ID
-to fit 0.38 V of swing into 1.08 V at ss_hot, and there the drain noise of the sink and the
-folding source is together about 3.4 times the input pair's (sid from the tables at tt and
-ss_hot). Sources at gm/ID 12 reach 71.9 dB but leave T0 at 64.3 dB, under the row plus the
-design margin. With cascodes of 0.26 um instead of 0.5 um the boosters draw less (a run of
-`canard size` on such a design file, not kept) and the best design needs 0.92 mA, but its
-least T0 at the larger arrays falls under the row plus the margin, and it reaches 70.1 dB.
+The PMOS-input version needs more current at every point of the grid (1.621 against
+1.346 mA with the chosen input length and source gm/ID). Its input pair is more than twice
+as wide at the same gm/ID (115 against 50 um), which loads the summing node and the fold
+node more. Both versions miss snr_ktc within 1.5 mA. The current sources must run at high
+gm/ID to fit 0.38 V of swing into 1.08 V at ss_hot, and there the drain noise of the sink
+and the folding source is together about 3.4 times the input pair's (sid from the tables
+at tt and ss_hot). Sources at gm/ID 12 reach 71.3 dB but leave T0 at 64.1 dB, under the
+row plus the design margin. With cascodes of 0.26 um instead of 0.5 um, in the opamp and
+its boosters, the best design needs 0.84 mA, but no larger array keeps T0 over the row
+plus the margin, and it reaches 69.4 dB (a run of `canard size` on such a design file,
+not kept).
