@@ -17,7 +17,9 @@ GMID_DOC = build/gmid/doc/gmid_figures.md
 
 SIZING = build/sizing/stage.json
 SIZING_PAGE = build/sizing/sizing.md
-SIZING_SRC = $(wildcard canard/sizing/*.py) canard/gmid/table.py $(SPEC) signoff/stage.limits.toml
+SIZING_SRC = $(wildcard canard/sizing/*.py) canard/gmid/table.py canard/params.py canard/layout/kit.py \
+	$(SPEC) signoff/stage.limits.toml $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/*CAP.lib \
+	$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod*.lib)
 
 GDS = $(CELLS:%=build/gds/%.gds)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)

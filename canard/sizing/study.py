@@ -284,6 +284,7 @@ class Study:
             if chosen["snr_db"] >= self.spec.snr_db:
                 break
             feasible = scale
+            # total noise goes roughly as 1/C: grow by the shortfall and 2 % more
             shortfall = 10 ** ((self.spec.snr_db - chosen["snr_db"]) / 10)
             scale = scale * shortfall * 1.02 if infeasible is None else math.sqrt(scale * infeasible)
         final = best or rounds[-1]
