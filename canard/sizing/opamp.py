@@ -164,20 +164,32 @@ def output_window(amp, tables, corner, margin):
 def input_range(amp, tables, corner, margin, vicm):
     """Lowest and highest input common mode at which the input pair and its tail keep Vdsat plus margin."""
     vn, vp = rails(amp, tables, corner, margin)
-    if amp.version == "pmos_input":
-        inp = bias(amp.devices["input"], tables, corner, max(0.3, 0.02), 0.0)
-        for _ in range(3):
-            tail_node = vicm + inp["vgs"]
-            inp = bias(amp.devices["input"], tables, corner, max(tail_node - vn, 0.02), 0.0)
-            tail = bias(amp.devices["tail"], tables, corner, max(corner.vdd - tail_node, 0.02), 0.0)
-        return vn + inp["vdsat"] + margin - inp["vgs"], corner.vdd - tail["vdsat"] - margin - inp["vgs"]
     top = corner.vdd - vp
-    inp = bias(amp.devices["input"], tables, corner, 0.3, 0.2)
-    for _ in range(3):
-        tail_node = max(vicm - inp["vgs"], 0.02)
-        inp = bias(amp.devices["input"], tables, corner, max(top - tail_node, 0.02), tail_node)
-        tail = bias(amp.devices["tail"], tables, corner, tail_node, 0.0)
+    inp, tail, _ = input_stage(amp, tables, corner, vicm, vn, top, floor=0.02)
+    if amp.version == "pmos_input":
+        return vn + inp["vdsat"] + margin - inp["vgs"], corner.vdd - tail["vdsat"] - margin - inp["vgs"]
     return tail["vdsat"] + margin + inp["vgs"], top - inp["vdsat"] - margin + inp["vgs"]
+
+
+def input_stage(amp, tables, corner, vicm, vn, top, floor=None, derate=False):
+    """The input pair and its tail with the input common mode at vicm, the pair's drain at the fold node
+    (vn or top): (pair, tail, tail node). floor: the least VDS tried while the common mode is being found."""
+    def vds(value):
+        return value if floor is None else max(value, floor)
+
+    d = amp.devices
+    if amp.version == "pmos_input":
+        drop = 0.3
+        for _ in range(4):
+            inp = bias(d["input"], tables, corner, vds(drop), 0.0, derate)
+            tail_node = vicm + inp["vgs"]
+            drop = tail_node - vn
+        return inp, bias(d["tail"], tables, corner, vds(corner.vdd - tail_node), 0.0, derate), tail_node
+    tail_node = 0.2
+    for _ in range(4):
+        inp = bias(d["input"], tables, corner, vds(top - tail_node), tail_node, derate)
+        tail_node = vds(vicm - inp["vgs"])
+    return inp, bias(d["tail"], tables, corner, tail_node, 0.0, derate), tail_node
 
 
 def operating_point(amp, tables, corner, vout, vicm, margin, derate=False):
@@ -200,19 +212,7 @@ def operating_point(amp, tables, corner, vout, vicm, margin, derate=False):
         op["ncasc"] = bias(d["ncasc"], tables, corner, vout - vn, vn, derate)
     if "pcasc" in amp.cascodes:
         op["pcasc"] = bias(d["pcasc"], tables, corner, top - vout, vp, derate)
-    if amp.version == "pmos_input":
-        vds = 0.3
-        for _ in range(4):
-            op["input"] = bias(d["input"], tables, corner, vds, 0.0, derate)
-            tail_node = vicm + op["input"]["vgs"]
-            vds = tail_node - vn
-        op["tail"] = bias(d["tail"], tables, corner, vdd - tail_node, 0.0, derate)
-    else:
-        tail_node = 0.2
-        for _ in range(4):
-            op["input"] = bias(d["input"], tables, corner, top - tail_node, tail_node, derate)
-            tail_node = vicm - op["input"]["vgs"]
-        op["tail"] = bias(d["tail"], tables, corner, tail_node, 0.0, derate)
+    op["input"], op["tail"], tail_node = input_stage(amp, tables, corner, vicm, vn, top, derate=derate)
     nodes = {"vn": vn, "vq": top, "vout": vout, "vicm": vicm, "tail": tail_node}
     if "ncasc" in op:
         nodes["gn"] = vn + op["ncasc"]["vgs"]
@@ -228,12 +228,15 @@ def booster_loads(amp, tables, corner, op, nodes, margin, derate=False):
         sensed, driven = (nodes["vn"], nodes["gn"]) if role == "ncasc" else (nodes["vq"], nodes["gp"])
         bop, _ = operating_point(booster, tables, corner, driven, sensed, margin, derate)
         g_out = output_conductance(booster.version, bop)
-        at_output = [bop[r] for r in ("ncasc", "pcasc") if r in bop]
-        at_output += [bop[r] for r, c in (("sink", "ncasc"), ("source", "pcasc")) if c not in bop]
         loads[role] = {"gm": bop["input"]["gm"], "g": g_out, "gain": bop["input"]["gm"] / g_out,
-                       "c_out": sum(dev["cdb"] + dev["cgd"] for dev in at_output),
+                       "c_out": sum(bop[r]["cdb"] + bop[r]["cgd"] for r in output_roles(booster)),
                        "c_in": bop["input"]["cgg"], "op": bop}
     return loads
+
+
+def output_roles(amp):
+    """The devices whose drains are on the output: each cascode, or the current source where a side has none."""
+    return [role if role in amp.cascodes else source for role, source in (("ncasc", "sink"), ("pcasc", "source"))]
 
 
 def output_conductance(version, op):

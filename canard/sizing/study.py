@@ -107,9 +107,7 @@ class Study:
     def _booster_self_cap(self, booster):
         d = booster.devices
         tt = self.spec.corner("tt") if any(c.name == "tt" for c in self.spec.corners) else self.spec.corners[0]
-        at_output = [r for r in ("ncasc", "pcasc") if r in d]
-        at_output += ["sink" if "ncasc" not in d else "source"]
-        op = {role: opamp.bias(d[role], self.tables, tt, 0.25, 0.0) for role in at_output}
+        op = {role: opamp.bias(d[role], self.tables, tt, 0.25, 0.0) for role in opamp.output_roles(booster)}
         return sum(op[r]["cdb"] + op[r]["cgd"] for r in op)
 
     def _slowest_corner(self):

@@ -61,7 +61,7 @@ With every PMOS's gm/gds held to the NMOS's at the same gm/ID, L, VDS and VSB, t
 | corner | gm the settling needs (mS) | peak gm/ID of the input device | least current (mA) | opamp current over it | Cs + Cf over the kT/C minimum |
 |---|---|---|---|---|---|
 | tt | 1.885 | 27.7 | 0.136 | 9.90 | 3.09 |
-| ss_hot | 2.079 | 23.2 | 0.179 | 7.50 | 2.56 |
+| ss_hot | 2.080 | 23.2 | 0.179 | 7.50 | 2.56 |
 | ff_cold | 1.737 | 33.0 | 0.105 | 12.80 | 3.58 |
 
 ## Stage gain and sub-DAC step
@@ -72,7 +72,7 @@ G^ and R use A0 at the least T0 over the output range (T0 over beta), and Cs, Cf
 |---|---|---|---|---|---|---|---|
 | tt | 1.999696 | 1.521e-04 | 0.3000 | 0.599909 | -0.599909 | 0.299954 | 0.299954 |
 | ss_hot | 1.999027 | 4.863e-04 | 0.3000 | 0.599708 | -0.599708 | 0.299854 | 0.299854 |
-| ff_cold | 1.999809 | 9.526e-05 | 0.3000 | 0.599943 | -0.599943 | 0.299971 | 0.299971 |
+| ff_cold | 1.999809 | 9.527e-05 | 0.3000 | 0.599943 | -0.599943 | 0.299971 | 0.299971 |
 
 ## Supply current
 
