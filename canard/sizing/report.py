@@ -211,7 +211,8 @@ def markdown(d):
         f"current sources at gm/ID {o['source_gm_id']:g} (at tt); cascode branches {o['i_out_ua']:.1f} uA a side; "
         f"input common mode {o['vicm']:.3f} V at every corner.",
         "",
-        "| corner | T0 at -0.38 / 0 / +0.38 V (dB) | A0 (dB) | beta | loop UGF (MHz) | phase margin (deg) | noise (uV rms) | SNR (dB) |",
+        f"| corner | T0 at -{d['swing_v']:.2f} / 0 / +{d['swing_v']:.2f} V (dB) | A0 (dB) | beta | loop UGF (MHz) "
+        "| phase margin (deg) | noise (uV rms) | SNR (dB) |",
         "|---|---|---|---|---|---|---|---|",
     ]
     for name in names:
