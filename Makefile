@@ -2,7 +2,7 @@
 #   make            gm/ID tables, the sizing model, layouts, schematics and the project's own layout check
 #   make signoff    the main job: all of the above, then signoff run on both configurations
 #   make test       the project's tests (they read the gm/ID tables, which it builds first)
-#   make docs       copies the generated gm/ID and sizing pages and the gm/ID plots into docs/
+#   make docs       copies the generated gm/ID and sizing pages and the gm/ID plots into doc/
 PYTHON ?= python3
 SPEC ?= spec/stage.toml
 CANARD = $(PYTHON) -m canard
@@ -41,7 +41,7 @@ $(SIZING) $(SIZING_PAGE) &: $(SIZING_SRC) $(GMID)
 	$(CANARD) size --spec $(SPEC) --out build/sizing
 
 docs: gmid-doc size
-	cp $(GMID_DOC) $(SIZING_PAGE) $(foreach corner,tt ss_hot ff_cold,build/gmid/doc/gmid_$(corner).png) docs/
+	cp $(GMID_DOC) $(SIZING_PAGE) $(foreach corner,tt ss_hot ff_cold,build/gmid/doc/gmid_$(corner).png) doc/
 
 layout: $(GDS)
 build/gds/%.gds: $(SIZING) $(LAYOUT_SRC)

@@ -173,7 +173,7 @@ def markdown(d):
         f"{d['specification']['path']} (sha256 {d['specification']['sha256']}) and the design file "
         f"{d['design_file']['path']} (sha256 {d['design_file']['sha256']}), with the gm/ID tables that "
         f"{d['tables']['simulator']} swept on {d['tables']['kit']} ({d['tables']['changelog']}); `make docs` copies it "
-        "here. Do not edit. The model and its assumptions are described in the sizing model's page (docs/sizing_model.md).",
+        "here. Do not edit. The model and its assumptions are described in the sizing model's page (doc/sizing_model.md).",
         "",
     ]
     if not d["feasible"]:

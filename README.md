@@ -50,17 +50,17 @@ It builds the gm/ID tables first if they are missing, as the sizing tests read t
 - `canard/layout/`: PCell wrapper (`pcells.py`), kit look-ups (`kit.py`), common-centroid
   placer (`placer.py`), router (`router.py`), the array generator (`cap_array.py`).
 - `canard/gmid/`: the gm/ID tables' sweep (`sweep.py`), look-up and inverse queries (`table.py`),
-  and their generated page and plots (`doc.py`); `docs/gmid.md` describes them.
+  and their generated page and plots (`doc.py`); `doc/gmid.md` describes them.
 - `canard/sizing/`: the sizing model (`canard size`): stage formulas and capacitors
   (`stage.py`), the opamp's bias and small-signal network (`opamp.py`), the study
-  (`study.py`) and its record and page (`report.py`); `docs/sizing_model.md` describes it.
+  (`study.py`) and its record and page (`report.py`); `doc/sizing_model.md` describes it.
 - `canard/netlist.py`: SPICE schematics, from the sizing result alone (a path apart from the layout).
 - `canard/check/layout.py`: the layout rule checker (`canard check`): closed dummy ring and
   coinciding group centroids, read from the GDS and the schematic.
 - `benches/`: ngspice benches (`ratio.py` with `ratio.sp`).
 - `tests/`: pytest; `tests/cases/` the project's own test inputs, `tests/faults/` the
   planted faults (patches applied to a copy by `signoff`).
-- `docs/`: the design-review table (`review.md`), the gm/ID tables (`gmid.md`, with the
+- `doc/`: the design-review table (`review.md`), the gm/ID tables (`gmid.md`, with the
   generated `gmid_figures.md` and plots that `make docs` copies in), the sizing model
   (`sizing_model.md`, with the generated `sizing.md`), the array's figures (`cap_array.md`)
   and the CI time ledger (`time-ledger.md`).

@@ -6,11 +6,11 @@ a side, interleaved around one centroid inside a closed ring of dummy units.
 ## Parameters (from the sizing model)
 
 - Unit: 11.5 um x 11.5 um cap_cmim. Counts a side: Cs1 = 5, Cs2 = 5, Cf = 10 (radix 2:
-  Cs1 + Cs2 = Cf). `canard size` chooses them (docs/sizing_model.md) and writes them to
+  Cs1 + Cs2 = Cf). `canard size` chooses them (doc/sizing_model.md) and writes them to
   `build/sizing/stage.json`, from which the generator and the schematic read them.
 - Reason: the sizing study's capacitor rounds. Cs + Cf a side grows from the kT/C figure of
   snr_ktc while the best opamp still meets the binding rows; it stops at 4.00 pF a side,
-  where the predicted SNR is 71.0 dB at ss_hot (docs/sizing.md). Hand value of a unit,
+  where the predicted SNR is 71.0 dB at ss_hot (doc/sizing.md). Hand value of a unit,
   from the kit's cap_cmim model (CJ = 1.5 fF/um2, CJSW = 0.04 fF/um):
   1.5 x 132.25 + 0.04 x 46 = 200.215 fF; 20 units give 4.004 pF a side.
 
@@ -43,7 +43,7 @@ a side, interleaved around one centroid inside a closed ring of dummy units.
 
 ## Figures
 
-Run: CI run of commit 23250d8 held to 2 cores (docs/time-ledger.md), `signoff run
+Run: CI run of commit 23250d8 held to 2 cores (doc/time-ledger.md), `signoff run
 signoff/stage.toml`, logs in build/signoff/stage/spec/ratio/<corner>/command.log; the
 capacitances are those the ratio bench (benches/ratio.py) reads from each summing node of
 the Magic-extracted array (parasitics "c", no wire resistance).

@@ -6,7 +6,7 @@ reads the specification (`signoff/stage.limits.toml` by default, or `--limits`) 
 rows it designs to and the corners, and the design file (`spec/stage.toml`, or `--spec`)
 for the choices it starts from. It writes `build/sizing/stage.json`, from which the
 capacitor array is drawn, and the generated page `build/sizing/sizing.md`, which
-`make docs` copies to `docs/sizing.md`. signoff's rebuilt check compares the copy with the
+`make docs` copies to `doc/sizing.md`. signoff's rebuilt check compares the copy with the
 page built in the same run.
 
 ## Stage
@@ -160,7 +160,7 @@ tables.
 ## Results
 
 The figures below come from `make size` on the default design file and specification, in
-the CI run recorded in the time ledger. The generated page (docs/sizing.md) has every
+the CI run recorded in the time ledger. The generated page (doc/sizing.md) has every
 figure per corner.
 
 | figure | value |
