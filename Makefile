@@ -1,12 +1,19 @@
 # CANARD: build every cell from the design file, check it, sign it off.
 #   make            gm/ID tables, the sizing model, layouts, schematics and the project's own layout check
-#   make signoff    the main job: all of the above, then signoff run on both configurations
+#   make signoff    the main job: all of the above, then signoff run on both configurations,
+#                   ending with one verdict line for each
 #   make test       the project's tests (they read the gm/ID tables, which it builds first)
 #   make docs       copies the generated gm/ID and sizing pages and the gm/ID plots into doc/
 PYTHON ?= python3
 SPEC ?= spec/stage.toml
 CANARD = $(PYTHON) -m canard
 CELLS = cap_array
+CONFIGS = stage regfile
+# signoff plants faults in a copy and runs make there; the caller's variables must not reach it
+SIGNOFF = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u SPEC signoff
+STAMP = build/design.stamp
+
+.DELETE_ON_ERROR:
 
 CORNERS = tt ss_hot ff_cold sf fs
 DEVICES = sg13_lv_nmos sg13_lv_pmos
@@ -18,15 +25,24 @@ GMID_DOC = build/gmid/doc/gmid_figures.md
 SIZING = build/sizing/stage.json
 SIZING_PAGE = build/sizing/sizing.md
 SIZING_SRC = $(wildcard canard/sizing/*.py) canard/gmid/table.py canard/params.py canard/layout/kit.py \
-	$(SPEC) signoff/stage.limits.toml $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/*CAP.lib \
+	$(STAMP) signoff/stage.limits.toml $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/*CAP.lib \
 	$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod*.lib)
 
 GDS = $(CELLS:%=build/gds/%.gds)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 LAYOUT_SRC = $(wildcard canard/*.py canard/layout/*.py)
 
-.PHONY: all gmid gmid-doc size docs layout netlist check signoff signoff-stage signoff-regfile test clean
+.PHONY: all gmid gmid-doc size docs layout netlist check signoff signoff-stage signoff-regfile test clean FORCE
 all: gmid size layout netlist check
+
+# design file's path and sha256; a new one removes every view built from the old
+$(STAMP): FORCE
+	@test -f '$(SPEC)' || { echo "make: design file $(SPEC) not found (SPEC=$(SPEC))" >&2; exit 1; }
+	@mkdir -p $(@D)
+	@stamp="$$(realpath --relative-to=. '$(SPEC)') sha256:$$(sha256sum < '$(SPEC)' | cut -c1-64)"; \
+	if [ "$$(cat $@ 2>/dev/null)" != "$$stamp" ]; then \
+	  rm -rf $(SIZING) $(SIZING_PAGE) $(GDS) $(NETLISTS) $(CONFIGS:%=build/signoff/%); \
+	  echo "$$stamp" > $@; echo "design file $$stamp"; fi
 
 gmid: $(GMID)
 $(GMID) &: $(GMID_SRC)
@@ -38,27 +54,37 @@ $(GMID_DOC): $(GMID) canard/gmid/doc.py canard/gmid/table.py
 
 size: $(SIZING)
 $(SIZING) $(SIZING_PAGE) &: $(SIZING_SRC) $(GMID)
+	rm -f $(SIZING) $(SIZING_PAGE) $(GDS) $(NETLISTS)
 	$(CANARD) size --spec $(SPEC) --out build/sizing
 
 docs: gmid-doc size
 	cp $(GMID_DOC) $(SIZING_PAGE) $(foreach corner,tt ss_hot ff_cold,build/gmid/doc/gmid_$(corner).png) doc/
 
 layout: $(GDS)
-build/gds/%.gds: $(SIZING) $(LAYOUT_SRC)
+build/gds/%.gds: $(SIZING) $(STAMP) $(LAYOUT_SRC)
+	rm -f $@
 	$(CANARD) layout --cell $* --sizing $(SIZING) --out $@
 
 netlist: $(NETLISTS)
-build/netlist/%.spice: $(SIZING) canard/netlist.py canard/params.py
+build/netlist/%.spice: $(SIZING) $(STAMP) canard/netlist.py canard/params.py
+	rm -f $@
 	$(CANARD) netlist --cell $* --sizing $(SIZING) --out $@
 
 check: layout netlist
 	$(CANARD) check --cell cap_array
 
-signoff: all signoff-stage signoff-regfile
+signoff: all gmid-doc
+	@rc=0; for config in $(CONFIGS); do \
+	  { $(SIGNOFF) run signoff/$$config.toml; echo $$? > build/signoff-$$config.rc; } 2>&1 | tee build/signoff-$$config.out; \
+	  [ "$$(cat build/signoff-$$config.rc)" = 0 ] || rc=1; \
+	done; \
+	echo "== make signoff: the verdict of each configuration"; \
+	for config in $(CONFIGS); do echo "$$config: $$(tail -n 1 build/signoff-$$config.out)"; done; \
+	exit $$rc
 signoff-stage: layout netlist gmid-doc size
-	signoff run signoff/stage.toml
+	$(SIGNOFF) run signoff/stage.toml
 signoff-regfile:
-	signoff run signoff/regfile.toml
+	$(SIGNOFF) run signoff/regfile.toml
 
 test: $(GMID)
 	$(PYTHON) -m pytest -q tests
