@@ -58,4 +58,12 @@ def array(path=None):
     for key in ("n_cs1", "n_cs2", "n_cf"):
         if values[key] < 1:
             raise CanardError(f"sizing result {path}: array.{key} = {values[key]} must be at least 1")
+
+    # radix 2 with Cs in equal halves
+    if values["n_cs2"] != values["n_cs1"]:
+        raise CanardError(f"sizing result {path}: array.n_cs2 = {values['n_cs2']} differs from "
+                          f"array.n_cs1 = {values['n_cs1']} (Cs is split into equal halves)")
+    if values["n_cf"] != values["n_cs1"] + values["n_cs2"]:
+        raise CanardError(f"sizing result {path}: array.n_cf = {values['n_cf']} is not "
+                          f"n_cs1 + n_cs2 = {values['n_cs1'] + values['n_cs2']} (the stage is radix 2)")
     return Array(**values)

@@ -16,12 +16,21 @@ UNIT = 10.0     # um, a case's MIM unit
 PITCH = 12.0    # um
 
 
+def pdk_root():
+    """$PDK_ROOT as a path. A test that needs the kit fails here when the kit is missing."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail(f"PDK_ROOT is not set: this test needs the kit {kit.KIT} (set PDK_ROOT to the folder that holds it)")
+    if not Path(root, kit.KIT).is_dir():
+        pytest.fail(f"kit {kit.KIT} is not under PDK_ROOT ({root}): this test needs it")
+    return Path(root)
+
+
 def need_tools(*names):
     missing = [name for name in names if not shutil.which(name)]
     if missing:
         pytest.fail(f"tool not on PATH: {', '.join(missing)}")  # a test that can't run fails; it is never skipped
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set")
+    pdk_root()
 
 
 def read_case(path):

@@ -11,7 +11,7 @@ import pytest
 
 from canard import CanardError, spice
 from canard.gmid import doc, sweep, table
-from conftest import CASES, need_tools
+from conftest import CASES, need_tools, pdk_root
 
 DECKS = CASES / "gmid"
 TYPICAL = sweep.Grid(lengths_um=(0.13, 0.36, 0.5), vsb=(0.0, 0.1, 0.2, 0.3))
@@ -34,7 +34,7 @@ def simulate(folder, template, device, l_um, vgs=0.0, vds=0.0, vsb=0.0, w_um=swe
              temp=27, **more):
     """Runs one check deck; returns what it printed as {name: value}."""
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    shutil.copy(pdk_root() / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     sign = sweep.DEVICES[device]
     fill = {"DEVICE": device, "PROCESS": process, "TEMP": temp, "W": w_um, "L": l_um, "NG": ng,
             "VG": sign * vgs, "VD": sign * vds, "VB": -sign * vsb, "VDS_MAG": vds, **more}
@@ -319,7 +319,7 @@ def test_supply_off_the_grid_fails():
 # missing kit, failed run, garbled table
 
 def test_missing_pdk_root_fails(tmp_path, monkeypatch):
-    monkeypatch.delenv("PDK_ROOT")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(CanardError, match="PDK_ROOT is not set"):
         sweep.build(out=tmp_path, grid=SMALL, only=["tt"], progress=io.StringIO())
 

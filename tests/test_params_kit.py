@@ -1,9 +1,15 @@
 """Design file and kit look-ups: limits just past, and missing or garbled inputs that must fail."""
 
+import os
+import re
+import subprocess
+import sys
+
 import pytest
 
 from canard import CanardError, params
 from canard.layout import kit
+from conftest import ROOT, pdk_root
 
 GOOD = '{{"array": {{"unit_um": {unit}, "n_cs1": 4, "n_cs2": 4, "n_cf": 8}}}}'
 
@@ -46,12 +52,31 @@ def test_garbled_sizing_result_fails(tmp_path, text, cause):
         params.array(write(tmp_path, text))
 
 
+def test_radix_two_counts_at_and_just_past(tmp_path):
+    text = '{{"array": {{"unit_um": 10.8, "n_cs1": 4, "n_cs2": 4, "n_cf": {cf}}}}}'
+    assert params.array(write(tmp_path, text.format(cf=8))).n_cf == 8
+    with pytest.raises(CanardError, match=r"array\.n_cf = 9 is not n_cs1 \+ n_cs2 = 8"):
+        params.array(write(tmp_path, text.format(cf=9)))
+
+
+@pytest.mark.parametrize("counts, cause", [
+    ((4, 2, 6), "array.n_cs2 = 2 differs from array.n_cs1 = 4"),
+    ((2, 4, 6), "array.n_cs2 = 4 differs from array.n_cs1 = 2"),
+    ((4, 4, 6), "array.n_cf = 6 is not n_cs1 + n_cs2 = 8"),
+], ids=["cs2_smaller", "cs2_larger", "cf_short"])
+def test_counts_off_radix_two_fail(tmp_path, counts, cause):
+    text = '{{"array": {{"unit_um": 10.8, "n_cs1": {}, "n_cs2": {}, "n_cf": {}}}}}'.format(*counts)
+    with pytest.raises(CanardError, match=re.escape(cause)):
+        params.array(write(tmp_path, text))
+
+
 def test_missing_sizing_result_fails(tmp_path):
     with pytest.raises(CanardError, match="absent.json.*make size"):
         params.array(tmp_path / "absent.json")
 
 
 def test_kit_values_are_the_kits():
+    pdk_root()
     assert kit.layer("MIM.drawing") == (36, 0)
     assert kit.layer("TopMetal2.text") == (134, 25)
     assert kit.rule("Mim_c") == 0.6
@@ -59,7 +84,7 @@ def test_kit_values_are_the_kits():
 
 
 def test_missing_pdk_root_fails(monkeypatch):
-    monkeypatch.delenv("PDK_ROOT")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
     kit.layers.cache_clear()
     with pytest.raises(CanardError, match="PDK_ROOT is not set"):
         kit.layers()
@@ -67,12 +92,25 @@ def test_missing_pdk_root_fails(monkeypatch):
 
 
 def test_unknown_kit_fails():
+    pdk_root()
     with pytest.raises(CanardError, match="kit nokit is not under PDK_ROOT"):
         kit.layers("nokit")
 
 
 def test_unknown_layer_and_rule_fail():
+    pdk_root()
     with pytest.raises(CanardError, match="no layer Metal9.drawing"):
         kit.layer("Metal9.drawing")
     with pytest.raises(CanardError, match="no rule XX_a"):
         kit.rule("XX_a")
+
+
+def test_kit_tests_fail_naming_pdk_root_when_it_is_unset():
+    env = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                           "tests/test_reset_probe.py", "tests/test_ratio_bench.py"],
+                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
+    output = done.stdout + done.stderr
+    assert done.returncode != 0, output
+    assert "PDK_ROOT is not set" in output and "KeyError" not in output, output
+    assert "skipped" not in output, output

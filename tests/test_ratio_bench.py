@@ -1,6 +1,5 @@
 """The ratio bench (benches/ratio.py) against hand values, and inputs it must refuse."""
 
-import os
 import re
 import subprocess
 import sys
@@ -9,7 +8,7 @@ from dataclasses import replace
 import pytest
 
 from canard import netlist, params
-from conftest import ROOT, need_tools
+from conftest import ROOT, need_tools, pdk_root
 
 BENCH = ROOT / "benches" / "ratio.py"
 
@@ -17,8 +16,15 @@ BENCH = ROOT / "benches" / "ratio.py"
 def header(folder, mismatch=False, seed=1):
     path = folder / "header.spice"
     section = "cap_typ_mismatch" if mismatch else "cap_typ"
-    path.write_text(f".lib {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib {section}\n"
+    path.write_text(f".lib {pdk_root()}/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib {section}\n"
                     f".option seed={seed}\n.temp 27\n")
+    return path
+
+
+def plain_header(folder):
+    # the refusals stop before a simulation, so their header needs no kit
+    path = folder / "header.spice"
+    path.write_text(".temp 27\n")
     return path
 
 
@@ -89,7 +95,7 @@ def test_worst_side_in_both_orders(errors, worst):
 
 
 def test_missing_netlist_fails(tmp_path):
-    done, values = run(tmp_path / "absent.spice", header(tmp_path), tmp_path)
+    done, values = run(tmp_path / "absent.spice", plain_header(tmp_path), tmp_path)
     assert done.returncode != 0 and "absent.spice" in done.stderr and "err_pct" not in values
 
 
@@ -107,7 +113,7 @@ def test_missing_header_fails(tmp_path):
 def test_garbled_netlist_fails(tmp_path, text, cause):
     path = tmp_path / "bad.spice"
     path.write_text(text)
-    done, values = run(path, header(tmp_path), tmp_path)
+    done, values = run(path, plain_header(tmp_path), tmp_path)
     assert done.returncode != 0 and cause in done.stderr and "err_pct" not in values
 
 

@@ -6,14 +6,15 @@ import re
 import shutil
 import subprocess
 
-from conftest import CASES, need_tools
+from conftest import CASES, need_tools, pdk_root
 
 
 def run(tmp_path, seed):
     folder = tmp_path / f"seed{seed}"
     folder.mkdir()
-    shutil.copy(f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    deck = (CASES / "reset_keeps_mismatch.sp").read_text().replace("{PDK_ROOT}", os.environ["PDK_ROOT"]).replace("{SEED}", str(seed))
+    root = pdk_root()
+    shutil.copy(root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    deck = (CASES / "reset_keeps_mismatch.sp").read_text().replace("{PDK_ROOT}", str(root)).replace("{SEED}", str(seed))
     (folder / "probe.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, PDK="ihp-sg13g2"), timeout=300)

@@ -18,7 +18,7 @@ import pytest
 from canard import CanardError
 from canard.sizing import opamp, spec, stage, study
 from canard.sizing.spec import Role
-from conftest import CASES, ROOT, need_tools
+from conftest import CASES, ROOT, need_tools, pdk_root
 
 GMID = ROOT / "build" / "gmid"
 ONE_CANDIDATE = {"versions": '["nmos_input"]', "input_gm_id": "[18]", "input_l_um": "[0.13]", "source_gm_id": "[18]"}
@@ -267,7 +267,7 @@ def test_common_source_gain_against_an_ngspice_operating_point(tables, specifica
     for key, value in values.items():
         deck = deck.replace("{" + key + "}", str(value))
     (tmp_path / "cs.sp").write_text(deck)
-    shutil.copy(f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
+    shutil.copy(pdk_root() / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
     done = subprocess.run(["ngspice", "-b", "cs.sp"], cwd=tmp_path, capture_output=True, text=True,
                           env=dict(os.environ, PDK="ihp-sg13g2"), timeout=300)
     assert done.returncode == 0, done.stdout + done.stderr
