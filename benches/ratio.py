@@ -1,20 +1,5 @@
 #!/usr/bin/env python3
-"""Ratio bench: (Cs1+Cs2)/Cf of each side of cap_array as its summing node sees it.
-
-signoff runs it as a command bench (SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_DIR); by hand:
-    python3 benches/ratio.py --netlist build/extracted/cap_array.spice --header H.spice --dir D
-
-One ngspice AC run a side (benches/ratio.sp): the side's summing node is driven with 1 V at
-1 MHz, every other port is held at 0 V by a source, and the charge into each bottom-plate
-port, Im(I)/(2 pi f), is that group's capacitance to the summing node, with all extracted
-coupling and the substrate node included. The stage is radix 2 (Cs = Cs1 + Cs2 = Cf), so
-the nominal ratio is 1 whatever the counts drawn. Every cap_cmim instance gets mm_ok=1, the
-kit's switch for its MIM mismatch, which only acts where the header loads a _mismatch corner.
-Prints err_pct (the figure ratio.err_pct) once: the side whose error is larger in magnitude,
-so that a mismatch sample gives one value; err_p_pct, err_n_pct and each group's capacitance
-in fF are printed beside it.
-Exits non-zero, naming the cause, when anything can't be read or run.
-"""
+"""Capacitor array bench: the ratio (Cs1+Cs2)/Cf of each side and the array's parasitics, from the extracted cell."""
 
 import argparse
 import math
@@ -30,6 +15,7 @@ sys.path.insert(0, str(HERE.parent))  # this tree's canard, also in signoff's pa
 from canard import CanardError, spice  # noqa: E402
 CELL = "cap_array"
 PORTS = ["sum_p", "sum_n", "cs1_p", "cs2_p", "cf_p", "cs1_n", "cs2_n", "cf_n", "vss"]
+DRIVEN = PORTS[:-1]
 FREQ = 1e6
 NOMINAL = 1.0
 
@@ -49,17 +35,25 @@ def read_cell(netlist):
     return body, ports
 
 
-def run_side(side, cell_text, ports, header, folder):
-    """Capacitance in F from each port to sum_<side>, from one ngspice AC run."""
-    deck = (HERE / "ratio.sp").read_text()
-    deck = deck.replace("{PORTS}", " ".join(ports)).replace("{FREQ}", f"{FREQ:g}")
-    sources = "\n".join(f"v{p} {p} 0 dc 0" + (" ac 1" if p == f"sum_{side}" else "") for p in PORTS)
-    deck = deck.replace("{SOURCES}", sources)
-    deck = deck.replace("{PRINTS}", "\n".join(f"print c_{p}" for p in PORTS if p != f"sum_{side}"))
-    deck = deck.replace("{LETS}", "\n".join(f"let c_{p} = imag(i(v{p}))/(2*pi*{FREQ:g})" for p in PORTS if p != f"sum_{side}"))
-    (folder / f"ratio_cell.spice").write_text(cell_text)
+def run(cell_text, ports, header, folder):
+    """Capacitance in F between every driven port and every other port, {(driven, held): C}."""
+    deck = (HERE / "ratio.sp").read_text().replace("{PORTS}", " ".join(ports))
+    deck = deck.replace("{SOURCES}", "\n".join(f"v{p} {p} 0 dc 0 ac 0" for p in PORTS))
+    # all drives in one session: a mismatch sample is drawn once, at parse time
+    drives = []
+    for k, driven in enumerate(DRIVEN):
+        if k:
+            drives.append(f"alter @v{DRIVEN[k - 1]}[acmag]=0")
+        drives.append(f"alter @v{driven}[acmag]=1")
+        drives.append(f"ac lin 1 {FREQ:g} {FREQ:g}")
+        for held in PORTS:
+            if held != driven:
+                drives.append(f"let c_{driven}__{held} = imag(i(v{held}))/(2*pi*{FREQ:g})")
+                drives.append(f"print c_{driven}__{held}")
+    deck = deck.replace("{DRIVES}", "\n".join(drives))
+    (folder / "ratio_cell.spice").write_text(cell_text)
     deck = deck.replace("{HEADER}", f'.include "{header}"' if header else "").replace("{CELLS}", f'.include "{folder / "ratio_cell.spice"}"')
-    path = folder / f"ratio_{side}.sp"
+    path = folder / "ratio.sp"
     path.write_text(deck)
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
@@ -68,20 +62,54 @@ def run_side(side, cell_text, ports, header, folder):
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice timed out on {path}") from None
     log = done.stdout + done.stderr
-    (folder / f"ratio_{side}.log").write_text(log)
+    (folder / "ratio.log").write_text(log)
     bad = spice.ngspice_errors(log)
     if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on side {side} ({(bad or ['exit code %d' % done.returncode])[0].strip()}); see {folder}/ratio_{side}.log")
+        raise BenchError(f"ngspice failed ({(bad or ['exit code %d' % done.returncode])[0].strip()}); see {folder}/ratio.log")
     found = {}
-    for name, value in re.findall(r"(?m)^c_(\w+)\s*=\s*(\S+)\s*$", log):
+    for driven, held, value in re.findall(r"(?m)^c_(\w+?)__(\w+)\s*=\s*(\S+)\s*$", log):
         try:
-            found[name] = float(value)
+            found[driven, held] = float(value)
         except ValueError:
-            raise BenchError(f"side {side}: c_{name} = {value} is not a number") from None
-    wanted = [p for p in PORTS if p != f"sum_{side}"]
-    if missing := [p for p in wanted if p not in found]:
-        raise BenchError(f"side {side}: ngspice printed no c_{missing[0]}; see {folder}/ratio_{side}.log")
+            raise BenchError(f"c_{driven}__{held} = {value} is not a number; see {folder}/ratio.log") from None
+    for driven in DRIVEN:
+        for held in PORTS:
+            if held != driven and (driven, held) not in found:
+                raise BenchError(f"ngspice printed no c_{driven}__{held}; see {folder}/ratio.log")
     return found
+
+
+def coupling(caps, a, b):
+    """Capacitance between ports a and b, from whichever of them was driven (the first on both)."""
+    return caps[a, b] if (a, b) in caps else caps[b, a]
+
+
+def side_caps(caps, side):
+    """{group: C} of the three groups of one side, seen from its summing node."""
+    return {f"{part}_{side}": caps[f"sum_{side}", f"{part}_{side}"] for part in ("cs1", "cs2", "cf")}
+
+
+def parasitics(caps, side):
+    """One side's parasitics in F, and its feedback factor.
+
+    cp: all of the summing node's capacitance but its own groups, the bridge to the other summing
+    node counted twice (it sees the opposite swing in differential mode). beta: Cf over the sum.
+    in_load: the sampling phase's load on the joined bottom plates besides their own summing node
+    (vss and the other summing node, both held then)."""
+    other = "n" if side == "p" else "p"
+    own = side_caps(caps, side)
+    total = sum(coupling(caps, f"sum_{side}", port) for port in PORTS if port != f"sum_{side}")
+    bridge = coupling(caps, "sum_p", "sum_n")
+    cp = total - sum(own.values()) + bridge
+    bottoms = [f"{part}_{side}" for part in ("cs1", "cs2", "cf")]
+    return {
+        "sum_vss": coupling(caps, f"sum_{side}", "vss"),
+        "cp": cp,
+        "beta": own[f"cf_{side}"] / (sum(own.values()) + cp),
+        "cf_vss": coupling(caps, f"cf_{side}", "vss"),
+        "cf_cross": coupling(caps, f"cf_{side}", f"cs1_{other}"),
+        "in_load": sum(coupling(caps, port, "vss") + coupling(caps, port, f"sum_{other}") for port in bottoms),
+    }
 
 
 def side_ratio(side, caps):
@@ -117,16 +145,23 @@ def main(argv=None):
         folder = Path(args.dir or ".").resolve()
         folder.mkdir(parents=True, exist_ok=True)
         cell_text, ports = read_cell(args.netlist)
+        caps = run(cell_text, ports, Path(args.header).resolve(), folder)
         errors = {}
         for side in ("p", "n"):
-            caps = run_side(side, cell_text, ports, Path(args.header).resolve(), folder)
-            ratio = side_ratio(side, caps)
-            for part in ("cs1", "cs2", "cf"):
-                print(f"c_{part}_{side}_ff = {caps[f'{part}_{side}'] * 1e15:.6f}")
+            own = side_caps(caps, side)
+            ratio = side_ratio(side, own)
+            for group, value in own.items():
+                print(f"c_{group}_ff = {value * 1e15:.6f}")
             print(f"ratio_{side} = {ratio:.8f}")
             errors[side] = err_pct(ratio)
             print(f"err_{side}_pct = {errors[side]:.6f}")
         print(f"err_pct = {worst(errors):.6f}")
+        print(f"bridge_ff = {coupling(caps, 'sum_p', 'sum_n') * 1e15:.6f}")
+        for side in ("p", "n"):
+            for name, value in parasitics(caps, side).items():
+                print(f"{name}_{side} = {value:.6f}" if name == "beta" else f"{name}_{side}_ff = {value * 1e15:.6f}")
+        inputs = sum(coupling(caps, f"{part}_p", f"{other}_n") for part in ("cs1", "cs2", "cf") for other in ("cs1", "cs2", "cf"))
+        print(f"in_cross_ff = {inputs * 1e15:.6f}")
     except (BenchError, CanardError) as error:
         print(f"ratio bench: {error}", file=sys.stderr)
         return 1

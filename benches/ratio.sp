@@ -1,4 +1,4 @@
-* ratio bench: capacitance from one summing node of cap_array to each port (filled in by benches/ratio.py)
+* ratio bench: capacitance between every pair of cap_array's ports (filled in by benches/ratio.py)
 {HEADER}
 {CELLS}
 xdut {PORTS} cap_array
@@ -6,8 +6,6 @@ xdut {PORTS} cap_array
 .control
 set num_threads=1
 set numdgt=10
-ac lin 1 {FREQ} {FREQ}
-{LETS}
-{PRINTS}
+{DRIVES}
 .endc
 .end

@@ -1,16 +1,3 @@
-"""canard: build the stage's cells from the design file, and check them.
-
-    canard layout  --cell cap_array [--sizing build/sizing/stage.json] [--out build/gds/cap_array.gds]
-    canard netlist --cell cap_array [--sizing build/sizing/stage.json] [--out build/netlist/cap_array.spice]
-    canard check   --cell cap_array [--gds ...] [--schematic ...] [--tolerance 1]
-    canard gmid build [--jobs N] [--corner tt ...] [--device sg13_lv_nmos ...]
-    canard gmid query --device sg13_lv_nmos --corner tt --gm-id 15 --l 0.5 --vds 0.6 [--vsb 0]
-    canard gmid doc [--tables build/gmid] [--out build/gmid/doc]
-    canard size    [--spec spec/stage.toml] [--limits signoff/stage.limits.toml] [--tables build/gmid] [--out build/sizing]
-
-Each step exits non-zero and names what is missing when it cannot run.
-"""
-
 import argparse
 import os
 import shutil
@@ -92,8 +79,13 @@ def size(args):
           f"SNR {rows['snr_ktc']['predicted']:.1f} dB")
 
 
+def ratio_stats(args):
+    from . import ratio_stats as stats
+    print(stats.markdown(args.runs, args.corner))
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="canard", description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(prog="canard", description="Builds, sizes and checks the stage's cells.")
     sub = parser.add_subparsers(dest="command", required=True)
     for name, helptext in (("layout", "draw a cell's GDS"), ("netlist", "write a cell's SPICE schematic"), ("check", "layout rule checker")):
         one = sub.add_parser(name, help=helptext)
@@ -124,9 +116,14 @@ def main(argv=None):
     sizing.add_argument("--tables", default="build/gmid", help="the gm/ID tables' folder")
     sizing.add_argument("--out", default="build/sizing", help="where stage.json and the page go")
     sizing.add_argument("--jobs", type=int, help="candidates evaluated at once (at most the cores this process may use)")
+    ratio = sub.add_parser("ratio-stats", help="the ratio bench's figures of each side, from signoff's runs")
+    ratio.add_argument("--runs", default="build/signoff/stage/spec/ratio", help="the ratio bench's run folders")
+    ratio.add_argument("--corner", default="tt", help="the corner of the mismatch samples")
     args = parser.parse_args(argv)
     try:
-        return {"layout": layout, "netlist": make_netlist, "check": check, "gmid": gmid, "size": size}[args.command](args) or 0
+        commands = {"layout": layout, "netlist": make_netlist, "check": check, "gmid": gmid, "size": size,
+                    "ratio-stats": ratio_stats}
+        return commands[args.command](args) or 0
     except CanardError as error:
         print(f"canard {args.command}: {error}", file=sys.stderr)
         return 2

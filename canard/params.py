@@ -1,6 +1,3 @@
-"""Reads the capacitor array that the sizing model chose (build/sizing/stage.json by default).
-A missing or garbled entry fails, naming the key."""
-
 import json
 from dataclasses import dataclass
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Reading SPICE netlists (one subcircuit's ports and body) and ngspice raw files."""
-
 import re
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Shared helpers: kit presence, and a small GDS writer for the layout checker's cases."""
-
 import os
 import re
 import shutil

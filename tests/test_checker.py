@@ -1,5 +1,3 @@
-"""The layout rule checker: cases from tests/cases/checker, the drawn array, and inputs it must refuse."""
-
 import subprocess
 import sys
 

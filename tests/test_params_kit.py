@@ -1,5 +1,3 @@
-"""Design file and kit look-ups: limits just past, and missing or garbled inputs that must fail."""
-
 import os
 import re
 import subprocess

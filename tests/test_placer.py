@@ -1,5 +1,3 @@
-"""Common-centroid placer: centroids, ring, odd counts and group order."""
-
 import pytest
 
 from canard import CanardError

@@ -1,5 +1,3 @@
-"""The ratio bench (benches/ratio.py) against hand values, and inputs it must refuse."""
-
 import re
 import subprocess
 import sys
@@ -124,3 +122,26 @@ def test_group_with_no_capacitance_fails(tmp_path):
     spice.write_text(spice.read_text().replace("Xcf_p sum_p cf_p", "Xcf_p vss cf_p"))
     done, values = run(spice, header(tmp_path), tmp_path)
     assert done.returncode != 0 and "not a positive capacitance" in done.stderr and "err_pct" not in values
+
+
+def test_parasitics_against_hand_values(tmp_path):
+    """Plain capacitors added to the 4/4/8 schematic: each printed parasitic against its hand sum."""
+    need_tools("ngspice")
+    spice, array = schematic(tmp_path)
+    added = {("sum_p", "vss"): 100, ("sum_n", "vss"): 90, ("sum_p", "sum_n"): 50, ("sum_p", "cs2_n"): 5,
+             ("cf_p", "vss"): 30, ("cf_n", "vss"): 20, ("cf_p", "cs1_n"): 7, ("cf_n", "cs1_p"): 3,
+             ("cs1_p", "vss"): 11, ("cs2_n", "sum_p"): 0, ("cs1_n", "sum_p"): 4, ("cs1_p", "cs2_n"): 6}
+    lines = [f"Cw{k} {a} {b} {value}f" for k, ((a, b), value) in enumerate(added.items()) if value]
+    spice.write_text(spice.read_text().replace(".ends", "\n".join(lines) + "\n.ends", 1))
+    done, values = run(spice, header(tmp_path), tmp_path)
+    assert done.returncode == 0, done.stderr
+    unit = 1.5 * array.unit_um ** 2 + 0.04 * 4 * array.unit_um
+    cs, cf = 8 * unit, 8 * unit
+    # p: to vss 100, the bridge twice, cs2_n 5, cs1_n 4; n: to vss 90, the bridge twice
+    hand = {"bridge_ff": 50, "sum_vss_p_ff": 100, "sum_vss_n_ff": 90, "cp_p_ff": 100 + 2 * 50 + 5 + 4,
+            "cp_n_ff": 90 + 2 * 50, "cf_vss_p_ff": 30, "cf_vss_n_ff": 20, "cf_cross_p_ff": 7, "cf_cross_n_ff": 3,
+            "in_load_p_ff": 30 + 11, "in_load_n_ff": 20 + 5 + 4, "in_cross_ff": 7 + 3 + 6,
+            "beta_p": cf / (cs + cf + 209), "beta_n": cf / (cs + cf + 190)}
+    for key, value in hand.items():
+        assert values[key] == pytest.approx(value, rel=2e-4, abs=1e-3), key
+    assert values["beta_p"] < values["beta_n"]

@@ -1,5 +1,5 @@
-"""Second review, case 1: under a seeded header (signoff's .option seed=N) reset keeps the sample's
-mismatch, so a bisection with reset tests one device throughout. The offset bench relies on this."""
+# a seeded sample (signoff's .option seed=N) keeps its mismatch across reset, so a
+# bisection with reset tests one device throughout; the offset bench relies on this
 
 import os
 import re

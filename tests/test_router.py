@@ -1,5 +1,3 @@
-"""Router primitives: kit limits just past, Manhattan only, via pads by the kit's rules."""
-
 import klayout.db as db
 import pytest
 

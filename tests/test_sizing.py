@@ -1,9 +1,3 @@
-"""The sizing model against hand values and a second simulation, limits just past, and inputs it must refuse.
-
-The opamp cases read the gm/ID tables in build/gmid (make test builds them first); a missing
-table fails, naming make gmid.
-"""
-
 import math
 import os
 import re

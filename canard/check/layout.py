@@ -1,20 +1,3 @@
-"""Layout rule checker for matched capacitor arrays: a closed dummy ring and coinciding group centroids.
-
-It reads only the GDS and the schematic, never the generator's notes. From the GDS it takes
-every MIM unit (layer MIM.drawing), its top-plate net (MIM - Vmim - TopMetal1 - ... ) and its
-bottom-plate net (Metal5 - Via4 - ...), with net names from the labels on the metals. From the
-schematic it takes the groups: each cap_cmim line's two nets and its count (m). A unit whose
-plates share one net is a dummy, as LVS treats a shorted device.
-
-Checks:
-- the units lie on one regular grid;
-- each unit's pair of nets is a schematic group or a dummy, and each group has its count;
-- the dummy ring is closed: every grid place on the ring one step outside the bounding box
-  of the active units holds a dummy unit;
-- each group's centroid lies within `tolerance` grid steps, in each axis, of the centre of
-  the active units' bounding box.
-"""
-
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -24,7 +7,7 @@ import klayout.db as db
 from .. import CanardError, spice
 from ..layout import kit
 
-# Conductors bottom to top, with the cut above each; MIM (the top plate) joins TopMetal1 through Vmim.
+# conductors bottom to top, each with the cut above it; MIM (the top plate) joins TopMetal1 through Vmim
 STACK = [("Metal1", "Via1"), ("Metal2", "Via2"), ("Metal3", "Via3"), ("Metal4", "Via4"),
          ("Metal5", "TopVia1"), ("TopMetal1", "TopVia2"), ("TopMetal2", None)]
 GRID_SLACK_UM = 0.005
@@ -41,6 +24,7 @@ class Unit:
 
     @property
     def dummy(self):
+        # a unit with both plates on one net is a dummy, as LVS treats a shorted device
         return self.top == self.bottom
 
 
@@ -153,6 +137,10 @@ def grid_index(values, what):
 
 
 def check(gds, schematic, cell, tolerance=1.0):
+    """Reads only the GDS and the schematic, never the generator's notes. Every unit must lie on one
+    grid, every group must have its count, the ring one step outside the active units must hold
+    dummies only, and each group's centroid must lie within `tolerance` grid steps of the active
+    units' centre in each axis."""
     report = Report(cell)
     groups, _ = read_schematic(schematic, cell)
     units = read_units(gds, cell)

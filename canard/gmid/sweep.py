@@ -22,9 +22,9 @@ DEVICES = {"sg13_lv_nmos": +1, "sg13_lv_pmos": -1}
 LENGTHS_UM = (0.13, 0.15, 0.18, 0.22, 0.26, 0.3, 0.36, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0)
 VGS_STEP = 0.01
 VDS_STEP = 0.02
-# to 0.9 V: an NMOS pair sensing a node near VDD (the PMOS cascodes' booster) sits that high
+# VSB reaches 0.9 V because an NMOS pair sensing a node near VDD (the PMOS cascodes' booster) sits that high
 VSB_VALUES = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.75, 0.9)
-# per-W figures hold for this finger width only: the kit's ID/W moves with the width of a finger
+# per-W figures hold for this finger width only, because the kit's ID/W moves with the width of a finger
 FINGER_UM = 5.0
 EXTRA_PROCESSES = ("sf", "fs")
 LIMITS = ROOT / "signoff" / "stage.limits.toml"

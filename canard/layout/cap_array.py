@@ -1,19 +1,3 @@
-"""Layout generator of the stage's capacitor array (cell cap_array), on klayout.db with the kit's cmim PCell.
-
-Cs1, Cs2 and Cf of both sides are placed around one centroid by the common-centroid placer,
-inside a closed ring of dummy units. Wiring:
-- top plates (TopMetal1) reach the summing nodes through TopVia2 to TopMetal2 lines: each
-  column carries three lines, sum_p, vss and sum_n, over the whole array height, so every
-  unit sees the same lines at the same offsets (equal wiring for all groups). The lines end
-  on TopMetal1 buses above (sum_p, then vss) and below (sum_n) the array.
-- bottom plates (Metal5) drop through Via4 to one Metal4 stub at the unit's centre and
-  Via3 to a Metal3 track under the row. Every row carries one track for each bottom net
-  and vss, of one length, under the plates, which shield them from the top plates; the
-  tracks end on Metal2 trunks left of the array.
-- dummy units tie both plates to vss.
-Every port is labelled on metal in the top cell.
-"""
-
 from .. import CanardError
 from . import kit, pcells
 from .placer import DUMMY, place
@@ -21,7 +5,10 @@ from .router import Router, Tracks, snap
 
 CELL = "cap_array"
 SIDES = {"p": "sum_p", "n": "sum_n"}
-TRACK_NETS = ["cs1_p", "cs2_p", "cf_p", "cs1_n", "cs2_n", "cf_n", "vss"]
+# Metal3 tracks under each row, bottom to top: each side's group mirrored about a middle vss
+TRACK_NETS = ["vss", "cf_p", "cs2_p", "cs1_p", "vss", "cs1_n", "cs2_n", "cf_n", "vss"]
+# Metal2 trunks, from the array outward: the p side's on the left, the n side's on the right
+TRUNKS = {"p": ["cs1_p", "cs2_p", "cf_p", "vss"], "n": ["cs1_n", "cs2_n", "cf_n", "vss"]}
 PORTS = ["sum_p", "sum_n", "cs1_p", "cs2_p", "cf_p", "cs1_n", "cs2_n", "cf_n", "vss"]
 
 
@@ -31,6 +18,17 @@ def top_net(group):
 
 def bottom_net(group):
     return "vss" if group == DUMMY else group
+
+
+def side_of(net):
+    return net.rsplit("_", 1)[1] if net != "vss" else None
+
+
+def line_offsets(col, line_pitch):
+    """TopMetal2 lines over a column: sum_p, vss, sum_n, mirrored in odd columns so that
+    neighbouring columns face each other with lines of one net."""
+    sign = 1 if col % 2 == 0 else -1
+    return {"sum_p": -sign * line_pitch, "vss": 0.0, "sum_n": sign * line_pitch}
 
 
 def draw(array, ring=True):
@@ -50,63 +48,97 @@ def draw(array, ring=True):
     placement = place(array.groups(), ring=ring)
     rows, cols = placement.rows, placement.cols
 
-    # TopMetal2 lines: sum_p, vss, sum_n at -l, 0, +l from each column's centre.
     line_w, line_pitch = kit.rule("TM2_a"), kit.rule("TM2_a") + kit.rule("TM2_b")
-    offsets = {"sum_p": -line_pitch, "vss": 0.0, "sum_n": line_pitch}
     tv2, tv2_enc = kit.rule("TV2_a"), kit.rule("TV2_c")
     if w / 2 + tm1[2] - w < line_pitch + tv2 / 2 + tv2_enc:
         raise CanardError(f"cap_array: a {w} um unit is too narrow for three TopMetal2 lines over it")
     tv2_rows = max(1, min(3, int((w - 2 * tv2_enc + kit.rule("TV2_b")) // (tv2 + kit.rule("TV2_b")))))
 
-    # Metal3 tracks under each row, one a net; Metal2 trunks left of the array, one a net.
-    track = Tracks("Metal3", 1.0, 0.8, len(TRACK_NETS), 0.3)
-    if track.at(track.count - 1) + track.width / 2 > w:
+    # tracks centred on the row
+    track_pitch, track_w = 0.8, 0.3
+    track = Tracks("Metal3", snap(w / 2 - (len(TRACK_NETS) - 1) * track_pitch / 2), track_pitch, len(TRACK_NETS), track_w)
+    if track.at(0) - track_w / 2 < 0.5 or track.at(track.count - 1) + track_w / 2 > w - 0.5:
         raise CanardError(f"cap_array: {track.count} tracks don't fit under a {w} um unit")
+    track_y = {}
+    for k, net in enumerate(TRACK_NETS):
+        track_y.setdefault(net, []).append(track.at(k))
     left, right = -plate, (cols - 1) * pitch + w + plate
-    trunk_x = {net: snap(left - 1.5 - k * 0.8) for k, net in enumerate(TRACK_NETS)}
+    trunk_x = {}
+    for side, nets in TRUNKS.items():
+        for k, net in enumerate(nets):
+            trunk_x[side, net] = snap(left - 1.5 - k * 0.8) if side == "p" else snap(right + 1.5 + k * 0.8)
 
     bus_h, bus_gap = 3.0, 2.0
     y_top_edge = (rows - 1) * pitch + w + plate
-    bus = {"sum_p": y_top_edge + bus_gap, "vss": y_top_edge + 2 * bus_gap + bus_h, "sum_n": -plate - bus_gap - bus_h}
+    bus = {"sum_p": y_top_edge + bus_gap, "sum_n": -plate - bus_gap - bus_h}
+    vss_bus = {"top": y_top_edge + 2 * bus_gap + bus_h, "bottom": -plate - 2 * bus_gap - 2 * bus_h}
 
     for (r, c), group in sorted(placement.grid.items()):
         x, y = c * pitch, r * pitch
         top.insert(pcells.db.CellInstArray(unit.cell_index(), pcells.db.Trans(round(x / layout.dbu), round(y / layout.dbu))))
         xc = snap(x + w / 2)
         # top plate to its TopMetal2 line
-        route.via("TopMetal1", xc + offsets[top_net(group)], y + w / 2, cols=1, rows=tv2_rows, pads=False)
-        # bottom plate: Via4 bar in the plate's lower margin, Metal4 stub up to the net's track
-        yv = snap(y - plate / 2)
+        route.via("TopMetal1", xc + line_offsets(c, line_pitch)[top_net(group)], y + w / 2, cols=1, rows=tv2_rows, pads=False)
+        # bottom plate: Via4 bar in the plate's margin nearer its track, Metal4 stub to the track
+        net = bottom_net(group)
+        yt = y + track_y[net][0]
+        yv = snap(y + w + plate / 2) if side_of(net) == "n" else snap(y - plate / 2)
         route.via("Metal4", xc, yv, cols=4, rows=1)
-        yt = y + track.at(TRACK_NETS.index(bottom_net(group)))
         route.wire("Metal4", xc, yv, xc, yt, 0.3)
         route.via("Metal3", xc, yt)
 
+    # Metal3 tracks from their side's trunk across the array; vss from trunk to trunk
     for r in range(rows):
-        for k, net in enumerate(TRACK_NETS):
-            yt = r * pitch + track.at(k)
-            route.wire("Metal3", trunk_x[net], yt, right - 0.15, yt, track.width)
-            route.via("Metal2", trunk_x[net], yt)
-    for k, net in enumerate(TRACK_NETS):
-        y0, y1 = track.at(k), (rows - 1) * pitch + track.at(k)
+        for net, ys in track_y.items():
+            side = side_of(net)
+            for yt in ys:
+                yt = r * pitch + yt
+                if side == "p":
+                    route.wire("Metal3", trunk_x["p", net], yt, right - 0.15, yt, track.width)
+                    route.via("Metal2", trunk_x["p", net], yt)
+                elif side == "n":
+                    route.wire("Metal3", left + 0.15, yt, trunk_x["n", net], yt, track.width)
+                    route.via("Metal2", trunk_x["n", net], yt)
+                else:
+                    route.wire("Metal3", trunk_x["p", "vss"], yt, trunk_x["n", "vss"], yt, track.width)
+                    route.via("Metal2", trunk_x["p", "vss"], yt)
+                    route.via("Metal2", trunk_x["n", "vss"], yt)
+    y_first, y_last = min(min(ys) for ys in track_y.values()), (rows - 1) * pitch + max(max(ys) for ys in track_y.values())
+    for (side, net), x in trunk_x.items():
         if net == "vss":
-            y1 = bus["vss"] + bus_h / 2
-        route.wire("Metal2", trunk_x[net], y0, trunk_x[net], y1, 0.3)
-        if net != "vss":
-            route.label("Metal2", trunk_x[net], y1, net)
+            vss_low, vss_high = vss_bus["bottom"] + bus_h / 2, vss_bus["top"] + bus_h / 2
+            route.wire("Metal2", x, vss_low, x, vss_high, 0.3)
+            route.stack("Metal2", "TopMetal1", x, vss_low)
+            route.stack("Metal2", "TopMetal1", x, vss_high)
+            continue
+        ys = [r * pitch + track_y[net][0] for r in range(rows)]
+        route.wire("Metal2", x, ys[0], x, ys[-1], 0.3)
+        route.label("Metal2", x, ys[-1], net)
 
+    # TopMetal2 lines; each summing line reaches its own bus only, vss lines reach both
     for c in range(cols):
         xc = c * pitch + w / 2
-        for net, dx in offsets.items():
-            y0 = bus["sum_n"] if net == "sum_n" else -plate
-            y1 = y_top_edge if net == "sum_n" else bus[net] + bus_h
+        for net, dx in line_offsets(c, line_pitch).items():
+            if net == "sum_p":
+                y0, y1 = -plate, bus["sum_p"] + bus_h
+            elif net == "sum_n":
+                y0, y1 = bus["sum_n"], y_top_edge
+            else:
+                y0, y1 = vss_bus["bottom"], vss_bus["top"] + bus_h
             route.rect("TopMetal2", xc + dx - line_w / 2, y0, xc + dx + line_w / 2, y1)
-            route.via("TopMetal1", xc + dx, bus[net] + bus_h / 2, pads=False)
+            if net == "vss":
+                route.via("TopMetal1", xc + dx, vss_bus["bottom"] + bus_h / 2, pads=False)
+                route.via("TopMetal1", xc + dx, vss_bus["top"] + bus_h / 2, pads=False)
+            else:
+                route.via("TopMetal1", xc + dx, bus[net] + bus_h / 2, pads=False)
+
+    # TopMetal1 buses: the summing buses over the array's width, the vss buses out to the trunks
     for net, y in bus.items():
-        x0 = trunk_x["vss"] - 1.0 if net == "vss" else left
-        route.rect("TopMetal1", x0, y, right, y + bus_h)
+        route.rect("TopMetal1", left, y, right, y + bus_h)
         route.label("TopMetal1", (left + right) / 2, y + bus_h / 2, net)
-    route.stack("Metal2", "TopMetal1", trunk_x["vss"], bus["vss"] + bus_h / 2)
+    for where, y in vss_bus.items():
+        route.rect("TopMetal1", trunk_x["p", "vss"] - 1.0, y, trunk_x["n", "vss"] + 1.0, y + bus_h)
+    route.label("TopMetal1", (left + right) / 2, vss_bus["top"] + bus_h / 2, "vss")
     return layout, top, placement
 
 

@@ -1,10 +1,3 @@
-"""The kit's layer numbers and rule values, read from the kit's own files under $PDK_ROOT.
-
-Layer numbers come from the KLayout layer properties (sg13g2.lyp), rule values from the
-PCell library's technology parameters (sg13g2_tech.json). Nothing here is copied from the
-kit: a missing PDK_ROOT, kit or entry fails, naming it.
-"""
-
 import json
 import os
 import re

@@ -1,5 +1,3 @@
-"""A thin wrapper for the kit's SG13_dev PCells. Runs inside `klayout -zz` with KLAYOUT_PATH set to the kit's klayout folder."""
-
 import klayout.db as db
 
 from .. import CanardError

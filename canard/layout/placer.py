@@ -1,11 +1,3 @@
-"""Common-centroid placement of unit devices on a grid, inside a closed ring of dummy units.
-
-Pure Python, so that it runs both under `klayout -zz` and in the tests. Positions are
-(row, col) with row 0 at the bottom; the ring occupies row 0, col 0, the last row and the
-last column. Every group's centroid lies within one grid step (in each axis) of the
-centroid of the grid inside the ring, or place() raises.
-"""
-
 import math
 from dataclasses import dataclass
 

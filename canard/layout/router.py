@@ -1,10 +1,3 @@
-"""The project's own Manhattan router primitives on klayout.db: wires on track grids, vias by the kit's rules.
-
-Coordinates are um. Every via is drawn with its landing pads: the cut size, cut space and
-both metals' enclosures come from the kit's technology parameters (kit.rule), with the
-endcap enclosure (the larger) on every side, and pads grown to the kit's minimum metal area.
-"""
-
 import math
 from dataclasses import dataclass
 

@@ -25,8 +25,8 @@ FINGER_MAX_UM = 10.0
 
 
 class Unworkable(CanardError):
-    """A design point that has no operating point or no working loop: a candidate that fails, not a
-    check that cannot run."""
+    """A design point with no operating point or no working loop. It fails the candidate and does not
+    stop the study."""
 
 
 class Tables:
@@ -306,7 +306,7 @@ def network(amp, op, loads, cs, cf, cp, c_load):
             _stamp_cap(C, gate, None, load["c_out"])
             _stamp_cap(C, node, None, load["c_in"])
         else:
-            # an unboosted cascode's gate is a bias line: AC ground through a large bias capacitor
+            # an unboosted cascode's gate is a bias line, held at AC ground by a large bias capacitor
             G[gate, gate] += 1.0
             _stamp_cap(C, gate, None, 1e-12)
     _stamp_cap(C, X, None, cs + cp)

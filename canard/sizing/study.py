@@ -99,7 +99,7 @@ class Study:
         d = self.design
         version = opamp.BOOSTER_VERSION[role]
         roles = {name: d.booster_roles[name] for name in ("tail", "sink", "source", "ncasc", "pcasc")}
-        # a booster's output sits near the rail opposite its input: only its fold side is cascoded
+        # a booster's output sits near the rail opposite its input, so only its fold side is cascoded
         cascodes = ("ncasc",) if version == "pmos_input" else ("pcasc",)
         devices = opamp.size(version, i_b, i_b, d.booster_roles["input"], roles, self.tables, cascodes=cascodes)
         return opamp.Amp(version, devices, i_b, i_b, cmfb_share=d.booster_cmfb, cascodes=cascodes)
@@ -177,11 +177,11 @@ class Study:
                      + op["ncasc"]["cgd"] + op["pcasc"]["cgd"])
             slew_rate = 2 * min(amp.i_in, amp.i_out) / c_out
             linear_in = 2 / op["input"]["gm_id"]
-            # the step's input (volts on Cs) that moves the output by self.step, and the errors it starts with
+            # input step on Cs and the errors it starts with
             drive = self.step / abs(per_volt)
             output_error, input_error = drive * abs(per_volt) * at_start, drive * x_per_volt
             if input_error > linear_in:
-                # slewing until the output error has fallen to the pair's linear range over beta
+                # slewing down to the pair's linear range over beta
                 start = linear_in / beta
                 slew = max(output_error - start, 0.0) / slew_rate
             else:
@@ -282,7 +282,7 @@ class Study:
             if chosen["snr_db"] >= self.spec.snr_db:
                 break
             feasible = scale
-            # total noise goes roughly as 1/C: grow by the shortfall and 2 % more
+            # total noise goes roughly as 1/C, so the array grows by the shortfall and 2 % more
             shortfall = 10 ** ((self.spec.snr_db - chosen["snr_db"]) / 10)
             scale = scale * shortfall * 1.02 if infeasible is None else math.sqrt(scale * infeasible)
         final = best or rounds[-1]
@@ -290,7 +290,7 @@ class Study:
                   "candidates": final["candidates"], "chosen": final["chosen"]}
         if final["chosen"] is not None:
             result["halved"] = self.halved(final["chosen"], final["array"])
-            # the fault's outcome where it can be run: the best feasible candidate whose halved pair stays in the kit
+            # fault outcome of the best feasible candidate whose halved pair stays in the kit
             l_min = float(self.tables("nmos", "tt").axes["l_um"][0])
             runnable = [c for c in final["candidates"] if c["feasible"] and c["input_l_um"] / 2 >= l_min - 1e-9]
             if runnable and not result["halved"]["valid"]:
