@@ -32,8 +32,11 @@ def runs_with_samples(tmp_path, errors_p, errors_n):
     return runs
 
 
-def test_real_log_gives_each_side():
-    rows = {(figure, corner): (p, n) for corner, figure, _, p, n, _, _ in ratio_stats.side_table(CASE)}
+def test_real_log_gives_each_side(tmp_path):
+    folder = tmp_path / "ratio" / "tt"
+    folder.mkdir(parents=True)
+    shutil.copyfile(CASE / "tt_command.txt", folder / "command.log")
+    rows = {(figure, corner): (p, n) for corner, figure, _, p, n, _, _ in ratio_stats.side_table(tmp_path / "ratio")}
     assert rows["c_cf", "tt"] == (2013.0352, 2012.7311)
     assert rows["beta", "tt"] == (0.47243, 0.472482)
     assert rows["bridge", "tt"] == (54.1479, None)
