@@ -284,6 +284,22 @@ def run_size(tmp_path, design_file=None, limits=None):
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
 
 
+
+def test_page_names_the_design_file_by_content_only(tmp_path):
+    # the committed page must match a build from an identical design file under another name
+    limits = tmp_path / "limits.toml"
+    limits.write_text(re.sub(r'(name = "supply_current"\nfigure = "supply.i_amp_ma"\nmax = )1.5', r"\g<1>0.3",
+                             (ROOT / "signoff" / "stage.limits.toml").read_text()))
+    pages = []
+    for name in ("design.toml", "other/copy.toml"):
+        design_file = tmp_path / name
+        design_file.parent.mkdir(exist_ok=True)
+        design_file.write_text(design_text(**ONE_CANDIDATE))
+        run_size(tmp_path, design_file, limits)
+        pages.append((tmp_path / "out" / "sizing.md").read_text())
+    assert pages[0] == pages[1]
+    assert "copy.toml" not in pages[1]
+
 def test_infeasible_specification_names_the_row(tmp_path):
     design_file = tmp_path / "design.toml"
     design_file.write_text(design_text(**ONE_CANDIDATE))

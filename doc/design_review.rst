@@ -1,0 +1,276 @@
+Design review
+=============
+
+The table lists every failing case raised against the design (R1 to R15 from the
+CANARD design review, cases 1 to 5 from the second review of the plan, then the cases
+found while building), with its severity, the fix or the reason for none, and the test
+or run that covers it. Severity is high where a signed-off figure could be wrong or a
+block fail, medium where a figure is optimistic or pessimistic or a check is weaker than
+needed, and low for documentation or cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 40 26
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1. The loop-gain bench has no DC operating point and no place for a probe.
+     - high
+     - The opamp is its own cell with the CMFB node as a port. Bench-only elements that
+       vanish above 1 Hz set the DC point, and the probe is differential.
+     - ``loopgain`` bench, with a tt cross-check of T0 against the extracted stage's
+       static error within 1 dB (not built yet, pending ``stage:spec:loop_gain*``).
+   * - R2. In-spec comparator offsets push the residue to +-0.38 V.
+     - high
+     - T0 and settling are designed for +-0.38 V (0.5 Vr plus twice the offset row's
+       bound) at every corner. The least T0 is 66.3 dB at ss_hot at the ends of the swing
+       and 71.7 dB at the middle (doc/sizing.md).
+     - Sizing model (doc/sizing.md). Settle cases at the +-0.38 V residues with one
+       threshold shifted 40 mV, and the least T0 of the ``loopgain`` bench (not built
+       yet, pending ``stage:spec:settling*`` and ``stage:spec:loop_gain*``).
+   * - R3. The prediction test compares errors that nominal capacitor ratios cannot
+       predict.
+     - high
+     - The model takes Cs1, Cs2, Cf and Cp from the extraction and A0 from the loop-gain
+       bench. The ratio bench already prints each group's capacitance from its summing
+       node on the extracted array (``c_cs1_p_ff`` and the others).
+     - Ratio bench in ``signoff run signoff/stage.toml``. Prediction test over four
+       cases, one point at reltol 1e-7 and by hand (not built yet, pending
+       ``brief:prediction_test``).
+   * - R4. A correctly scaled correlation estimate has 4x the variance Vr^2/(48M).
+     - high
+     - Only unbiased estimates are reported, and the correlator removes the residue's
+       conditional mean within each half of its range.
+     - Extractor study with both correlators and repeated fixed-seed runs (not built
+       yet, pending ``brief:extractor_variance``).
+   * - R5. The settling model leaves out about 40 % of the load and the booster doublet.
+     - high
+     - The load holds C_next, the next stage's comparator inputs, (1-beta)Cf, the CMFB
+       sense capacitor, wiring and the output junctions (3.94 pF at ss_hot). The doublet
+       is in the small-signal network, 8 ns for the comparator and q logic is taken off
+       the 40 ns, and settling is held to a third of the row's bound
+       (doc/sizing_model.md).
+     - Predicted settling error against the settle bench at each corner (settle bench
+       not built yet, pending ``stage:spec:settling*``).
+   * - R6. One unlatched isel pin cannot follow the fragment swap.
+     - high
+     - isel_pos and isel_neg are chosen by the 0 comparator, and qr1, qr2 and both
+       selects are latched on the falling edge of phase 1.
+     - Settle cases with isel_pos != isel_neg and each pin's edge inside phase 2 (not
+       built yet, pending ``brief:stage_netlists``).
+   * - R7. The offset Monte Carlo cannot fit CI on the whole stage.
+     - medium
+     - A comparator-bank cell is extracted alone and runs five bisections in lockstep in
+       one ngspice session per sample. A seeded sample keeps its devices across reset
+       (case 1).
+     - Offset line of the CI time ledger on 2 cores (offset bench not built yet,
+       pending ``stage:spec:cmp_offset_*``), and tests/test_reset_probe.py.
+   * - R8. Whole-stage transients and RC extractions overrun the CI budget.
+     - medium
+     - Each layout fault re-extracts only its own small cell. Both faults of cap_array
+       rebuild and re-extract cap_array alone.
+     - CI time ledger under 60 minutes on 2 cores, which measures every CI step. The
+       stage's transients are not built yet.
+   * - R9. Stacked cascodes do not fit 1.08 V, and the input-length fault may not fail.
+     - high
+     - Stacked cascodes are dropped, and the sizing study picks the NMOS-input
+       gain-boosted folded cascode over the PMOS-input one at every corner
+       (doc/sizing.md). At tt and VDS = 0.6 V, gm/gds for L = 0.5 to 2 um is 26.4 to
+       40.7 (NMOS) and 83.7 to 315.2 (PMOS) (doc/gmid_figures.md). The chosen 0.13 um
+       pair halves to 65 nm, outside the kit, so that fault run is invalid (R15). The
+       best 0.26 um candidate moves by under 1 dB when halved (67.8 to 68.6 dB at
+       ss_hot, doc/sizing.md).
+     - Sizing study (doc/sizing.md) and the gm/ID page (doc/gmid_figures.md), both
+       compared by signoff's rebuilt check. The opamp and the [[fault]] run are not built
+       yet (pending ``brief:fault:input_pair_length_halved``).
+   * - R10. A sine-transient snr_ktc costs hours and cannot see thermal noise.
+     - medium
+     - The noise is taken by .noise of both phases, integrated and referred to the
+       input. The sizing model predicts both phases' thermal noise from the tables' sid
+       (71.0 dB at ss_hot, doc/sizing.md).
+     - tests/test_sizing.py against a single-pole hand value and 2kT/C. Noise bench not
+       built yet (pending ``brief:stretch:snr_ktc``).
+   * - R11. The boosters' common-mode loops are ideal in every figure the plan quotes.
+     - high
+     - Transistor common-mode feedback for each booster, with transistor level shifts and
+       bias regulators. Not built yet.
+     - Common-mode loop probes on each booster loop and on the main CMFB at every corner,
+       and start-up from 0 V with a 1 us ramp (pending ``stage:spec:loop_gain*``).
+   * - R12. The switched-capacitor CMFB node has no DC path, and its capacitors load the
+       output.
+     - high
+     - A bench-only servo holds the CMFB node until the first CMFB clock, the refresh
+       capacitors are preset, and the CMFB capacitors are counted in the settling load.
+       The sizing model counts a 40 fF sense capacitor on each output. Not built yet.
+     - A settle case from the servo against the same case after 40 clocked periods
+       (pending ``stage:spec:settling*``).
+   * - R13. The fast transient method was checked on one case at one corner, and tt
+       breaks.
+     - high
+     - The method is to be chosen on the transistor-level opamp at all three corners, with
+       a run marked broken when a node leaves -0.1 V to VDD + 0.1 V or the supply current
+       moves by more than 10 %. Not built yet.
+     - Fast against reference for each case type and corner (pending
+       ``stage:spec:settling*``).
+   * - R14. Whole-stage settling cases overrun the CI budget.
+     - medium
+     - Each case's cost is to be measured on the first transistor-level stage before the
+       case list is fixed. Not built yet.
+     - The time ledger's settling line on 2 cores (pending ``stage:spec:settling*``).
+   * - R15. Halving a 0.13 um input pair leaves the model, so the fault says nothing.
+     - medium
+     - A fault run whose device leaves the kit's lengths is reported invalid. The sizing
+       page reports the halved pair of the chosen design as invalid (65 nm) and the change
+       at 0.26 um (doc/sizing.md).
+     - The fault run at the drawn length (pending
+       ``brief:fault:input_pair_length_halved``).
+   * - Case 1. The offset bench redraws mismatch at every bisection step.
+     - low
+     - None needed under signoff. With the seeded header that signoff writes for each
+       sample, reset kept delvto and the drain current identical at all three steps, and
+       seed 8 gave another device than seed 7. Without ``.option seed`` reset drew a new
+       device (probe decks run by hand, not kept), so each sample's bisections must run
+       under the seeded header.
+     - tests/test_reset_probe.py with tests/cases/reset_keeps_mismatch.sp, in CI. The
+       rule is in the pending row ``stage:spec:cmp_offset_*``.
+   * - Case 2. The stage does not tell the back end which q it applied.
+     - high
+     - The q logic brings the applied q and the selected fragment out as pins beside Dj,
+       held through phase 2.
+     - Test that the pins and the residue reconstruct the input in every region (not
+       built yet, pending ``brief:stage_netlists``).
+   * - Case 3. cap_ratio read on the array alone misses the coupling added by the stage.
+     - medium
+     - cap_ratio is to be read on the whole extracted stage, and the array-only figure
+       kept as a layout check. Inside the array the coupling from sum_p to cs1_p, cs2_p
+       and cf_p is 3.66, 3.62 and 7.16 fF, in proportion to 4, 4 and 8 units
+       (doc/cap_array.md).
+     - Ratio bench on the extracted array. The whole-stage reading is not built yet
+       (pending ``brief:stage_layout``).
+   * - Case 4. Reading a weight while it is written returns a value never stored.
+     - high
+     - A read and a write of the same word return the whole old or the whole new word.
+     - Pattern bench with overlapping 0x7F/0x80 accesses (not built yet, pending
+       ``regfile:spec:pattern_*``).
+   * - Case 5. Settling cases leave out the previous residue on the next stage's
+       capacitors.
+     - medium
+     - Each case is preceded by a conversion to the opposite extreme residue on a
+       switched C_next that keeps its charge.
+     - Settle bench (not built yet, pending ``stage:spec:settling*``).
+   * - ID/W of the lv devices depends on the finger width, so per-W tables do not scale
+       to other fingers.
+     - medium
+     - Fixed. The tables are swept at one finger width (5 um), which each table records,
+       and a device sized from them is drawn in 5 um fingers. At equal gm/ID a 1 um
+       finger carries up to 12.5 % less current per um (NMOS) or 11 % more (PMOS) than a
+       5 um finger, and scaling by the number of fingers of one width holds within 2 %.
+     - tests/test_gmid.py (``test_width_scaling_across_finger_widths`` stays as a listed
+       expected failure) and the check tables at 1, 2 and 10 um fingers
+       (doc/gmid_figures.md).
+   * - The whole T0 margin rests on the PMOS model's gds.
+     - high
+     - Open. With every PMOS's gm/gds held to the NMOS's the least T0 is 51.8 dB at
+       ss_hot against 66.3 dB with the kit's model (doc/sizing.md). The lecture notes
+       "Analog Circuit Design" (JKU) call this gds non-physical. A second check of PMOS
+       output conductance is to be chosen with the opamp.
+     - ``canard size`` (doc/sizing.md). The opamp's ``loopgain`` bench on transistors
+       (not built yet, pending ``stage:spec:loop_gain*``).
+   * - snr_ktc is predicted 1.0 dB short within the supply_current row.
+     - low
+     - None within the row. A larger array needs more current than the row allows,
+       because the current sources' noise at the gm/ID that 1.08 V leaves is about 3.4
+       times the input pair's. The prediction stays printed (71.0 dB at ss_hot with
+       4.00 pF a side and 1.346 mA, doc/sizing.md).
+     - Capacitor rounds of the sizing study (doc/sizing.md). Stretch row not measured
+       yet (pending ``brief:stretch:snr_ktc``).
+   * - The output window at ss_hot is narrower than the swing.
+     - medium
+     - Designed for. The cascodes keep Vdsat plus 30 mV only from 0.421 to 0.673 V a
+       side against 0.38 V of swing, and the boosters hold T0 over the row there (71.7 dB
+       at the middle, 66.3 dB at the ends, doc/sizing.md).
+     - Sizing study (doc/sizing.md). The ``loopgain`` bench is to read T0 at the ends
+       (R2).
+   * - The NMOS-input pair sits at 0.96 V input common mode.
+     - high
+     - The stage's switches must pass 0.96 V, because at ss_hot (1.08 V) an NMOS switch
+       cannot reset the summing nodes to it.
+     - Sizing study (doc/sizing.md). Stage netlists not built yet (pending
+       ``brief:stage_netlists``).
+   * - ``make signoff SPEC=my.toml`` always failed, because SPEC leaked into signoff's
+       fault builds through MAKEFLAGS.
+     - high
+     - Fixed. ``make signoff`` runs signoff without the caller's make variables and
+       SPEC, and each fault build keeps the copy's design stamp and sizing result, so the
+       fault is planted in the design that the main run signed off.
+     - tests/test_make.py
+   * - A missing design file was ignored by make.
+     - medium
+     - Fixed. make stops and names the file.
+     - tests/test_make.py
+   * - The build did not follow the design file's path or content, and a failed build
+       left earlier views.
+     - high
+     - Fixed. Every view depends on a stamp of the design file's path and sha256, and a
+       changed stamp or a failed step removes the old views.
+     - tests/test_make.py
+   * - params accepted n_cs1 != n_cs2 and n_cf != n_cs1 + n_cs2.
+     - high
+     - Fixed. The counts of the sizing result are checked, and an error names the key.
+     - tests/test_params_kit.py
+   * - With PDK_ROOT unset the kit tests failed with a KeyError.
+     - low
+     - Fixed. They fail with a message that names PDK_ROOT.
+     - tests/test_params_kit.py
+   * - A sum_p to sum_n bridge of 56.2 fF (extracted 4/4/8 array, CI run of 8a8c65a)
+       came from line-to-line coupling of neighbouring columns' TopMetal2 lines.
+     - medium
+     - Fixed. The TopMetal2 line order is mirrored in odd columns. On the 5/5/10 array the
+       bridge fell from 90.6 to 54.2 fF and Cp from 308.8 to 235.0 fF, and beta rose from
+       0.4644 to 0.4724 at tt (doc/cap_array.md). The ratio bench prints Cp and beta of
+       each side.
+     - ``signoff run signoff/stage.toml`` (ratio bench, ``canard ratio-stats``) and
+       tests/test_ratio_bench.py (each printed parasitic against hand sums).
+   * - The p and n sides were wired unalike (cf to vss 16.2 against 86.3 fF on the 4/4/8
+       array).
+     - medium
+     - Fixed. The Metal3 tracks are mirrored about a middle vss track with vss at both
+       edges, each side's stubs cross only its own tracks, the trunks sit on each side's
+       own edge, and both summing buses have a vss bus beyond them. Every p/n difference is
+       now 1.0 % or less (doc/cap_array.md).
+     - ``signoff run signoff/stage.toml`` with ``canard ratio-stats``, which marks a
+       difference above 10 % as a miss. tests/test_cap_array.py and
+       tests/test_ratio_stats.py.
+   * - The bridge that remains (54.2 fF) comes from top plates of the two sides side by
+       side (38 pairs, about 30 fF) and summing lines over the other side's plates (40
+       crossings, about 21 fF).
+     - low
+     - None. A placement that keeps the sides apart would put one side next to the dummy
+       ring and make the sides unlike. The estimates come from Magic extractions of a
+       two-unit layout that is not kept.
+     - Ratio bench (``bridge_ff``) in every signoff run.
+   * - Side n reads about 0.03 % above side p at every corner, with both wirings.
+     - low
+     - Open. The difference is about 0.6 fF on 2 pF, 15 % of the cap_ratio bound, and its
+       cause has not been found.
+     - Ratio bench (``err_p_pct``, ``err_n_pct``) in every signoff run.
+   * - cap_ratio_mismatch reads the worse side of each sample, which makes its sigma 1.3
+       times one side's (0.0480 against 0.0384 and 0.0349 % over 40 samples).
+     - low
+     - None for the row, whose figure the specification defines. Each side's statistic is
+       computed from the sample logs by ``canard ratio-stats`` (mean + 3 sigma 0.117 and
+       0.118 % against the row's 0.155 %, doc/cap_array.md).
+     - tests/test_ratio_stats.py, and the CI step that runs ``canard ratio-stats``.
+   * - The sizing study has no current margin, so a lower Cp moves its pick towards the
+       supply_current row.
+     - medium
+     - Open. With the rewired array's 11.8 fF a unit the study grows the array to 6/6/12
+       at 1.479 mA, 1.4 % under the row. The design file keeps 13.6 fF a unit, which keeps
+       5/5/10 at 1.346 mA.
+     - ``canard size`` on a copy of the design file with ``cp_per_unit_ff = 11.8``.
+   * - Files cited documents by file name.
+     - low
+     - Fixed. Every file cites a document by its title and section.
+     - A read of every file.

@@ -1,66 +1,99 @@
 # CANARD
 
-Capacitor And Amplifier Residue Designer: sizes, draws and signs off the front stage of a
-background-calibrated pipelined ADC on IHP SG13G2 (1.2 V sg13_lv_nmos, sg13_lv_pmos,
-cap_cmim), and a two-port 8T register file for the calibration weights. The plan is the
-shared folder's "CANARD architecture"; this repository holds what is built of it.
+CANARD (Capacitor And Amplifier Residue Designer) sizes, draws and signs off the front
+stage of a background-calibrated pipelined ADC on IHP SG13G2 (1.2 V sg13_lv_nmos,
+sg13_lv_pmos, cap_cmim), and a two-port 8T register file for the calibration weights.
+The plan is the shared folder's "CANARD architecture", and this repository holds what is
+built of it.
 
-Built so far: the gm/ID tables of both lv devices at every corner, the sizing model (the
-stage's capacitors and the opamp topology study), the stage's capacitor array (cell
-`cap_array`), its generators, its ratio bench, the project's layout rule checker, and the
-sign-off configurations. Everything not
-built or not met yet is listed, a row each, in `signoff/pending`.
+Built so far are the gm/ID tables of both lv devices at every corner, the sizing model
+(the stage's capacitors and the opamp topology study), the stage's capacitor array (cell
+`cap_array`) with its generators and its ratio bench, the project's layout rule checker,
+and the sign-off configurations. Everything not built or not met yet is listed, a row
+each, in `signoff/pending`.
 
-## Set-up (a fresh Debian machine with the kit and the EDA tools installed)
+## Set-up
+
+The set-up assumes a fresh Debian machine with the kit and the EDA tools installed. The
+shared folder must sit beside the checkout (`../shared`), because signoff compares its
+lock with the project's `signoff/` files.
 
     apt-get update && apt-get install -y make patch
     python3 -m pip install -e '.[test]'
 
-The project needs these tools on PATH, as this machine has them: `ngspice`, `klayout`,
-`magic`, `netgen` and `signoff`, with `PDK_ROOT` pointing at the folder that holds
-`ihp-sg13g2`. `signoff` is the sign-off command the project relies on; only a last line
-`SIGNOFF PASS` means signed off (`SIGNOFF OPEN` means that everything failing is on the
-pending list, which is not a sign-off).
+The install is editable, so it points at this checkout. To keep it apart from other
+checkouts on the same machine, create and activate a virtual environment before the
+second command (`python3 -m venv .venv && . .venv/bin/activate`).
 
-## The main job, on the default specification
+The project needs these tools on PATH: `ngspice`, `klayout`, `magic`, `netgen` and
+`signoff`. `PDK_ROOT` must point at the folder that holds `ihp-sg13g2`. `signoff` is the
+sign-off command the project relies on, and only a last line `SIGNOFF PASS` means signed
+off. `SIGNOFF OPEN` means that everything failing is on the pending list, which is not a
+sign-off.
+
+## The main job
 
     make signoff
 
-sweeps the gm/ID tables (`build/gmid/`, about 1 minute on 8 cores and 4 on 2) and writes their page,
-runs the sizing model on the design file `spec/stage.toml` and the specification
-`signoff/stage.limits.toml` (`canard size`, about a minute; `build/sizing/stage.json` and
-the page `build/sizing/sizing.md`), builds every layout (`build/gds/`) and schematic
-(`build/netlist/`) from the sizing result, runs the layout checker, then
-`signoff run signoff/stage.toml` and `signoff run signoff/regfile.toml`. Another design
-file: `make signoff SPEC=my.toml`; another specification: `canard size --limits my.limits.toml`.
-A gm/ID query: `canard gmid query --device sg13_lv_nmos --corner tt --gm-id 15 --l 0.5 --vds 0.6`.
+This sweeps the gm/ID tables and writes their page, then runs the sizing model
+(`canard size`) on the design file `spec/stage.toml` and the specification
+`signoff/stage.limits.toml`. From the sizing result it builds every layout and schematic
+and runs the layout checker, and then it runs `signoff run signoff/stage.toml` and
+`signoff run signoff/regfile.toml`. The gm/ID tables take about 1 minute on 8 cores and 4
+on 2, and `canard size` about a minute (CI time ledger).
+
+`make signoff` ends with one summary line for each configuration, the last line of the
+stage's signoff run and that of the register file's, so neither verdict is hidden above
+the other.
+
+| result | path |
+|---|---|
+| gm/ID tables | `build/gmid/<corner>/<device>.npz` |
+| sizing result and its page | `build/sizing/stage.json`, `build/sizing/sizing.md` |
+| layouts | `build/gds/` (the array is `build/gds/cap_array.gds`) |
+| schematics | `build/netlist/` |
+| signoff reports | `build/signoff/stage/report.json`, `build/signoff/regfile/report.json` |
+
+The array can be viewed with `klayout build/gds/cap_array.gds`. After the stage's signoff
+run, `python3 -m canard ratio-stats` prints the ratio bench's figures of each side (the
+groups, the summing node's parasitic Cp, beta and the couplings) at every corner, and the
+mismatch statistic of each side.
+
+Another design file is given as `make signoff SPEC=my.toml`, and another specification
+as `canard size --limits my.limits.toml`. An example of a gm/ID query is
+`canard gmid query --device sg13_lv_nmos --corner tt --gm-id 15 --l 0.5 --vds 0.6`.
 
 ## The tests
 
     make test
 
-It builds the gm/ID tables first if they are missing, as the sizing tests read them.
+The gm/ID tables are built first if they are missing, because the sizing tests read them.
 
 ## Layout of the repository
 
-- `spec/stage.toml`: the design file, the choices the sizing model starts from (stage
-  timing, loads, the opamp study's options), each with its reason.
-- `signoff/`: the locked specification (`*.limits.toml`, copied unchanged), the
+- `spec/stage.toml` is the design file. It holds the choices the sizing model starts
+  from (stage timing, loads, the opamp study's options), each with its reason.
+- `signoff/` holds the locked specification (`*.limits.toml`, copied unchanged), the
   configurations `stage.toml` and `regfile.toml`, and `pending`.
-- `canard/layout/`: PCell wrapper (`pcells.py`), kit look-ups (`kit.py`), common-centroid
-  placer (`placer.py`), router (`router.py`), the array generator (`cap_array.py`).
-- `canard/gmid/`: the gm/ID tables' sweep (`sweep.py`), look-up and inverse queries (`table.py`),
-  and their generated page and plots (`doc.py`); `doc/gmid.md` describes them.
-- `canard/sizing/`: the sizing model (`canard size`): stage formulas and capacitors
-  (`stage.py`), the opamp's bias and small-signal network (`opamp.py`), the study
-  (`study.py`) and its record and page (`report.py`); `doc/sizing_model.md` describes it.
-- `canard/netlist.py`: SPICE schematics, from the sizing result alone (a path apart from the layout).
-- `canard/check/layout.py`: the layout rule checker (`canard check`): closed dummy ring and
-  coinciding group centroids, read from the GDS and the schematic.
-- `benches/`: ngspice benches (`ratio.py` with `ratio.sp`).
-- `tests/`: pytest; `tests/cases/` the project's own test inputs, `tests/faults/` the
-  planted faults (patches applied to a copy by `signoff`).
-- `doc/`: the design-review table (`review.md`), the gm/ID tables (`gmid.md`, with the
-  generated `gmid_figures.md` and plots that `make docs` copies in), the sizing model
-  (`sizing_model.md`, with the generated `sizing.md`), the array's figures (`cap_array.md`)
-  and the CI time ledger (`time-ledger.md`).
+- `canard/layout/` holds the PCell wrapper (`pcells.py`), the kit look-ups (`kit.py`), the
+  common-centroid placer (`placer.py`), the router (`router.py`) and the array generator
+  (`cap_array.py`).
+- `canard/gmid/` holds the sweep of the gm/ID tables (`sweep.py`), their look-up and
+  inverse queries (`table.py`), and their generated page and plots (`doc.py`). They are
+  described in `doc/gmid.md`.
+- `canard/sizing/` holds the sizing model (`canard size`), with the stage formulas and
+  capacitors (`stage.py`), the opamp's bias and small-signal network (`opamp.py`), the
+  study (`study.py`) and its record and page (`report.py`). It is described in
+  `doc/sizing_model.md`.
+- `canard/netlist.py` writes the SPICE schematics from the sizing result alone, on a path
+  apart from the layout.
+- `canard/check/layout.py` is the layout rule checker (`canard check`). It reads the GDS
+  and the schematic and checks for a closed dummy ring and coinciding group centroids.
+- `canard/ratio_stats.py` reads the ratio bench's logs of a signoff run (`canard ratio-stats`).
+- `benches/` holds the ngspice benches (`ratio.py` with `ratio.sp`).
+- `tests/` holds the pytest cases, with the project's own test inputs in `tests/cases/`
+  and the planted faults in `tests/faults/` (patches that `signoff` applies to a copy).
+- `doc/` holds the design review table (`design_review.rst`), the gm/ID tables' page
+  (`gmid.md`, with the generated `gmid_figures.md` and plots that `make docs` copies in),
+  the sizing model (`sizing_model.md`, with the generated `sizing.md`), the array's
+  figures (`cap_array.md`) and the CI time ledger (`time-ledger.md`).

@@ -1,92 +1,176 @@
-# cap_array: the stage's capacitor array
+# Capacitor array (cap_array)
 
-Cs1, Cs2 and Cf of both sides of the fully differential flip-around MDAC, 20 cap_cmim units
-a side, interleaved around one centroid inside a closed ring of dummy units.
+The array holds Cs1, Cs2 and Cf of both sides of the fully differential flip-around MDAC.
+Each side has 20 cap_cmim units, interleaved with the other side's around one centroid
+inside a closed ring of dummy units. The top plates of a side form its summing node, and
+each group's bottom plates form one port.
 
-## Parameters (from the sizing model)
+## Ports
 
-- Unit: 11.5 um x 11.5 um cap_cmim. Counts a side: Cs1 = 5, Cs2 = 5, Cf = 10 (radix 2:
-  Cs1 + Cs2 = Cf). `canard size` chooses them (doc/sizing_model.md) and writes them to
-  `build/sizing/stage.json`, from which the generator and the schematic read them.
-- Reason: the sizing study's capacitor rounds. Cs + Cf a side grows from the kT/C figure of
-  snr_ktc while the best opamp still meets the binding rows; it stops at 4.00 pF a side,
-  where the predicted SNR is 71.0 dB at ss_hot (doc/sizing.md). Hand value of a unit,
-  from the kit's cap_cmim model (CJ = 1.5 fF/um2, CJSW = 0.04 fF/um):
-  1.5 x 132.25 + 0.04 x 46 = 200.215 fF; 20 units give 4.004 pF a side.
+| Port | Connects |
+|---|---|
+| sum_p, sum_n | top plates of the p and n side's units (the opamp's inputs) |
+| cs1_p, cs2_p, cf_p | bottom plates of the p side's Cs1, Cs2 and Cf |
+| cs1_n, cs2_n, cf_n | bottom plates of the n side's Cs1, Cs2 and Cf |
+| vss | both plates of every dummy unit, and the shield lines and tracks |
 
-## Drawing (canard/layout/cap_array.py, make layout)
+## Parameters
 
-- Placement (canard/layout/placer.py): 5 x 8 active units, point-symmetric pairs handed out
-  outward from the centre to the group furthest behind its share; ring of 30 dummy units;
-  7 x 10 units in all at a pitch of 13.3 um (unit + 2 x 0.6 um Metal5 enclosure + 0.6 um
-  wide-Metal5 space). With an odd count in Cs1 and Cs2 their centroids cannot all sit on
-  the array's; the worst lies 0.2 grid steps off. Rows top first, `.` a dummy, 0 to 5 =
-  cs1_p, cs2_p, cf_p, cs1_n, cs2_n, cf_n:
+The sizing model chooses the unit and the counts (`canard size`, described in the sizing
+model's page) and writes them to `build/sizing/stage.json`. The generator and the schematic
+read them from there.
 
-      . . . . . . . . . .
-      . 2 4 2 1 4 5 0 5 .
-      . 2 3 0 5 1 3 2 5 .
-      . 1 5 2 3 0 2 5 1 .
-      . 5 2 3 4 5 0 3 2 .
-      . 5 0 5 4 1 2 4 2 .
-      . . . . . . . . . .
+| Parameter | Value | Reason |
+|---|---|---|
+| unit | 11.5 um x 11.5 um cap_cmim | 4.00 pF a side, where the sizing study's capacitor rounds stop (doc/sizing.md) |
+| counts a side | Cs1 = 5, Cs2 = 5, Cf = 10 | radix 2 with Cs split into equal halves |
+| unit capacitance | 200.215 fF by hand | 1.5 fF/um2 x 132.25 um2 + 0.04 fF/um x 46 um (the kit's cap_cmim model) |
 
-- Top plates: TopVia2 to one of three TopMetal2 lines over each column (sum_p, vss,
-  sum_n), each over the whole array height, so every unit sees the same lines at the same
-  offsets; lines end on TopMetal1 buses (sum_p and vss above, sum_n below).
-- Bottom plates: a Via4 bar in the plate's lower margin, a Metal4 stub at the unit's centre,
-  Via3 to the net's Metal3 track; every row carries one track for each bottom net and vss,
-  all of one length, under the plates; Metal2 trunks left of the array. Dummies tie both
-  plates to vss.
-- Size 139.7 um x 107.5 um; signoff's figure cap_array.area_um2 = 15018, 75 % of the
-  stretch row area (20000 um2), which is meant for the whole stage.
+## Placement
+
+The placer (canard/layout/placer.py) hands out point-symmetric pairs of places, outward
+from the centre, each to the group furthest behind its share. There are 5 x 8 active units
+and 30 dummy units in the ring, 7 x 10 units in all at a pitch of 13.3 um (the unit, twice
+the 0.6 um Metal5 enclosure and the 0.6 um wide-Metal5 space). Because Cs1 and Cs2 have odd
+counts, their centroids cannot all sit on the array's, and the worst lies 0.2 grid steps
+off. In the map below, rows are shown top first, `.` is a dummy and 0 to 5 are cs1_p,
+cs2_p, cf_p, cs1_n, cs2_n and cf_n.
+
+    . . . . . . . . . .
+    . 2 4 2 1 4 5 0 5 .
+    . 2 3 0 5 1 3 2 5 .
+    . 1 5 2 3 0 2 5 1 .
+    . 5 2 3 4 5 0 3 2 .
+    . 5 0 5 4 1 2 4 2 .
+    . . . . . . . . . .
+
+## Wiring
+
+The two sides are wired as mirror images of each other.
+
+Each column carries three TopMetal2 lines over its whole height, with vss in the middle and
+the two summing lines 4 um either side of it. The order is sum_p, vss, sum_n in even columns
+and sum_n, vss, sum_p in odd columns, so two neighbouring columns face each other with lines
+of the same net, and every sum_p line is separated from a sum_n line by a vss line. A unit's
+top plate reaches its side's line through TopVia2. The sum_p lines end on a TopMetal1 bus
+above the array and the sum_n lines on one below it, and a vss bus lies beyond each of
+them. The vss lines reach both vss buses, so each summing bus has the array on one side and
+a vss bus on the other.
+
+Under each row lie nine Metal3 tracks, centred on the row. From the bottom they carry vss,
+cf_p, cs2_p, cs1_p, vss, cs1_n, cs2_n, cf_n and vss, so each side's tracks are the mirror
+of the other's about the middle vss track, and vss lies between the two groups and at both
+edges. A unit's bottom plate reaches its track through a Via4 bar in the Metal5 margin
+nearer that track (the lower margin on side p, the upper margin on side n) and a Metal4
+stub at the unit's centre, so a stub crosses only its own side's tracks. The p tracks end
+on Metal2 trunks left of the array and the n tracks on trunks right of it. The vss tracks
+run from the left vss trunk to the right one, and both vss trunks are stacked up to both
+vss buses. Dummy units tie both plates to vss.
+
+The cell measures 142.2 um x 112.5 um, and signoff's figure cap_array.area_um2 is 15998.
+The first wiring, with one line order in every column and all tracks in one order on the
+left, measured 139.7 um x 107.5 um (15018 um2, CI run of 23250d8). The stretch row area
+(20000 um2) is meant for the whole stage.
 
 ## Figures
 
-Run: CI run of commit 23250d8 held to 2 cores (doc/time-ledger.md), `signoff run
-signoff/stage.toml`, logs in build/signoff/stage/spec/ratio/<corner>/command.log; the
-capacitances are those the ratio bench (benches/ratio.py) reads from each summing node of
-the Magic-extracted array (parasitics "c", no wire resistance).
+The figures below come from `signoff run signoff/stage.toml` on commit 51f8cbb (this
+machine, all cores), read from build/signoff/stage/spec/ratio/<corner>/command.log and
+tabulated by `python3 -m canard ratio-stats`. The ratio bench (benches/ratio.py) drives
+each port of the Magic-extracted array in turn at 1 MHz with every other port held, all in
+one ngspice session, and reads the charge into each held port. Extraction is with
+coupling capacitance and no wire resistance.
 
-| corner | Cs1_p fF | Cs2_p fF | Cf_p fF | err_p % | err_n % | ratio.err_pct (worse side) |
+### Ratio
+
+| Corner | Cs1_p (fF) | Cs2_p (fF) | Cf_p (fF) | err_p (%) | err_n (%) | ratio.err_pct, worse side (%) |
 |---|---|---|---|---|---|---|
-| tt | 1006.658 | 1006.357 | 2013.037 | -0.0011 | +0.0299 | +0.0299 |
-| ss_hot (cap wcs) | 1106.255 | 1105.954 | 2212.231 | -0.0010 | +0.0272 | +0.0272 |
-| ff_cold (cap bcs) | 907.261 | 906.960 | 1814.243 | -0.0012 | +0.0332 | +0.0332 |
+| tt | 1006.617 | 1006.355 | 2013.035 | -0.0031 | +0.0298 | +0.0298 |
+| ss_hot (cap wcs) | 1106.214 | 1105.952 | 2212.229 | -0.0028 | +0.0271 | +0.0271 |
+| ff_cold (cap bcs) | 907.220 | 906.958 | 1814.241 | -0.0035 | +0.0331 | +0.0331 |
 
-- cap_ratio (limit +-0.2 %): met at all three corners; worst +0.0332 % at ff_cold,
-  margin 0.167 % to the limit. Side n is 0.03 % above side p at every corner: the two
-  sides are not wired alike.
-- cap_ratio_mismatch (stretch, 40 fixed-seed samples at tt, mean +- 3 sigma of the worse
-  side of each sample): -0.131 % to +0.155 %, met. The sizing model's 3 sigma of one side,
-  from the kit's MIM mismatch (1 % / sqrt(area in um2) a device, agauss in
-  capacitors_mod_mismatch.lib): 3 x 1 % x sqrt(1/(10 x 132.25) + 1/(10 x 132.25)) = 0.117 %.
-- Unit capacitance: 201.33 fF a unit on the extracted array at tt (1006.658 fF / 5), 0.6 %
-  above the hand value: the coupling of the wiring to the summing node.
-- Wiring capacitance (signoff's cap_array.wiring_fF): 1363 fF over all nets.
-- The summing node's own load from the array (extracted netlist of the same run), against
-  the sizing model's estimate of 13.6 fF a unit (272.0 fF for 20 units):
+The binding row cap_ratio (at most 0.2 % either way) is met at all three corners, with the
+worst error +0.0331 % at ff_cold. Side n reads about 0.03 % above side p at every corner, as
+it did with the first wiring. This is about 0.6 fF on 2 pF, and its cause has not been
+found. A unit reads 201.32 fF on the extracted array at tt (1006.617 fF over 5), 0.6 %
+above the hand value, because the wiring couples to the summing node.
 
-  | side | to vss | to the substrate node | to the other summing node | to the other side's bottom plates | in differential mode |
-  |---|---|---|---|---|---|
-  | p | 122.4 fF | 6.1 fF | 90.6 fF | 5.2 fF | 314.9 fF |
-  | n | 104.9 fF | 12.9 fF | 90.6 fF | 5.6 fF | 304.6 fF |
+### Parasitics of each side
 
-  In differential mode the bridge between the summing nodes counts twice. The model's
-  estimate is 14 % under the extracted figure of side p, so its beta is high by about
-  1 % (43 fF on 4.35 pF at the summing node), a change of under 0.1 dB in T0. In the
-  6/6/12 array of the CI run of aa3ac75 the same estimate was 16 % over (280.7 fF
-  extracted): the bridge does not grow with the unit count alone. The two sides differ by
-  3 %.
-- A Cs1 one unit larger (fault cs1_one_unit_larger, a patch to canard/params.py): +12.5 %
-  by hand for 4/4/8 ((5 + 4) / 8 - 1), which tests/test_ratio_bench.py reads from the
-  schematic; for the drawn 5/5/10 it is (6 + 5) / 10 - 1 = +10 %. signoff's fault run
-  fails spec:cap_ratio with it.
+Cp is the summing node's capacitance to everything but its own three groups, with the
+bridge to the other summing node counted twice because that node swings the other way in
+differential mode. beta is Cf over the sum of the side's groups and Cp. The sampling load
+is the capacitance of a side's joined bottom plates to vss and to the other summing node,
+which are both held while the input is sampled. The extracted wiring capacitances carry no
+corner, so these figures are the same at all three corners except beta. The right-hand
+columns give the same bench on the first wiring, drawn by the generator of commit dc5c5a4
+from the same sizing result (`signoff run signoff/stage.toml --only spec` in a scratch
+clone).
+
+| Figure | p | n | p/n difference | p, first wiring | n, first wiring |
+|---|---|---|---|---|---|
+| sum_p to sum_n bridge (fF) | 54.15 | | | 90.61 | |
+| summing node to vss (fF) | 121.55 | 120.50 | 0.9 % | 122.35 | 104.91 |
+| Cp, differential mode (fF) | 235.02 | 233.85 | 0.5 % | 308.76 | 291.70 |
+| beta at tt | 0.4724 | 0.4725 | 0.0 % | 0.4644 | 0.4662 |
+| beta at ss_hot | 0.4748 | 0.4748 | 0.0 % | | |
+| beta at ff_cold | 0.4696 | 0.4696 | 0.0 % | | |
+| Cf to vss (fF) | 111.23 | 111.12 | 0.1 % | 20.96 | 107.25 |
+| Cf to the other side's Cs1 (fF) | 10.51 | 10.51 | 0.0 % | 95.67 | 12.91 |
+| sampling load (fF) | 224.17 | 221.84 | 1.0 % | 57.51 | 135.78 |
+| one side's bottom plates to the other's (fF) | 64.12 | | | 156.38 | |
+
+beta is 0.49998 with no Cp. No p/n difference is above 10 % of the larger value, so no
+coupling is a listed miss. With the first wiring, Cf to vss, Cf to the other side's Cs1
+and the sampling load differed by 80 to 87 %. The vss tracks beside every group raise the
+sampling load to about 5.6 % of the 4 pF sampling capacitance, in exchange for equal sides.
+
+The 54.15 fF that remains of the bridge has two parts, which were estimated from Magic
+extractions of a two-unit test layout that is not kept in the repository. Two top plates
+side by side couple by 0.80 fF, and the placement has 38 such pairs of a p unit beside an n
+unit (30 fF). A summing line over a top plate of the other side couples by 0.52 fF, and
+there are 40 such crossings (21 fF). A placement that keeps the sides apart would cut the
+first part, but it would put one side next to the dummy ring and make the sides unlike.
+
+The sizing model takes 13.6 fF a unit for Cp (272.0 fF for 20 units). The rewired array
+extracts 11.75 fF a unit, so the model's Cp is 16 % high and its beta is low by about
+0.8 %. The design file keeps 13.6 fF, for the reason given in the sizing model's page.
+
+### Mismatch
+
+The stretch row cap_ratio_mismatch reads ratio.err_pct, the worse side of each sample, over
+40 fixed-seed samples at tt. Because the worse of two sides is taken, its sigma is larger
+than one side's. The table gives both sides' statistics from the same 40 samples, with the
+sample standard deviation (n - 1), which reproduces signoff's figure for the row.
+
+| Figure | Mean (%) | Sigma (%) | Mean - 3 sigma (%) | Mean + 3 sigma (%) |
+|---|---|---|---|---|
+| err_p_pct | -0.0015 | 0.0384 | -0.1166 | +0.1135 |
+| err_n_pct | +0.0134 | 0.0349 | -0.0912 | +0.1180 |
+| ratio.err_pct (the row's figure) | +0.0105 | 0.0480 | -0.1336 | +0.1546 |
+
+The row (at most 0.2 % either way) is met at +0.1546 %. Its sigma is 1.3 times one
+side's, so with other seeds the row's figure moves more than either side's. The sizing
+model's 3 sigma of one side is 3 x 1 % x sqrt(2 / (10 x 132.25)) = 0.117 %, from the kit's
+MIM mismatch of 1 % over sqrt(area in um2) a device (agauss in
+capacitors_mod_mismatch.lib). The per-side figures of 0.117 and 0.118 % agree with it.
+
+### Faults
+
+| Fault | Planted change | Expected | Outcome |
+|---|---|---|---|
+| cs1_one_unit_larger | Cs1 drawn one unit larger (patch to canard/params.py) | +10 % on 5/5/10 ((6 + 5) / 10 - 1) | fails spec:cap_ratio |
+| dummy_ring_removed | the ring is not drawn (patch to canard/layout/cap_array.py) | checker reports "dummy ring open" | caught |
+
+tests/test_ratio_bench.py reads +12.5 % for a Cs1 one unit larger on the 4/4/8 schematic,
+the hand value (5 + 4) / 8 - 1.
 
 ## Checks
 
-- signoff (same run): DRC clean (the kit's KLayout deck; density and antenna rules not run),
-  LVS match, PEX done.
-- Layout checker (`make check`): 70 units, 40 active, closed ring of 30 dummies, group
-  centroids within 0.2 grid steps of the array's (tolerance 1).
-- Fault dummy_ring_removed: the checker prints "dummy ring open" and fails.
+| Check | Outcome (same run) |
+|---|---|
+| DRC, the kit's KLayout deck (density and antenna rules not run) | clean |
+| LVS with pins and sizes | match |
+| PEX | done |
+| layout checker (`make check`) | 70 units, 40 active, a closed ring of 30 dummies, centroids within 0.2 grid steps (tolerance 1) |
+| faults | 2 of 2 caught |

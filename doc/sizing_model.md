@@ -1,13 +1,13 @@
 # Sizing model
 
-`canard size` (`make size`) sizes the stage's capacitors and its opamp from the gm/ID
-tables, and predicts the stage's analog errors at each corner of the specification. It
-reads the specification (`signoff/stage.limits.toml` by default, or `--limits`) for the
-rows it designs to and the corners, and the design file (`spec/stage.toml`, or `--spec`)
-for the choices it starts from. It writes `build/sizing/stage.json`, from which the
-capacitor array is drawn, and the generated page `build/sizing/sizing.md`, which
-`make docs` copies to `doc/sizing.md`. signoff's rebuilt check compares the copy with the
-page built in the same run.
+The sizing model sizes the stage's capacitors and its opamp from the gm/ID tables, and
+predicts the stage's analog errors at each corner of the specification. It reads the
+specification (`signoff/stage.limits.toml` by default, or `--limits`) for the rows it
+designs to and the corners, and the design file (`spec/stage.toml`, or `--spec`) for the
+choices it starts from. It is run by `canard size` (`make size`) and writes
+`build/sizing/stage.json`, from which the capacitor array is drawn, and the generated page
+`build/sizing/sizing.md`, which `make docs` copies to `doc/sizing.md`. The rebuilt check of
+signoff compares the copy with the page built in the same run.
 
 ## Stage
 
@@ -25,16 +25,20 @@ Cs = Cs1 + Cs2 in two equal halves and Cf = Cs.
 | sampled noise | 2kT/(Cs + Cf), differential |
 | ratio mismatch | sigma of (Cs1 + Cs2)/Cf = s sqrt(1/A_Cs + 1/A_Cf), with s the kit's spread of one um2 |
 
-Cp is the summing node's capacitance in differential mode: the array's own parasitic,
-taken from the design file as `cp_per_unit_ff` times the number of units (13.6 fF a unit
-from the extracted 4/4/8 array, where a sum_p to sum_n bridge counts twice; the drawn
-5/5/10 array extracts 15.7 fF a unit, the capacitor array's page), plus the input pair's
-gate capacitance from the tables. A0 is T0/beta of the study's opamp at the
-same corner. After layout the prediction test will read Cs1, Cs2, Cf and Cp from the
-extracted array instead; that test is not built yet.
+Cp is the summing node's capacitance in differential mode. It is the array's own
+parasitic, taken from the design file as `cp_per_unit_ff` times the number of units, plus
+the input pair's gate capacitance from the tables. The design file's 13.6 fF a unit comes
+from the extracted 4/4/8 array of the CI run of 8a8c65a, where the sum_p to sum_n bridge
+counts twice. The 5/5/10 array extracted 15.7 fF a unit with its first wiring (CI run of
+23250d8) and extracts 11.75 fF a unit as it is wired now (the capacitor array's page). The
+larger design-file value is kept as a margin, because with 11.8 fF the study grows the
+array to 6/6/12 and 1.479 mA, 1.4 % under the supply_current row (`canard size` on a copy
+of the design file with that value). A0 is T0/beta of the study's opamp at the same corner. After layout
+the prediction test will read Cs1, Cs2, Cf and Cp from the extracted array instead. That
+test is not built yet.
 
 The largest residue is 0.5 Vr plus twice the comparator offset bound, 0.38 V differential
-with the specification's 40 mV (the design review's R2). Settling is judged on a step
+with the specification's 40 mV (CANARD design review, R2). Settling is judged on a step
 between the two extremes, 0.76 V differential, because the next stage's capacitors keep
 the previous residue. The time for it is the amplify phase less `decision_ns`, the budget
 for the comparator decision with 1 mV of overdrive and the q logic at ss_hot (8 ns until
@@ -143,11 +147,11 @@ simulation at one point:
 |---|---|---|
 | G^, V^da, R(+-1), R_i, beta | hand values at Cs = Cf = 1 pF, Cp = 0.2 pF, A0 = 1000 | 1e-9 |
 | G^ with Cp dropped | its hand change, 3.98e-4 | 1 % |
-| unit capacitance at each MIM corner, ratio sigma | the kit's formula, 176.688 fF at 10.8 um; 0.0463 % for 4/4/8 | 1e-9, 1e-4 % |
+| unit capacitance at each MIM corner, ratio sigma | the kit's formula, 176.688 fF at 10.8 um and 0.0463 % for 4/4/8 | 1e-9, 1e-4 % |
 | T0, unity-gain frequency, phase margin | a single-pole network by hand | 0.1 %, 2 %, 3 degrees |
-| step error | the same network: 4/3 exp(-t/tau), from its capacitive divider | 2 % |
+| step error | the same network, 4/3 exp(-t/tau) from its capacitive divider | 2 % |
 | slewing time | twice the input branch current into the output load, down to 2/(gm/ID) over beta | 3 % |
-| integrated noise | the same network: S/gm^2 (1/beta)^2 (pi/2) f_u | 3 % |
+| integrated noise | the same network, S/gm^2 (1/beta)^2 (pi/2) f_u | 3 % |
 | T0 of the sized opamp at ss_hot | gm_in over the boosted cascodes' output conductance, times beta | 3 % |
 | supply current | the sum of the branch currents | exact |
 | A0 of a common-source stage | an ngspice operating point (gm and gds of both devices) | 3 % |
@@ -171,8 +175,8 @@ figure per corner.
 | supply current | 1.346 mA against 1.5 mA |
 | SNR (ss_hot) | 71.0 dB, 1.0 dB short of the stretch row snr_ktc |
 | array | 5 / 5 / 10 units of 11.5 um, 4.00 pF a side at tt |
-| T0 with PMOS gds at the NMOS self-gain | 51.8 dB at ss_hot: the whole 6.3 dB margin rests on the PMOS model's gds |
-| input length halved | 65 nm, outside the kit's lengths: the fault run is invalid (R15) |
+| T0 with PMOS gds at the NMOS self-gain | 51.8 dB at ss_hot, so the whole 6.3 dB margin rests on the PMOS model's gds |
+| input length halved | 65 nm, outside the kit's lengths, so the fault run is invalid (R15) |
 
 The PMOS-input version needs more current at every point of the grid (1.621 against
 1.346 mA with the chosen input length and source gm/ID). Its input pair is more than twice
