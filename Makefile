@@ -1,9 +1,3 @@
-# CANARD: build every cell from the design file, check it, sign it off.
-#   make            gm/ID tables, the sizing model, layouts, schematics and the project's own layout check
-#   make signoff    the main job: all of the above, then signoff run on both configurations,
-#                   ending with one verdict line for each
-#   make test       the project's tests (they read the gm/ID tables, which it builds first)
-#   make docs       copies the generated gm/ID and sizing pages and the gm/ID plots into doc/
 PYTHON ?= python3
 SPEC ?= spec/stage.toml
 CANARD = $(PYTHON) -m canard

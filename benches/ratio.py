@@ -31,6 +31,7 @@ def read_cell(netlist):
         raise BenchError(f"netlist {netlist}: {CELL} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
     if not re.search(r"(?im)^x\S*\s+\S+\s+\S+\s+cap_cmim\b", cell_body):
         raise BenchError(f"netlist {netlist}: {CELL} holds no cap_cmim")
+    # mm_ok=1 is the kit's switch for MIM mismatch; it acts only where the header loads a _mismatch corner
     body = re.sub(r"(?im)^(x\S*\s+\S+\s+\S+\s+cap_cmim\b(?:(?!\bmm_ok\s*=).)*)$", r"\1 mm_ok=1", text)
     return body, ports
 

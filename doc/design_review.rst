@@ -204,8 +204,12 @@ needed, and low for documentation or cost.
      - high
      - Fixed. ``make signoff`` runs signoff without the caller's make variables and
        SPEC, and each fault build keeps the copy's design stamp and sizing result, so the
-       fault is planted in the design that the main run signed off.
-     - tests/test_make.py
+       fault is planted in the design that the main run signed off. The sizing page names
+       the design file by its content, so an identical copy passes the rebuilt check.
+       ``make signoff SPEC=my.toml`` with a copy of spec/stage.toml ended in SIGNOFF OPEN
+       with both faults caught (run on commit 59a7e1c).
+     - tests/test_make.py and tests/test_sizing.py
+       (``test_page_names_the_design_file_by_content_only``).
    * - A missing design file was ignored by make.
      - medium
      - Fixed. make stops and names the file.

@@ -218,11 +218,20 @@ def test_supply_current_is_the_sum_of_the_branches(judged, design):
 
 def test_current_limit_just_past_the_models_need(judged, specification, design, tables):
     work, array, candidate = judged
-    need = candidate["current"] * 1e3
+    need = candidate["current"] * 1e3 / (1 - design.current_margin)
+    assert design.current_margin == 0.1
     for bound, feasible in ((need * 1.001, True), (need * 0.999, False)):
         tight = study.Study(replace(specification, supply_ma=bound), design, tables)
         record = tight.judge(candidate["amp"], array, {})
         assert record["feasible"] is feasible
+        assert ("supply_current" in record["why"]) is not feasible
+
+
+def test_current_margin_just_past(judged, specification, design, tables):
+    work, array, candidate = judged
+    share = 1 - candidate["current"] * 1e3 / specification.supply_ma
+    for margin, feasible in ((share - 0.001, True), (share + 0.001, False)):
+        record = study.Study(specification, replace(design, current_margin=margin), tables).judge(candidate["amp"], array, {})
         assert ("supply_current" in record["why"]) is not feasible
 
 
@@ -320,6 +329,8 @@ def test_infeasible_specification_names_the_row(tmp_path):
     (("versions", '["folded"]'), "versions"),
     (("input_l_um", "[0.1]"), "input_l_um = 0.1 must be at least 0.13"),
     (("comparators", "5.5"), "comparators = 5.5 is not an integer"),
+    (("current_margin", "0.51"), "current_margin = 0.51 must be at most 0.5"),
+    (("current_margin", "-0.01"), "current_margin = -0.01 must be at least 0"),
 ])
 def test_garbled_design_file_fails(tmp_path, change, cause):
     path = tmp_path / "design.toml"

@@ -59,6 +59,7 @@ class Design:
     vds_margin: float
     t0_margin_db: float
     settle_margin: float
+    current_margin: float
     roles: dict
     booster_roles: dict
     booster_cmfb: float
@@ -160,7 +161,7 @@ def design(path=None):
     expect("array", ("unit_max_um", "unit_grid_um", "cp_per_unit_ff", "amp_noise_share"))
     expect("load", ("next_stage", "comparators", "comparator_ff", "cmfb_sense_ff", "wire_ff"))
     expect("opamp", ("versions", "input_gm_id", "input_l_um", "source_gm_id", "source_l_um", "output_current",
-                     "vds_margin", "t0_margin_db", "settle_margin") + ROLES)
+                     "vds_margin", "t0_margin_db", "settle_margin", "current_margin") + ROLES)
     expect("booster", BOOSTER_ROLES + ("cmfb", "min_ua", "ugf_ratio"))
     expect("bias", ("branches", "branch_ua"))
     versions = opamp.get("versions")
@@ -190,6 +191,7 @@ def design(path=None):
         vds_margin=_number(where("opamp"), opamp, "vds_margin", low=0, high=0.3),
         t0_margin_db=_number(where("opamp"), opamp, "t0_margin_db", low=0),
         settle_margin=_number(where("opamp"), opamp, "settle_margin", low=1),
+        current_margin=_number(where("opamp"), opamp, "current_margin", low=0, high=0.5),
         roles={name: role("opamp", name) for name in ROLES},
         booster_roles={name: role("booster", name) for name in BOOSTER_ROLES},
         booster_cmfb=_number(where("booster"), booster, "cmfb", low=0),

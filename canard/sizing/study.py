@@ -254,8 +254,9 @@ class Study:
                        f"{self.design.t0_margin_db:g} dB design margin")
         if settle > self.spec.settling_pct_fs / self.design.settle_margin:
             why.append(f"settling: {settle:.4f} % of FS over {self.spec.settling_pct_fs:g} % / {self.design.settle_margin:g}")
-        if current * 1e3 > self.spec.supply_ma:
-            why.append(f"supply_current: {current * 1e3:.3f} mA over {self.spec.supply_ma:g} mA")
+        if current * 1e3 > self.spec.supply_ma * (1 - self.design.current_margin):
+            why.append(f"supply_current: {current * 1e3:.3f} mA over {self.spec.supply_ma:g} mA less the "
+                       f"{100 * self.design.current_margin:g} % design margin")
         record.update({"amp": amp, "vicm": vicm, "corners": corners, "current": current, "t0_min_db": t0_min,
                        "settle_pct_fs": settle, "snr_db": snr, "feasible": not why, "why": "; ".join(why)})
         return record

@@ -59,6 +59,11 @@ run, `python3 -m canard ratio-stats` prints the ratio bench's figures of each si
 groups, the summing node's parasitic Cp, beta and the couplings) at every corner, and the
 mismatch statistic of each side.
 
+`make` alone builds and checks everything short of the signoff runs, and `make docs`
+copies the generated gm/ID and sizing pages and the gm/ID plots into `doc/`. Every built
+view depends on `build/design.stamp`, which records the design file's path and sha256, so
+a change of either rebuilds the views and removes the earlier ones first.
+
 Another design file is given as `make signoff SPEC=my.toml`, and another specification
 as `canard size --limits my.limits.toml`. An example of a gm/ID query is
 `canard gmid query --device sg13_lv_nmos --corner tt --gm-id 15 --l 0.5 --vds 0.6`.
