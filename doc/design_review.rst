@@ -25,8 +25,8 @@ needed, and low for documentation or cost.
    * - R2. In-spec comparator offsets push the residue to +-0.38 V.
      - high
      - T0 and settling are designed for +-0.38 V (0.5 Vr plus twice the offset row's
-       bound) at every corner. The least T0 is 66.3 dB at ss_hot at the ends of the swing
-       and 71.7 dB at the middle (doc/sizing.md).
+       bound) at every corner. The least T0 is 66.5 dB at ss_hot at the ends of the swing
+       and 72.0 dB at the middle (doc/sizing.md).
      - Sizing model (doc/sizing.md). Settle cases at the +-0.38 V residues with one
        threshold shifted 40 mV, and the least T0 of the ``loopgain`` bench (not built
        yet, pending ``stage:spec:settling*`` and ``stage:spec:loop_gain*``).
@@ -48,7 +48,7 @@ needed, and low for documentation or cost.
    * - R5. The settling model leaves out about 40 % of the load and the booster doublet.
      - high
      - The load holds C_next, the next stage's comparator inputs, (1-beta)Cf, the CMFB
-       sense capacitor, wiring and the output junctions (3.94 pF at ss_hot). The doublet
+       sense capacitor, wiring and the output junctions (3.86 pF at ss_hot). The doublet
        is in the small-signal network, 8 ns for the comparator and q logic is taken off
        the 40 ns, and settling is held to a third of the row's bound
        (doc/sizing_model.md).
@@ -79,9 +79,10 @@ needed, and low for documentation or cost.
        gain-boosted folded cascode over the PMOS-input one at every corner
        (doc/sizing.md). At tt and VDS = 0.6 V, gm/gds for L = 0.5 to 2 um is 26.4 to
        40.7 (NMOS) and 83.7 to 315.2 (PMOS) (doc/gmid_figures.md). The chosen 0.13 um
-       pair halves to 65 nm, outside the kit, so that fault run is invalid (R15). The
-       best 0.26 um candidate moves by under 1 dB when halved (67.8 to 68.6 dB at
-       ss_hot, doc/sizing.md).
+       pair halves to 65 nm, outside the kit, so that fault run is invalid (R15). No
+       0.26 um candidate meets the binding rows within the current margin, so the page
+       gives no runnable comparison. Without the margin the best 0.26 um candidate moved
+       by under 1 dB when halved (67.8 to 68.6 dB at ss_hot, CI run of 008e5bd).
      - Sizing study (doc/sizing.md) and the gm/ID page (doc/gmid_figures.md), both
        compared by signoff's rebuilt check. The opamp and the [[fault]] run are not built
        yet (pending ``brief:fault:input_pair_length_halved``).
@@ -89,7 +90,7 @@ needed, and low for documentation or cost.
      - medium
      - The noise is taken by .noise of both phases, integrated and referred to the
        input. The sizing model predicts both phases' thermal noise from the tables' sid
-       (71.0 dB at ss_hot, doc/sizing.md).
+       (70.9 dB at ss_hot, doc/sizing.md).
      - tests/test_sizing.py against a single-pole hand value and 2kT/C. Noise bench not
        built yet (pending ``brief:stretch:snr_ktc``).
    * - R11. The boosters' common-mode loops are ideal in every figure the plan quotes.
@@ -172,25 +173,25 @@ needed, and low for documentation or cost.
        (doc/gmid_figures.md).
    * - The whole T0 margin rests on the PMOS model's gds.
      - high
-     - Open. With every PMOS's gm/gds held to the NMOS's the least T0 is 51.8 dB at
-       ss_hot against 66.3 dB with the kit's model (doc/sizing.md). The lecture notes
+     - Open. With every PMOS's gm/gds held to the NMOS's the least T0 is 52.1 dB at
+       ss_hot against 66.5 dB with the kit's model (doc/sizing.md). The lecture notes
        "Analog Circuit Design" (JKU) call this gds non-physical. A second check of PMOS
        output conductance is to be chosen with the opamp.
      - ``canard size`` (doc/sizing.md). The opamp's ``loopgain`` bench on transistors
        (not built yet, pending ``stage:spec:loop_gain*``).
-   * - snr_ktc is predicted 1.0 dB short within the supply_current row.
+   * - snr_ktc is predicted 1.1 dB short within the supply_current row.
      - low
      - None within the row. A larger array needs more current than the row allows,
        because the current sources' noise at the gm/ID that 1.08 V leaves is about 3.4
-       times the input pair's. The prediction stays printed (71.0 dB at ss_hot with
-       4.00 pF a side and 1.346 mA, doc/sizing.md).
+       times the input pair's. The prediction stays printed (70.9 dB at ss_hot with
+       3.94 pF a side and 1.297 mA, doc/sizing.md).
      - Capacitor rounds of the sizing study (doc/sizing.md). Stretch row not measured
        yet (pending ``brief:stretch:snr_ktc``).
    * - The output window at ss_hot is narrower than the swing.
      - medium
-     - Designed for. The cascodes keep Vdsat plus 30 mV only from 0.421 to 0.673 V a
-       side against 0.38 V of swing, and the boosters hold T0 over the row there (71.7 dB
-       at the middle, 66.3 dB at the ends, doc/sizing.md).
+     - Designed for. The cascodes keep Vdsat plus 30 mV only from 0.420 to 0.673 V a
+       side against 0.38 V of swing, and the boosters hold T0 over the row there (72.0 dB
+       at the middle, 66.5 dB at the ends, doc/sizing.md).
      - Sizing study (doc/sizing.md). The ``loopgain`` bench is to read T0 at the ends
        (R2).
    * - The NMOS-input pair sits at 0.96 V input common mode.
@@ -231,9 +232,10 @@ needed, and low for documentation or cost.
    * - A sum_p to sum_n bridge of 56.2 fF (extracted 4/4/8 array, CI run of 8a8c65a)
        came from line-to-line coupling of neighbouring columns' TopMetal2 lines.
      - medium
-     - Fixed. The TopMetal2 line order is mirrored in odd columns. On the 5/5/10 array the
-       bridge fell from 90.6 to 54.2 fF and Cp from 308.8 to 235.0 fF, and beta rose from
-       0.4644 to 0.4724 at tt (doc/cap_array.md). The ratio bench prints Cp and beta of
+     - Fixed. The TopMetal2 line order is mirrored in odd columns. On the 5/5/10 array of
+       11.4 um units the bridge fell from 92.4 to 55.5 fF and Cp from 312.5 to 237.9 fF,
+       and beta rose from 0.4634 to 0.4717 at tt (doc/cap_array.md). The sizing model
+       takes the new Cp. The ratio bench prints Cp and beta of
        each side.
      - ``signoff run signoff/stage.toml`` (ratio bench, ``canard ratio-stats``) and
        tests/test_ratio_bench.py (each printed parasitic against hand sums).
@@ -247,7 +249,7 @@ needed, and low for documentation or cost.
      - ``signoff run signoff/stage.toml`` with ``canard ratio-stats``, which marks a
        difference above 10 % as a miss. tests/test_cap_array.py and
        tests/test_ratio_stats.py.
-   * - The bridge that remains (54.2 fF) comes from top plates of the two sides side by
+   * - The bridge that remains (55.5 fF) comes from top plates of the two sides side by
        side (38 pairs, about 30 fF) and summing lines over the other side's plates (40
        crossings, about 21 fF).
      - low
@@ -257,23 +259,25 @@ needed, and low for documentation or cost.
      - Ratio bench (``bridge_ff``) in every signoff run.
    * - Side n reads about 0.03 % above side p at every corner, with both wirings.
      - low
-     - Open. The difference is about 0.6 fF on 2 pF, 15 % of the cap_ratio bound, and its
+     - Open. The difference is about 0.6 fF on 2 pF, under a fifth of the cap_ratio bound, and its
        cause has not been found.
      - Ratio bench (``err_p_pct``, ``err_n_pct``) in every signoff run.
    * - cap_ratio_mismatch reads the worse side of each sample, which makes its sigma 1.3
-       times one side's (0.0480 against 0.0384 and 0.0349 % over 40 samples).
+       to 1.5 times one side's (0.0570 against 0.0389 and 0.0427 % over 40 samples).
      - low
      - None for the row, whose figure the specification defines. Each side's statistic is
-       computed from the sample logs by ``canard ratio-stats`` (mean + 3 sigma 0.117 and
-       0.118 % against the row's 0.155 %, doc/cap_array.md).
+       computed from the sample logs by ``canard ratio-stats`` (0.127 and 0.162 % at the
+       larger end of mean +- 3 sigma, against the row's 0.189 %, doc/cap_array.md).
      - tests/test_ratio_stats.py, and the CI step that runs ``canard ratio-stats``.
-   * - The sizing study has no current margin, so a lower Cp moves its pick towards the
-       supply_current row.
+   * - The sizing study had no current margin, so a lower Cp moved its pick towards the
+       supply_current row (6/6/12 at 1.479 mA, 1.4 % under the row, with 11.8 fF a unit
+       for Cp).
      - medium
-     - Open. With the rewired array's 11.8 fF a unit the study grows the array to 6/6/12
-       at 1.479 mA, 1.4 % under the row. The design file keeps 13.6 fF a unit, which keeps
-       5/5/10 at 1.346 mA.
-     - ``canard size`` on a copy of the design file with ``cp_per_unit_ff = 11.8``.
+     - Fixed. The study keeps ``current_margin`` (10 %) of the row free. With the rewired
+       array's extracted 11.9 fF a unit it picks 5/5/10 units of 11.4 um at 1.297 mA
+       (doc/sizing.md).
+     - ``canard size`` (doc/sizing.md, compared by signoff's rebuilt check) and
+       tests/test_sizing.py (``test_current_margin_just_past``).
    * - Files cited documents by file name.
      - low
      - Fixed. Every file cites a document by its title and section.

@@ -27,15 +27,13 @@ Cs = Cs1 + Cs2 in two equal halves and Cf = Cs.
 
 Cp is the summing node's capacitance in differential mode. It is the array's own
 parasitic, taken from the design file as `cp_per_unit_ff` times the number of units, plus
-the input pair's gate capacitance from the tables. The design file's 13.6 fF a unit comes
-from the extracted 4/4/8 array of the CI run of 8a8c65a, where the sum_p to sum_n bridge
-counts twice. The 5/5/10 array extracted 15.7 fF a unit with its first wiring (CI run of
-23250d8) and extracts 11.75 fF a unit as it is wired now (the capacitor array's page). The
-larger design-file value is kept as a margin, because with 11.8 fF the study grows the
-array to 6/6/12 and 1.479 mA, 1.4 % under the supply_current row (`canard size` on a copy
-of the design file with that value). A0 is T0/beta of the study's opamp at the same corner. After layout
-the prediction test will read Cs1, Cs2, Cf and Cp from the extracted array instead. That
-test is not built yet.
+the input pair's gate capacitance from the tables. The design file's 11.9 fF a unit is the
+extracted figure of the array that the same design file gives (237.9 fF over 20 units on
+side p, the capacitor array's page), so the model and the drawn array agree. With 11.9 and
+with 11.8 fF the study picks the same array. The first wiring extracted 13.6 fF a unit on
+the 4/4/8 array (CI run of 8a8c65a) and 15.7 fF on the 5/5/10 array (CI run of 23250d8). A0
+is T0/beta of the study's opamp at the same corner. After layout the prediction test will
+read Cs1, Cs2, Cf and Cp from the extracted array instead. That test is not built yet.
 
 The largest residue is 0.5 Vr plus twice the comparator offset bound, 0.38 V differential
 with the specification's 40 mV (CANARD design review, R2). Settling is judged on a step
@@ -84,7 +82,7 @@ voltages follow from the devices.
 | input common mode | one value for all corners, the middle of the range in which the pair and its tail stay saturated |
 | output at the ends of the swing | the common mode plus or minus 0.19 V a side |
 
-The window at ss_hot is narrower than 0.38 V (0.421 to 0.673 V in the run below), so at
+The window at ss_hot is narrower than 0.38 V (0.420 to 0.673 V in the run below), so at
 the ends of the swing a cascode runs under its Vdsat plus margin. Its gm/gds there comes
 from the tables, and the boosters make up part of the loss.
 
@@ -118,7 +116,9 @@ For each version, input L and current-source gm/ID of the design file's grid, th
 current is the least (by bisection, 2 % steps) at which the largest step settles to a
 third of the settling row's bound at every corner (`settle_margin`). The candidate then
 meets the binding rows if its least T0 over corners and swing is at least the loop_gain
-row plus `t0_margin_db` (6 dB) and its current is within the supply_current row. The study
+row plus `t0_margin_db` (6 dB) and its current is within the supply_current row less
+`current_margin` (10 %, kept for what the model leaves out, such as the switched CMFB's
+clocking and the bias network's start-up branch). The study
 picks, among these, the least current of those that meet snr_ktc, or the best SNR if none
 does. Nothing else enters the choice.
 
@@ -169,23 +169,23 @@ figure per corner.
 
 | figure | value |
 |---|---|
-| chosen opamp | NMOS-input folded cascode, input 50/0.13 um at 157 uA a side, current sources at gm/ID 14 |
-| least T0 (ss_hot, +-0.38 V) | 66.3 dB, 6.3 dB over the loop_gain row |
-| settling error at 32 ns (ss_hot) | 88.1 uV, 0.0147 % of FS against the 0.05 % row |
-| supply current | 1.346 mA against 1.5 mA |
-| SNR (ss_hot) | 71.0 dB, 1.0 dB short of the stretch row snr_ktc |
-| array | 5 / 5 / 10 units of 11.5 um, 4.00 pF a side at tt |
-| T0 with PMOS gds at the NMOS self-gain | 51.8 dB at ss_hot, so the whole 6.3 dB margin rests on the PMOS model's gds |
+| chosen opamp | NMOS-input folded cascode, input 50/0.13 um at 151 uA a side, current sources at gm/ID 14 |
+| least T0 (ss_hot, +-0.38 V) | 66.5 dB, 6.5 dB over the loop_gain row |
+| settling error at 32 ns (ss_hot) | 94.4 uV, 0.0157 % of FS against the 0.05 % row |
+| supply current | 1.297 mA against 1.5 mA (1.35 mA with the design margin) |
+| SNR (ss_hot) | 70.9 dB, 1.1 dB short of the stretch row snr_ktc |
+| array | 5 / 5 / 10 units of 11.4 um, 3.94 pF a side at tt |
+| T0 with PMOS gds at the NMOS self-gain | 52.1 dB at ss_hot, so the whole 6.5 dB margin rests on the PMOS model's gds |
 | input length halved | 65 nm, outside the kit's lengths, so the fault run is invalid (R15) |
 
-The PMOS-input version needs more current at every point of the grid (1.621 against
-1.346 mA with the chosen input length and source gm/ID). Its input pair is more than twice
-as wide at the same gm/ID (115 against 50 um), which loads the summing node and the fold
-node more. Both versions miss snr_ktc within 1.5 mA. The current sources must run at high
+The PMOS-input version needs more current at every point of the grid (1.547 against
+1.297 mA with the chosen input length and source gm/ID). Its input pair is more than twice
+as wide at the same gm/ID, which loads the summing node and the fold node more. Both
+versions miss snr_ktc within the supply_current row. The current sources must run at high
 gm/ID to fit 0.38 V of swing into 1.08 V at ss_hot, and there the drain noise of the sink
 and the folding source is together about 3.4 times the input pair's (sid from the tables
-at tt and ss_hot). Sources at gm/ID 12 reach 71.3 dB but leave T0 at 64.1 dB, under the
+at tt and ss_hot). Sources at gm/ID 12 reach 71.2 dB but leave T0 at 64.3 dB, under the
 row plus the design margin. With cascodes of 0.26 um instead of 0.5 um, in the opamp and
-its boosters, the best design needs 0.84 mA, but no larger array keeps T0 over the row
-plus the margin, and it reaches 69.4 dB (a run of `canard size` on such a design file,
-not kept).
+its boosters, the best design needed 0.84 mA, but no larger array kept T0 over the row
+plus the margin, and it reached 69.4 dB (a run of `canard size` on such a design file with
+the earlier 13.6 fF a unit for Cp and no current margin, not kept).
