@@ -3,20 +3,24 @@
 CI must finish within 60 minutes on 2 cores (CANARD architecture, Section 8). The table
 gives the minutes of each step of `.ci/run`, as the script prints them ("== ci: STEP took
 N min"). The run was `taskset -c 0,1 env HOME=<empty folder> CI=true bash .ci/run` in a
-fresh clone of commit 008e5bd with a copy of the shared folder beside it, on this 8-core
-machine held to 2 cores and otherwise idle, on 2026-12-21. A line is renewed when its step
-changes.
+fresh clone of commit 8f45094 with a copy of the shared folder beside it, on this 8-core
+machine held to 2 cores, on 2026-12-21. Other work on the machine during the run was
+limited to reading files. A line is renewed when its step changes.
 
 | step | what it does | minutes (2 cores) |
 |---|---|---|
-| install | apt-get update and the install of make and patch, then pip install -e '.[test]' (klayout, numpy, matplotlib and pytest were already installed in the machine's Python) | 0.20 |
-| gm/ID tables | `make gmid gmid-doc`, with 140 ngspice runs for the ten tables at 9 values of VSB each (219 s), then 44 runs of check tables, the page and the plots | 4.10 |
-| sizing | `make size`, the sizing study with four capacitor rounds of 18 candidates each in a pool of 2 workers | 0.63 |
-| tests | `make test`, 191 pytest cases and 2 expected failures. The gm/ID cases sweep small tables at three corners, and the sizing cases read the tables just built. | 0.60 |
-| build | `make layout netlist` (cap_array GDS through klayout -zz, its schematic) and `make check` (layout checker) | 0.07 |
-| signoff stage | `signoff run signoff/stage.toml`, with DRC 17 s, LVS 1 s, PEX 1 s, spec 32 s (ratio bench at 3 corners and 40 mismatch samples), faults 9 s (two faults, each rebuilding and re-extracting cap_array alone, the sizing result kept) and rebuilt (the gm/ID and sizing pages) 0 s | 0.70 |
-| signoff regfile | `signoff run signoff/regfile.toml`, lock and spec rows only (nothing built yet) | 0.02 |
-| all | | 6.32 |
+| install | apt-get update and the install of make and patch, then pip install -e '.[test]' (klayout, numpy, matplotlib and pytest were already installed in the machine's Python) | 0.23 |
+| gm/ID tables | `make gmid gmid-doc`, with 140 ngspice runs for the ten tables at 9 values of VSB each, then 44 runs of check tables, the page and the plots | 4.88 |
+| sizing | `make size`, the sizing study with four capacitor rounds of 18 candidates each in a pool of 2 workers | 0.85 |
+| tests | `make test`, 231 pytest cases and 2 expected failures. The gm/ID cases sweep small tables at three corners, and the sizing cases read the tables just built. | 1.10 |
+| build | `make layout netlist` (cap_array GDS through klayout -zz, its schematic) and `make check` (layout checker) | 0.10 |
+| signoff stage | `signoff run signoff/stage.toml`, with DRC 19 s, LVS 1 s, PEX 1 s, spec 29 s (ratio bench at 3 corners and 40 mismatch samples, one ngspice session of eight AC analyses each), faults 9 s (two faults, each rebuilding and re-extracting cap_array alone, the stamp and sizing result kept) and rebuilt (the gm/ID and sizing pages) 0 s | 0.65 |
+| ratio figures of each side | `python3 -m canard ratio-stats` on the stage's ratio logs | 0.00 |
+| signoff regfile | `signoff run signoff/regfile.toml`, lock and spec rows only (nothing built yet) | 0.03 |
+| all | | 7.85 |
+
+The previous ledger run, on commit 008e5bd with the machine otherwise idle, took 6.32 minutes
+in all, with 4.10 minutes for the gm/ID tables.
 
 ## Other measurements
 
