@@ -103,7 +103,6 @@ def draw(array, ring=True):
                     route.wire("Metal3", trunk_x["p", "vss"], yt, trunk_x["n", "vss"], yt, track.width)
                     route.via("Metal2", trunk_x["p", "vss"], yt)
                     route.via("Metal2", trunk_x["n", "vss"], yt)
-    y_first, y_last = min(min(ys) for ys in track_y.values()), (rows - 1) * pitch + max(max(ys) for ys in track_y.values())
     for (side, net), x in trunk_x.items():
         if net == "vss":
             vss_low, vss_high = vss_bus["bottom"] + bus_h / 2, vss_bus["top"] + bus_h / 2
@@ -136,7 +135,7 @@ def draw(array, ring=True):
     for net, y in bus.items():
         route.rect("TopMetal1", left, y, right, y + bus_h)
         route.label("TopMetal1", (left + right) / 2, y + bus_h / 2, net)
-    for where, y in vss_bus.items():
+    for y in vss_bus.values():
         route.rect("TopMetal1", trunk_x["p", "vss"] - 1.0, y, trunk_x["n", "vss"] + 1.0, y + bus_h)
     route.label("TopMetal1", (left + right) / 2, vss_bus["top"] + bus_h / 2, "vss")
     return layout, top, placement
