@@ -8,7 +8,7 @@ from pathlib import Path
 from . import DEFAULT_SPEC, ROOT, CanardError, netlist, params
 from .layout import kit
 
-CELLS = ["cap_array"]
+CELLS = ["cap_array", "cmp_bank"]
 
 
 def layout(args):

@@ -21,12 +21,51 @@ def cap_array(array):
     return "\n".join(lines) + "\n"
 
 
-CELLS = {"cap_array": cap_array}
+# terminals (drain, gate, source) of each role; nets without a suffix are shared by the bank
+CONNECTIONS = {
+    "tail": ("tail", "clk", "vss"), "ip": ("dp", "inp", "tail"), "in": ("dn", "inn", "tail"),
+    "rn": ("dp", "refn", "tail"), "rp": ("dn", "refp", "tail"),
+    "lnp": ("xp", "xn", "dp"), "lnn": ("xn", "xp", "dn"), "lpp": ("xp", "xn", "vdd"), "lpn": ("xn", "xp", "vdd"),
+    "sxp": ("xp", "clk", "vdd"), "sxn": ("xn", "clk", "vdd"), "sdp": ("dp", "clk", "vdd"), "sdn": ("dn", "clk", "vdd"),
+    "gpa": ("out", "xp", "vdd"), "gpb": ("out", "outb", "vdd"), "gna": ("out", "xp", "mo"), "gnb": ("mo", "outb", "vss"),
+    "hpa": ("outb", "xn", "vdd"), "hpb": ("outb", "out", "vdd"), "hna": ("outb", "xn", "mob"), "hnb": ("mob", "out", "vss"),
+}
+SHARED = ("clk", "vdd", "vss")
+PINS = ("inp", "inn", "refp", "refn", "out", "outb")
+
+
+def cmp_bank_ports():
+    return list(SHARED) + [f"{pin}{k}" for k in range(params.COMPARATORS) for pin in PINS]
+
+
+def cmp_net(net, k):
+    if net in SHARED:
+        return net
+    return f"{net}{k}" if net in PINS else f"{net}_{k}"
+
+
+def cmp_bank(comparator):
+    """cmp_bank: five StrongARM comparators with a reference pair beside the input pair, each
+    followed by a NAND latch. out<k> rises when inp<k> - inn<k> exceeds refp<k> - refn<k>."""
+    lines = [".subckt cmp_bank " + " ".join(cmp_bank_ports())]
+    for k in range(params.COMPARATORS):
+        devices = comparator.for_comparator(k)
+        for role in params.COMPARATOR_ROLES:
+            device = devices[role]
+            drain, gate, source = (cmp_net(net, k) for net in CONNECTIONS[role])
+            body = "vss" if device.kind == "nmos" else "vdd"
+            lines.append(f"XM{role}_{k} {drain} {gate} {source} {body} {device.model} "
+                         f"w={device.w_um:g}u l={device.l_um:g}u ng={device.ng}")
+    lines.append(".ends cmp_bank")
+    return "\n".join(lines) + "\n"
+
+
+CELLS = {"cap_array": (params.array, cap_array), "cmp_bank": (params.comparator, cmp_bank)}
 
 
 def write(cell, sizing, out):
-    array = params.array(sizing)
+    read, draw = CELLS[cell]
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(HEAD.format(sizing=Path(sizing or params.DEFAULT_SIZING).name) + CELLS[cell](array))
+    out.write_text(HEAD.format(sizing=Path(sizing or params.DEFAULT_SIZING).name) + draw(read(sizing)))
     return out

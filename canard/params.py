@@ -27,7 +27,7 @@ class Array:
                 for part, count in (("cs1", self.n_cs1), ("cs2", self.n_cs2), ("cf", self.n_cf))}
 
 
-def array(path=None):
+def _section(path, name):
     path = Path(path or DEFAULT_SIZING)
     try:
         text = path.read_text()
@@ -37,9 +37,14 @@ def array(path=None):
         table = json.loads(text)
     except ValueError as error:
         raise CanardError(f"sizing result {path}: not JSON ({error})") from None
-    section = table.get("array") if isinstance(table, dict) else None
+    section = table.get(name) if isinstance(table, dict) else None
     if not isinstance(section, dict):
-        raise CanardError(f"sizing result {path}: no array entry")
+        raise CanardError(f"sizing result {path}: no {name} entry")
+    return path, section
+
+
+def array(path=None):
+    path, section = _section(path, "array")
     known = {"unit_um": float, "n_cs1": int, "n_cs2": int, "n_cf": int}
     values = {}
     for key, kind in known.items():
@@ -64,3 +69,79 @@ def array(path=None):
         raise CanardError(f"sizing result {path}: array.n_cf = {values['n_cf']} is not "
                           f"n_cs1 + n_cs2 = {values['n_cs1'] + values['n_cs2']} (the stage is radix 2)")
     return Array(**values)
+
+
+# comparator bank: device roles of one comparator, in the order the schematic lists them
+COMPARATOR_ROLES = ("tail", "ip", "in", "rn", "rp", "lnp", "lnn", "lpp", "lpn", "sxp", "sxn", "sdp", "sdn",
+                    "gpa", "gpb", "gna", "gnb", "hpa", "hpb", "hna", "hnb")
+COMPARATORS = 5
+# the kit's shortest lv channel and narrowest finger
+MOS_L_MIN_UM = 0.13
+MOS_W_MIN_UM = 0.15
+MOS_FINGER_MAX_UM = 10.0
+
+
+@dataclass(frozen=True)
+class Device:
+    kind: str
+    w_um: float
+    l_um: float
+    ng: int
+
+    @property
+    def model(self):
+        return f"sg13_lv_{self.kind}"
+
+
+@dataclass(frozen=True)
+class Comparator:
+    vcm: float
+    devices: dict
+
+    def for_comparator(self, k):
+        """Device sizes of comparator k of the bank; all five are alike."""
+        if not 0 <= k < COMPARATORS:
+            raise CanardError(f"comparator bank: no comparator {k} of {COMPARATORS}")
+        return dict(self.devices)
+
+
+def comparator(path=None):
+    path, section = _section(path, "comparator")
+    vcm = section.get("vcm")
+    if isinstance(vcm, bool) or not isinstance(vcm, (int, float)) or not 0 < vcm < 1.08:
+        raise CanardError(f"sizing result {path}: comparator.vcm = {vcm!r} is not a voltage between 0 and 1.08 V")
+    given = section.get("devices")
+    if not isinstance(given, dict):
+        raise CanardError(f"sizing result {path}: no comparator.devices entry")
+    if extra := sorted(set(given) - set(COMPARATOR_ROLES)):
+        raise CanardError(f"sizing result {path}: unknown device comparator.devices.{extra[0]}")
+    devices = {}
+    for role in COMPARATOR_ROLES:
+        where = f"comparator.devices.{role}"
+        entry = given.get(role)
+        if not isinstance(entry, dict):
+            raise CanardError(f"sizing result {path}: missing key {where}")
+        for key in ("kind", "w_um", "l_um", "ng"):
+            if key not in entry:
+                raise CanardError(f"sizing result {path}: missing key {where}.{key}")
+        kind, w, l, ng = entry["kind"], entry["w_um"], entry["l_um"], entry["ng"]
+        if kind not in ("nmos", "pmos"):
+            raise CanardError(f"sizing result {path}: {where}.kind = {kind!r} is not nmos or pmos")
+        for key, value in (("w_um", w), ("l_um", l)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise CanardError(f"sizing result {path}: {where}.{key} = {value!r} is not a number")
+        if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
+            raise CanardError(f"sizing result {path}: {where}.ng = {ng!r} is not a positive integer")
+        if l < MOS_L_MIN_UM - 1e-9:
+            raise CanardError(f"sizing result {path}: {where}.l_um = {l} is under the kit's {MOS_L_MIN_UM} um")
+        if not MOS_W_MIN_UM - 1e-9 <= w / ng <= MOS_FINGER_MAX_UM + 1e-9:
+            raise CanardError(f"sizing result {path}: {where} has fingers of {w / ng:g} um, outside "
+                              f"{MOS_W_MIN_UM} to {MOS_FINGER_MAX_UM} um")
+        devices[role] = Device(kind, float(w), float(l), ng)
+    for a, b in (("ip", "in"), ("rn", "rp"), ("lnp", "lnn"), ("lpp", "lpn")):
+        if devices[a] != devices[b]:
+            raise CanardError(f"sizing result {path}: comparator.devices.{a} and .{b} form a pair and must be alike")
+    if devices["ip"].ng % 2 or devices["rn"].ng % 2:
+        raise CanardError(f"sizing result {path}: the input and reference pairs need an even finger count "
+                          "for their common-centroid rows")
+    return Comparator(float(vcm), devices)

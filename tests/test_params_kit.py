@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import subprocess
@@ -7,7 +8,7 @@ import pytest
 
 from canard import CanardError, params
 from canard.layout import kit
-from conftest import ROOT, pdk_root
+from conftest import CASES, ROOT, pdk_root
 
 GOOD = '{{"array": {{"unit_um": {unit}, "n_cs1": 4, "n_cs2": 4, "n_cf": 8}}}}'
 
@@ -112,3 +113,51 @@ def test_kit_tests_fail_naming_pdk_root_when_it_is_unset():
     assert done.returncode != 0, output
     assert "PDK_ROOT is not set" in output and "KeyError" not in output, output
     assert "skipped" not in output, output
+
+
+# comparator bank sizes
+
+COMPARATOR_CASE = CASES / "comparator" / "sizing_provisional.json"
+
+
+def comparator_case(tmp_path, change):
+    table = json.loads(COMPARATOR_CASE.read_text())
+    change(table["comparator"])
+    path = tmp_path / "stage.json"
+    path.write_text(json.dumps(table))
+    return path
+
+
+def test_comparator_case_reads():
+    found = params.comparator(COMPARATOR_CASE)
+    assert found.vcm == 0.55
+    assert found.for_comparator(4)["ip"] == params.Device("nmos", 4.0, 0.2, 2)
+    with pytest.raises(CanardError, match="no comparator 5"):
+        found.for_comparator(5)
+
+
+@pytest.mark.parametrize("change, cause", [
+    (lambda c: c["devices"].pop("lnn"), "missing key comparator.devices.lnn"),
+    (lambda c: c["devices"]["ip"].pop("ng"), "missing key comparator.devices.ip.ng"),
+    (lambda c: c["devices"].update(extra=c["devices"]["ip"]), "unknown device comparator.devices.extra"),
+    (lambda c: c["devices"]["in"].update(w_um=4.1), "ip and .in form a pair"),
+    (lambda c: c["devices"]["rp"].update(w_um=3.9), "rn and .rp form a pair"),
+    (lambda c: [c["devices"][r].update(ng=3, w_um=6.0) for r in ("ip", "in")], "even finger count"),
+    (lambda c: c["devices"]["tail"].update(l_um=0.12), "l_um = 0.12 is under"),
+    (lambda c: c["devices"]["tail"].update(w_um=20.2), "fingers of 10.1 um"),
+    (lambda c: c["devices"]["gna"].update(kind="nfet"), "is not nmos or pmos"),
+    (lambda c: c.update(vcm="0.55"), "comparator.vcm"),
+])
+def test_garbled_comparator_fails(tmp_path, change, cause):
+    with pytest.raises(CanardError, match=re.escape(cause)):
+        params.comparator(comparator_case(tmp_path, change))
+
+
+def test_comparator_limits_just_past(tmp_path):
+    at = comparator_case(tmp_path, lambda c: c["devices"]["tail"].update(w_um=20.0, l_um=0.13))
+    assert params.comparator(at).devices["tail"].w_um == 20.0
+
+
+def test_sizing_result_without_a_comparator_fails():
+    with pytest.raises(CanardError, match="no comparator entry"):
+        params.comparator(CASES / "checker" / "sizing_4_4_8.json")
