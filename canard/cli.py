@@ -32,9 +32,14 @@ def make_netlist(args):
 
 
 def check(args):
-    from .check.layout import check as run_check
-    report = run_check(args.gds or f"build/gds/{args.cell}.gds", args.schematic or f"build/netlist/{args.cell}.spice",
-                       args.cell, args.tolerance)
+    from .check import guard
+    from .check import layout as array
+    gds, schematic = args.gds or f"build/gds/{args.cell}.gds", args.schematic or f"build/netlist/{args.cell}.spice"
+    # the MIM array's dummy ring and centroids, or the transistor pairs' rings, dummies and centroids
+    if guard.holds_mos(schematic, args.cell):
+        report = guard.check(gds, schematic, args.cell)
+    else:
+        report = array.check(gds, schematic, args.cell, args.tolerance)
     print(report.text())
     return 0 if report.passed else 1
 
