@@ -50,6 +50,8 @@ def cmp_bank(comparator):
     lines = [".subckt cmp_bank " + " ".join(cmp_bank_ports())]
     for k in range(params.COMPARATORS):
         devices = comparator.for_comparator(k)
+        # matched pairs, for the layout checker
+        lines += [f"*.pair XMip_{k} XMin_{k}", f"*.pair XMrn_{k} XMrp_{k}"]
         for role in params.COMPARATOR_ROLES:
             device = devices[role]
             drain, gate, source = (cmp_net(net, k) for net in CONNECTIONS[role])

@@ -10,6 +10,7 @@ from canard.layout import kit
 from conftest import ROOT, pdk_root
 
 SCHEMATIC = """.subckt pair inp inn vss
+*.pair XMa XMb
 XMa d1 inp tail vss sg13_lv_nmos w=1u l=0.2u ng=2
 XMb d2 inn tail vss sg13_lv_nmos w=1u l=0.2u ng=2
 XMt tail clk vss vss sg13_lv_nmos w=1u l=0.2u ng=1
@@ -61,9 +62,31 @@ def draw(tmp_path, row=ROW, ring="ptap", gap=False, tie="vss", pitch=1.0, shifts
 
 def test_pairs_from_the_schematic(tmp_path):
     (tmp_path / "s.spice").write_text(SCHEMATIC)
-    ports, devices = guard.read_mos(tmp_path / "s.spice", "pair")
-    pairs = guard.matched_pairs(ports, devices)
+    devices, pairs = guard.read_mos(tmp_path / "s.spice", "pair")
+    assert len(devices) == 3
     assert [(a.name, b.name) for a, b in pairs] == [("XMa", "XMb")]
+
+
+@pytest.mark.parametrize("line, cause", [("*.pair XMa XMz", "names XMz, which is not a device"),
+                                         ("*.pair XMa", "a pair line names two devices")])
+def test_pair_line_naming_no_device_fails(tmp_path, line, cause):
+    (tmp_path / "s.spice").write_text(SCHEMATIC.replace("*.pair XMa XMb", line))
+    with pytest.raises(CanardError, match=cause):
+        guard.read_mos(tmp_path / "s.spice", "pair")
+
+
+def test_unlike_pair_fails(tmp_path):
+    gds, spice = draw(tmp_path)
+    spice.write_text(SCHEMATIC.replace("XMb d2 inn tail vss sg13_lv_nmos w=1u", "XMb d2 inn tail vss sg13_lv_nmos w=1.1u"))
+    report = guard.check(gds, spice, "pair")
+    assert not report.passed and "differ in kind, size or body" in report.text()
+
+
+def test_schematic_without_a_pair_fails(tmp_path):
+    gds, spice = draw(tmp_path)
+    spice.write_text(SCHEMATIC.replace("*.pair XMa XMb\n", ""))
+    report = guard.check(gds, spice, "pair")
+    assert not report.passed and "names no matched pair" in report.text()
 
 
 def test_good_pair_passes(tmp_path):
@@ -113,7 +136,7 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     with pytest.raises(CanardError, match="no such file"):
         guard.check(tmp_path / "absent.gds", spice, "pair")
     with pytest.raises(CanardError, match="no cell other"):
-        (tmp_path / "other.spice").write_text(SCHEMATIC.replace("pair", "other"))
+        (tmp_path / "other.spice").write_text(SCHEMATIC.replace("subckt pair", "subckt other").replace("ends pair", "ends other"))
         guard.check(gds, tmp_path / "other.spice", "other")
     spice.write_text(SCHEMATIC.replace("sg13_lv_nmos w=1u l=0.2u ng=1", "resistor r=1k"))
     with pytest.raises(CanardError, match="unparsed line"):
@@ -147,3 +170,14 @@ def test_command_runs_the_ring_check_on_a_mos_cell(tmp_path, gap, code):
                            "--schematic", str(spice)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == code, done.stdout + done.stderr
     assert ("dummies at both ends, closed ptap ring on vss" in done.stdout) is (not gap)
+
+
+def test_bank_schematic_names_both_pairs_of_every_comparator(tmp_path):
+    from canard import netlist, params
+    from conftest import CASES
+    path = tmp_path / "cmp_bank.spice"
+    path.write_text(netlist.cmp_bank(params.comparator(CASES / "comparator" / "sizing_provisional.json")))
+    devices, pairs = guard.read_mos(path, "cmp_bank")
+    assert len(devices) == 5 * len(params.COMPARATOR_ROLES)
+    assert sorted((a.gate, b.gate) for a, b in pairs) == sorted(
+        (f"{p}{k}", f"{n}{k}") for k in range(5) for p, n in (("inp", "inn"), ("refn", "refp")))

@@ -48,11 +48,17 @@ def _value(word, path):
 
 
 def read_mos(path, cell):
-    """The cell's ports and its sg13_lv MOS devices; any other line fails."""
-    ports, body, _ = spice.subckt(path, cell, "schematic")
-    devices = []
+    """The cell's sg13_lv MOS devices and its matched pairs (`*.pair A B` lines); any other line fails."""
+    _, body, _ = spice.subckt(path, cell, "schematic")
+    devices, named = [], []
     for line in body.split("\n"):
         line = line.strip()
+        if line.lower().startswith("*.pair"):
+            words = line.split()
+            if len(words) != 3:
+                raise CanardError(f"schematic {path}: a pair line names two devices: {line}")
+            named.append((words[1], words[2]))
+            continue
         if not line or line.startswith("*"):
             continue
         words = line.split()
@@ -69,24 +75,20 @@ def read_mos(path, cell):
         devices.append(Mos(words[0], *words[1:5], match[1], w, l, ng))
     if not devices:
         raise CanardError(f"schematic {path}: {cell} holds no MOS device")
-    return ports, devices
+    by_name = {device.name: device for device in devices}
+    pairs = []
+    for a, b in named:
+        for name in (a, b):
+            if name not in by_name:
+                raise CanardError(f"schematic {path}: pair {a} {b} names {name}, which is not a device of {cell}")
+        pairs.append((by_name[a], by_name[b]))
+    return devices, pairs
 
 
 def holds_mos(path, cell):
     """True when the cell's schematic lists sg13_lv MOS devices."""
     _, body, _ = spice.subckt(path, cell, "schematic")
     return re.search(r"(?im)^x\S*(\s+\S+){4}\s+sg13_lv_(nmos|pmos)\b", body) is not None
-
-
-def matched_pairs(ports, devices):
-    """Differential pairs: two devices of one kind and size on one source net, each gate on its own port."""
-    pairs = []
-    for i, a in enumerate(devices):
-        for b in devices[i + 1:]:
-            if (a.kind, a.w_um, a.l_um, a.ng, a.source, a.body) == (b.kind, b.w_um, b.l_um, b.ng, b.source, b.body) \
-                    and a.gate != b.gate and a.gate in ports and b.gate in ports:
-                pairs.append((a, b))
-    return pairs
 
 
 def read_layout(path, cell):
@@ -169,14 +171,16 @@ def check(gds, schematic, cell):
     size at both ends, gated by the pair's body net, inside a closed ring of the right tap tied to
     that net. Read from the GDS and the schematic only."""
     report = Report(cell)
-    ports, devices = read_mos(schematic, cell)
-    pairs = matched_pairs(ports, devices)
+    _, pairs = read_mos(schematic, cell)
     if not pairs:
-        report.problems.append("no matched pair in the schematic (two devices of one size on one source, gates on ports)")
+        report.problems.append("the schematic names no matched pair (a `*.pair A B` line)")
         return report
     gates, rings, dbu = read_layout(gds, cell)
     for a, b in pairs:
         where = f"pair {a.name}/{b.name} ({a.gate}, {b.gate})"
+        if (a.kind, a.w_um, a.l_um, a.ng, a.body) != (b.kind, b.w_um, b.l_um, b.ng, b.body):
+            report.problems.append(f"{where}: the schematic's two devices differ in kind, size or body")
+            continue
         fingers = [g for g in gates if g.net in (a.gate, b.gate) and g.kind == a.kind]
         counts = {net: sum(1 for g in fingers if g.net == net) for net in (a.gate, b.gate)}
         if counts[a.gate] != a.ng or counts[b.gate] != b.ng:
