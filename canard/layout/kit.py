@@ -55,3 +55,15 @@ def rule(name, kit=KIT):
         return float(_rules(kit)[name])
     except (KeyError, TypeError, ValueError):
         raise CanardError(f"kit {kit}: no rule {name} in its technology parameters") from None
+
+
+def length(name, kit=KIT):
+    """A PCell default or limit in um that the kit writes with a unit, such as length('ptap1_minLW') from '0.78u'."""
+    value = _rules(kit).get(name)
+    scale = {"m": 1e3, "u": 1.0, "n": 1e-3}
+    if isinstance(value, str) and value[-1:] in scale:
+        try:
+            return float(value[:-1]) * scale[value[-1]]
+        except ValueError:
+            pass
+    raise CanardError(f"kit {kit}: no length {name} in its technology parameters (found {value!r})")

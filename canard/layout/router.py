@@ -114,3 +114,13 @@ class Router:
     def label(self, metal, x, y, text):
         d = self.dbu
         self.cell.shapes(self._layer(metal, "text")).insert(db.Text(text, db.Trans(round(snap(x) / d), round(snap(y) / d))))
+
+    def gate_contact(self, x, y, length):
+        """A GatPoly pad with one contact and its Metal1, centred on (x, y), for a gate of this length."""
+        cut, enclosure = kit.rule("Cnt_a"), kit.rule("Cnt_d")
+        pad = cut + 2 * enclosure
+        width = max(length, pad)
+        self.rect("GatPoly", x - width / 2, y - pad / 2, x + width / 2, y + pad / 2)
+        self.rect("Cont", x - cut / 2, y - cut / 2, x + cut / 2, y + cut / 2)
+        metal = cut / 2 + kit.rule("M1_c1")
+        self.rect("Metal1", x - metal, y - metal, x + metal, y + metal)

@@ -5,8 +5,8 @@ import traceback
 sys.path.insert(0, root)  # noqa: F821 (set by klayout -rd)
 try:
     from canard import CanardError
-    from canard.layout import cap_array
-    generators = {"cap_array": cap_array.main}
+    from canard.layout import cap_array, cmp_bank
+    generators = {"cap_array": cap_array.main, "cmp_bank": cmp_bank.main}
     if cell not in generators:  # noqa: F821
         raise CanardError(f"no layout generator for cell {cell}")  # noqa: F821
     generators[cell](sizing, out)  # noqa: F821
