@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -26,14 +27,18 @@ TERMINALS = {
 
 # rows other than the pairs, left to right: (role, net on the left of its first finger)
 TAIL_ROW = [("tail", "vss")]
-NMOS_ROW = [("gna", "out"), ("gnb", "mo"), ("lnp", "dp"), ("lnn", "xn"), ("hnb", "vss"), ("hna", "mob")]
+NMOS_ROW = [("gna", "out"), ("gnb", "mo"), ("lnp", "xp"), ("lnn", "dn"), ("hnb", "vss"), ("hna", "mob")]
 PMOS_ROW = [("gpb", "out"), ("gpa", "vdd"), ("sdp", "dp"), ("sxp", "vdd"), ("lpp", "xp"), ("lpn", "vdd"),
             ("sxn", "xn"), ("sdn", "vdd"), ("hpa", "outb"), ("hpb", "vdd")]
 # common-centroid rows: A, the device on dp, then B
 PAIRS = {"reference": ("rn", "rp"), "input": ("ip", "in")}
 
-# Metal3 tracks of one comparator, left to right; a slot may serve one net below the ring's top and one above it
-TRACKS = [("refn", "xp"), ("inp", "out"), ("dp",), ("tail",), ("clk",), ("dn",), ("inn", "outb"), ("refp", "xn")]
+# Metal3 tracks of one comparator, left to right, mirror images about clk; a slot may serve one net below the
+# ring's top and one above it
+TRACKS = [("refn", "xp"), ("inp", "out"), ("dp",), ("tail",), ("clk",), ("tail",), ("dn",), ("inn", "outb"), ("refp", "xn")]
+# nets that are drawn as mirror images of each other
+MIRROR = {"dp": "dn", "xp": "xn", "out": "outb", "inp": "inn", "refn": "refp"}
+MIRROR |= {b: a for a, b in MIRROR.items()}
 INPUTS = ("inp", "inn", "refp", "refn")
 OUTPUTS = ("out", "outb")
 
@@ -49,7 +54,7 @@ NWELL_GAP = 0.8     # between the NMOS and PMOS gate levels, where the NWell edg
 PORT_END = 0.6      # tap bars to the bank's edge, where the ports' tracks end
 LINE = 0.2          # Metal2 buses and Metal3 tracks
 CLOCK_LINE = 0.3    # Metal4 clock across the bank
-PAD = 0.1925        # half the Metal2 and Metal3 via pads that the router draws
+PAD = 0.1925        # half the Metal2 and Metal3 via pads that the router draws, rounded up
 STRAP = 0.13        # half the Metal1 over a gate contact
 MIN_STRAP = 0.4     # shortest gate strap, for the Metal1 area
 
@@ -117,6 +122,15 @@ class Item:
     places: tuple = ()  # via centres along a bus
 
 
+def metal2_pad():
+    """Side of the square Metal2 pad that Router.via draws around one Via1 or Via2: the enclosure, or the kit's
+    least Metal2 area."""
+    side = max(kit.rule("Vn_a") + 2 * kit.rule("Vn_c1"), router.min_width("Metal2"))
+    if side * side < router.min_area("Metal2"):
+        side = math.sqrt(router.min_area("Metal2")) + router.GRID
+    return side
+
+
 class Shapes:
     def __init__(self, layout):
         self.layout, self.known = layout, {}
@@ -174,7 +188,7 @@ class Row:
     """Single-finger PCells side by side; neighbours of one kind and width share a contact strip where their nets meet.
     The diffusion side (down or up) faces the buses, the other side the gate straps."""
 
-    def __init__(self, shapes, fingers, down):
+    def __init__(self, shapes, fingers, down, apart=()):
         self.fingers, self.down = fingers, down
         self.placed = []
         for finger in fingers:
@@ -183,7 +197,7 @@ class Row:
             if self.placed:
                 last, lx, ls = self.placed[-1]
                 if (last.right == finger.left and last.kind == finger.kind and last.w == finger.w
-                        and not last.dummy and not finger.dummy):
+                        and finger.left not in apart and not last.dummy and not finger.dummy):
                     x = lx + sum(ls.strips[1][:2]) / 2 - sum(shape.strips[0][:2]) / 2
                 else:
                     x = lx + ls.width + GAP
@@ -226,17 +240,31 @@ class Row:
 
 
 def pack(items, fixed=()):
-    """First fit of items on levels, level 0 nearest the row; fixed items hold level 0. Returns the level count."""
+    """First fit of items on levels, level 0 nearest the row; fixed items hold level 0. A net and its mirror image
+    take one level together where they fit side by side. Returns the level count."""
+    def fits(item, taken):
+        return all(item.lo >= t.hi + SPACE or item.hi + SPACE <= t.lo for t in taken)
+
     levels = [list(fixed)]
+    by_net = {item.net: item for item in items}
+    done = set()
     for item in sorted(items, key=lambda i: (i.lo, i.hi, i.net)):
+        if item.net in done:
+            continue
+        group = [item]
+        partner = by_net.get(MIRROR.get(item.net))
+        if partner and partner.net not in done and fits(partner, group):
+            group.append(partner)
         for index, taken in enumerate(levels):
-            if all(item.lo >= t.hi + SPACE or item.hi + SPACE <= t.lo for t in taken):
-                item.level = index
-                taken.append(item)
+            if all(fits(member, taken) for member in group):
                 break
         else:
-            item.level = len(levels)
-            levels.append([item])
+            index, taken = len(levels), []
+            levels.append(taken)
+        for member in group:
+            member.level = index
+            taken.append(member)
+            done.add(member.net)
     return len([taken for taken in levels if taken]) or 1
 
 
@@ -253,9 +281,14 @@ class Comparator:
         rows = {"tail": (TAIL_ROW, True), "nmos": (NMOS_ROW, True), "pmos": (PMOS_ROW, False)}
         self.rows = {name: Row(shapes, [f for role, left in order for f in device_fingers(role, devices[role], left)], down)
                      for name, (order, down) in rows.items()}
+        # A drain shared by two fingers has half the junction of one at a row's end; the pairs' drains are never
+        # shared, so that dp and dn see the same junction capacitance
         for name, (a, b) in PAIRS.items():
-            self.rows[name] = Row(shapes, pair_fingers(devices, a, b), down=(name == "input"))
-        self.slot = {net: index for index, nets in enumerate(TRACKS) for net in nets}
+            self.rows[name] = Row(shapes, pair_fingers(devices, a, b), down=(name == "input"), apart=("dp", "dn"))
+        self.slots = {}
+        for index, nets in enumerate(TRACKS):
+            for net in nets:
+                self.slots.setdefault(net, []).append(index)
 
     def min_width(self):
         pair = max(self.rows["reference"].width, self.rows["input"].width) + 2 * DUMMY_CLEAR
@@ -269,7 +302,8 @@ class Comparator:
         """Places the rows and tracks across `width` and puts every bus and strap on a level."""
         self.width = width
         centre = width / 2
-        self.track = {net: snap(centre + (slot - (len(TRACKS) - 1) / 2) * PITCH) for net, slot in self.slot.items()}
+        self.track = {net: [snap(centre + (slot - (len(TRACKS) - 1) / 2) * PITCH) for slot in slots]
+                      for net, slots in self.slots.items()}
         self.ox = {name: snap(centre - row.width / 2) for name, row in self.rows.items()}
         ring = kit.length("ptap1_minLW")
         self.ring_x = (MARGIN, width - MARGIN)
@@ -312,7 +346,7 @@ class Comparator:
         items = []
         for net, places in sorted(xs.items()):
             if net in self.track:
-                places = places | {self.track[net]}
+                places = places | set(self.track[net])
             elif len(places) < 2:
                 continue
             items.append(Item(net, min(places) - PAD, max(places) + PAD, places=tuple(sorted(places))))
@@ -327,8 +361,8 @@ class Comparator:
         for net, gates in sorted(xs.items()):
             if net not in self.track:
                 raise CanardError(f"cmp_bank: gate net {net} has no track")
-            lo = min(min(g.x - max(g.length / 2, 0.15) for g in gates), self.track[net] - PAD)
-            hi = max(max(g.x + max(g.length / 2, 0.15) for g in gates), self.track[net] + PAD)
+            lo = min(min(g.x - max(g.length / 2, 0.15) for g in gates), min(self.track[net]) - PAD)
+            hi = max(max(g.x + max(g.length / 2, 0.15) for g in gates), max(self.track[net]) + PAD)
             items.append(Item(net, lo, max(hi, lo + MIN_STRAP)))
         return items
 
@@ -467,12 +501,14 @@ class Drawing:
         for item in items:
             y = bus_y[item.net]
             self.route.wire("Metal2", item.lo + PAD, y, item.hi - PAD, y, LINE)
-            # pads closer than the kit's space would leave a notch in the bus: fill it
+            # pads closer than the kit's space would leave a notch in the bus: fill it to the pads' own edges
+            half = metal2_pad() / 2
             for a, b in zip(item.places, item.places[1:]):
-                if b - a < 2 * PAD + router.min_space("Metal2"):
-                    self.route.rect("Metal2", a, y - PAD, b, y + PAD)
+                if b - a < 2 * half + router.min_space("Metal2"):
+                    self.route.rect("Metal2", a, y - half, b, y + half)
+            for x in self.c.track.get(item.net, ()):
+                self.route.via("Metal2", x, y)
             if item.net in self.c.track:
-                self.route.via("Metal2", self.c.track[item.net], y)
                 self.track_y.setdefault(item.net, []).append(y)
 
     def gates(self, name, yd, strap_y):
@@ -484,12 +520,13 @@ class Drawing:
             route.rect("GatPoly", gate.x0, gate.end, gate.x1, y)
             route.gate_contact(gate.x, y, gate.length)
         for item in self.c.straps[name]:
-            y, x = strap_y[item.net], self.c.track[item.net]
-            places = [gate.x for gate in row.gates(self.c.ox[name], yd) if gate.net == item.net and not gate.dummy] + [x]
-            lo, hi = min(places) - STRAP, max(places) + STRAP
+            y, tracks = strap_y[item.net], self.c.track[item.net]
+            places = [gate.x for gate in row.gates(self.c.ox[name], yd) if gate.net == item.net and not gate.dummy]
+            lo, hi = min(places + tracks) - STRAP, max(places + tracks) + STRAP
             route.rect("Metal1", lo, y - STRAP, max(hi, lo + MIN_STRAP), y + STRAP)
-            route.via("Metal1", x, y)
-            route.via("Metal2", x, y)
+            for x in tracks:
+                route.via("Metal1", x, y)
+                route.via("Metal2", x, y)
             self.track_y.setdefault(item.net, []).append(y)
 
     def ties(self, name, yd, y):
@@ -517,10 +554,12 @@ class Drawing:
                 high = plan.top
             if net == "clk":
                 low = min(low, plan.clock)
-                route.via("Metal3", self.c.track[net], plan.clock)
             spans[net] = (low, high)
-            route.wire("Metal3", self.c.track[net], low + LINE / 2 if net in INPUTS else low,
-                       self.c.track[net], high - LINE / 2 if net in OUTPUTS else high, LINE)
+            for x in self.c.track[net]:
+                if net == "clk":
+                    route.via("Metal3", x, plan.clock)
+                route.wire("Metal3", x, low + LINE / 2 if net in INPUTS else low,
+                           x, high - LINE / 2 if net in OUTPUTS else high, LINE)
         for nets in TRACKS:
             used = sorted(spans[net] for net in nets if net in spans)
             for (_, top), (bottom, _) in zip(used, used[1:]):
@@ -568,9 +607,9 @@ def draw(comparator_sizes):
     route.label("Metal4", total / 2, plan.clock, "clk")
     for k, c in enumerate(placed):
         for net in INPUTS:
-            route.label("Metal3", k * width + c.track[net], 0.2, f"{net}{k}")
+            route.label("Metal3", k * width + c.track[net][0], 0.2, f"{net}{k}")
         for net in OUTPUTS:
-            route.label("Metal3", k * width + c.track[net], plan.top - 0.2, f"{net}{k}")
+            route.label("Metal3", k * width + c.track[net][0], plan.top - 0.2, f"{net}{k}")
     return layout, top, width, plan
 
 
