@@ -189,7 +189,7 @@ class Row:
     The diffusion side (down or up) faces the buses, the other side the gate straps."""
 
     def __init__(self, shapes, fingers, down, apart=()):
-        self.fingers, self.down = fingers, down
+        self.down = down
         self.placed = []
         for finger in fingers:
             shape = shapes(finger.kind, finger.w, finger.l)
@@ -277,7 +277,6 @@ class Comparator:
     """One comparator's rows, tracks and levels, for its own device sizes."""
 
     def __init__(self, shapes, devices):
-        self.devices = devices
         rows = {"tail": (TAIL_ROW, True), "nmos": (NMOS_ROW, True), "pmos": (PMOS_ROW, False)}
         self.rows = {name: Row(shapes, [f for role, left in order for f in device_fingers(role, devices[role], left)], down)
                      for name, (order, down) in rows.items()}
@@ -411,7 +410,7 @@ def floorplan(comparators):
     pmos_gates = (nmos + height["nmos"] + 2 * EDGE + PITCH * (levels["nmos_gates"] - 1) + NWELL_GAP
                   + PITCH * (levels["pmos_gates"] - 1))
     pmos = pmos_gates + height["pmos"]
-    nwell = pmos_gates - EDGE - PITCH * (levels["pmos_gates"] - 1) - 0.3
+    nwell = pmos_gates - kit.rule("NW_c")
     ntap = pmos + span(levels["pmos"])
     return Floorplan(rail, tail, (ring0, ring1), reference, inp, nmos, pmos, nwell, ntap, ntap + bar + PORT_END, clock)
 
@@ -436,7 +435,7 @@ class Drawing:
         self.ring(bar)
 
         # diffusion sides: buses, and the rail nets straight to their tap
-        rail_top, ring_top_mid, ntap_mid = plan.rail + bar, plan.ring[1] - bar / 2, plan.ntap + bar / 2
+        ring_top_mid, ntap_mid = plan.ring[1] - bar / 2, plan.ntap + bar / 2
         self.diffusion("tail", yd["tail"], {b.net: self.level_y(yd["tail"], -1, b.level) for b in c.buses["tail"]},
                        "vss", plan.rail + bar / 2)
         self.diffusion("nmos", yd["nmos"], {b.net: self.level_y(yd["nmos"], -1, b.level) for b in c.buses["nmos"]},
@@ -463,7 +462,7 @@ class Drawing:
             if name in PAIRS:
                 self.ties(name, yd[name], self.level_y(edge, outward, 0))
 
-        self.columns(rail_top, plan.ring[0] + bar / 2, bar)
+        self.columns(plan.rail + bar / 2, plan.ring[0] + bar / 2, bar)
         self.tracks()
 
     def ring(self, bar):
@@ -480,8 +479,8 @@ class Drawing:
     def columns(self, rail_mid, ring_mid, bar):
         """Metal1 from the ring's sides down to the vss rail."""
         x0, x1 = self.c.ring_x
-        self.route.rect("Metal1", x0, self.plan.rail + bar / 2, x0 + bar, ring_mid)
-        self.route.rect("Metal1", x1 - bar, self.plan.rail + bar / 2, x1, ring_mid)
+        self.route.rect("Metal1", x0, rail_mid, x0 + bar, ring_mid)
+        self.route.rect("Metal1", x1 - bar, rail_mid, x1, ring_mid)
 
     def diffusion(self, name, yd, bus_y, rail, rail_y, draw_buses=True):
         row, route = self.c.rows[name], self.route
