@@ -5,23 +5,28 @@ import sys
 import klayout.db as db
 import pytest
 
-from canard import netlist
+from canard import CanardError, netlist, params
 from canard.layout import kit
-from canard.layout.cmp_bank import SPACE, Item, pack
+from canard.layout.cmp_bank import (COUNTERPART, MIRROR, NMOS_HALF, PMOS_HALF, SPACE, Item, mirrored_row, nest, pack,
+                                    pair_fingers)
 from conftest import ROOT, need_tools
 
 ROLES = {"tail": ("nmos", 4.0, 0.13, 2), "ip": ("nmos", 4.0, 0.2, 2), "in": ("nmos", 4.0, 0.2, 2),
          "rn": ("nmos", 4.0, 0.2, 2), "rp": ("nmos", 4.0, 0.2, 2), "lnp": ("nmos", 2.0, 0.13, 1),
          "lnn": ("nmos", 2.0, 0.13, 1), "lpp": ("pmos", 2.0, 0.13, 1), "lpn": ("pmos", 2.0, 0.13, 1)}
-SMALL = {role: (kind, 1.0, 0.13, 1) for role, kind in (
-    ("sxp", "pmos"), ("sxn", "pmos"), ("sdp", "pmos"), ("sdn", "pmos"), ("gpa", "pmos"), ("gpb", "pmos"),
-    ("gna", "nmos"), ("gnb", "nmos"), ("hpa", "pmos"), ("hpb", "pmos"), ("hna", "nmos"), ("hnb", "nmos"))}
+SMALL = {role: (kind, w, 0.13, 1) for role, kind, w in (
+    ("sxp", "pmos", 1.0), ("sxn", "pmos", 1.0), ("sdp", "pmos", 1.0), ("sdn", "pmos", 1.0),
+    ("bpp", "pmos", 1.0), ("bpn", "pmos", 1.0), ("bnp", "nmos", 0.5), ("bnn", "nmos", 0.5),
+    ("gpa", "pmos", 2.0), ("gpb", "pmos", 2.0), ("gna", "nmos", 0.5), ("gnb", "nmos", 0.5),
+    ("hpa", "pmos", 2.0), ("hpb", "pmos", 2.0), ("hna", "nmos", 0.5), ("hnb", "nmos", 0.5))}
 NOMINAL = ROLES | SMALL
 # other widths, lengths and finger counts, with fingers under the kit's 0.3 um contact width
 OTHER = NOMINAL | {"tail": ("nmos", 6.0, 0.2, 3), "ip": ("nmos", 8.0, 0.3, 4), "in": ("nmos", 8.0, 0.3, 4),
                    "rn": ("nmos", 3.0, 0.13, 2), "rp": ("nmos", 3.0, 0.13, 2), "lpp": ("pmos", 4.0, 0.15, 2),
                    "lpn": ("pmos", 4.0, 0.15, 2), "gna": ("nmos", 0.2, 0.13, 1), "gnb": ("nmos", 0.25, 0.13, 1),
-                   "hna": ("nmos", 0.2, 0.13, 1), "hnb": ("nmos", 0.25, 0.13, 1), "gpa": ("pmos", 1.2, 0.13, 2)}
+                   "hna": ("nmos", 0.2, 0.13, 1), "hnb": ("nmos", 0.25, 0.13, 1), "gpa": ("pmos", 1.2, 0.13, 2),
+                   "hpa": ("pmos", 1.2, 0.13, 2), "bpp": ("pmos", 1.6, 0.15, 2), "bpn": ("pmos", 1.6, 0.15, 2),
+                   "bnp": ("nmos", 0.3, 0.13, 1), "bnn": ("nmos", 0.3, 0.13, 1)}
 
 
 def sizing(folder, devices):
@@ -165,3 +170,67 @@ def test_pack_keeps_level_zero_for_fixed_pieces():
     tie = Item("vss", 0.0, 1.0)
     strap = Item("inp", 0.5, 3.0)
     assert pack([strap], [tie]) == 2 and strap.level == 1
+
+
+def test_pack_puts_crossing_mirror_nets_on_neighbouring_levels_the_left_one_nearer():
+    for left, right in (("xp", "xn"), ("xn", "xp")):
+        items = [Item(left, 0.0, 3.0), Item(right, 2.0, 5.0)]
+        assert pack(items) == 2 and {item.net: item.level for item in items} == {left: 0, right: 1}
+
+
+def devices(table):
+    return {role: params.Device(kind, w, l, ng) for role, (kind, w, l, ng) in table.items()}
+
+
+def test_nmos_and_pmos_rows_are_mirror_images_of_their_halves():
+    for table in (NOMINAL, OTHER):
+        for half in (NMOS_HALF, PMOS_HALF):
+            fingers = mirrored_row(devices(table), half)
+            count = len(fingers) // 2
+            assert len(fingers) == 2 * count and {f.role for f in fingers[:count]} == {role for role, _ in half}
+            for left, right in zip(fingers[:count], reversed(fingers[count:])):
+                assert right.role == COUNTERPART[left.role] and (right.w, right.l) == (left.w, left.l)
+                assert (right.left, right.gate, right.right) == tuple(MIRROR.get(net, net) for net in
+                                                                      (left.right, left.gate, left.left))
+
+
+def test_every_drain_of_a_pair_row_faces_a_drain_of_the_other_device():
+    for table, counts in ((NOMINAL, 2), (OTHER, 4)):
+        row = pair_fingers(devices(table), "ip", "in")
+        assert [f.role for f in row] == ["dummy"] + ["ip", "in", "in", "ip"] * (counts // 2) + ["dummy"]
+        for a, b in zip(row[1:-2], row[2:-1]):
+            assert (a.right, b.left) in (("dp", "dn"), ("dn", "dp"), ("tail", "tail"))
+
+
+def levels(items):
+    return {item.net: item.level for item in items}
+
+
+def test_nest_puts_the_named_net_of_a_crossing_pair_nearer_in_both_orders():
+    for near, far in (("xp", "xn"), ("xn", "xp")):
+        items = [Item("xp", 0.0, 3.0), Item("xn", 2.0, 5.0)]
+        assert nest(items, near=(near,)) == 2 and levels(items) == {near: 0, far: 1}
+
+
+def test_nest_puts_pairs_on_mirror_levels_and_fills_their_room():
+    # out and outb cross each other over the whole row, xp and xn in its middle; yp and yn fit beside them
+    items = [Item("out", 0.0, 8.0), Item("outb", 0.5, 8.5), Item("xp", 2.0, 5.0), Item("xn", 3.5, 6.5),
+             Item("yp", 0.5, 1.9), Item("yn", 7.0, 8.0)]
+    assert nest(items, near=("xp",)) == 4
+    assert levels(items) == {"out": 0, "xp": 1, "yn": 1, "xn": 2, "yp": 2, "outb": 3}
+
+
+def test_nest_puts_a_net_without_partner_on_level_zero_and_a_pair_without_room_in_the_middle():
+    items = [Item("xp", 0.0, 3.0), Item("xn", 2.0, 5.0), Item("clk", 1.0, 4.0), Item("yp", 1.0, 2.0),
+             Item("yn", 3.0, 4.0)]
+    assert nest(items) == 4 and levels(items) == {"clk": 0, "xp": 1, "yp": 2, "yn": 2, "xn": 3}
+
+
+def test_nest_of_pairs_that_fit_side_by_side_is_pack():
+    items = [Item("xp", 0.0, 1.0), Item("xn", 4.0, 5.0), Item("yp", 0.5, 2.0), Item("yn", 3.0, 4.5)]
+    assert nest(items) == 2 and levels(items) == {"yp": 0, "yn": 0, "xp": 1, "xn": 1}
+
+
+def test_nest_fails_for_two_overlapping_nets_without_partner():
+    with pytest.raises(CanardError, match="both need level 0"):
+        nest([Item("xp", 0.0, 3.0), Item("xn", 2.0, 5.0), Item("clk", 1.0, 4.0), Item("tail", 3.5, 6.0)])

@@ -19,25 +19,34 @@ TERMINALS = {
     "lpp": ("xp", "xn", "vdd"), "lpn": ("xn", "xp", "vdd"),
     "sxp": ("xp", "clk", "vdd"), "sxn": ("xn", "clk", "vdd"),
     "sdp": ("dp", "clk", "vdd"), "sdn": ("dn", "clk", "vdd"),
-    "gpa": ("out", "xp", "vdd"), "gpb": ("out", "outb", "vdd"),
-    "gna": ("out", "xp", "mo"), "gnb": ("mo", "outb", "vss"),
-    "hpa": ("outb", "xn", "vdd"), "hpb": ("outb", "out", "vdd"),
-    "hna": ("outb", "xn", "mob"), "hnb": ("mob", "out", "vss"),
+    "bpp": ("yp", "xp", "vdd"), "bnp": ("yp", "xp", "vss"),
+    "bpn": ("yn", "xn", "vdd"), "bnn": ("yn", "xn", "vss"),
+    "gpa": ("mo", "yn", "vdd"), "gpb": ("out", "outb", "mo"),
+    "gna": ("out", "yn", "vss"), "gnb": ("out", "outb", "vss"),
+    "hpa": ("mob", "yp", "vdd"), "hpb": ("outb", "out", "mob"),
+    "hna": ("outb", "yp", "vss"), "hnb": ("outb", "out", "vss"),
 }
 
-# rows other than the pairs, left to right: (role, net on the left of its first finger)
+# rows other than the pairs, left to right: (role, net on the left of its first finger); the NMOS and PMOS rows
+# give their left half, on the xp side, and the right half is its mirror image on the xn side
 TAIL_ROW = [("tail", "vss")]
-NMOS_ROW = [("gna", "out"), ("gnb", "mo"), ("lnp", "xp"), ("lnn", "dn"), ("hnb", "vss"), ("hna", "mob")]
-PMOS_ROW = [("gpb", "out"), ("gpa", "vdd"), ("sdp", "dp"), ("sxp", "vdd"), ("lpp", "xp"), ("lpn", "vdd"),
-            ("sxn", "xn"), ("sdn", "vdd"), ("hpa", "outb"), ("hpb", "vdd")]
+NMOS_HALF = [("hnb", "vss"), ("hna", "outb"), ("bnp", "vss"), ("lnp", "dp")]
+PMOS_HALF = [("hpb", "outb"), ("hpa", "mob"), ("lpp", "vdd"), ("sxp", "xp"), ("sdp", "vdd"), ("bpp", "yp")]
+# each device of the xp side and its counterpart on the xn side
+COUNTERPART = {"lnp": "lnn", "lpp": "lpn", "sxp": "sxn", "sdp": "sdn", "bpp": "bpn", "bnp": "bnn",
+               "hpa": "gpa", "hpb": "gpb", "hna": "gna", "hnb": "gnb"}
+# nets whose gate straps lie nearer their row, where a net and its mirror image need two levels: opposite in the
+# NMOS and PMOS rows, so that xp and xn each have one near and one far strap
+NEAR = {"nmos": ("xp",), "pmos": ("xn",)}
 # common-centroid rows: A, the device on dp, then B
 PAIRS = {"reference": ("rn", "rp"), "input": ("ip", "in")}
 
 # Metal3 tracks of one comparator, left to right, mirror images about clk; a slot may serve one net below the
 # ring's top and one above it
-TRACKS = [("refn", "xp"), ("inp", "out"), ("dp",), ("tail",), ("clk",), ("tail",), ("dn",), ("inn", "outb"), ("refp", "xn")]
+TRACKS = [("refn", "outb"), ("inp", "yp"), ("dp",), ("tail", "xp"), ("clk",), ("tail", "xn"), ("dn",),
+          ("inn", "yn"), ("refp", "out")]
 # nets that are drawn as mirror images of each other
-MIRROR = {"dp": "dn", "xp": "xn", "out": "outb", "inp": "inn", "refn": "refp"}
+MIRROR = {"dp": "dn", "xp": "xn", "yp": "yn", "out": "outb", "mo": "mob", "inp": "inn", "refn": "refp"}
 MIRROR |= {b: a for a, b in MIRROR.items()}
 INPUTS = ("inp", "inn", "refp", "refn")
 OUTPUTS = ("out", "outb")
@@ -73,12 +82,14 @@ class Finger:
 
 @dataclass(frozen=True)
 class Shape:
-    """A single-finger PCell: Activ width, (y0, y1) of Activ and Metal1, the two contact strips and the gate."""
+    """A single-finger PCell: Activ width, (y0, y1) of Activ and Metal1, the two contact strips, the gate and the pSD
+    box (none for an NMOS)."""
     cell: object
     width: float
     body: tuple
     strips: tuple
     gate: tuple
+    implant: tuple = None
 
 
 @dataclass
@@ -153,11 +164,13 @@ class Shapes:
         strips = sorted((p.bbox() for p in metal.each()), key=lambda box: box.left)
         if activ.left != 0 or len(strips) != 2 or poly.count() != 1:
             raise CanardError(f"{kind} PCell w={w}u l={l}u: not one finger with two contact strips")
-        gate = poly.bbox()
+        gate, implant = poly.bbox(), region("pSD").bbox()
         body = (min(activ.bottom, *(s.bottom for s in strips)) * d, max(activ.top, *(s.top for s in strips)) * d)
         return Shape(cell, activ.width() * d, body,
                      tuple((s.left * d, s.right * d, s.bottom * d, s.top * d) for s in strips),
-                     (gate.left * d, gate.right * d, gate.bottom * d, gate.top * d))
+                     (gate.left * d, gate.right * d, gate.bottom * d, gate.top * d),
+                     None if implant.empty() else (implant.left * d, implant.right * d, implant.bottom * d,
+                                                   implant.top * d))
 
 
 def device_fingers(role, device, left):
@@ -171,12 +184,23 @@ def device_fingers(role, device, left):
             for j in range(device.ng)]
 
 
+def mirrored_row(devices, half):
+    """The fingers of `half` and, on their right, its mirror image built of the counterparts."""
+    left = [f for role, net in half for f in device_fingers(role, devices[role], net)]
+    right = []
+    for role, _ in reversed(half):
+        last = [f for f in left if f.role == role][-1]
+        right += device_fingers(COUNTERPART[role], devices[COUNTERPART[role]], MIRROR.get(last.right, last.right))
+    return left + right
+
+
 def pair_fingers(devices, a, b):
-    """D A B B A D for two fingers a device, A B B A A B B A ... for more, D a dummy on vss."""
+    """D A B B A D for two fingers a device, A B B A A B B A ... for more, D a dummy on vss; every drain of A faces
+    one of B, so that dp and dn have like neighbours."""
     first, second = devices[a], devices[b]
     if first.ng != second.ng or first.ng % 2 or first.kind != second.kind:
         raise CanardError(f"cmp_bank: {a} and {b} need one kind and one even finger count for their common-centroid row")
-    fa, fb = device_fingers(a, first, "dp"), device_fingers(b, second, "tail")
+    fa, fb = device_fingers(a, first, "tail"), device_fingers(b, second, "dn")
     order = []
     for j in range(first.ng // 2):
         order += [fa[2 * j], fb[2 * j], fb[2 * j + 1], fa[2 * j + 1]]
@@ -185,10 +209,12 @@ def pair_fingers(devices, a, b):
 
 
 class Row:
-    """Single-finger PCells side by side; neighbours of one kind and width share a contact strip where their nets meet.
-    The diffusion side (down or up) faces the buses, the other side the gate straps."""
+    """Single-finger PCells side by side; neighbours of one kind and width share a contact strip where their nets meet,
+    unless the net is in `apart`. With `spread`, a net that faces its mirror image across a gap stands far enough
+    from it for both buses to pass on one level. The diffusion side (down or up) faces the buses, the other side the
+    gate straps."""
 
-    def __init__(self, shapes, fingers, down, apart=()):
+    def __init__(self, shapes, fingers, down, apart=(), spread=False):
         self.down = down
         self.placed = []
         for finger in fingers:
@@ -201,6 +227,9 @@ class Row:
                     x = lx + sum(ls.strips[1][:2]) / 2 - sum(shape.strips[0][:2]) / 2
                 else:
                     x = lx + ls.width + GAP
+                    if spread and MIRROR.get(last.right) == finger.left:
+                        centres = sum(ls.strips[1][:2]) / 2 - sum(shape.strips[0][:2]) / 2
+                        x = max(x, lx + centres + 2 * PAD + SPACE)
             self.placed.append((finger, snap(x), shape))
         last, lx, ls = self.placed[-1]
         self.width = snap(lx + ls.width)
@@ -238,34 +267,104 @@ class Row:
             x0, y0 = self.origin(shape, ox, x, yd)
             cell.insert(db.CellInstArray(shape.cell.cell_index(), db.Trans(round(x0 / d), round(y0 / d))))
 
+    def implant_bridges(self, ox, yd):
+        """pSD over the gaps between neighbouring PMOS fingers whose own pSD does not meet: a wide gap would leave a
+        notch under the kit's pSD space."""
+        boxes = []
+        for (_, xa, a), (_, xb, b) in zip(self.placed, self.placed[1:]):
+            if a.implant and b.implant:
+                (ax, ay), (bx, by) = self.origin(a, ox, xa, yd), self.origin(b, ox, xb, yd)
+                left, right = ax + a.implant[1], bx + b.implant[0]
+                if right > left:
+                    boxes.append((left, max(ay + a.implant[2], by + b.implant[2]),
+                                  right, min(ay + a.implant[3], by + b.implant[3])))
+        return boxes
+
 
 def pack(items, fixed=()):
-    """First fit of items on levels, level 0 nearest the row; fixed items hold level 0. A net and its mirror image
-    take one level together where they fit side by side. Returns the level count."""
+    """First fit of items on levels, level 0 nearest the row, the longest first; fixed items hold level 0. A net and
+    its mirror image take one level together where they fit side by side, or else two neighbouring levels, the one
+    further left nearer the row. Returns the level count."""
     def fits(item, taken):
         return all(item.lo >= t.hi + SPACE or item.hi + SPACE <= t.lo for t in taken)
 
     levels = [list(fixed)]
     by_net = {item.net: item for item in items}
     done = set()
-    for item in sorted(items, key=lambda i: (i.lo, i.hi, i.net)):
+    for item in sorted(items, key=lambda i: (i.lo - i.hi, i.lo, i.net)):
         if item.net in done:
             continue
-        group = [item]
         partner = by_net.get(MIRROR.get(item.net))
-        if partner and partner.net not in done and fits(partner, group):
-            group.append(partner)
-        for index, taken in enumerate(levels):
-            if all(fits(member, taken) for member in group):
+        if partner is None or partner.net in done:
+            groups = [[item]]
+        elif fits(partner, [item]):
+            groups = [[item, partner]]
+        else:
+            groups = [[one] for one in sorted((item, partner), key=lambda i: (i.lo, i.hi))]
+        index = 0
+        while True:
+            while len(levels) < index + len(groups):
+                levels.append([])
+            if all(fits(member, levels[index + step]) for step, group in enumerate(groups) for member in group):
+                break
+            index += 1
+        for step, group in enumerate(groups):
+            for member in group:
+                member.level = index + step
+                levels[index + step].append(member)
+                done.add(member.net)
+    return len([taken for taken in levels if taken]) or 1
+
+
+def nest(items, near=()):
+    """Levels for a row whose right half mirrors its left. Where a net and its mirror image cross each other and so
+    can't share a level, they are nested: the pairs take levels i and n - 1 - i, the net named in `near` (or else the
+    one further left) the nearer, and a pair that could share a level takes two such levels where there is room or
+    else the middle one. A net that is its own mirror image (clk) lies on level 0, outside the nest. Otherwise as
+    pack. Returns the level count."""
+    def fits(item, taken):
+        return all(item.lo >= t.hi + SPACE or item.hi + SPACE <= t.lo for t in taken)
+
+    by_net = {item.net: item for item in items}
+    alone, crossing, beside, seen = [], [], [], set()
+    for item in sorted(items, key=lambda i: (i.lo - i.hi, i.lo, i.net)):
+        if item.net in seen:
+            continue
+        partner = by_net.get(MIRROR.get(item.net))
+        if partner is None:
+            alone.append(item)
+            seen.add(item.net)
+            continue
+        pair = tuple(sorted((item, partner), key=lambda i: (i.net not in near, i.lo, i.hi)))
+        (beside if fits(partner, [item]) else crossing).append(pair)
+        seen |= {item.net, partner.net}
+    if not crossing:
+        return pack(items)
+
+    base, middle, low, high = [], [], [], []
+    for item in alone:
+        if not fits(item, base):
+            raise CanardError(f"cmp_bank: {item.net} and {base[-1].net} both need level 0")
+        base.append(item)
+    for pair in crossing + beside:
+        for k in range(len(low)):
+            orders = (pair,) if pair in crossing else (pair, pair[::-1])
+            placed = next(((a, b) for a, b in orders if fits(a, low[k]) and fits(b, high[k])), None)
+            if placed:
+                low[k].append(placed[0])
+                high[k].append(placed[1])
                 break
         else:
-            index, taken = len(levels), []
-            levels.append(taken)
-        for member in group:
-            member.level = index
-            taken.append(member)
-            done.add(member.net)
-    return len([taken for taken in levels if taken]) or 1
+            if pair in beside and fits(pair[0], middle) and fits(pair[1], middle + [pair[0]]):
+                middle += list(pair)
+            else:
+                low.append([pair[0]])
+                high.append([pair[1]])
+    levels = ([base] if base else []) + low + ([middle] if middle else []) + high[::-1]
+    for index, taken in enumerate(levels):
+        for item in taken:
+            item.level = index
+    return len(levels)
 
 
 def span(count):
@@ -277,13 +376,15 @@ class Comparator:
     """One comparator's rows, tracks and levels, for its own device sizes."""
 
     def __init__(self, shapes, devices):
-        rows = {"tail": (TAIL_ROW, True), "nmos": (NMOS_ROW, True), "pmos": (PMOS_ROW, False)}
-        self.rows = {name: Row(shapes, [f for role, left in order for f in device_fingers(role, devices[role], left)], down)
-                     for name, (order, down) in rows.items()}
-        # A drain shared by two fingers has half the junction of one at a row's end; the pairs' drains are never
-        # shared, so that dp and dn see the same junction capacitance
+        tail = [f for role, left in TAIL_ROW for f in device_fingers(role, devices[role], left)]
+        self.rows = {"tail": Row(shapes, tail, down=True),
+                     "nmos": Row(shapes, mirrored_row(devices, NMOS_HALF), down=True, spread=True),
+                     "pmos": Row(shapes, mirrored_row(devices, PMOS_HALF), down=False, spread=True)}
+        # the pair rows share no diffusion, so that every finger of A and B has the same junctions and the same
+        # diffusion edges, and dp and dn the same junction capacitance
         for name, (a, b) in PAIRS.items():
-            self.rows[name] = Row(shapes, pair_fingers(devices, a, b), down=(name == "input"), apart=("dp", "dn"))
+            self.rows[name] = Row(shapes, pair_fingers(devices, a, b), down=(name == "input"),
+                                  apart=("dp", "dn", "tail"))
         self.slots = {}
         for index, nets in enumerate(TRACKS):
             for net in nets:
@@ -312,20 +413,27 @@ class Comparator:
                       "pmos": self.bus_items(["pmos"], "vdd")}
         self.straps = {name: self.strap_items(name) for name in self.rows}
         self.ties = {name: self.tie_items(name) for name in PAIRS}
-        self.levels = {name: pack(items) for name, items in self.buses.items()}
+        self.levels = {name: nest(items) for name, items in self.buses.items()}
         for name in self.rows:
-            self.levels[f"{name}_gates"] = pack(self.straps[name], self.ties.get(name, ()))
+            self.levels[f"{name}_gates"] = (pack(self.straps[name], self.ties[name]) if name in PAIRS
+                                            else nest(self.straps[name], NEAR.get(name, ())))
 
         # the pairs share their buses when both rows put the same nets at the same places
         ref, inp = (self.rows[name].strips(self.ox[name]) for name in PAIRS)
         self.shared = [(s.net, s.x) for s in ref] == [(s.net, s.x) for s in inp]
         if self.shared:
-            self.buses["pairs"] = self.bus_items(["reference", "input"], None)
-            count = pack(self.buses["pairs"])
-            self.pairs_gap = 2 * EDGE + PITCH * (count - 1)
+            # dp beside the reference row and dn beside the input row, with tail between them, so that dp and dn
+            # each have one row and the tail bus for neighbours
+            self.buses["pairs"] = self.bus_items(["reference", "input"], None, even=True)
+            order = ("dp", "tail", "dn")
+            for item in self.buses["pairs"]:
+                if item.net not in order:
+                    raise CanardError(f"cmp_bank: the pair rows have a bus on {item.net}")
+                item.level = order.index(item.net)
+            self.pairs_gap = 2 * EDGE + PITCH * (len(order) - 1)
         else:
-            self.buses["reference"] = self.bus_items(["reference"], None)
-            self.buses["input"] = self.bus_items(["input"], None)
+            self.buses["reference"] = self.bus_items(["reference"], None, even=True)
+            self.buses["input"] = self.bus_items(["input"], None, even=True)
             counts = [pack(self.buses[name]) for name in PAIRS]
             self.pairs_gap = 2 * EDGE + PITCH * (sum(counts) - 1)
 
@@ -336,7 +444,7 @@ class Comparator:
                     raise CanardError(f"cmp_bank: {item.net} on the {name} row reaches past its room "
                                       f"({item.lo:.3f} to {item.hi:.3f} um, room {limits[0]:.3f} to {limits[1]:.3f} um)")
 
-    def bus_items(self, names, rail):
+    def bus_items(self, names, rail, even=False):
         xs = {}
         for name in names:
             for strip in self.rows[name].strips(self.ox[name]):
@@ -349,6 +457,15 @@ class Comparator:
             elif len(places) < 2:
                 continue
             items.append(Item(net, min(places) - PAD, max(places) + PAD, places=tuple(sorted(places))))
+
+        # a common-centroid row puts dp and dn at unlike places: with `even`, a bus and its mirror image get
+        # mirror-image spans, so that neither loads its net more
+        by_net = {item.net: item for item in items} if even else {}
+        for item in items:
+            partner = by_net.get(MIRROR.get(item.net))
+            if partner:
+                item.lo = snap(min(item.lo, self.width - partner.hi))
+                item.hi = snap(max(item.hi, self.width - partner.lo))
         return items
 
     def strap_items(self, name):
@@ -432,6 +549,8 @@ class Drawing:
         yd = {"tail": plan.tail, "reference": plan.reference, "input": plan.input, "nmos": plan.nmos, "pmos": plan.pmos}
         for name, row in c.rows.items():
             row.instances(self.cell, c.ox[name], yd[name])
+            for box in row.implant_bridges(c.ox[name], yd[name]):
+                route.rect("pSD", *box)
         self.ring(bar)
 
         # diffusion sides: buses, and the rail nets straight to their tap
@@ -493,6 +612,15 @@ class Drawing:
                 y = bus_y[strip.net]
                 route.rect("Metal1", strip.x0, strip.near, strip.x1, y)
                 route.via("Metal1", strip.x, y)
+            else:
+                # the node between two series fingers has no wire: a narrow finger's strip alone would be under the
+                # kit's Metal1 area, so it grows towards the buses
+                length = abs(strip.far - strip.near)
+                short = kit.rule("M1_d") / (strip.x1 - strip.x0) - length
+                if short > 0:
+                    outward = strip.near - strip.far
+                    route.rect("Metal1", strip.x0, strip.near, strip.x1,
+                               strip.near + math.copysign(snap(short + router.GRID), outward))
         if draw_buses:
             self.buses(self.c.buses[name], bus_y)
 
@@ -542,7 +670,9 @@ class Drawing:
             route.rect("Metal1", item.lo, y - STRAP, item.hi, y + STRAP)
 
     def tracks(self):
-        """Metal3 tracks through their vias; the ports' tracks run on to the bank's edge."""
+        """Metal3 tracks through their vias; the ports' tracks run on to the bank's edge. A track and its mirror image
+        span the same heights: dp's pair bus lies below dn's, and dn's track runs down as far, so that both cross
+        the same buses."""
         route, plan = self.route, self.plan
         spans = {}
         for net, ys in self.track_y.items():
@@ -554,13 +684,18 @@ class Drawing:
             if net == "clk":
                 low = min(low, plan.clock)
             spans[net] = (low, high)
+        even = {}
+        for net, (low, high) in spans.items():
+            other_low, other_high = spans.get(MIRROR.get(net), (low, high))
+            even[net] = (min(low, other_low), max(high, other_high))
+        for net, (low, high) in even.items():
             for x in self.c.track[net]:
                 if net == "clk":
                     route.via("Metal3", x, plan.clock)
                 route.wire("Metal3", x, low + LINE / 2 if net in INPUTS else low,
                            x, high - LINE / 2 if net in OUTPUTS else high, LINE)
         for nets in TRACKS:
-            used = sorted(spans[net] for net in nets if net in spans)
+            used = sorted(even[net] for net in nets if net in even)
             for (_, top), (bottom, _) in zip(used, used[1:]):
                 if bottom - top < PITCH:
                     raise CanardError(f"cmp_bank: the nets of track {'/'.join(nets)} come within {bottom - top:.3f} um")
