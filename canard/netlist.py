@@ -27,8 +27,9 @@ CONNECTIONS = {
     "rn": ("dp", "refn", "tail"), "rp": ("dn", "refp", "tail"),
     "lnp": ("xp", "xn", "dp"), "lnn": ("xn", "xp", "dn"), "lpp": ("xp", "xn", "vdd"), "lpn": ("xn", "xp", "vdd"),
     "sxp": ("xp", "clk", "vdd"), "sxn": ("xn", "clk", "vdd"), "sdp": ("dp", "clk", "vdd"), "sdn": ("dn", "clk", "vdd"),
-    "gpa": ("out", "xp", "vdd"), "gpb": ("out", "outb", "vdd"), "gna": ("out", "xp", "mo"), "gnb": ("mo", "outb", "vss"),
-    "hpa": ("outb", "xn", "vdd"), "hpb": ("outb", "out", "vdd"), "hna": ("outb", "xn", "mob"), "hnb": ("mob", "out", "vss"),
+    "bpp": ("yp", "xp", "vdd"), "bnp": ("yp", "xp", "vss"), "bpn": ("yn", "xn", "vdd"), "bnn": ("yn", "xn", "vss"),
+    "gpa": ("mo", "yn", "vdd"), "gpb": ("out", "outb", "mo"), "gna": ("out", "yn", "vss"), "gnb": ("out", "outb", "vss"),
+    "hpa": ("mob", "yp", "vdd"), "hpb": ("outb", "out", "mob"), "hna": ("outb", "yp", "vss"), "hnb": ("outb", "out", "vss"),
 }
 SHARED = ("clk", "vdd", "vss")
 PINS = ("inp", "inn", "refp", "refn", "out", "outb")
@@ -46,7 +47,8 @@ def cmp_net(net, k):
 
 def cmp_bank(comparator):
     """cmp_bank: five StrongARM comparators with a reference pair beside the input pair, each
-    followed by a NAND latch. out<k> rises when inp<k> - inn<k> exceeds refp<k> - refn<k>."""
+    followed by two inverters and a NOR latch. out<k> rises when inp<k> - inn<k> exceeds
+    refp<k> - refn<k>."""
     lines = [".subckt cmp_bank " + " ".join(cmp_bank_ports())]
     for k in range(params.COMPARATORS):
         devices = comparator.for_comparator(k)

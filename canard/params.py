@@ -73,7 +73,7 @@ def array(path=None):
 
 # comparator bank: device roles of one comparator, in the order the schematic lists them
 COMPARATOR_ROLES = ("tail", "ip", "in", "rn", "rp", "lnp", "lnn", "lpp", "lpn", "sxp", "sxn", "sdp", "sdn",
-                    "gpa", "gpb", "gna", "gnb", "hpa", "hpb", "hna", "hnb")
+                    "bpp", "bnp", "bpn", "bnn", "gpa", "gpb", "gna", "gnb", "hpa", "hpb", "hna", "hnb")
 COMPARATORS = 5
 # the kit's shortest lv channel and narrowest finger
 MOS_L_MIN_UM = 0.13
@@ -138,7 +138,8 @@ def comparator(path=None):
             raise CanardError(f"sizing result {path}: {where} has fingers of {w / ng:g} um, outside "
                               f"{MOS_W_MIN_UM} to {MOS_FINGER_MAX_UM} um")
         devices[role] = Device(kind, float(w), float(l), ng)
-    for a, b in (("ip", "in"), ("rn", "rp"), ("lnp", "lnn"), ("lpp", "lpn")):
+    for a, b in (("ip", "in"), ("rn", "rp"), ("lnp", "lnn"), ("lpp", "lpn"), ("sxp", "sxn"), ("sdp", "sdn"),
+                 ("bpp", "bpn"), ("bnp", "bnn"), ("gpa", "hpa"), ("gpb", "hpb"), ("gna", "hna"), ("gnb", "hnb")):
         if devices[a] != devices[b]:
             raise CanardError(f"sizing result {path}: comparator.devices.{a} and .{b} form a pair and must be alike")
     if devices["ip"].ng % 2 or devices["rn"].ng % 2:
