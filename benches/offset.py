@@ -22,17 +22,20 @@ PINS = ["inp", "inn", "refp", "refn", "out", "outb"]
 # threshold (refp - refn) of each comparator in V, and its figure
 THRESHOLDS = [0.0, 0.15, -0.15, 0.30, -0.30]
 FIGURES = ["vos_zero_mv", "vos_pos_quarter_mv", "vos_neg_quarter_mv", "vos_pos_half_mv", "vos_neg_half_mv"]
+BANK = range(len(THRESHOLDS))
 VCM = 0.55          # V, input and reference common mode, given by the bench
 BRACKET_MV = 100.0  # search from threshold - BRACKET_MV to threshold + BRACKET_MV
 RESOLUTION_MV = 0.1
-# one conversion at 10 MS/s: reset until 10 ns, evaluation for half the period, then 10 ns of
-# reset again, so the decision is read from the latch while it holds
-CLOCK = "10n 100p 100p 49.9n 100n"
-STOP_NS = 70
-TSTEP_NS = 1
-# the latch holds the last decision through reset, and its load on the StrongARM's outputs
-# depends on it: every trip point is searched with the latches holding low, then high
-HELD = (0, 1)
+# the held-high search looks this far either side of the held-low trip point
+HYSTERESIS_MV = 2.0
+# one decision: reset until RISE_NS, evaluation for EVAL_NS, read READ_NS into the next reset
+# while the latch holds; at ss_hot the outputs settle within 1.2 ns of the rising edge, even
+# with the input a hair from the trip point
+RISE_NS, EDGE_NS, EVAL_NS, READ_NS = 1.0, 0.1, 5.0, 2.0
+STOP_NS = RISE_NS + EVAL_NS + EDGE_NS + READ_NS
+CLOCK = f"{RISE_NS:g}n {EDGE_NS:g}n {EDGE_NS:g}n {EVAL_NS - EDGE_NS:g}n 100n"
+# without a maximum step ngspice takes STOP_NS/50 in the quiet stretches
+TMAX_NS = 1.0
 HIGH, LOW = 0.8, 0.2    # of VDD: a clear decision
 TIME_OUT_S = 1800
 
@@ -42,12 +45,27 @@ class BenchError(Exception):
 
 
 def ports():
-    return SHARED + [f"{pin}{k}" for k in range(len(THRESHOLDS)) for pin in PINS]
+    return SHARED + [f"{pin}{k}" for k in BANK for pin in PINS]
 
 
-def steps():
-    """Bisection steps after the two ends, until the bracket is RESOLUTION_MV or narrower."""
-    return math.ceil(math.log2(2 * BRACKET_MV / RESOLUTION_MV))
+def name(k):
+    return FIGURES[k].removeprefix("vos_").removesuffix("_mv")
+
+
+def steps(width=2 * BRACKET_MV):
+    """Bisection steps that narrow a bracket of the given width to RESOLUTION_MV or less."""
+    return math.ceil(math.log2(width / RESOLUTION_MV))
+
+
+def resolution():
+    """Width in mV of the held-low search's last bracket."""
+    return 2 * BRACKET_MV / 2 ** steps()
+
+
+def narrow_steps():
+    """Bisection steps of the held-high search's wide bracket, which runs from the held-low
+    search's last bracket and the next one to HYSTERESIS_MV from the held-low trip point."""
+    return steps(HYSTERESIS_MV - 1.5 * resolution())
 
 
 def read_cell(netlist):
@@ -95,50 +113,85 @@ def shifts(given):
 
 
 def sources(shift, vdd):
-    """Input and reference sources, the input of comparator k following parameter trial_mv<k>,
-    and the latches' state at the start, following parameter held."""
+    """Input and reference sources, and the latches' state at the start following parameter held.
+    The search sets the inputs with alter."""
     lines = [".param held=0"]
     for k, threshold in enumerate(THRESHOLDS):
         reference = threshold + shift.get(k, 0.0) * 1e-3
-        lines += [f".param trial_mv{k}=0",
-                  f"vinp{k} inp{k} 0 dc {{{VCM} + ({threshold} + trial_mv{k}*1e-3)/2}}",
-                  f"vinn{k} inn{k} 0 dc {{{VCM} - ({threshold} + trial_mv{k}*1e-3)/2}}",
+        lines += [f"vinp{k} inp{k} 0 dc {VCM + threshold / 2:.9g}",
+                  f"vinn{k} inn{k} 0 dc {VCM - threshold / 2:.9g}",
                   f"vrefp{k} refp{k} 0 dc {VCM + reference / 2:.9g}",
                   f"vrefn{k} refn{k} 0 dc {VCM - reference / 2:.9g}",
                   f".ic v(out{k})={{{vdd:g}*held}} v(outb{k})={{{vdd:g}*(1-held)}}"]
     return lines
 
 
-def search():
-    """Control lines of the searches, all five comparators in lockstep: both ends of every
-    bracket, then the bisections, first with the latches holding low, then holding high.
 
-    Every step sets the five trial inputs, re-parses with reset (a seeded sample keeps its
-    devices) and clocks the bank once; each comparator's bracket then closes on its own decision.
-    The log carries one line a comparator and step: trial <held> <step> <k> <mV> <out> <outb>.
-    """
-    bank = range(len(THRESHOLDS))
-
-    def step(indent, held):
-        lines = [f"alterparam trial_mv{k} = $&t{k}" for k in bank]
-        lines += ["reset", f"tran {TSTEP_NS}n {STOP_NS}n", "let last = length(time) - 1", "let step = step + 1"]
-        for k in bank:
-            lines += [f"let o{k} = v(out{k})[last]", f"let b{k} = v(outb{k})[last]",
-                      f'echo "trial {held} $&step {k} $&t{k} $&o{k} $&b{k}"']
-        return [indent + line for line in lines]
-
+def clocked(search, indent=""):
+    """Control lines of one decision of the bank: the inputs set to trials t0..t4 (mV from each
+    threshold), one clock, and a log line a comparator: trial <search> <step> <k> <mV> <out> <outb>.
+    alter sets the sources in place and at full precision, without re-parsing the deck."""
     lines = []
-    for held in HELD:
-        lines += [f"alterparam held = {held}", "let step = 0"]
-        for end in (-BRACKET_MV, BRACKET_MV):
-            lines += [f"let t{k} = {end:g}" for k in bank] + step("", held) + ["destroy all"]
-        lines += [f"let lo{k} = {-BRACKET_MV:g}" for k in bank] + [f"let hi{k} = {BRACKET_MV:g}" for k in bank]
-        lines.append(f"repeat {steps()}")
-        lines += [f"  let t{k} = (lo{k} + hi{k}) / 2" for k in bank]
-        lines += step("  ", held)
-        for k in bank:
-            lines += [f"  if o{k} > b{k}", f"    let hi{k} = t{k}", "  else", f"    let lo{k} = t{k}", "  end"]
-        lines += ["  destroy all", "end"]
+    for k in BANK:
+        lines += [f"alter @vinp{k}[dc] = {VCM} + ({THRESHOLDS[k]} + t{k}*1e-3)/2",
+                  f"alter @vinn{k}[dc] = {VCM} - ({THRESHOLDS[k]} + t{k}*1e-3)/2"]
+    lines += [f"tran {EDGE_NS:g}n {STOP_NS:g}n 0 {TMAX_NS:g}n", "let last = length(time) - 1", "let step = step + 1"]
+    for k in BANK:
+        lines += [f"let o{k} = v(out{k})[last]", f"let b{k} = v(outb{k})[last]",
+                  f'echo "trial {search} $&step {k} $&t{k} $&o{k} $&b{k}"']
+    lines.append("destroy all")
+    return [indent + line for line in lines]
+
+
+def bisection(search, count, indent=""):
+    """Control lines that halve every comparator's bracket lo<k> to hi<k> count times."""
+    lines = [f"repeat {count}"] + [f"  let t{k} = (lo{k} + hi{k}) / 2" for k in BANK] + clocked(search, "  ")
+    for k in BANK:
+        lines += [f"  if o{k} gt b{k}", f"    let hi{k} = t{k}", "  else", f"    let lo{k} = t{k}", "  end"]
+    return [indent + line for line in lines + ["end"]]
+
+
+def search():
+    """Control lines of the searches, all five comparators in lockstep.
+
+    The held-low search bisects the whole bracket; both ends are clocked only when some
+    comparator's last bracket still touches one. The probe then clocks each comparator, its latch
+    holding high, at both ends of its last bracket. Where one decides otherwise there (up<k> or
+    down<k>), the held-high search runs. A seeded sample keeps its devices through the one reset.
+    """
+    # vectors made before the first analysis live in the constant plot, and destroy all spares them
+    lines = [f"let {vector} = 0" for vector in ["step", "last", "edge", "moved", "wide"] + [
+        f"{stem}{k}" for k in BANK for stem in ("t", "lo", "hi", "o", "b", "up", "down", "c")]]
+    lines += [f"let lo{k} = {-BRACKET_MV:g}" for k in BANK] + [f"let hi{k} = {BRACKET_MV:g}" for k in BANK]
+    lines += bisection("low", steps())
+    lines.append("let edge = " + " | ".join(f"(lo{k} eq {-BRACKET_MV:g}) | (hi{k} eq {BRACKET_MV:g})" for k in BANK))
+    lines += ["if edge", "  let step = 0"]
+    for end in (-BRACKET_MV, BRACKET_MV):
+        lines += [f"  let t{k} = {end:g}" for k in BANK] + clocked("ends", "  ")
+    lines.append("end")
+
+    lines += ["alterparam held = 1", "reset", "let step = 0"]
+    lines += [f"let t{k} = lo{k}" for k in BANK] + clocked("probe") + [f"let up{k} = o{k} gt b{k}" for k in BANK]
+    lines += [f"let t{k} = hi{k}" for k in BANK] + clocked("probe") + [f"let down{k} = o{k} lt b{k}" for k in BANK]
+    lines.append("let moved = " + " | ".join(f"up{k} | down{k}" for k in BANK))
+
+    # a comparator that decided high at lo<k> searches below it, any other above hi<k>: first in
+    # the next bracket of the held-low grid, then, where one disagrees there too, out to
+    # HYSTERESIS_MV from its held-low trip point c<k>, far end first
+    lines += ["if moved", "  let step = 0"]
+    for k in BANK:
+        lines += [f"  let c{k} = (lo{k} + hi{k}) / 2", f"  if up{k}", f"    let t{k} = lo{k} - {resolution()!r}",
+                  "  else", f"    let t{k} = hi{k} + {resolution()!r}", "  end"]
+    lines += clocked("high", "  ")
+    lines.append("  let wide = " + " | ".join(f"(up{k} & (o{k} gt b{k})) | (down{k} & (o{k} lt b{k}))" for k in BANK))
+    lines.append("  if wide")
+    for k in BANK:
+        lines += [f"    if up{k}", f"      let hi{k} = t{k}", f"      let t{k} = c{k} - {HYSTERESIS_MV:g}",
+                  "    else", f"      let lo{k} = t{k}", f"      let t{k} = c{k} + {HYSTERESIS_MV:g}", "    end"]
+    lines += clocked("high", "    ")
+    for k in BANK:
+        lines += [f"    if up{k}", f"      let lo{k} = t{k}", "    else", f"      let hi{k} = t{k}", "    end"]
+    lines += bisection("high", narrow_steps(), "    ") + ["  end", "end"]
     return lines
 
 
@@ -176,72 +229,143 @@ def run(text, folder):
     return text
 
 
-def decision(k, step, trial, out, outb, vdd):
+def decision(k, state, step, trial, out, outb, vdd):
     """1 when out<k> is high and outb<k> low, 0 the other way round; anything else fails."""
     if out > HIGH * vdd and outb < LOW * vdd:
         return 1
     if out < LOW * vdd and outb > HIGH * vdd:
         return 0
-    raise BenchError(f"comparator {k} ({FIGURES[k]}) undecided at step {step}, input {trial:+g} mV from "
+    raise BenchError(f"comparator {k} ({FIGURES[k]}) undecided {state} at step {step}, input {trial:+g} mV from "
                      f"its threshold: out{k} = {out:.3f} V, outb{k} = {outb:.3f} V at VDD {vdd:g} V")
 
 
-def replay(k, held, seen, vdd, where):
-    """Trip point of comparator k in mV from its threshold, replaying its search from the log."""
-    total = 2 + steps()
-    state = "high" if held else "low"
-    for step in range(1, total + 1):
-        if (held, step, k) not in seen:
-            raise BenchError(f"{where} holds no decision of comparator {k} ({FIGURES[k]}) holding {state} "
-                             f"at step {step} of {total}")
-    ends = []
-    for step, end in ((1, -BRACKET_MV), (2, BRACKET_MV)):
-        trial, out, outb = seen[held, step, k]
-        if abs(trial - end) > 1e-6:
-            raise BenchError(f"{where}: comparator {k} starts at {trial} mV, not {end:g} mV")
-        ends.append(decision(k, step, trial, out, outb, vdd))
-    if ends[0] == ends[1]:
-        raise BenchError(f"comparator {k} ({FIGURES[k]}) holding {state} decides {'high' if ends[0] else 'low'} "
-                         f"at both ends of its bracket, {-BRACKET_MV:g} and {BRACKET_MV:+g} mV from its threshold: "
-                         "the trip point lies outside")
-    if ends == [1, 0]:
-        raise BenchError(f"comparator {k} ({FIGURES[k]}) holding {state} decides high under its bracket and low "
-                         "over it: out and outb are swapped")
+class Log:
+    """The decisions of one session, {(search, step, k): (trial, out, outb)}, read back in the
+    order the session made them."""
+
+    STATES = {"low": "holding low", "ends": "holding low (ends)", "probe": "holding high (probe)",
+              "high": "holding high"}
+
+    def __init__(self, text, vdd, where):
+        self.vdd, self.where, self.seen = vdd, where, {}
+        for line in text.split("\n"):
+            if not line.startswith("trial "):
+                continue
+            fields = line.split()
+            try:
+                if len(fields) != 7 or fields[1] not in self.STATES:
+                    raise ValueError
+                step, k = int(fields[2]), int(fields[3])
+                trial, out, outb = (float(value) for value in fields[4:])
+            except ValueError:
+                raise BenchError(f"unreadable line in {where}: {line.strip()}") from None
+            if (fields[1], step, k) in self.seen:
+                raise BenchError(f"{where} holds step {step} of comparator {k} {self.STATES[fields[1]]} twice")
+            self.seen[fields[1], step, k] = (trial, out, outb)
+
+    def decides(self, search, step, k, expected):
+        """The decision of comparator k at one step, which must have tried the expected input.
+        The session logs its trials to six digits; it applied them exactly."""
+        if (search, step, k) not in self.seen:
+            raise BenchError(f"{self.where} holds no decision of comparator {k} ({FIGURES[k]}) "
+                             f"{self.STATES[search]} at step {step}")
+        trial, out, outb = self.seen[search, step, k]
+        if abs(trial - expected) > 1e-5 * max(1.0, abs(expected)):
+            raise BenchError(f"{self.where}: comparator {k} {self.STATES[search]} tried {trial} mV at step {step}, "
+                             f"not {expected:.6g} mV")
+        return decision(k, self.STATES[search], step, trial, out, outb, self.vdd)
+
+
+def held_low(log, k):
+    """The last bracket (mV from the threshold) of comparator k's held-low search."""
     low, high = -BRACKET_MV, BRACKET_MV
-    for step in range(3, total + 1):
-        trial, out, outb = seen[held, step, k]
-        # the session applies its trial values to six digits
-        if abs(trial - (low + high) / 2) > 1e-4 * max(1.0, abs(trial)):
-            raise BenchError(f"{where}: comparator {k} holding {state} tried {trial} mV at step {step}, "
-                             f"not the middle of {low:g} to {high:g} mV")
-        if decision(k, step, trial, out, outb, vdd):
-            high = trial
+    for step in range(1, 1 + steps()):
+        middle = (low + high) / 2
+        if log.decides("low", step, k, middle):
+            high = middle
         else:
-            low = trial
-    return (low + high) / 2
+            low = middle
+    if low == -BRACKET_MV or high == BRACKET_MV:
+        ends = [log.decides("ends", step, k, end) for step, end in ((1, -BRACKET_MV), (2, BRACKET_MV))]
+        if ends[0] == ends[1]:
+            raise BenchError(f"comparator {k} ({FIGURES[k]}) holding low decides {'high' if ends[0] else 'low'} "
+                             f"at both ends of its bracket, {-BRACKET_MV:g} and {BRACKET_MV:+g} mV from its "
+                             "threshold: the trip point lies outside")
+        if ends == [1, 0]:
+            raise BenchError(f"comparator {k} ({FIGURES[k]}) holding low decides high under its bracket and low "
+                             "over it: out and outb are swapped")
+    return low, high
 
 
-def trip_points(log, vdd, where="the log"):
-    """{(held, k): trip point in mV from the threshold} of every comparator and held state."""
-    seen = {}
-    for line in log.split("\n"):
-        if not line.startswith("trial "):
-            continue
-        fields = line.split()
-        try:
-            if len(fields) != 7:
-                raise ValueError
-            held, step, k = (int(value) for value in fields[1:4])
-            trial, out, outb = (float(value) for value in fields[4:])
-        except ValueError:
-            raise BenchError(f"unreadable line in {where}: {line.strip()}") from None
-        seen[held, step, k] = (trial, out, outb)
-    return {(held, k): replay(k, held, seen, vdd, where) for held in HELD for k in range(len(THRESHOLDS))}
+def held_high(log, k, low, high):
+    """The last bracket of comparator k's held-high search, or None when the probe at both ends
+    of its held-low bracket decides as holding low did."""
+    up = log.decides("probe", 1, k, low) == 1
+    down = log.decides("probe", 2, k, high) == 0
+    if not (up or down):
+        return None, False
+    if up and down:
+        raise BenchError(f"comparator {k} ({FIGURES[k]}) holding high decides high at {low:.6g} mV and low at "
+                         f"{high:.6g} mV from its threshold: its decision falls as its input rises")
+    middle = (low + high) / 2
+    if up:
+        near, far = low - resolution(), middle - HYSTERESIS_MV
+    else:
+        near, far = high + resolution(), middle + HYSTERESIS_MV
+    if log.decides("high", 1, k, near) != up:
+        return (near, low) if up else (high, near), False
+    if log.decides("high", 2, k, far) == up:
+        raise BenchError(f"comparator {k} ({FIGURES[k]}) holding high decides {'high' if up else 'low'} at "
+                         f"{far:+.4f} mV from its threshold, {HYSTERESIS_MV:g} mV {'under' if up else 'over'} its "
+                         f"held-low trip point: its hysteresis exceeds {HYSTERESIS_MV:g} mV")
+    low, high = (far, near) if up else (near, far)
+    for step in range(3, 3 + narrow_steps()):
+        middle = (low + high) / 2
+        if log.decides("high", step, k, middle):
+            high = middle
+        else:
+            low = middle
+    return (low, high), True
+
+
+def trip_points(text, vdd, where="the log"):
+    """{k: (held-low trip point, held-high trip point or None)} in mV from the threshold. The
+    held-high trip point is None when it lies in the held-low search's last bracket."""
+    log = Log(text, vdd, where)
+    found, edge, moved, wide = {}, False, False, False
+    for k in BANK:
+        low, high = held_low(log, k)
+        bracket, widened = held_high(log, k, low, high)
+        found[k] = ((low + high) / 2, None if bracket is None else sum(bracket) / 2)
+        edge |= low == -BRACKET_MV or high == BRACKET_MV
+        moved |= bracket is not None
+        wide |= widened
+    for search, first, needed in (("ends", 1, edge), ("high", 1, moved), ("high", 2, wide)):
+        if not needed and any(key[0] == search and key[1] >= first for key in log.seen):
+            raise BenchError(f"{where} holds decisions {log.STATES[search]} from step {first} on, "
+                             "which no comparator called for")
+    return found
 
 
 def worst(trips):
     """The trip point farther from the threshold, with its sign; the first on a tie."""
     return max(trips, key=abs)
+
+
+def report(trips):
+    """The lines the bench prints: every figure, then each comparator's hysteresis."""
+    lines = []
+    for k, figure in enumerate(FIGURES):
+        low, high = trips[k]
+        lines.append(f"{figure} = {low if high is None else worst([low, high]):.4f}")
+    for k in BANK:
+        low, high = trips[k]
+        if high is None:
+            lines.append(f"hysteresis_{name(k)}_below_mv = {resolution():.4f}")
+        else:
+            lines += [f"vos_{name(k)}_held_low_mv = {low:.4f}", f"vos_{name(k)}_held_high_mv = {high:.4f}",
+                      f"hysteresis_{name(k)}_mv = {low - high:.4f}"]
+    return lines
 
 
 def main(argv=None):
@@ -267,18 +391,13 @@ def main(argv=None):
         folder.mkdir(parents=True, exist_ok=True)
         text = deck(found, Path(args.header).resolve(), Path(args.netlist).resolve(), vdd, shift)
         log = run(text, folder)
-        trips = trip_points(log, vdd, f"{folder}/offset.log")
         # offset: the trip point less the threshold, positive when the comparator needs more input than
-        # its threshold to decide high; the figure is the worse of the two held states
-        for k, figure in enumerate(FIGURES):
-            print(f"{figure} = {worst([trips[held, k] for held in HELD]):.4f}")
-        for k, figure in enumerate(FIGURES):
-            name = figure.removesuffix("_mv")
-            print(f"{name}_held_low_mv = {trips[0, k]:.4f}")
-            print(f"{name}_held_high_mv = {trips[1, k]:.4f}")
+        # its threshold to decide high; with hysteresis, the worse of the two held states
+        lines = report(trip_points(log, vdd, f"{folder}/offset.log"))
     except (BenchError, CanardError) as error:
         print(f"offset bench: {error}", file=sys.stderr)
         return 1
+    print("\n".join(lines))
     return 0
 
 

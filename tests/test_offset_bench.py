@@ -11,17 +11,16 @@ from conftest import CASES, ROOT, need_tools, pdk_root
 BENCH = ROOT / "benches" / "offset.py"
 SIZING = CASES / "comparator" / "sizing_provisional.json"
 FIGURES = ["vos_zero_mv", "vos_pos_quarter_mv", "vos_neg_quarter_mv", "vos_pos_half_mv", "vos_neg_half_mv"]
-HELD = [name.removesuffix("_mv") + f"_held_{state}_mv" for name in FIGURES for state in ("low", "high")]
+NAMES = [figure.removeprefix("vos_").removesuffix("_mv") for figure in FIGURES]
 
 sys.path.insert(0, str(BENCH.parent))
 import offset  # noqa: E402
 
 
-def header(folder, mismatch=False, seed=1):
-    """The MOS part of a tt header as signoff writes it."""
+def header(folder, seed):
+    """The MOS part of a tt mismatch header as signoff writes it."""
     path = folder / "header.spice"
-    section = "mos_tt_mismatch" if mismatch else "mos_tt"
-    path.write_text(f"* tt\n.lib {pdk_root()}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib {section}\n"
+    path.write_text(f"* tt\n.lib {pdk_root()}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch\n"
                     f".option seed={seed} \n.temp 27\n.param vdd=1.2\n")
     return path
 
@@ -49,82 +48,62 @@ def run(netlist_path, header_path, folder, *options):
 
 
 @pytest.fixture(scope="module")
-def nominal(tmp_path_factory):
-    """The schematic bank at tt without mismatch, and its figures."""
+def sample(tmp_path_factory):
+    """The schematic bank at tt, mismatch sample of seed 3, and its figures."""
     need_tools("ngspice")
-    folder = tmp_path_factory.mktemp("nominal")
+    folder = tmp_path_factory.mktemp("sample")
     spice = schematic(folder)
-    done, values = run(spice, header(folder), folder / "run")
+    done, values = run(spice, header(folder, 3), folder / "run")
     assert done.returncode == 0, done.stderr
-    return spice, values
+    return spice, done.stdout, values
 
 
-def test_nominal_bank(nominal):
-    """Every comparator is symmetric, so its two held states mirror each other; the printed
-    figure is the one of larger magnitude."""
-    _, values = nominal
-    assert sorted(values) == sorted(FIGURES + HELD)
-    for figure in FIGURES:
-        low, high = (values[figure.removesuffix("_mv") + f"_held_{state}_mv"] for state in ("low", "high"))
-        assert values[figure] == offset.worst([low, high])
-        assert abs(values[figure]) < 40
-    assert values["vos_zero_held_low_mv"] == pytest.approx(-values["vos_zero_held_high_mv"], abs=0.25)
-    # comparators 1 and 2 (3 and 4) are mirror images of each other
-    assert values["vos_pos_quarter_held_low_mv"] == pytest.approx(-values["vos_neg_quarter_held_high_mv"], abs=0.25)
-    assert values["vos_pos_half_held_high_mv"] == pytest.approx(-values["vos_neg_half_held_low_mv"], abs=0.25)
+def test_second_simulation_moves_each_comparator_by_its_own_change(sample, tmp_path):
+    """One session changes four comparators against the sample's own run, each by a hand value.
 
-
-@pytest.mark.parametrize("shift", [5.0, -5.0])
-def test_reference_shift_moves_its_comparator_alone(nominal, tmp_path, shift):
-    """Second simulation: raising comparator 1's reference by 5 mV raises its trip point by 5 mV."""
-    spice, before = nominal
-    done, after = run(spice, header(tmp_path), tmp_path / "run", "--shift-mv", f"1={shift:g}")
-    assert done.returncode == 0, done.stderr
-    for name in HELD:
-        moved = shift if name.startswith("vos_pos_quarter_") else 0.0
-        assert after[name] - before[name] == pytest.approx(moved, abs=0.5), name
-
-
-def test_gate_offset_reads_negative(nominal, tmp_path):
-    """A 5 mV source in series with the gate of comparator 0's ip adds 5 mV to its input, so it
-    trips 5 mV early: its offset falls by 5 mV, with no help from the bench.
-
-    Hand value: at threshold 0 all four input devices sit at 0.55 V with equal gm, so the source
-    refers to the input 1:1 (at +-0.30 V the strong and the weak side's gm differ, and it would not)."""
-    spice, before = nominal
+    Comparator 0 gets 5 mV in series with the gate of ip: at threshold 0 all four input devices
+    sit at 0.55 V with equal gm, so the source adds 5 mV to its input and its offset falls by 5 mV
+    (at +-0.30 V the strong and the weak side's gm differ, and it would not refer 1:1).
+    Comparators 1 and 2 have their reference raised by 5 mV and lowered by 5 mV. Comparator 3 gets
+    0.5 mV / VDD times v(out3) added to inp3 and taken from inn3, a differential 1 mV while the
+    latch holds high and none while it holds low: 1 mV of hysteresis, which the held-high search
+    must find. Comparator 4 is left alone."""
+    spice, _, before = sample
     text = spice.read_text().replace("XMip_0 dp_0 inp0 ", "XMip_0 dp_0 inp0_gate ")
-    text = text.replace(".ends cmp_bank", "Vgate_0 inp0_gate inp0 dc 5m\n.ends cmp_bank")
-    shifted = tmp_path / "gate_offset.spice"
-    shifted.write_text(text)
-    done, after = run(shifted, header(tmp_path), tmp_path / "run")
+    text = text.replace("XMip_3 dp_3 inp3 ", "XMip_3 dp_3 inp3_gate ")
+    text = text.replace("XMin_3 dn_3 inn3 ", "XMin_3 dn_3 inn3_gate ")
+    gain = 0.5e-3 / 1.2
+    text = text.replace(".ends cmp_bank", f"Vgate_0 inp0_gate inp0 dc 5m\nEheld_p inp3_gate inp3 out3 vss {gain:.9g}\n"
+                                          f"Eheld_n inn3_gate inn3 out3 vss {-gain:.9g}\n.ends cmp_bank")
+    changed = tmp_path / "changed.spice"
+    changed.write_text(text)
+    done, after = run(changed, header(tmp_path, 3), tmp_path / "run", "--shift-mv", "1=5", "--shift-mv", "2=-5")
     assert done.returncode == 0, done.stderr
-    for name in HELD:
-        moved = -5.0 if name.startswith("vos_zero_") else 0.0
-        assert after[name] - before[name] == pytest.approx(moved, abs=0.5), name
+    for figure, moved in zip(FIGURES, [-5.0, 5.0, -5.0, None, 0.0]):
+        if moved is not None:
+            assert after[figure] - before[figure] == pytest.approx(moved, abs=0.5), figure
+    assert after["vos_pos_half_held_low_mv"] == pytest.approx(before["vos_pos_half_mv"], abs=0.5)
+    assert after["hysteresis_pos_half_mv"] == pytest.approx(1.0, abs=0.2)
+    assert after["vos_pos_half_held_high_mv"] == pytest.approx(after["vos_pos_half_held_low_mv"] - 1.0, abs=0.2)
+    assert after["vos_pos_half_mv"] == offset.worst([after["vos_pos_half_held_low_mv"], after["vos_pos_half_held_high_mv"]])
 
 
-def test_trip_point_outside_the_bracket_fails(nominal, tmp_path):
-    spice, _ = nominal
-    done, values = run(spice, header(tmp_path), tmp_path / "run", "--shift-mv", "2=150")
-    assert done.returncode != 0
-    assert "comparator 2 (vos_neg_quarter_mv)" in done.stderr and "at both ends of its bracket" in done.stderr
-    assert not values
-
-
-def test_mismatch_samples_are_fixed_by_seed(tmp_path):
-    need_tools("ngspice")
-    spice = schematic(tmp_path)
-    seen = []
-    for seed in (3, 3, 4):
-        folder = tmp_path / f"run{len(seen)}"
-        folder.mkdir()
-        done, values = run(spice, header(folder, mismatch=True, seed=seed), folder / "run")
-        assert done.returncode == 0, done.stderr
-        seen.append(values)
-    assert seen[0] == seen[1]
-    for name in HELD:
-        assert seen[0][name] != seen[2][name], name
-        assert abs(seen[0][name]) < 60
+def test_mismatch_samples_are_fixed_by_seed(sample, tmp_path):
+    """A second session of seed 3 prints exactly what the first did; seed 4 moves every figure.
+    Without a held-high search each comparator's hysteresis is below the resolution."""
+    spice, text, first = sample
+    for figure in FIGURES:
+        assert abs(first[figure]) < 40, figure
+    for k, name in enumerate(NAMES):
+        if f"hysteresis_{name}_mv" not in first:
+            assert first[f"hysteresis_{name}_below_mv"] == pytest.approx(offset.resolution(), abs=1e-4)
+    done, again = run(spice, header(tmp_path, 3), tmp_path / "again")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout == text
+    done, other = run(spice, header(tmp_path, 4), tmp_path / "other")
+    assert done.returncode == 0, done.stderr
+    for figure in FIGURES:
+        assert other[figure] != first[figure], figure
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -192,77 +171,157 @@ def test_bad_shift_fails(tmp_path, option, cause):
     assert done.returncode != 0 and cause in done.stderr and not values
 
 
-def session_log(trips, vdd=1.2, undecided=None):
-    """The log lines a session writes for comparators of the given trip points (mV), each search
-    bisecting as the deck does; undecided = (held, step, k) leaves that output at mid-supply."""
+def session_log(low, high=None, vdd=1.2, undecided=None, swapped=()):
+    """The log lines a session writes for comparators of the given held-low and held-high trip
+    points (mV), each search following its decisions as the deck does. undecided = (search, step,
+    k) leaves that output at mid-supply; comparators in swapped have out and outb exchanged."""
+    high = high or low
     lines = []
-    for held in offset.HELD:
-        trials = [[-offset.BRACKET_MV] * 5, [offset.BRACKET_MV] * 5]
-        bracket = [[-offset.BRACKET_MV, offset.BRACKET_MV] for _ in range(5)]
-        for step in range(1, 3 + offset.steps()):
-            if step > 2:
-                trials.append([(low + high) / 2 for low, high in bracket])
-            for k in range(5):
-                trial = float(f"{trials[step - 1][k]:.6g}")
-                out = vdd if trial > trips[held, k] else 0.0
-                if undecided == (held, step, k):
-                    out = vdd / 2
-                lines.append(f"trial {held} {step} {k} {trial:.6g} {out:g} {vdd - out:g}")
-                if step > 2:
-                    bracket[k][1 if out > vdd / 2 else 0] = trials[step - 1][k]
+
+    def clock(search, step, trials, trips):
+        decided = []
+        for k, trial in enumerate(trials):
+            out = vdd if (trial > trips[k]) != (k in swapped) else 0.0
+            if undecided == (search, step, k):
+                out = vdd / 2
+            lines.append(f"trial {search} {step} {k} {trial:.6g} {out:g} {vdd - out:g}")
+            decided.append(out > vdd - out)
+        return decided
+
+    def bisect(search, first, count, brackets, trips):
+        for step in range(first, first + count):
+            trials = [(lo + hi) / 2 for lo, hi in brackets]
+            for bracket, trial, decided in zip(brackets, trials, clock(search, step, trials, trips)):
+                bracket[1 if decided else 0] = trial
+
+    brackets = [[-offset.BRACKET_MV, offset.BRACKET_MV] for _ in range(5)]
+    bisect("low", 1, offset.steps(), brackets, low)
+    if any(lo == -offset.BRACKET_MV or hi == offset.BRACKET_MV for lo, hi in brackets):
+        clock("ends", 1, [-offset.BRACKET_MV] * 5, low)
+        clock("ends", 2, [offset.BRACKET_MV] * 5, low)
+    up = clock("probe", 1, [lo for lo, _ in brackets], high)
+    down = [not decided for decided in clock("probe", 2, [hi for _, hi in brackets], high)]
+    if any(up) or any(down):
+        middles = [(lo + hi) / 2 for lo, hi in brackets]
+        near = [lo - offset.resolution() if rises else hi + offset.resolution() for (lo, hi), rises in zip(brackets, up)]
+        decided = clock("high", 1, near, high)
+        if any((rises and still) or (falls and not still) for rises, falls, still in zip(up, down, decided)):
+            far = [middle + (-1 if rises else 1) * offset.HYSTERESIS_MV for middle, rises in zip(middles, up)]
+            brackets = [[end, inner] if rises else [inner, end] for inner, end, rises in zip(near, far, up)]
+            clock("high", 2, far, high)
+            bisect("high", 3, offset.narrow_steps(), brackets, high)
     return "\n".join(lines) + "\n"
 
 
-TRIPS = {(held, k): value for held in offset.HELD for k, value in enumerate([3.3, -12.34, 45.6, -0.07, 99.0])}
+TRIPS = [3.3, -12.34, 45.6, -0.07, 99.0]
 
 
 def test_log_replay_against_known_trip_points():
-    found = offset.trip_points(session_log(TRIPS), 1.2)
-    for key, value in TRIPS.items():
-        assert found[key] == pytest.approx(value, abs=offset.RESOLUTION_MV / 2)
+    log = session_log(TRIPS)
+    assert "trial ends" not in log and "trial high" not in log
+    found = offset.trip_points(log, 1.2)
+    for k, value in enumerate(TRIPS):
+        assert found[k][0] == pytest.approx(value, abs=offset.resolution() / 2)
+        assert found[k][1] is None
+    lines = offset.report(found)
+    assert lines[:5] == [f"{figure} = {found[k][0]:.4f}" for k, figure in enumerate(FIGURES)]
+    assert lines[5:] == [f"hysteresis_{name}_below_mv = 0.0977" for name in NAMES]
+
+
+@pytest.mark.parametrize("shift, steps", [(-0.1, 1), (-1.0, 2 + offset.narrow_steps()), (0.7, 2 + offset.narrow_steps())],
+                         ids=["next_bracket", "trips_lower", "trips_higher"])
+def test_probe_that_disagrees_searches_holding_high(shift, steps):
+    """Comparator 1's held-high trip point lies outside its held-low search's last bracket, the
+    others' inside it: only comparator 1 reports two trip points and its hysteresis. A held-high
+    trip point in the next bracket takes one step, any other the search out to 2 mV."""
+    high = list(TRIPS)
+    high[1] += shift
+    high[3] += 0.02
+    log = session_log(TRIPS, high)
+    assert len(re.findall(r"(?m)^trial high \d+ 1 ", log)) == steps
+    found = offset.trip_points(log, 1.2)
+    assert found[1][1] == pytest.approx(high[1], abs=offset.resolution() / 2)
+    assert [found[k][1] for k in (0, 2, 3, 4)] == [None] * 4
+    values = dict(line.split(" = ") for line in offset.report(found))
+    assert float(values["vos_pos_quarter_mv"]) == pytest.approx(offset.worst([TRIPS[1], high[1]]), abs=0.1)
+    assert float(values["hysteresis_pos_quarter_mv"]) == pytest.approx(-shift, abs=0.1)
+    assert "hysteresis_pos_quarter_below_mv" not in values and "vos_zero_held_high_mv" not in values
+    assert float(values["hysteresis_pos_half_below_mv"]) == pytest.approx(offset.resolution(), abs=1e-4)
+
+
+@pytest.mark.parametrize("shift, cause", [(-2.1, "decides high at .* 2 mV under"), (2.1, "decides low at .* 2 mV over")])
+def test_hysteresis_just_past_the_narrow_bracket_fails(shift, cause):
+    high = list(TRIPS)
+    high[1] += shift
+    with pytest.raises(offset.BenchError, match=r"comparator 1 \(vos_pos_quarter_mv\) holding high " + cause
+                       + " its held-low trip point: its hysteresis exceeds 2 mV"):
+        offset.trip_points(session_log(TRIPS, high), 1.2)
+
+
+@pytest.mark.parametrize("shift", [-1.9, 1.9])
+def test_hysteresis_just_inside_the_narrow_bracket_reads(shift):
+    high = list(TRIPS)
+    high[1] += shift
+    found = offset.trip_points(session_log(TRIPS, high), 1.2)
+    assert found[1][1] == pytest.approx(high[1], abs=offset.resolution() / 2)
 
 
 @pytest.mark.parametrize("cut, cause", [
-    (lambda log: "", "holds no decision of comparator 0"),
-    (lambda log: log.rsplit("\n", 2)[0] + "\n", "holds no decision of comparator 4 (vos_neg_half_mv) holding high at step 13"),
-    (lambda log: log.replace("trial 0 5 2 ", "trial 0 5 2 x"), "unreadable line"),
-    (lambda log: log.replace("trial 0 5 2 ", "trial 0 5 2 1 "), "unreadable line"),
-], ids=["empty", "truncated", "garbled", "extra_field"])
+    (lambda log: "", "holds no decision of comparator 0 (vos_zero_mv) holding low at step 1"),
+    (lambda log: log.rsplit("\n", 2)[0] + "\n",
+     "holds no decision of comparator 4 (vos_neg_half_mv) holding high (probe) at step 2"),
+    (lambda log: log.replace("trial low 5 2 ", "trial low 5 2 x"), "unreadable line"),
+    (lambda log: log.replace("trial low 5 2 ", "trial low 5 2 1 "), "unreadable line"),
+    (lambda log: log.replace("trial low 5 2 ", "trial lowish 5 2 "), "unreadable line"),
+    (lambda log: log.replace("trial probe 1 2 ", "trial low 1 2 "), "holds step 1 of comparator 2 holding low twice"),
+], ids=["empty", "truncated", "garbled", "extra_field", "unknown_search", "repeated"])
 def test_log_without_a_figure_fails(cut, cause):
     with pytest.raises(offset.BenchError, match=re.escape(cause)):
         offset.trip_points(cut(session_log(TRIPS)), 1.2)
 
 
-def test_undecided_output_fails():
-    with pytest.raises(offset.BenchError, match=r"comparator 3 \(vos_pos_half_mv\) undecided at step 7"):
-        offset.trip_points(session_log(TRIPS, undecided=(1, 7, 3)), 1.2)
+@pytest.mark.parametrize("where, cause", [
+    (("low", 7, 3), "comparator 3 (vos_pos_half_mv) undecided holding low at step 7"),
+    (("probe", 2, 0), "comparator 0 (vos_zero_mv) undecided holding high (probe) at step 2"),
+])
+def test_undecided_output_fails(where, cause):
+    with pytest.raises(offset.BenchError, match=re.escape(cause)):
+        offset.trip_points(session_log(TRIPS, undecided=where), 1.2)
 
 
 @pytest.mark.parametrize("trip, cause", [(100.5, "decides low at both ends"), (-100.5, "decides high at both ends")])
 def test_trip_point_just_outside_the_bracket_fails(trip, cause):
-    trips = dict(TRIPS)
-    trips[0, 1] = trip
+    trips = list(TRIPS)
+    trips[1] = trip
     with pytest.raises(offset.BenchError, match=r"comparator 1 \(vos_pos_quarter_mv\) holding low " + cause):
         offset.trip_points(session_log(trips), 1.2)
 
 
-def test_trip_point_just_inside_the_bracket_reads():
-    trips = dict(TRIPS)
-    trips[0, 1] = 99.5
-    assert offset.trip_points(session_log(trips), 1.2)[0, 1] == pytest.approx(99.5, abs=offset.RESOLUTION_MV / 2)
+@pytest.mark.parametrize("trip", [99.95, -99.95])
+def test_trip_point_just_inside_the_bracket_reads(trip):
+    trips = list(TRIPS)
+    trips[1] = trip
+    log = session_log(trips)
+    assert "trial ends" in log
+    assert offset.trip_points(log, 1.2)[1][0] == pytest.approx(trip, abs=offset.resolution() / 2)
 
 
 def test_swapped_outputs_fail():
-    log = session_log(TRIPS)
-    swapped = re.sub(r"(?m)^(trial \d+ \d+ 0 \S+) (\S+) (\S+)$", r"\1 \3 \2", log)
-    with pytest.raises(offset.BenchError, match="out and outb are swapped"):
-        offset.trip_points(swapped, 1.2)
+    with pytest.raises(offset.BenchError, match=r"comparator 0 \(vos_zero_mv\) .*out and outb are swapped"):
+        offset.trip_points(session_log(TRIPS, swapped={0}), 1.2)
 
 
-def test_search_out_of_step_fails():
-    log = session_log(TRIPS).replace("trial 1 3 4 0 ", "trial 1 3 4 0.5 ")
-    with pytest.raises(offset.BenchError, match="not the middle of -100 to 100 mV"):
-        offset.trip_points(log, 1.2)
+@pytest.mark.parametrize("change, cause", [
+    (lambda log: log.replace("trial low 1 4 0 ", "trial low 1 4 0.5 "), "tried 0.5 mV at step 1, not 0 mV"),
+    (lambda log: re.sub(r"(?m)^trial probe 1 2 \S+", "trial probe 1 2 45.5", log), "tried 45.5 mV at step 1"),
+    (lambda log: log + "trial ends 1 0 -100 0 1.2\n", "holds decisions holding low (ends) from step 1 on, which no"),
+    (lambda log: log + "trial high 1 0 1.3 0 1.2\n", "holds decisions holding high from step 1 on, which no"),
+    (lambda log: session_log(TRIPS, [3.3, -12.44, 45.6, -0.07, 99.0]) + "trial high 2 0 1.3 0 1.2\n",
+     "holds decisions holding high from step 2 on, which no"),
+], ids=["bisection", "probe", "ends_not_called_for", "high_not_called_for", "wide_not_called_for"])
+def test_search_out_of_step_fails(change, cause):
+    with pytest.raises(offset.BenchError, match=re.escape(cause)):
+        offset.trip_points(change(session_log(TRIPS)), 1.2)
 
 
 @pytest.mark.parametrize("pair, worst", [((3.0, -4.0), -4.0), ((-3.0, 4.0), 4.0), ((5.0, -4.0), 5.0), ((-5.0, 4.0), -5.0)])
@@ -271,6 +330,8 @@ def test_worst_held_state_in_both_orders(pair, worst):
     assert offset.worst(list(reversed(pair))) == worst
 
 
-def test_resolution_and_bracket():
+def test_resolution_and_brackets():
     assert offset.BRACKET_MV >= 80
-    assert 2 * offset.BRACKET_MV / 2 ** offset.steps() <= offset.RESOLUTION_MV <= 0.1
+    assert offset.resolution() == 2 * offset.BRACKET_MV / 2 ** offset.steps() <= offset.RESOLUTION_MV
+    narrow = (offset.HYSTERESIS_MV - offset.resolution() / 2) / 2 ** offset.narrow_steps()
+    assert narrow <= offset.RESOLUTION_MV
