@@ -298,8 +298,8 @@ def held_low(log, k):
 
 
 def held_high(log, k, low, high):
-    """The last bracket of comparator k's held-high search, or None when the probe at both ends
-    of its held-low bracket decides as holding low did."""
+    """The last bracket of comparator k's held-high search (None when the probe at both ends of
+    its held-low bracket decides as holding low did), and whether it went past the next bracket."""
     up = log.decides("probe", 1, k, low) == 1
     down = log.decides("probe", 2, k, high) == 0
     if not (up or down):

@@ -94,10 +94,10 @@ def test_mismatch_samples_are_fixed_by_seed(sample, tmp_path):
     spice, text, first = sample
     for figure in FIGURES:
         assert abs(first[figure]) < 40, figure
-    for k, name in enumerate(NAMES):
+    for name in NAMES:
         if f"hysteresis_{name}_mv" not in first:
             assert first[f"hysteresis_{name}_below_mv"] == pytest.approx(offset.resolution(), abs=1e-4)
-    done, again = run(spice, header(tmp_path, 3), tmp_path / "again")
+    done, _ = run(spice, header(tmp_path, 3), tmp_path / "again")
     assert done.returncode == 0, done.stderr
     assert done.stdout == text
     done, other = run(spice, header(tmp_path, 4), tmp_path / "other")
