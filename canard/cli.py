@@ -58,13 +58,14 @@ def gmid(args):
 
 
 def size(args):
-    from .sizing import opamp, report, study
+    from .sizing import comparator, opamp, report, study
     from .sizing import spec as sizing_spec
     specification = sizing_spec.specification(args.limits)
     design = sizing_spec.design(args.spec)
     tables = opamp.Tables(args.tables)
     result = study.Study(specification, design, tables, jobs=args.jobs).run()
     data = report.record(result, specification, design, tables)
+    data["comparator"] = report.comparator_entry(comparator.size(specification, design, tables), specification, design, tables)
     out = Path(args.out)
     if not data["feasible"]:
         (out / "stage.json").unlink(missing_ok=True)
@@ -77,6 +78,9 @@ def size(args):
     print(f"size: {data['opamp']['version']}, T0 {rows['loop_gain']['predicted']:.1f} dB, settling "
           f"{rows['settling']['predicted']:.2e} % of FS, {rows['supply_current']['predicted']:.3f} mA, "
           f"SNR {rows['snr_ktc']['predicted']:.1f} dB")
+    pair, worst = data["comparator"]["devices"]["ip"], data["comparator"]["worst"]
+    print(f"size: comparator pairs {pair['w_um']:g}/{pair['l_um']:g} um in {pair['ng']} fingers, 3 sigma + systematic "
+          f"{worst['total_mv']:.1f} mV ({worst['row']}, {worst['corner']})")
 
 
 def ratio_stats(args):

@@ -146,6 +146,12 @@ def record(result, spec, design, tables):
     return _round(out)
 
 
+def comparator_entry(result, spec, design, tables):
+    """The comparator bank's stage.json entry, rounded like the rest."""
+    from . import comparator
+    return _round(comparator.record(result, spec, design, tables))
+
+
 def write(data, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -299,8 +305,49 @@ def markdown(d):
         for name, dev in booster["devices"].items():
             lines.append(f"| booster {role} {name} | {dev['kind']} | {dev['w_um']:g} | {dev['l_um']:g} | {dev['ng']} "
                          f"| {dev['current_ua']:.1f} | | | | |")
+    if "comparator" in d:
+        lines += [""] + _comparator(d["comparator"])
     lines += [""] + _candidates(d)
     return "\n".join(lines) + "\n"
+
+
+COMPARATOR_GROUPS = (("tail", ("tail",)), ("input and reference pairs", ("ip", "in", "rn", "rp")), ("latch NMOS", ("lnp", "lnn")),
+                     ("latch PMOS", ("lpp", "lpn")), ("reset of dp, dn", ("sdp", "sdn")), ("reset of xp, xn", ("sxp", "sxn")),
+                     ("NAND PMOS", ("gpa", "gpb", "hpa", "hpb")), ("NAND NMOS", ("gna", "gnb", "hna", "hnb")))
+
+
+def _comparator(c):
+    pair = c["devices"]["ip"]
+    lines = ["## Comparator bank", "",
+             "Five StrongARM comparators, each with a reference pair beside its input pair and a NAND latch "
+             "(doc/comparator.md). The pairs are the narrowest whose hand offset, 3 sigma plus the systematic shift, "
+             f"stays within {_f(c['budget_mv'])} mV at every corner and threshold: the offset rows' bound less "
+             f"{c['offset_margin'] * 100:.0f} %. Sigma is taken from the kit's mismatch model and the gm/ID tables at the bias "
+             "where the evaluation starts. The systematic shift is the pull of the held decision on the trip point.", "",
+             "| pair L (um) | narrowest W (um) | fingers | worst 3 sigma + shift (mV) | input load (fF) |", "|---|---|---|---|---|"]
+    for cand in c["candidates"]:
+        if cand["feasible"]:
+            kept = " (kept)" if cand["l_um"] == pair["l_um"] else ""
+            lines.append(f"| {cand['l_um']:g}{kept} | {cand['w_um']:g} | {cand['ng']} | {_f(cand['worst_total_mv'])} "
+                         f"({cand['worst_row'].replace('_', ' ')}, {cand['worst_corner']}) | {_f(cand['c_in_ff'])} |")
+        else:
+            lines.append(f"| {cand['l_um']:g} | none | | {cand['why']} | |")
+    lines += ["", f"The length whose pair loads the residue amplifier least is kept. One input pin loads it with "
+              f"{_f(c['c_in_ff'])} fF while the bank resets (worst corner), against the {c['c_in_assumed_ff']:g} fF "
+              "the opamp study assumes.", "",
+              "| comparator | corner | sigma (mV) | pairs / latch NMOS / latch PMOS (mV) | systematic (mV) "
+              "| 3 sigma + systematic (mV) | gm/ID ip / in | tail node (V) |",
+              "|---|---|---|---|---|---|---|---|"]
+    for corner, rows in c["hand"].items():
+        for row, h in rows.items():
+            lines.append(f"| {row.replace('_', ' ')} | {corner} | {h['sigma_mv']:.2f} | {h['pairs_mv']:.2f} / {h['latch_n_mv']:.2f} "
+                         f"/ {h['latch_p_mv']:.2f} | {h['systematic_mv']:.2f} | {h['total_mv']:.2f} "
+                         f"| {h['gm_id_ip']:.1f} / {h['gm_id_in']:.1f} | {h['v_tail']:.3f} |")
+    lines += ["", "| devices | type | W (um) | L (um) | fingers |", "|---|---|---|---|---|"]
+    for label, roles in COMPARATOR_GROUPS:
+        dev = c["devices"][roles[0]]
+        lines.append(f"| {label} ({', '.join(roles)}) | {dev['kind']} | {dev['w_um']:g} | {dev['l_um']:g} | {dev['ng']} |")
+    return lines
 
 
 def _candidates(d):

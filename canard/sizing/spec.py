@@ -1,5 +1,5 @@
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import DEFAULT_SPEC, ROOT, CanardError
@@ -7,6 +7,11 @@ from ..gmid.sweep import Corner
 
 DEFAULT_LIMITS = ROOT / "signoff" / "stage.limits.toml"
 VERSIONS = ("pmos_input", "nmos_input")
+# comparator k of the bank and the name of its offset row, cmp_offset_<name>
+COMPARATOR_ROWS = ("zero", "pos_quarter", "neg_quarter", "pos_half", "neg_half")
+# the comparator's device groups in the design file, and the roles each one sizes
+COMPARATOR_GROUPS = {"tail": ("tail",), "latch_n": ("lnp", "lnn"), "latch_p": ("lpp", "lpn"), "reset_d": ("sdp", "sdn"),
+                     "reset_x": ("sxp", "sxn"), "nand_p": ("gpa", "gpb", "hpa", "hpb"), "nand_n": ("gna", "gnb", "hna", "hnb")}
 ROLES = ("tail", "ncasc", "pcasc")
 BOOSTER_ROLES = ("input", "tail", "sink", "source", "ncasc", "pcasc")
 
@@ -21,6 +26,8 @@ class Specification:
     snr_db: float
     ratio_pct: float
     offset_mv: float
+    # {row name: (min, max)} of the five comparators' offset rows, in mV
+    cmp_offsets_mv: dict = field(default_factory=dict)
 
     def corner(self, name):
         for corner in self.corners:
@@ -33,6 +40,24 @@ class Specification:
 class Role:
     gm_id: float
     l_um: float
+
+
+@dataclass(frozen=True)
+class Size:
+    w_um: float
+    l_um: float
+    ng: int
+
+
+@dataclass(frozen=True)
+class ComparatorDesign:
+    vcm: float
+    offset_margin: float
+    pair_l_um: tuple
+    pair_finger_max_um: float
+    pair_finger_grid_um: float
+    pair_fingers_max: int
+    groups: dict
 
 
 @dataclass(frozen=True)
@@ -67,6 +92,7 @@ class Design:
     booster_ugf_ratio: float
     bias_branches: int
     bias_branch_ua: float
+    comparator: ComparatorDesign
 
 
 def _read(path, what):
@@ -127,13 +153,15 @@ def specification(path=None):
     return Specification(path=path, corners=tuple(corners), loop_gain_db=bound("loop_gain", "min"),
                          settling_pct_fs=bound("settling", "max"), supply_ma=bound("supply_current", "max"),
                          snr_db=bound("snr_ktc", "min"), ratio_pct=bound("cap_ratio_mismatch", "max"),
-                         offset_mv=bound("cmp_offset_zero", "max"))
+                         offset_mv=bound("cmp_offset_zero", "max"),
+                         cmp_offsets_mv={name: (bound(f"cmp_offset_{name}", "min"), bound(f"cmp_offset_{name}", "max"))
+                                         for name in COMPARATOR_ROWS})
 
 
 def design(path=None):
     """The design file's sizing tables: the stage, the array, the load and the opamp's choices."""
     table, path = _read(path or DEFAULT_SPEC, "design file")
-    known = ("stage", "array", "load", "opamp", "booster", "bias")
+    known = ("stage", "array", "load", "opamp", "booster", "bias", "comparator")
     if extra := sorted(set(table) - set(known)):
         raise CanardError(f"design file {path}: unknown table [{extra[0]}]")
     for name in known:
@@ -157,6 +185,7 @@ def design(path=None):
         return Role(_number(here, entry, "gm_id", low=1, high=30), _number(here, entry, "l_um", low=0.13, high=4.0))
 
     stage, array, load, opamp, booster, bias = (table[name] for name in ("stage", "array", "load", "opamp", "booster", "bias"))
+    comparator = _comparator(where("comparator"), table["comparator"])
     expect("stage", ("vr", "amplify_ns", "decision_ns"))
     expect("array", ("unit_max_um", "unit_grid_um", "cp_per_unit_ff", "amp_noise_share"))
     expect("load", ("next_stage", "comparators", "comparator_ff", "cmfb_sense_ff", "wire_ff"))
@@ -199,4 +228,39 @@ def design(path=None):
         booster_ugf_ratio=_number(where("booster"), booster, "ugf_ratio", low=1),
         bias_branches=_number(where("bias"), bias, "branches", kind=int, low=0),
         bias_branch_ua=_number(where("bias"), bias, "branch_ua", low=0),
+        comparator=comparator,
+    )
+
+
+# the kit's shortest lv channel, narrowest finger and the widest finger the lv PMOS model holds
+L_MIN_UM, FINGER_MIN_UM, FINGER_MAX_UM = 0.13, 0.15, 10.0
+
+
+def _size(where, table, key):
+    entry = table.get(key)
+    if not isinstance(entry, dict):
+        raise CanardError(f"{where}: missing key {key} (a table of w_um, l_um and ng)")
+    here = f"{where} {key}"
+    if extra := sorted(set(entry) - {"w_um", "l_um", "ng"}):
+        raise CanardError(f"{here}: unknown key {extra[0]}")
+    ng = _number(here, entry, "ng", kind=int, low=1)
+    w = _number(here, entry, "w_um", low=FINGER_MIN_UM * ng, high=FINGER_MAX_UM * ng)
+    return Size(w, _number(here, entry, "l_um", low=L_MIN_UM, high=4.0), ng)
+
+
+def _comparator(where, table):
+    keys = ("vcm", "offset_margin", "pair_l_um", "pair_finger_max_um", "pair_finger_grid_um", "pair_fingers_max")
+    if extra := sorted(set(table) - set(keys) - set(COMPARATOR_GROUPS)):
+        raise CanardError(f"{where}: unknown key comparator.{extra[0]}")
+    fingers = _number(where, table, "pair_fingers_max", kind=int, low=2)
+    if fingers % 2:
+        raise CanardError(f"{where}: pair_fingers_max = {fingers} must be even (the pairs' rows are common-centroid)")
+    return ComparatorDesign(
+        vcm=_number(where, table, "vcm", low=0, low_open=True, high=1.0),
+        offset_margin=_number(where, table, "offset_margin", low=0, high=0.5),
+        pair_l_um=_numbers(where, table, "pair_l_um", L_MIN_UM, 4.0),
+        pair_finger_max_um=_number(where, table, "pair_finger_max_um", low=FINGER_MIN_UM, high=FINGER_MAX_UM),
+        pair_finger_grid_um=_number(where, table, "pair_finger_grid_um", low=0.005, high=1.0),
+        pair_fingers_max=fingers,
+        groups={name: _size(where, table, name) for name in COMPARATOR_GROUPS},
     )
