@@ -212,7 +212,8 @@ def timing(folder, header, cell_file, ports, vdd, trips):
 
 def kickback(folder, header, cell_file, ports, trips, r_source):
     """Peak disturbance (V) of each comparator's input pins, driven through r_source, over the second
-    cycle's two clock edges, and the charge (C) that flows into the worse pin while it evaluates."""
+    cycle's two clock edges and over its evaluation alone, and the charge (C) that flows into the
+    worse pin while it evaluates."""
     raw = folder / "kickback.raw"
     saved = [f"v({pin}{suffix}{k}_{name})" for name in BANKS for k in range(len(NAMES)) for pin in ("inp", "inn") for suffix in ("", "s")]
     simulate(folder, "kickback", f"kickback through {r_source:g} ohm", header, cell_file, ports, beyond(trips), 2.5 * PERIOD,
@@ -220,18 +221,20 @@ def kickback(folder, header, cell_file, ports, trips, r_source):
     _, data = spice.read_raw(raw)
     time = vector(data, "time", raw)
     rise, fall = 1.5 * PERIOD, 2 * PERIOD
-    inside = (time >= rise - 1e-9) & (time <= 2.5 * PERIOD)
-    peaks, charges = {}, {}
+    cycle = (time >= rise - 1e-9) & (time <= 2.5 * PERIOD)
+    evaluating = (time >= rise - 1e-9) & (time <= fall - 1e-9)
+    peaks, evaluation, charges = {}, {}, {}
     for k in range(len(NAMES)):
-        found_peaks, found_charges = [], []
+        found_peaks, found_evaluation, found_charges = [], [], []
         for name in BANKS:
             for pin in ("inp", "inn"):
                 disturbance = vector(data, f"v({pin}{k}_{name})", raw) - vector(data, f"v({pin}s{k}_{name})", raw)
-                found_peaks.append(float(np.max(np.abs(disturbance[inside]))))
+                found_peaks.append(float(np.max(np.abs(disturbance[cycle]))))
+                found_evaluation.append(float(np.max(np.abs(disturbance[evaluating]))))
                 found_charges.append(-window_integral(time, disturbance, rise - 1e-9, fall - 1e-9) / r_source)
-        peaks[k] = max(found_peaks)
+        peaks[k], evaluation[k] = max(found_peaks), max(found_evaluation)
         charges[k] = max(found_charges, key=abs)
-    return peaks, charges
+    return peaks, evaluation, charges
 
 
 def main(argv=None):
@@ -267,10 +270,11 @@ def main(argv=None):
             print(f"trip_{name}_up_mv = {trips['lo', k] * 1e3:.4f}")
             print(f"trip_{name}_down_mv = {trips['hi', k] * 1e3:.4f}")
         decide, current = timing(folder, header, cell_file, ports, vdd, trips)
-        peaks, charges = kickback(folder, header, cell_file, ports, trips, args.source_ohm)
+        peaks, evaluation, charges = kickback(folder, header, cell_file, ports, trips, args.source_ohm)
         for k, name in enumerate(NAMES):
             print(f"t_decide_{name}_ns = {decide[k] * 1e9:.4f}")
             print(f"kick_{name}_mv = {peaks[k] * 1e3:.4f}")
+            print(f"kick_eval_{name}_mv = {evaluation[k] * 1e3:.4f}")
             print(f"q_kick_{name}_fc = {charges[k] * 1e15:.4f}")
         print(f"t_decide_ns = {max(decide.values()) * 1e9:.4f}")
         print(f"kick_mv = {max(peaks.values()) * 1e3:.4f}")

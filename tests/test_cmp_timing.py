@@ -133,6 +133,7 @@ def test_kickback_against_the_ideal_source_run(tt_run):
         assert 1 < abs(ideal) < 50
         assert values[f"q_kick_{name}_fc"] == pytest.approx(ideal, rel=0.05)
         assert 0.7 < values[f"kick_{name}_mv"] / (1000 * max(peaks) * 1e3) <= 1.0
+        assert 0 < values[f"kick_eval_{name}_mv"] <= values[f"kick_{name}_mv"]
 
 
 def test_comparator_that_never_trips_fails(tmp_path, monkeypatch):

@@ -1,0 +1,185 @@
+# Comparator bank (cmp_bank)
+
+The bank holds the five comparators of the stage's 1.5-bit sub-ADC. Each is a StrongARM latch
+whose input pair has a reference pair beside it, so that it compares the input's difference
+with the reference's difference, and each is followed by a NAND SR latch that holds the
+decision through the reset phase until the next evaluation. The bank evaluates while clk is
+high and resets while clk is low. All five comparators are sized and drawn alike.
+
+## Ports
+
+| Port | Connects |
+|---|---|
+| clk | the evaluation clock, high to evaluate |
+| vdd, vss | supply and ground of all five comparators |
+| inp*k*, inn*k* | the residue input of comparator k (k = 0 to 4) |
+| refp*k*, refn*k* | the reference levels of comparator k |
+| out*k*, outb*k* | the held decision of comparator k: out*k* high when inp*k* - inn*k* exceeded refp*k* - refn*k* at the last rising edge of clk |
+
+Inputs and references share a common mode of 0.55 V.
+
+| Comparator | Threshold | refp - refn | Offset row |
+|---|---|---|---|
+| 0 | 0 | 0 | cmp_offset_zero |
+| 1 | +0.25 Vr | +0.15 V | cmp_offset_pos_quarter |
+| 2 | -0.25 Vr | -0.15 V | cmp_offset_neg_quarter |
+| 3 | +0.5 Vr | +0.30 V | cmp_offset_pos_half |
+| 4 | -0.5 Vr | -0.30 V | cmp_offset_neg_half |
+
+## Operation
+
+While clk is low the PMOS switches sdp, sdn, sxp and sxn hold dp, dn, xp and xn at VDD, the
+tail is off, and both inputs of each NAND are high, so the SR latch holds its state. When clk
+rises the tail turns on. The input device ip and the reference device rn discharge dp, while
+in and rp discharge dn. Once dp and dn have fallen by about one threshold the latch NMOS
+devices conduct and xp and xn follow, and once xp or xn has fallen by a PMOS threshold the
+cross-coupled pair regenerates. The node that falls sets its NAND's output high: xp low gives
+out high.
+
+Side p carries I(inp) + I(refn) and side n carries I(inn) + I(refp). With inputs and
+references at the same common mode the two sums are equal exactly where inp - inn equals
+refp - refn, whatever the devices' law, so the curvature of the pairs gives no static offset.
+It lowers the gain at ±0.5 Vr, where one device of each pair sits 0.15 V below the common mode
+and nearly off, and so raises the input-referred random offset of comparators 3 and 4.
+
+## Why a StrongARM
+
+A double-tail comparator needs clk and its complement and a second tail stage, about four
+devices more a comparator, and loads the clock twice. The StrongARM needs one clock phase,
+draws no static current, and has the fewest devices. Its drawback is the stack of four devices
+(tail, pair, latch NMOS, latch PMOS) from one supply. At ss_hot with 1.08 V and the 0.55 V
+common mode the bank still decides in 1.37 ns with 1 mV of overdrive (table below), well
+inside the 8 ns that the settling budget gives the decision and the q logic together.
+
+## Devices
+
+The sizing model (`canard size`, canard/sizing/comparator.py) writes the sizes to
+`build/sizing/stage.json`, and the schematic and the layout read them from there. The pairs'
+width and length are its result; the other devices come from the `[comparator]` table of the
+design file.
+
+| Devices | Type | W / L (um), fingers | Reason |
+|---|---|---|---|
+| ip, in, rn, rp | nmos | 3.2 / 0.5, 2 | the narrowest pair that meets the offset budget; of the lengths tried, 0.5 um loads the residue amplifier least |
+| tail | nmos | 1 / 0.5, 1 | weak and long, so that the tail node stays at 0.15 to 0.22 V when the evaluation starts and the device at the higher gate starts at gm/ID 7.5 to 12 |
+| lnp, lnn | nmos | 4 / 0.13, 2 | wide, so that the NAND gates are a small part of xp and xn and the latch's own offset stays under 4 mV referred to the input |
+| lpp, lpn | pmos | 4 / 0.13, 2 | as lnp and lnn |
+| sdp, sdn, sxp, sxn | pmos | 1 / 0.13, 1 | reset in well under the 50 ns reset phase; their load on xp does not depend on the held decision |
+| gpa, gpb, hpa, hpb, gna, gnb, hna, hnb | pmos, nmos | 0.15 / 0.13, 1 | the kit's narrowest device, to keep the pull of the held decision small (below) |
+
+The pairs' lengths tried are 0.13, 0.18, 0.26, 0.36 and 0.5 um. In this kit the lv NMOS
+threshold falls as the channel lengthens (0.43 V at 0.13 um, 0.27 V at 0.5 um, tt), so a
+longer pair runs at a lower gm/ID at the same gate voltage. From 0.18 um up the offset budget
+needs about the same gate area (1.4 to 1.6 um2), and a longer pair of that area has less
+overlap capacitance. At 0.13 um it needs 2.5 um2, because the device 0.15 V below the common
+mode is off at ±0.5 Vr and the drawn length's spread is largest. The sizing page
+(doc/sizing.md) lists the narrowest width at each length.
+
+## Offset budget
+
+The offset rows hold the mean plus and minus 3 sigma of the trip point within ±40 mV at every
+corner. The sizing keeps 20 % of that free (`offset_margin`) for what the hand estimate leaves
+out, such as gradients and the extracted wiring. For every comparator at every corner, 3
+sigma of the random offset plus the systematic shift must stay within 32 mV.
+
+### Random offset
+
+The pairs are judged at the bias where the evaluation starts. The drains are still at VDD,
+each gate sits at its comparator's trip point (inp = refp = 0.55 V + threshold/2), and the
+tail node is where the tail, gate at VDD, carries what the four pair devices draw. Currents,
+gm/ID and the length dependence of the current come from the gm/ID tables at that bias.
+
+The kit's mismatch model (sg13g2_moslv_mismatch.lib, read by the sizing) varies each device on
+its own: VT by delvto_mm/sqrt(WL), the current factor by factuo_mm/sqrt(WL), and the drawn
+W and L by dw_mm and dl_mm. Each of the four pair devices changes the difference of the side
+currents by
+
+| Cause | Change of I_dp - I_dn |
+|---|---|
+| VT | gm sigma_VT |
+| current factor | I_D sigma_beta |
+| drawn L | I_D (-dln I_D/dln L) sigma_L / L |
+| drawn W | I_D sigma_W / W |
+
+and each is referred to the input by the input gain (gm_ip + gm_in)/2. At comparator 0 the four
+devices are alike and sigma is 2 sigma_VT from VT alone. At ±0.5 Vr the device 0.15 V above
+the common mode carries most of the current, which raises the factor to up to 2.8.
+
+The latch NMOS pair's VT mismatch is divided by the integration gain A1 = g_in Vtn/I_side, the
+differential voltage that dp and dn build up before the latch NMOS turns on. The latch PMOS
+pair's is divided by A1 A2 as well, with A2 = (gm/ID of the latch NMOS) |Vtp|.
+
+### Systematic shift: the held decision
+
+The bank's trip point moves towards the decision it holds. The NAND NMOS gated by xp (gna) has
+its channel inverted with both ends on vss while out is low, and barely conducts while out is
+high (its source then floats a threshold below xp),
+so xp carries more capacitance when the last decision was low and the comparator tends to
+decide low again. The same holds for xn and the other decision. With the provisional sizes
+(pairs 4/0.2 um, latch 2/0.13 um, NAND 1/0.13 um, tail 4/0.13 um) the cmp_timing bench at tt
+found the trip points below.
+
+| Comparator | From a low decision (mV) | From a high decision (mV) |
+|---|---|---|
+| 0 | +9.1 | -9.1 |
+| 1 | +10.6 | -10.4 |
+| 3 | +14.4 | -14.0 |
+| 4 | +14.0 | -14.5 |
+
+The mean of each pair is within 0.2 mV of the threshold, so the shift comes from the held
+decision and not from the curvature of the pairs. A single evaluation from the operating
+point, as in a short functional deck, therefore shows an offset of either sign, up to 14 mV
+with those sizes, depending on the state in which the operating point leaves each latch.
+
+The hand estimate takes the change of gna's gate capacitance, W (Cgg at VGS = VDD - Cgg at
+VGS = 0) from the tables, over the capacitance of xp. The latch regenerates with the pairs in
+triode near vss, where a side's conductance goes as the sum of its devices' overdrives, so the
+input that balances the imbalance is dC/Cx times the overdrive of side p over the input
+devices' share of the gain. The NAND devices at the kit's narrowest width, the wider latch and
+the weak tail bring the shift to the trip points in the table below (1.2 to 1.9 mV). The hand
+estimate is 2.9 to 3.0 mV, and the sizing books it in full.
+
+## Pre-layout figures
+
+`python3 benches/cmp_timing.py --netlist build/netlist/cmp_bank.spice --header H --dir D` on
+the schematic of `canard netlist --cell cmp_bank`, with H holding
+`.lib cornerMOSlv.lib mos_tt`, `mos_ss` or `mos_ff`, the corner's `.temp` and `.param vdd`.
+Every comparator is at its own threshold with the common mode at 0.55 V and 5 fF on each
+output. The trip points are searched from both held decisions with ideal sources. The decision
+time runs at 1 mV past the comparator's own trip point, against its held decision, and is the
+worse of the two senses. The kickback is the peak difference between an input pin and its
+source through 1 kOhm, over the whole cycle and over the evaluation alone, and the charge that
+flows into the pin while the bank evaluates. The supply current is the mean from vdd over one 100 ns cycle (10 MS/s) in
+which every comparator changes its decision.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| trip point, comparator 0, from low / high (mV) | +1.20 / -1.20 | +1.20 / -1.20 | +1.20 / -1.20 |
+| trip point, comparator 3, from low / high (mV) | +1.83 / -1.78 | +1.73 / -1.73 | +1.93 / -1.88 |
+| decision time, comparator 0 (ns) | 0.85 | 1.37 | 0.61 |
+| decision time, comparator 3 (ns) | 0.75 | 1.29 | 0.50 |
+| kickback peak, comparator 0 (mV) | 85 | 51 | 135 |
+| kickback peak, comparator 3 (mV) | 105 | 60 | 171 |
+| kickback peak while evaluating, comparator 0 (mV) | 20 | 12 | 31 |
+| kickback peak while evaluating, comparator 3 (mV) | 39 | 22 | 58 |
+| kickback charge, comparator 0 (fC) | 5.8 | 5.6 | 6.4 |
+| kickback charge, comparator 3 (fC) | 8.1 | 7.7 | 8.9 |
+| supply current of the bank (uA) | 3.98 | 3.70 | 4.53 |
+
+The pin dips at the rising clock edge, when the tail pulls the pairs' sources down and their
+channels form, and rises further at the falling edge, when the reset switches pull dp and dn
+back to VDD through the pairs' gate-drain capacitance. Each pulse lasts 30 to 110 ps at half
+height, so behind 1 kOhm alone the pin swings far, while the residue amplifier's output,
+loaded by the next stage's capacitors, moves by about the charge over that load.
+
+The tests (tests/test_cmp_timing.py) read the decision time again from the saved waveform,
+compare the kickback charge with the current of the ideal sources of the decision run, and
+compare the supply current with the charge that the switched nodes draw by hand (within
+0.8 to 1.25; the bench is within 2 % of it at all three corners).
+
+## Simulation tolerance
+
+The decision rests on node differences far below ngspice's default reltol of 1e-3. With the
+default and a 0.1 ns step, comparators 3 and 4 at ff_cold decided against up to 30 mV of
+input, and the decisions changed with the time step. The bench sets reltol=1e-5. At ss_hot,
+reltol=1e-6 left the trip points unchanged and moved the decision time by less than 1 %.
