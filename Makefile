@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SPEC ?= spec/stage.toml
 CANARD = $(PYTHON) -m canard
-CELLS = cap_array
+CELLS = cap_array cmp_bank
 CONFIGS = stage regfile
 # signoff plants faults in a copy and runs make there; the caller's variables must not reach it
 SIGNOFF = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u SPEC signoff
@@ -65,7 +65,7 @@ build/netlist/%.spice: $(SIZING) $(STAMP) canard/netlist.py canard/params.py
 	$(CANARD) netlist --cell $* --sizing $(SIZING) --out $@
 
 check: layout netlist
-	$(CANARD) check --cell cap_array
+	for cell in $(CELLS); do $(CANARD) check --cell $$cell || exit 1; done
 
 signoff: all gmid-doc
 	@rc=0; for config in $(CONFIGS); do \

@@ -36,6 +36,9 @@ STOP_NS = RISE_NS + EVAL_NS + EDGE_NS + READ_NS
 CLOCK = f"{RISE_NS:g}n {EDGE_NS:g}n {EDGE_NS:g}n {EVAL_NS - EDGE_NS:g}n 100n"
 # without a maximum step ngspice takes STOP_NS/50 in the quiet stretches
 TMAX_NS = 1.0
+# a regenerating latch at a tiny overdrive can stall the step control ("Timestep too small") on a
+# few samples; such a session is run again whole with this finer maximum step
+RETRY_TMAX_NS = 0.05
 HIGH, LOW = 0.8, 0.2    # of VDD: a clear decision
 TIME_OUT_S = 1800
 
@@ -161,7 +164,7 @@ def search():
     """
     # vectors made before the first analysis live in the constant plot, and destroy all spares them
     lines = [f"let {vector} = 0" for vector in ["step", "last", "edge", "moved", "wide"] + [
-        f"{stem}{k}" for k in BANK for stem in ("t", "lo", "hi", "o", "b", "up", "down", "c")]]
+        f"{stem}{k}" for k in BANK for stem in ("t", "lo", "hi", "o", "b", "up", "down", "n", "c")]]
     lines += [f"let lo{k} = {-BRACKET_MV:g}" for k in BANK] + [f"let hi{k} = {BRACKET_MV:g}" for k in BANK]
     lines += bisection("low", steps())
     lines.append("let edge = " + " | ".join(f"(lo{k} eq {-BRACKET_MV:g}) | (hi{k} eq {BRACKET_MV:g})" for k in BANK))
@@ -173,6 +176,9 @@ def search():
     lines += ["alterparam held = 1", "reset", "let step = 0"]
     lines += [f"let t{k} = lo{k}" for k in BANK] + clocked("probe") + [f"let up{k} = o{k} gt b{k}" for k in BANK]
     lines += [f"let t{k} = hi{k}" for k in BANK] + clocked("probe") + [f"let down{k} = o{k} lt b{k}" for k in BANK]
+    # high at lo<k> and low at hi<k> as well is noise within one bracket: no held-high search
+    for k in BANK:
+        lines += [f"let n{k} = up{k} * down{k}", f"let up{k} = up{k} * (1 - n{k})", f"let down{k} = down{k} * (1 - n{k})"]
     lines.append("let moved = " + " | ".join(f"up{k} | down{k}" for k in BANK))
 
     # a comparator that decided high at lo<k> searches below it, any other above hi<k>: first in
@@ -195,11 +201,12 @@ def search():
     return lines
 
 
-def deck(found, header, netlist, vdd, shift):
+def deck(found, header, netlist, vdd, shift, tmax_ns=TMAX_NS):
     text = (HERE / "offset.sp").read_text()
+    steps = "\n".join(search()).replace(f"tran {EDGE_NS:g}n {STOP_NS:g}n 0 {TMAX_NS:g}n", f"tran {EDGE_NS:g}n {STOP_NS:g}n 0 {tmax_ns:g}n")
     for key, value in (("{HEADER}", f'.include "{header}"'), ("{CELLS}", f'.include "{netlist}"'),
                        ("{PORTS}", " ".join(found)), ("{VDD}", f"{vdd:g}"), ("{CLOCK}", CLOCK),
-                       ("{SOURCES}", "\n".join(sources(shift, vdd))), ("{SEARCH}", "\n".join(search()))):
+                       ("{SOURCES}", "\n".join(sources(shift, vdd))), ("{SEARCH}", steps)):
         text = text.replace(key, value)
     return text
 
@@ -299,21 +306,21 @@ def held_low(log, k):
 
 def held_high(log, k, low, high):
     """The last bracket of comparator k's held-high search (None when the probe at both ends of
-    its held-low bracket decides as holding low did), and whether it went past the next bracket."""
+    its held-low bracket decides as holding low did, or against it at both, which is noise within
+    one bracket), whether it went past the next bracket, and whether the probe was against it at both."""
     up = log.decides("probe", 1, k, low) == 1
     down = log.decides("probe", 2, k, high) == 0
-    if not (up or down):
-        return None, False
     if up and down:
-        raise BenchError(f"comparator {k} ({FIGURES[k]}) holding high decides high at {low:.6g} mV and low at "
-                         f"{high:.6g} mV from its threshold: its decision falls as its input rises")
+        return None, False, True
+    if not (up or down):
+        return None, False, False
     middle = (low + high) / 2
     if up:
         near, far = low - resolution(), middle - HYSTERESIS_MV
     else:
         near, far = high + resolution(), middle + HYSTERESIS_MV
     if log.decides("high", 1, k, near) != up:
-        return (near, low) if up else (high, near), False
+        return (near, low) if up else (high, near), False, False
     if log.decides("high", 2, k, far) == up:
         raise BenchError(f"comparator {k} ({FIGURES[k]}) holding high decides {'high' if up else 'low'} at "
                          f"{far:+.4f} mV from its threshold, {HYSTERESIS_MV:g} mV {'under' if up else 'over'} its "
@@ -325,18 +332,19 @@ def held_high(log, k, low, high):
             high = middle
         else:
             low = middle
-    return (low, high), True
+    return (low, high), True, False
 
 
 def trip_points(text, vdd, where="the log"):
-    """{k: (held-low trip point, held-high trip point or None)} in mV from the threshold. The
-    held-high trip point is None when it lies in the held-low search's last bracket."""
+    """{k: (held-low trip point, held-high trip point or None, probe against both ends)} in mV from
+    the threshold. The held-high trip point is None when it lies in the held-low search's last
+    bracket, or when the probe decided against holding low at both of its ends."""
     log = Log(text, vdd, where)
     found, edge, moved, wide = {}, False, False, False
     for k in BANK:
         low, high = held_low(log, k)
-        bracket, widened = held_high(log, k, low, high)
-        found[k] = ((low + high) / 2, None if bracket is None else sum(bracket) / 2)
+        bracket, widened, inverted = held_high(log, k, low, high)
+        found[k] = ((low + high) / 2, None if bracket is None else sum(bracket) / 2, inverted)
         edge |= low == -BRACKET_MV or high == BRACKET_MV
         moved |= bracket is not None
         wide |= widened
@@ -356,12 +364,14 @@ def report(trips):
     """The lines the bench prints: every figure, then each comparator's hysteresis."""
     lines = []
     for k, figure in enumerate(FIGURES):
-        low, high = trips[k]
+        low, high, _ = trips[k]
         lines.append(f"{figure} = {low if high is None else worst([low, high]):.4f}")
     for k in BANK:
-        low, high = trips[k]
+        low, high, inverted = trips[k]
         if high is None:
             lines.append(f"hysteresis_{name(k)}_below_mv = {resolution():.4f}")
+            if inverted:
+                lines.append(f"probe_against_both_ends_{name(k)} = 1")
         else:
             lines += [f"vos_{name(k)}_held_low_mv = {low:.4f}", f"vos_{name(k)}_held_high_mv = {high:.4f}",
                       f"hysteresis_{name(k)}_mv = {low - high:.4f}"]
@@ -390,7 +400,16 @@ def main(argv=None):
         folder = Path(args.dir or ".").resolve()
         folder.mkdir(parents=True, exist_ok=True)
         text = deck(found, Path(args.header).resolve(), Path(args.netlist).resolve(), vdd, shift)
-        log = run(text, folder)
+        try:
+            log = run(text, folder)
+        except BenchError:
+            first = folder / "offset.log"
+            if not first.is_file() or "Timestep too small" not in first.read_text():
+                raise
+            first.replace(folder / "offset_first.log")
+            print(f"offset bench: the session stalled (Timestep too small, see {folder}/offset_first.log); "
+                  f"run again with a {RETRY_TMAX_NS:g} ns maximum step", file=sys.stderr)
+            log = run(deck(found, Path(args.header).resolve(), Path(args.netlist).resolve(), vdd, shift, RETRY_TMAX_NS), folder)
         # offset: the trip point less the threshold, positive when the comparator needs more input than
         # its threshold to decide high; with hysteresis, the worse of the two held states
         lines = report(trip_points(log, vdd, f"{folder}/offset.log"))

@@ -171,17 +171,19 @@ def test_bad_shift_fails(tmp_path, option, cause):
     assert done.returncode != 0 and cause in done.stderr and not values
 
 
-def session_log(low, high=None, vdd=1.2, undecided=None, swapped=()):
+def session_log(low, high=None, vdd=1.2, undecided=None, swapped=(), inverted=()):
     """The log lines a session writes for comparators of the given held-low and held-high trip
     points (mV), each search following its decisions as the deck does. undecided = (search, step,
-    k) leaves that output at mid-supply; comparators in swapped have out and outb exchanged."""
+    k) leaves that output at mid-supply; comparators in swapped have out and outb exchanged, those
+    in inverted decide against their held-low bracket at both ends of the probe."""
     high = high or low
     lines = []
 
     def clock(search, step, trials, trips):
         decided = []
         for k, trial in enumerate(trials):
-            out = vdd if (trial > trips[k]) != (k in swapped) else 0.0
+            above = (trial > trips[k]) != (k in swapped)
+            out = vdd if above != (search == "probe" and k in inverted) else 0.0
             if undecided == (search, step, k):
                 out = vdd / 2
             lines.append(f"trial {search} {step} {k} {trial:.6g} {out:g} {vdd - out:g}")
@@ -201,6 +203,7 @@ def session_log(low, high=None, vdd=1.2, undecided=None, swapped=()):
         clock("ends", 2, [offset.BRACKET_MV] * 5, low)
     up = clock("probe", 1, [lo for lo, _ in brackets], high)
     down = [not decided for decided in clock("probe", 2, [hi for _, hi in brackets], high)]
+    up, down = [a and not b for a, b in zip(up, down)], [b and not a for a, b in zip(up, down)]
     if any(up) or any(down):
         middles = [(lo + hi) / 2 for lo, hi in brackets]
         near = [lo - offset.resolution() if rises else hi + offset.resolution() for (lo, hi), rises in zip(brackets, up)]
@@ -335,3 +338,71 @@ def test_resolution_and_brackets():
     assert offset.resolution() == 2 * offset.BRACKET_MV / 2 ** offset.steps() <= offset.RESOLUTION_MV
     narrow = (offset.HYSTERESIS_MV - offset.resolution() / 2) / 2 ** offset.narrow_steps()
     assert narrow <= offset.RESOLUTION_MV
+
+
+def stalled_then(second, calls):
+    """A stand-in for offset.run: the first session stalls, the next returns `second`."""
+    def fake(text, folder):
+        calls.append(text)
+        if len(calls) == 1:
+            (folder / "offset.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 2.2e-09\ntran simulation(s) aborted\n")
+            raise offset.BenchError(f"ngspice failed (tran simulation(s) aborted); see {folder}/offset.log")
+        if second is None:
+            (folder / "offset.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise offset.BenchError(f"ngspice failed again; see {folder}/offset.log")
+        return second
+    return fake
+
+
+def test_stalled_session_runs_again_with_a_finer_step(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(offset, "run", stalled_then(session_log(TRIPS), calls))
+    code = offset.main(["--netlist", str(schematic(tmp_path)), "--header", str(plain_header(tmp_path)), "--dir", str(tmp_path),
+                        "--vdd", "1.2"])
+    assert code == 0
+    assert len(calls) == 2
+    assert f" 0 {offset.TMAX_NS:g}n" in calls[0] and f" 0 {offset.RETRY_TMAX_NS:g}n" not in calls[0]
+    assert f" 0 {offset.RETRY_TMAX_NS:g}n" in calls[1] and f" 0 {offset.TMAX_NS:g}n" not in calls[1]
+    assert (tmp_path / "offset_first.log").is_file()
+
+
+def test_session_that_stalls_twice_fails(tmp_path, monkeypatch, capsys):
+    calls = []
+    monkeypatch.setattr(offset, "run", stalled_then(None, calls))
+    code = offset.main(["--netlist", str(schematic(tmp_path)), "--header", str(plain_header(tmp_path)), "--dir", str(tmp_path),
+                        "--vdd", "1.2"])
+    assert code == 1 and len(calls) == 2
+    assert "failed again" in capsys.readouterr().err
+
+
+def test_other_failure_runs_no_second_session(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(text, folder):
+        calls.append(text)
+        (folder / "offset.log").write_text("Error: no such vector\n")
+        raise offset.BenchError("ngspice failed (Error: no such vector)")
+    monkeypatch.setattr(offset, "run", fake)
+    code = offset.main(["--netlist", str(schematic(tmp_path)), "--header", str(plain_header(tmp_path)), "--dir", str(tmp_path),
+                        "--vdd", "1.2"])
+    assert code == 1 and len(calls) == 1
+
+
+def test_probe_against_both_ends_is_noise_within_a_bracket():
+    log = session_log(TRIPS, inverted=(2,))
+    assert "trial high" not in log
+    found = offset.trip_points(log, 1.2)
+    assert found[2] == (pytest.approx(TRIPS[2], abs=offset.resolution() / 2), None, True)
+    assert found[1][2] is False
+    lines = offset.report(found)
+    assert "probe_against_both_ends_neg_quarter = 1" in lines
+    assert f"vos_neg_quarter_mv = {found[2][0]:.4f}" in lines
+
+
+def test_probe_against_both_ends_beside_a_real_hysteresis():
+    high = list(TRIPS)
+    high[0] -= 1.0
+    log = session_log(TRIPS, high, inverted=(2,))
+    found = offset.trip_points(log, 1.2)
+    assert found[0][1] == pytest.approx(TRIPS[0] - 1.0, abs=offset.resolution())
+    assert found[2][1] is None and found[2][2] is True
