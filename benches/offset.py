@@ -400,19 +400,20 @@ def main(argv=None):
         folder = Path(args.dir or ".").resolve()
         folder.mkdir(parents=True, exist_ok=True)
         text = deck(found, Path(args.header).resolve(), Path(args.netlist).resolve(), vdd, shift)
+        stalled = 0
         try:
             log = run(text, folder)
         except BenchError:
             first = folder / "offset.log"
             if not first.is_file() or "Timestep too small" not in first.read_text():
                 raise
+            # the first session's log stays beside the second's; the figure below says it happened
             first.replace(folder / "offset_first.log")
-            print(f"offset bench: the session stalled (Timestep too small, see {folder}/offset_first.log); "
-                  f"run again with a {RETRY_TMAX_NS:g} ns maximum step", file=sys.stderr)
+            stalled = 1
             log = run(deck(found, Path(args.header).resolve(), Path(args.netlist).resolve(), vdd, shift, RETRY_TMAX_NS), folder)
         # offset: the trip point less the threshold, positive when the comparator needs more input than
         # its threshold to decide high; with hysteresis, the worse of the two held states
-        lines = report(trip_points(log, vdd, f"{folder}/offset.log"))
+        lines = report(trip_points(log, vdd, f"{folder}/offset.log")) + [f"stalled_first_session = {stalled}"]
     except (BenchError, CanardError) as error:
         print(f"offset bench: {error}", file=sys.stderr)
         return 1

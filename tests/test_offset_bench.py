@@ -354,12 +354,14 @@ def stalled_then(second, calls):
     return fake
 
 
-def test_stalled_session_runs_again_with_a_finer_step(tmp_path, monkeypatch):
+def test_stalled_session_runs_again_with_a_finer_step(tmp_path, monkeypatch, capsys):
     calls = []
     monkeypatch.setattr(offset, "run", stalled_then(session_log(TRIPS), calls))
     code = offset.main(["--netlist", str(schematic(tmp_path)), "--header", str(plain_header(tmp_path)), "--dir", str(tmp_path),
                         "--vdd", "1.2"])
     assert code == 0
+    printed = capsys.readouterr()
+    assert "stalled_first_session = 1" in printed.out and printed.err == ""
     assert len(calls) == 2
     assert f" 0 {offset.TMAX_NS:g}n" in calls[0] and f" 0 {offset.RETRY_TMAX_NS:g}n" not in calls[0]
     assert f" 0 {offset.RETRY_TMAX_NS:g}n" in calls[1] and f" 0 {offset.TMAX_NS:g}n" not in calls[1]

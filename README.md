@@ -7,9 +7,10 @@ The plan is the shared folder's "CANARD architecture", and this repository holds
 built of it.
 
 Built so far are the gm/ID tables of both lv devices at every corner, the sizing model
-(the stage's capacitors and the opamp topology study), the stage's capacitor array (cell
-`cap_array`) with its generators and its ratio bench, the project's layout rule checker,
-and the sign-off configurations. Everything not built or not met yet is listed, a row
+(the stage's capacitors, the opamp topology study and the comparators' pairs), the stage's
+capacitor array (cell `cap_array`) with its generators and its ratio bench, the comparator
+bank (cell `cmp_bank`) with its generators, its offset bench and its timing bench, the
+project's layout rule checker, and the sign-off configurations. Everything not built or not met yet is listed, a row
 each, in `signoff/pending`.
 
 ## Set-up
@@ -50,7 +51,7 @@ the other.
 |---|---|
 | gm/ID tables | `build/gmid/<corner>/<device>.npz` |
 | sizing result and its page | `build/sizing/stage.json`, `build/sizing/sizing.md` |
-| layouts | `build/gds/` (the array is `build/gds/cap_array.gds`) |
+| layouts | `build/gds/` (`cap_array.gds`, `cmp_bank.gds`) |
 | schematics | `build/netlist/` |
 | signoff reports | `build/signoff/stage/report.json`, `build/signoff/regfile/report.json` |
 
@@ -81,24 +82,31 @@ The gm/ID tables are built first if they are missing, because the sizing tests r
 - `signoff/` holds the locked specification (`*.limits.toml`, copied unchanged), the
   configurations `stage.toml` and `regfile.toml`, and `pending`.
 - `canard/layout/` holds the PCell wrapper (`pcells.py`), the kit look-ups (`kit.py`), the
-  common-centroid placer (`placer.py`), the router (`router.py`) and the array generator
-  (`cap_array.py`).
+  common-centroid placer (`placer.py`), the router (`router.py`), the array generator
+  (`cap_array.py`) and the comparator bank's generator (`cmp_bank.py`).
 - `canard/gmid/` holds the sweep of the gm/ID tables (`sweep.py`), their look-up and
   inverse queries (`table.py`), and their generated page and plots (`doc.py`). They are
   described in `doc/gmid.md`.
 - `canard/sizing/` holds the sizing model (`canard size`), with the stage formulas and
   capacitors (`stage.py`), the opamp's bias and small-signal network (`opamp.py`), the
-  study (`study.py`) and its record and page (`report.py`). It is described in
-  `doc/sizing_model.md`.
+  study (`study.py`), the comparator pairs (`comparator.py`) and its record and page
+  (`report.py`). It is described in `doc/sizing_model.md` and `doc/comparator.md`.
 - `canard/netlist.py` writes the SPICE schematics from the sizing result alone, on a path
   apart from the layout.
-- `canard/check/layout.py` is the layout rule checker (`canard check`). It reads the GDS
-  and the schematic and checks for a closed dummy ring and coinciding group centroids.
+- `canard/check/` holds the layout rule checker (`canard check`). It reads the GDS and the
+  schematic. For the capacitor array (`layout.py`) it checks for a closed dummy ring and
+  coinciding group centroids. For each matched transistor pair (`guard.py`) it checks for
+  common centroids in one row, a dummy finger at both ends and a closed, tied guard ring
+  of the right tap.
 - `canard/ratio_stats.py` reads the ratio bench's logs of a signoff run (`canard ratio-stats`).
-- `benches/` holds the ngspice benches (`ratio.py` with `ratio.sp`).
+- `benches/` holds the ngspice benches: the ratio bench (`ratio.py` with `ratio.sp`), the
+  comparators' offset bench (`offset.py` with `offset.sp`) and their timing bench
+  (`cmp_timing.py` with `cmp_timing.sp`). signoff runs the first two; the timing bench
+  has no row and runs with `signoff sim signoff/stage.toml cmp --corner tt`.
 - `tests/` holds the pytest cases, with the project's own test inputs in `tests/cases/`
   and the planted faults in `tests/faults/` (patches that `signoff` applies to a copy).
 - `doc/` holds the design review table (`design_review.rst`), the gm/ID tables' page
   (`gmid.md`, with the generated `gmid_figures.md` and plots that `make docs` copies in),
   the sizing model (`sizing_model.md`, with the generated `sizing.md`), the array's
-  figures (`cap_array.md`) and the CI time ledger (`time-ledger.md`).
+  figures (`cap_array.md`), the comparator bank (`comparator.md`) and the CI time ledger
+  (`time-ledger.md`).

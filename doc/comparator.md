@@ -2,8 +2,8 @@
 
 The bank holds the five comparators of the stage's 1.5-bit sub-ADC. Each is a StrongARM latch
 whose input pair has a reference pair beside it, so that it compares the input's difference
-with the reference's difference, and each is followed by a NAND SR latch that holds the
-decision through the reset phase until the next evaluation. The bank evaluates while clk is
+with the reference's difference. Two inverters follow the latch's outputs xp and xn, and a NOR
+SR latch after them holds the decision through the reset phase until the next evaluation. The bank evaluates while clk is
 high and resets while clk is low. All five comparators are sized and drawn alike.
 
 ## Ports
@@ -29,12 +29,12 @@ Inputs and references share a common mode of 0.55 V.
 ## Operation
 
 While clk is low the PMOS switches sdp, sdn, sxp and sxn hold dp, dn, xp and xn at VDD, the
-tail is off, and both inputs of each NAND are high, so the SR latch holds its state. When clk
+tail is off, the inverters hold yp and yn low, and the NOR latch holds its state. When clk
 rises the tail turns on. The input device ip and the reference device rn discharge dp, while
 in and rp discharge dn. Once dp and dn have fallen by about one threshold the latch NMOS
 devices conduct and xp and xn follow, and once xp or xn has fallen by a PMOS threshold the
-cross-coupled pair regenerates. The node that falls sets its NAND's output high: xp low gives
-out high.
+cross-coupled pair regenerates. The node that falls raises its inverter's output: xp low
+gives yp high, which pulls outb low and out high.
 
 Side p carries I(inp) + I(refn) and side n carries I(inn) + I(refp). With inputs and
 references at the same common mode the two sums are equal exactly where inp - inn equals
@@ -60,12 +60,15 @@ design file.
 
 | Devices | Type | W / L (um), fingers | Reason |
 |---|---|---|---|
-| ip, in, rn, rp | nmos | 3.2 / 0.5, 2 | the narrowest pair that meets the offset budget; of the lengths tried, 0.5 um loads the residue amplifier least |
-| tail | nmos | 1 / 0.5, 1 | weak and long, so that the tail node stays at 0.15 to 0.22 V when the evaluation starts and the device at the higher gate starts at gm/ID 7.5 to 12 |
-| lnp, lnn | nmos | 4 / 0.13, 2 | wide, so that the NAND gates are a small part of xp and xn and the latch's own offset stays under 4 mV referred to the input |
-| lpp, lpn | pmos | 4 / 0.13, 2 | as lnp and lnn |
-| sdp, sdn, sxp, sxn | pmos | 1 / 0.13, 1 | reset in well under the 50 ns reset phase; their load on xp does not depend on the held decision |
-| gpa, gpb, hpa, hpb, gna, gnb, hna, hnb | pmos, nmos | 0.15 / 0.13, 1 | the kit's narrowest device, to keep the pull of the held decision small (below) |
+| ip, in, rn, rp | nmos | 2.6 / 0.5, 2 | the narrowest pair that meets the offset budget; of the lengths tried, 0.5 um loads the residue amplifier least |
+| tail | nmos | 1 / 0.5, 1 | weak and long, so that the tail node stays at 0.14 to 0.21 V when the evaluation starts and the pairs start at a higher gm/ID |
+| lnp, lnn | nmos | 4 / 0.13, 2 | the latch's own mismatch, referred through the pairs' integration gain, stays a small part of the offset |
+| lpp, lpn | pmos | 4 / 0.13, 2 | as wide as lnp and lnn, whose capacitance on xp it shares |
+| sdp, sdn, sxp, sxn | pmos | 1 / 0.13, 1 | reset in well under the 50 ns reset phase at ss_hot |
+| bpp, bpn | pmos | 1 / 0.13, 1 | the inverters after xp and xn: small, because their gates load xp and xn |
+| bnp, bnn | nmos | 0.5 / 0.13, 1 | as bpp and bpn |
+| gpa, gpb, hpa, hpb | pmos | 1 / 0.13, 1 | the NOR latch's series PMOS, twice the NMOS |
+| gna, gnb, hna, hnb | nmos | 0.5 / 0.13, 1 | the NOR latch's NMOS |
 
 The pairs' lengths tried are 0.13, 0.18, 0.26, 0.36 and 0.5 um. In this kit the lv NMOS
 threshold falls as the channel lengthens (0.43 V at 0.13 um, 0.27 V at 0.5 um, tt), so a
@@ -109,35 +112,51 @@ The latch NMOS pair's VT mismatch is divided by the integration gain A1 = g_in V
 differential voltage that dp and dn build up before the latch NMOS turns on. The latch PMOS
 pair's is divided by A1 A2 as well, with A2 = (gm/ID of the latch NMOS) |Vtp|.
 
-### Systematic shift: the held decision
+### Hysteresis: the held decision
 
-The bank's trip point moves towards the decision it holds. The NAND NMOS gated by xp (gna) has
-its channel inverted with both ends on vss while out is low, and barely conducts while out is
-high (its source then floats a threshold below xp),
-so xp carries more capacitance when the last decision was low and the comparator tends to
-decide low again. The same holds for xn and the other decision. With the provisional sizes
-(pairs 4/0.2 um, latch 2/0.13 um, NAND 1/0.13 um, tail 4/0.13 um) the cmp_timing bench at tt
-found the trip points below.
+The first version hung a NAND SR latch on xp and xn directly. The NAND NMOS gated by xp has its
+channel on while out is low and nearly off while out is high, so xp carried more capacitance
+after a low decision and the comparator tended to repeat it. With the provisional sizes (pairs
+4/0.2 um, latch 2/0.13 um, NAND 1/0.13 um, tail 4/0.13 um) the offset bench at tt found trip
+points of +9.6 and -9.6 mV at comparator 0 from the two held decisions, and +15.5 and -15.1 mV
+at comparator 3. The mean of each pair was within 0.2 mV of the threshold, so the shift came
+from the held decision and not from the curvature of the pairs.
 
-| Comparator | From a low decision (mV) | From a high decision (mV) |
+The inverters remove it. During reset xp and xn are high, so both inverters hold yp and yn low
+whatever the NOR latch holds, and xp and xn see the same load before every evaluation. On the
+same provisional sizes the two held decisions then gave trip points within the search's 0.1 mV
+resolution at every comparator (offset bench at tt), and the sizing predicts no systematic
+shift. The offset bench still searches the trip point holding low and probes the held-high
+state at both ends of the last bracket, so that any hysteresis above the resolution shows
+(figures below).
+
+## Layout
+
+The generator (canard/layout/cmp_bank.py, `make layout`) draws one comparator and places it
+five times side by side. Each comparator is a column of rows, with the mirror images of its p
+and n sides left and right of its middle.
+
+| Row | Devices | Drawn as |
 |---|---|---|
-| 0 | +9.1 | -9.1 |
-| 1 | +10.6 | -10.4 |
-| 3 | +14.4 | -14.0 |
-| 4 | +14.0 | -14.5 |
+| tail | tail | below the guard ring |
+| reference pair | rn, rp | D A B B A D, single-finger devices, A's and B's drains facing each other with no shared diffusion |
+| input pair | ip, in | as the reference pair |
+| NMOS | latch NMOS, inverter NMOS, NOR NMOS | p side left, n side its mirror |
+| PMOS | latch PMOS, reset switches, inverter PMOS, NOR PMOS | in one NWell across the bank, tied to vdd by an ntap bar |
 
-The mean of each pair is within 0.2 mV of the threshold, so the shift comes from the held
-decision and not from the curvature of the pairs. A single evaluation from the operating
-point, as in a short functional deck, therefore shows an offset of either sign, up to 14 mV
-with those sizes, depending on the state in which the operating point leaves each latch.
+Both pair rows sit inside one closed ring of ptap tied to vss, and every dummy finger (D) has
+its gate, source and drain on vss. Mirror nets (dp and dn, xp and xn, yp and yn, out and outb,
+inp and inn, refp and refn) are routed on one level where both fit, and dp and dn are drawn
+with equal lengths. clk runs across the bank on Metal4, vss on the ptap rail and vdd on the
+ntap bar. Every port is labelled on metal in the top cell, with the inputs at the bottom edge
+and the outputs at the top edge.
 
-The hand estimate takes the change of gna's gate capacitance, W (Cgg at VGS = VDD - Cgg at
-VGS = 0) from the tables, over the capacitance of xp. The latch regenerates with the pairs in
-triode near vss, where a side's conductance goes as the sum of its devices' overdrives, so the
-input that balances the imbalance is dC/Cx times the overdrive of side p over the input
-devices' share of the gain. The NAND devices at the kit's narrowest width, the wider latch and
-the weak tail bring the shift to the trip points in the table below (1.2 to 1.9 mV). The hand
-estimate is 2.9 to 3.0 mV, and the sizing books it in full.
+The cell measures 58.23 um x 27.02 um, and signoff's figure cmp_bank.area_um2 is 1573.4
+(`make signoff` on commit 639db4a). The layout checker (`canard check --cell cmp_bank`) reads
+the ten matched pairs from the schematic's `*.pair` lines and confirms, from the GDS alone,
+that each pair's fingers share one row with common centroids, that a dummy finger of the
+pair's size gated by vss sits at both ends, and that a closed ptap ring on vss surrounds the
+row.
 
 ## Pre-layout figures
 
