@@ -3,6 +3,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 from . import DEFAULT_SPEC, ROOT, CanardError, netlist, params
@@ -16,10 +17,13 @@ def layout(args):
     klayout = shutil.which("klayout")
     if not klayout:
         raise CanardError("klayout is not on PATH")
-    env = dict(os.environ, KLAYOUT_PATH=str(kit.kit_root() / "libs.tech/klayout"))
     command = [klayout, "-zz", "-r", str(ROOT / "canard/layout/run.py"), "-rd", f"root={ROOT}", "-rd", f"cell={args.cell}",
                "-rd", f"sizing={Path(args.sizing).resolve()}", "-rd", f"out={out}"]
-    done = subprocess.run(command, env=env, text=True, capture_output=True)
+    # the kit's PCell library writes preprocessed modules under one fixed name in the temporary
+    # folder and deletes them after loading, so two klayout runs at once race; each gets its own
+    with tempfile.TemporaryDirectory(prefix="canard-klayout-") as private:
+        env = dict(os.environ, KLAYOUT_PATH=str(kit.kit_root() / "libs.tech/klayout"), TMPDIR=private)
+        done = subprocess.run(command, env=env, text=True, capture_output=True)
     sys.stdout.write(done.stdout)
     if done.returncode != 0 or not out.is_file():
         sys.stderr.write(done.stderr)

@@ -62,11 +62,13 @@ needed, and low for documentation or cost.
        built yet, pending ``brief:stage_netlists``).
    * - R7. The offset Monte Carlo cannot fit CI on the whole stage.
      - medium
-     - A comparator-bank cell is extracted alone and runs five bisections in lockstep in
-       one ngspice session per sample. A seeded sample keeps its devices across reset
-       (case 1).
-     - Offset line of the CI time ledger on 2 cores (offset bench not built yet,
-       pending ``stage:spec:cmp_offset_*``), and tests/test_reset_probe.py.
+     - Built. The comparator bank (cmp_bank) is extracted alone, and the offset bench runs
+       the five trip-point searches in lockstep in one ngspice session per sample. Each
+       step moves the inputs with ``alter`` on their sources, so the session parses the
+       deck once and resets once (to hold the latches high for the hysteresis probe).
+       One session takes about 9 s on one core (doc/comparator.md).
+     - The offset and fault lines of the CI time ledger on 2 cores,
+       tests/test_offset_bench.py and tests/test_reset_probe.py.
    * - R8. Whole-stage transients and RC extractions overrun the CI budget.
      - medium
      - Each layout fault re-extracts only its own small cell. Both faults of cap_array
@@ -129,13 +131,15 @@ needed, and low for documentation or cost.
        ``brief:fault:input_pair_length_halved``).
    * - Case 1. The offset bench redraws mismatch at every bisection step.
      - low
-     - None needed under signoff. With the seeded header that signoff writes for each
-       sample, reset kept delvto and the drain current identical at all three steps, and
-       seed 8 gave another device than seed 7. Without ``.option seed`` reset drew a new
-       device (probe decks run by hand, not kept), so each sample's bisections must run
-       under the seeded header.
-     - tests/test_reset_probe.py with tests/cases/reset_keeps_mismatch.sp, in CI. The
-       rule is in the pending row ``stage:spec:cmp_offset_*``.
+     - Built as required. Each sample's searches run in one session under signoff's
+       seeded header, and the steps use ``alter`` on the input sources, which keeps the
+       devices without a re-parse. With the seeded header reset kept delvto and the drain
+       current identical at all three steps, and seed 8 gave another device than seed 7.
+       Without ``.option seed`` reset drew a new device (probe decks run by hand, not
+       kept).
+     - tests/test_reset_probe.py with tests/cases/reset_keeps_mismatch.sp, and the seed
+       test of tests/test_offset_bench.py (one seed twice gives the same figures, another
+       seed other figures).
    * - Case 2. The stage does not tell the back end which q it applied.
      - high
      - The q logic brings the applied q and the selected fragment out as pins beside Dj,
@@ -278,6 +282,37 @@ needed, and low for documentation or cost.
        (doc/sizing.md).
      - ``canard size`` (doc/sizing.md, compared by signoff's rebuilt check) and
        tests/test_sizing.py (``test_current_margin_just_past``).
+   * - A NAND latch hung on the StrongARM's outputs pulled the trip point towards the
+       held decision (+-9.6 mV at comparator 0, +15.5 and -15.1 mV at comparator 3, tt,
+       provisional sizes).
+     - high
+     - Fixed. Two inverters sit between xp, xn and a NOR latch, so xp and xn see the same
+       load before every evaluation. The held decisions then agree within the search's
+       0.1 mV at every comparator on the same sizes (doc/comparator.md).
+     - The offset bench's probe, holding high, at both ends of every search's last
+       bracket, and tests/test_offset_bench.py.
+   * - The offset bench stalled ("Timestep too small" at a regenerating node) in 3 of 120
+       extracted sessions, and in 7 more a probe held high decided against holding low at
+       both ends of one 0.1 mV bracket.
+     - medium
+     - A stalled session runs again whole with a 0.05 ns maximum step and prints
+       ``stalled_first_session = 1``. A probe against both ends of one bracket is taken
+       as noise within the resolution and printed as ``probe_against_both_ends_<name>``.
+     - tests/test_offset_bench.py (a stalled session, one that stalls twice, another
+       failure, and the probe against both ends).
+   * - Matched pairs taken as any two devices of one size on one source misread the
+       bank (its input and reference devices share the tail and the size).
+     - medium
+     - Fixed. The schematic names each matched pair in a ``*.pair`` line, which the
+       guard-ring check reads.
+     - tests/test_guard_check.py.
+   * - signoff does not run a bench that no row uses, so the comparators' timing figures
+       are not re-simulated by signoff.
+     - low
+     - None. The timing bench runs with ``signoff sim`` or by hand on the extracted
+       bank. Its figures name their run in doc/comparator.md, and its tests compare each
+       kind with a hand value or a second simulation.
+     - tests/test_cmp_timing.py.
    * - Files cited documents by file name.
      - low
      - Fixed. Every file cites a document by its title and section.

@@ -158,43 +158,51 @@ that each pair's fingers share one row with common centroids, that a dummy finge
 pair's size gated by vss sits at both ends, and that a closed ptap ring on vss surrounds the
 row.
 
-## Pre-layout figures
+## Timing, kickback and current
 
-`python3 benches/cmp_timing.py --netlist build/netlist/cmp_bank.spice --header H --dir D` on
-the schematic of `canard netlist --cell cmp_bank`, with H holding
-`.lib cornerMOSlv.lib mos_tt`, `mos_ss` or `mos_ff`, the corner's `.temp` and `.param vdd`.
-Every comparator is at its own threshold with the common mode at 0.55 V and 5 fF on each
-output. The trip points are searched from both held decisions with ideal sources. The decision
-time runs at 1 mV past the comparator's own trip point, against its held decision, and is the
-worse of the two senses. The kickback is the peak difference between an input pin and its
-source through 1 kOhm, over the whole cycle and over the evaluation alone, and the charge that
-flows into the pin while the bank evaluates. The supply current is the mean from vdd over one 100 ns cycle (10 MS/s) in
-which every comparator changes its decision.
+The timing bench (benches/cmp_timing.py) ran on the bank that signoff extracted in
+`make signoff` on commit 639db4a (build/signoff/stage/netlists/cmp_bank.spice, Magic with
+coupling capacitance), once a corner with the corner's MOS library, `.temp` and supply, run by
+hand as `python3 benches/cmp_timing.py --netlist N --header H --dir D`. Every comparator sits
+at its own threshold with the common mode at 0.55 V and 5 fF on each output. The decision time
+runs from the clock's 50 % edge to the output's 50 % crossing with 1 mV past the comparator's
+own trip point, against its held decision, and is the worse of the two senses. The kickback is
+the peak difference between an input pin and its source through 1 kOhm, over a whole cycle
+and over the evaluation alone, and the charge that flows into the pin while the bank
+evaluates. The supply current is the mean from vdd over one 100 ns cycle (10 MS/s) in which
+every comparator changes its decision.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| trip point, comparator 0, from low / high (mV) | +1.20 / -1.20 | +1.20 / -1.20 | +1.20 / -1.20 |
-| trip point, comparator 3, from low / high (mV) | +1.83 / -1.78 | +1.73 / -1.73 | +1.93 / -1.88 |
-| decision time, comparator 0 (ns) | 0.85 | 1.37 | 0.61 |
-| decision time, comparator 3 (ns) | 0.75 | 1.29 | 0.50 |
-| kickback peak, comparator 0 (mV) | 85 | 51 | 135 |
-| kickback peak, comparator 3 (mV) | 105 | 60 | 171 |
-| kickback peak while evaluating, comparator 0 (mV) | 20 | 12 | 31 |
-| kickback peak while evaluating, comparator 3 (mV) | 39 | 22 | 58 |
-| kickback charge, comparator 0 (fC) | 5.8 | 5.6 | 6.4 |
-| kickback charge, comparator 3 (fC) | 8.1 | 7.7 | 8.9 |
-| supply current of the bank (uA) | 3.98 | 3.70 | 4.53 |
+| decision time, comparator 0 (ns) | 1.32 | 2.07 | 0.92 |
+| decision time, comparator 3 (ns) | 1.16 | 1.92 | 0.77 |
+| kickback peak, comparator 0 (mV) | 72 | 43 | 113 |
+| kickback peak, comparator 3 (mV) | 80 | 45 | 132 |
+| kickback peak while evaluating, comparator 0 (mV) | 18 | 11 | 27 |
+| kickback peak while evaluating, comparator 3 (mV) | 32 | 18 | 48 |
+| kickback charge, comparator 0 (fC) | 5.4 | 5.3 | 6.0 |
+| kickback charge, comparator 3 (fC) | 7.3 | 7.0 | 8.0 |
+| supply current of the bank (uA) | 6.45 | 5.95 | 7.25 |
+| trip point without mismatch, comparator 0, from low / high (mV) | +1.20 / +1.25 | +1.25 / +1.25 | +1.20 / +1.20 |
+| trip point without mismatch, comparator 3, from low / high (mV) | +1.59 / +1.64 | +1.49 / +1.54 | +1.64 / +1.68 |
+
+The decision at ss_hot, 2.07 ns with 1 mV of overdrive, leaves most of the 8 ns that the
+settling budget gives the decision and the q logic together. The two held decisions agree
+within 0.05 mV, so the extracted bank shows no hysteresis at the bench's resolution. Without
+mismatch the extracted bank trips 1.2 to 1.7 mV above every threshold, a systematic offset of
+the layout that the Monte Carlo below includes.
 
 The pin dips at the rising clock edge, when the tail pulls the pairs' sources down and their
 channels form, and rises further at the falling edge, when the reset switches pull dp and dn
-back to VDD through the pairs' gate-drain capacitance. Each pulse lasts 30 to 110 ps at half
-height, so behind 1 kOhm alone the pin swings far, while the residue amplifier's output,
-loaded by the next stage's capacitors, moves by about the charge over that load.
+back to VDD through the pairs' gate-drain capacitance. Each pulse is short, so behind 1 kOhm
+alone the pin swings far, while the residue amplifier's output, loaded by the next stage's
+capacitors, moves by about the charge over that load. About 6 fC on the 3.47 pF that the
+sizing model gives the opamp's output at tt (doc/sizing.md) is 1.7 mV.
 
 The tests (tests/test_cmp_timing.py) read the decision time again from the saved waveform,
 compare the kickback charge with the current of the ideal sources of the decision run, and
 compare the supply current with the charge that the switched nodes draw by hand (within
-0.8 to 1.25; the bench is within 2 % of it at all three corners).
+0.8 to 1.25).
 
 ## Simulation tolerance
 
