@@ -293,7 +293,7 @@ needed, and low for documentation or cost.
        bracket, and tests/test_offset_bench.py.
    * - The offset bench stalled ("Timestep too small" at a regenerating node) in 3 of 120
        extracted sessions, and in 7 more a probe held high decided against holding low at
-       both ends of one 0.1 mV bracket.
+       both ends of one 0.1 mV bracket (11 searches).
      - medium
      - A stalled session runs again whole with a 0.05 ns maximum step and prints
        ``stalled_first_session = 1``. A probe against both ends of one bracket is taken

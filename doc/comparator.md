@@ -158,6 +158,77 @@ that each pair's fingers share one row with common centroids, that a dummy finge
 pair's size gated by vss sits at both ends, and that a closed ptap ring on vss surrounds the
 row.
 
+## Offset after extraction
+
+signoff's offset bench (benches/offset.py) ran on the extracted bank in `make signoff` on
+commit 6bf2b42, 40 fixed-seed Monte Carlo samples at each of tt, ss_hot and ff_cold with the
+kit's MOS mismatch. One ngspice session a sample searches all five trip points in lockstep to
+0.1 mV, holding the latches low, then probes the held-high state at both ends of each last
+bracket. The rows hold the mean plus and minus 3 sigma within +-40 mV. Mean and sigma below are
+taken from signoff's two figures of each row and corner (build/signoff/stage/spec/values.csv),
+as their middle and a sixth of their span. The last two columns are the sizing model's hand
+sigma and 3 sigma (doc/sizing.md).
+
+| Comparator | Corner | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) | Hand sigma (mV) | Hand 3 sigma (mV) |
+|---|---|---|---|---|---|---|---|
+| zero | tt | +2.50 | 6.99 | -18.46 | +23.47 | 7.45 | 22.4 |
+| zero | ss_hot | +2.78 | 7.60 | -20.03 | +25.60 | 7.60 | 22.8 |
+| zero | ff_cold | +2.36 | 6.77 | -17.96 | +22.68 | 7.43 | 22.3 |
+| pos quarter | tt | +0.85 | 8.74 | -25.36 | +27.07 | 8.38 | 25.1 |
+| pos quarter | ss_hot | +0.59 | 9.18 | -26.96 | +28.14 | 8.41 | 25.2 |
+| pos quarter | ff_cold | +1.02 | 8.54 | -24.59 | +26.63 | 8.41 | 25.2 |
+| neg quarter | tt | +1.01 | 8.09 | -23.25 | +25.27 | 8.38 | 25.1 |
+| neg quarter | ss_hot | +1.22 | 8.88 | -25.41 | +27.85 | 8.41 | 25.2 |
+| neg quarter | ff_cold | +0.91 | 7.72 | -22.26 | +24.07 | 8.41 | 25.2 |
+| pos half | tt | +1.92 | 11.84 | -33.60 | +37.45 | 10.32 | 31.0 |
+| pos half | ss_hot | +1.51 | 12.27 | -35.31 | +38.34 | 10.19 | 30.6 |
+| pos half | ff_cold | +2.17 | 11.66 | -32.80 | +37.14 | 10.47 | 31.4 |
+| neg half | tt | +0.79 | 11.69 | -34.28 | +35.86 | 10.32 | 31.0 |
+| neg half | ss_hot | +0.45 | 12.18 | -36.08 | +36.97 | 10.19 | 30.6 |
+| neg half | ff_cold | +0.93 | 11.51 | -33.60 | +35.45 | 10.47 | 31.4 |
+
+All five rows are met at the three corners. The worst end is +38.34 mV, at +0.5 Vr and ss_hot,
+1.7 mV inside the row. At 0 and +-0.25 Vr the Monte Carlo sigma lies within 9 % of the hand
+sigma. At +-0.5 Vr it is 13 to 20 % above it, where the device 0.15 V under the common mode is
+nearly off and the hand model's small-signal gain is least accurate. The design margin of
+20 % (`offset_margin`) absorbed that. The means of +0.4 to +2.8 mV agree in sign and size with
+the extracted bank's trip points without mismatch (+1.2 to +1.7 mV, table below).
+
+In 253 of the 600 searches (120 sessions of five comparators) the held-high probe decided at
+both ends of the last bracket as holding low did, so the hysteresis lies under the 0.098 mV
+resolution. In 336 the held-high trip point was searched and lay 0.098 mV from the held-low
+one in 311 of them, and at most 0.35 mV away in the rest. In 11, in 7 sessions, the probe
+decided against holding low at both ends of one bracket, which the bench takes as noise
+within the resolution (`probe_against_both_ends_<name>`). Three sessions stalled ("Timestep too small") and were run
+again with a 0.05 ns maximum step (`stalled_first_session`). The figures come from the sample
+logs of the same run (build/signoff/stage/spec/offset/*/command.log).
+
+## Fault and checks
+
+The planted fault comparator_width_halved (tests/faults/comparator_width_halved.patch) halves
+the width of ip, one input device of the comparator at 0, through `for_comparator`, so that the
+schematic and the layout both follow. signoff rebuilt and re-extracted the bank with it and ran
+cmp_offset_zero's 120 samples (`make signoff` on commit f63ada8). The figures come from the
+fault run's sample logs.
+
+| Corner | Mean (mV) | Sigma (mV) | Mean + 3 sigma (mV) |
+|---|---|---|---|
+| tt | +53.28 | 9.39 | +81.46 |
+| ss_hot | +61.75 | 10.16 | +92.25 |
+| ff_cold | +48.41 | 9.10 | +75.70 |
+
+The row fails at every corner, so the fault is caught. A half-width ip draws less current at
+the same gate voltage, and the comparator needs about 50 mV more input to balance it.
+
+| Check (same run) | Outcome |
+|---|---|
+| DRC, the kit's KLayout deck (density and antenna rules not run) | clean |
+| LVS with pins and sizes | match (125 devices, 33 ports) |
+| PEX | done |
+| layout checker (`make check`) | PASS for all ten pairs |
+| cmp_offset rows, 3 corners, 40 samples | met |
+| fault comparator_width_halved | caught (spec:cmp_offset_zero fails) |
+
 ## Timing, kickback and current
 
 The timing bench (benches/cmp_timing.py) ran on the bank that signoff extracted in
@@ -208,5 +279,9 @@ compare the supply current with the charge that the switched nodes draw by hand 
 
 The decision rests on node differences far below ngspice's default reltol of 1e-3. With the
 default and a 0.1 ns step, comparators 3 and 4 at ff_cold decided against up to 30 mV of
-input, and the decisions changed with the time step. The bench sets reltol=1e-5. At ss_hot,
-reltol=1e-6 left the trip points unchanged and moved the decision time by less than 1 %.
+input, and the decisions changed with the time step. The timing bench sets reltol=1e-5. At
+ss_hot, reltol=1e-6 left the trip points unchanged and moved the decision time by less than
+1 %. The offset bench runs 13 to 20 transients a session and sets reltol=1e-4 with the gear
+method, which agreed with a 0.1 ns step at reltol 1e-5 within 0.1 to 0.4 mV on the schematic.
+Against the bench's earlier form (two full searches, alterparam and reset at every step) the
+same 18 samples gave equal figures in 79 of 90 cases and one 0.098 mV step apart in the rest.

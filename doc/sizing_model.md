@@ -128,6 +128,17 @@ to the NMOS's at the same gm/ID, L, VDS and VSB. The lecture notes "Analog Circu
 (JKU, sizing chapter) report non-physical gm/gds for this kit's lv PMOS model, so the
 page names the part of the T0 margin that rests on the PMOS gds alone.
 
+## Comparator pairs
+
+The model also sizes the comparator bank's input and reference pairs (canard/sizing/comparator.py).
+For each length of the design file's list it finds the narrowest pair whose hand offset, 3
+sigma at the bias where the evaluation starts, stays within the offset rows' bound less
+`offset_margin` (20 %) at every corner and threshold, and it keeps the length whose pair loads
+the residue amplifier least. Sigma comes from the kit's MOS mismatch parameters, read from the
+kit's files, and from the gm/ID tables. The other devices of the bank are given in the design
+file's `[comparator]` table. The comparator's page (doc/comparator.md) describes the budget and
+compares it with the Monte Carlo after extraction.
+
 ## Not in the model
 
 | left out | effect on the figures |
