@@ -1,12 +1,11 @@
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
 from .. import CanardError, spice
 from ..layout import kit
-from .layout import Report
+from .layout import Report, open_cell
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = ["Via1", "Via2", "Via3", "Via4"]
@@ -93,17 +92,7 @@ def holds_mos(path, cell):
 
 def read_layout(path, cell):
     """Gates with their nets, and the merged tap regions with each polygon's net, from the GDS alone."""
-    if not Path(path).is_file():
-        raise CanardError(f"layout {path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CanardError(f"layout {path}: not a readable GDS ({str(error).splitlines()[0]})") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise CanardError(f"layout {path}: no cell {cell}")
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layout, top, l2n = open_cell(path, cell)
 
     def polygons(name):
         return l2n.make_polygon_layer(layout.layer(*kit.layer(f"{name}.drawing")), name)

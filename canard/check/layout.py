@@ -68,8 +68,9 @@ def read_schematic(path, cell):
     return groups, ports
 
 
-def read_units(path, cell):
-    """The MIM units of the GDS's cell `cell`, with their plates' net names."""
+def open_cell(path, cell):
+    """(layout, top cell, a LayoutToNetlist on it) of a GDS; a missing file, an unreadable GDS or
+    a missing cell fails."""
     if not Path(path).is_file():
         raise CanardError(f"layout {path}: no such file")
     layout = db.Layout()
@@ -80,7 +81,12 @@ def read_units(path, cell):
     top = layout.cell(cell)
     if top is None:
         raise CanardError(f"layout {path}: no cell {cell}")
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    return layout, top, db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+
+def read_units(path, cell):
+    """The MIM units of the GDS's cell `cell`, with their plates' net names."""
+    layout, top, l2n = open_cell(path, cell)
 
     def polygons(name):
         return l2n.make_polygon_layer(layout.layer(*kit.layer(f"{name}.drawing")), name)
