@@ -2,19 +2,21 @@
 """Comparator bench: the offset of each comparator of cmp_bank, its trip point less its ideal threshold."""
 
 import argparse
-import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))  # this tree's canard, also in signoff's patched copies
 
 from canard import CanardError, spice  # noqa: E402
 from canard.layout import kit  # noqa: E402
+from canard.ngshared import Session, SessionError  # noqa: E402
 
 CELL = "cmp_bank"
 SHARED = ["clk", "vdd", "vss"]
@@ -24,23 +26,40 @@ THRESHOLDS = [0.0, 0.15, -0.15, 0.30, -0.30]
 FIGURES = ["vos_zero_mv", "vos_pos_quarter_mv", "vos_neg_quarter_mv", "vos_pos_half_mv", "vos_neg_half_mv"]
 BANK = range(len(THRESHOLDS))
 VCM = 0.55          # V, input and reference common mode, given by the bench
-BRACKET_MV = 100.0  # search from threshold - BRACKET_MV to threshold + BRACKET_MV
-RESOLUTION_MV = 0.1
+BRACKET_MV = 100.0  # the trip point is searched within this of the threshold
+# a final bracket is at most this wide; the step of a bisection of 200 mV in 11 halvings
+RESOLUTION_MV = 2 * BRACKET_MV / 2 ** 11
 # the held-high search looks this far either side of the held-low trip point
 HYSTERESIS_MV = 2.0
-# one decision: reset until RISE_NS, evaluation for EVAL_NS, read READ_NS into the next reset
-# while the latch holds; at ss_hot the outputs settle within 1.2 ns of the rising edge, even
-# with the input a hair from the trip point
-RISE_NS, EDGE_NS, EVAL_NS, READ_NS = 1.0, 0.1, 5.0, 2.0
-STOP_NS = RISE_NS + EVAL_NS + EDGE_NS + READ_NS
+# first steps away from a decision while the other side of the trip point is still unknown; each
+# further step on that side doubles
+STEP_MV = 8.0
+HIGH_STEP_MV = 0.5
+# a neighbour this far from its trip point decides early enough to leave a comparator's trip point
+PARK_MV = 2.0
+# one decision: reset until RISE_NS, then evaluation; the bank is read READ_NS after the rising
+# edge, still evaluating. At ss_hot the latches regenerate within 2.5 ns of the edge with the input
+# 0.05 mV from the trip point.
+RISE_NS, EDGE_NS, EVAL_NS, READ_NS = 1.0, 0.1, 5.0, 4.0
+STOP_NS = RISE_NS + READ_NS
 CLOCK = f"{RISE_NS:g}n {EDGE_NS:g}n {EDGE_NS:g}n {EVAL_NS - EDGE_NS:g}n 100n"
 # without a maximum step ngspice takes STOP_NS/50 in the quiet stretches
 TMAX_NS = 1.0
-# a regenerating latch at a tiny overdrive can stall the step control ("Timestep too small") on a
-# few samples; such a session is run again whole with this finer maximum step
+# a regenerating latch at a tiny overdrive can stall the step control ("Timestep too small"); such
+# a decision is simulated again with this finer maximum step
 RETRY_TMAX_NS = 0.05
-HIGH, LOW = 0.8, 0.2    # of VDD: a clear decision
-TIME_OUT_S = 1800
+HIGH, LOW = 0.8, 0.2    # of VDD: a clear output
+SPLIT = 0.6             # of VDD: xp and xn this far apart have regenerated
+# of VDD: xn - xp within this is still a small signal, taken as proportional to the input less
+# the trip point when two decisions are interpolated
+LINEAR = 0.25
+FLOOR_V = 1e-3          # two waveforms closer than this carry no slope
+GRID_NS = 0.005
+# a trial aims this many final brackets beside the trip point; a closing trial needs the aim at least
+# CLOSE of one inside
+LEAN, CLOSE = 0.45, 0.2
+CLOCKS = 48             # most decisions one session may take
+TIME_OUT_S = 600        # one analysis
 
 
 class BenchError(Exception):
@@ -53,22 +72,6 @@ def ports():
 
 def name(k):
     return FIGURES[k].removeprefix("vos_").removesuffix("_mv")
-
-
-def steps(width=2 * BRACKET_MV):
-    """Bisection steps that narrow a bracket of the given width to RESOLUTION_MV or less."""
-    return math.ceil(math.log2(width / RESOLUTION_MV))
-
-
-def resolution():
-    """Width in mV of the held-low search's last bracket."""
-    return 2 * BRACKET_MV / 2 ** steps()
-
-
-def narrow_steps():
-    """Bisection steps of the held-high search's wide bracket, which runs from the held-low
-    search's last bracket and the next one to HYSTERESIS_MV from the held-low trip point."""
-    return steps(HYSTERESIS_MV - 1.5 * resolution())
 
 
 def read_cell(netlist):
@@ -115,244 +118,331 @@ def shifts(given):
     return found
 
 
-def sources(shift, vdd):
-    """Input and reference sources, and the latches' state at the start following parameter held.
-    The search sets the inputs with alter."""
-    lines = [".param held=0"]
+def sources(shift):
+    """Input and reference sources; the search moves the inputs with alter."""
+    lines = []
     for k, threshold in enumerate(THRESHOLDS):
         reference = threshold + shift.get(k, 0.0) * 1e-3
         lines += [f"vinp{k} inp{k} 0 dc {VCM + threshold / 2:.9g}",
                   f"vinn{k} inn{k} 0 dc {VCM - threshold / 2:.9g}",
                   f"vrefp{k} refp{k} 0 dc {VCM + reference / 2:.9g}",
-                  f"vrefn{k} refn{k} 0 dc {VCM - reference / 2:.9g}",
-                  f".ic v(out{k})={{{vdd:g}*held}} v(outb{k})={{{vdd:g}*(1-held)}}"]
+                  f"vrefn{k} refn{k} 0 dc {VCM - reference / 2:.9g}"]
     return lines
 
 
-
-def clocked(search, indent=""):
-    """Control lines of one decision of the bank: the inputs set to trials t0..t4 (mV from each
-    threshold), one clock, and a log line a comparator: trial <search> <step> <k> <mV> <out> <outb>.
-    alter sets the sources in place and at full precision, without re-parsing the deck."""
+def holds():
+    """Switches that set each latch low (out to vss, outb to vdd) or high in the operating point,
+    and the sources that disable each set."""
     lines = []
     for k in BANK:
-        lines += [f"alter @vinp{k}[dc] = {VCM} + ({THRESHOLDS[k]} + t{k}*1e-3)/2",
-                  f"alter @vinn{k}[dc] = {VCM} - ({THRESHOLDS[k]} + t{k}*1e-3)/2"]
-    lines += [f"tran {EDGE_NS:g}n {STOP_NS:g}n 0 {TMAX_NS:g}n", "let last = length(time) - 1", "let step = step + 1"]
-    for k in BANK:
-        lines += [f"let o{k} = v(out{k})[last]", f"let b{k} = v(outb{k})[last]",
-                  f'echo "trial {search} $&step {k} $&t{k} $&o{k} $&b{k}"']
-    lines.append("destroy all")
-    return [indent + line for line in lines]
-
-
-def bisection(search, count, indent=""):
-    """Control lines that halve every comparator's bracket lo<k> to hi<k> count times."""
-    lines = [f"repeat {count}"] + [f"  let t{k} = (lo{k} + hi{k}) / 2" for k in BANK] + clocked(search, "  ")
-    for k in BANK:
-        lines += [f"  if o{k} gt b{k}", f"    let hi{k} = t{k}", "  else", f"    let lo{k} = t{k}", "  end"]
-    return [indent + line for line in lines + ["end"]]
-
-
-def search():
-    """Control lines of the searches, all five comparators in lockstep.
-
-    The held-low search bisects the whole bracket; both ends are clocked only when some
-    comparator's last bracket still touches one. The probe then clocks each comparator, its latch
-    holding high, at both ends of its last bracket. Where one decides otherwise there (up<k> or
-    down<k>), the held-high search runs. A seeded sample keeps its devices through the one reset.
-    """
-    # vectors made before the first analysis live in the constant plot, and destroy all spares them
-    lines = [f"let {vector} = 0" for vector in ["step", "last", "edge", "moved", "wide"] + [
-        f"{stem}{k}" for k in BANK for stem in ("t", "lo", "hi", "o", "b", "up", "down", "n", "c")]]
-    lines += [f"let lo{k} = {-BRACKET_MV:g}" for k in BANK] + [f"let hi{k} = {BRACKET_MV:g}" for k in BANK]
-    lines += bisection("low", steps())
-    lines.append("let edge = " + " | ".join(f"(lo{k} eq {-BRACKET_MV:g}) | (hi{k} eq {BRACKET_MV:g})" for k in BANK))
-    lines += ["if edge", "  let step = 0"]
-    for end in (-BRACKET_MV, BRACKET_MV):
-        lines += [f"  let t{k} = {end:g}" for k in BANK] + clocked("ends", "  ")
-    lines.append("end")
-
-    lines += ["alterparam held = 1", "reset", "let step = 0"]
-    lines += [f"let t{k} = lo{k}" for k in BANK] + clocked("probe") + [f"let up{k} = o{k} gt b{k}" for k in BANK]
-    lines += [f"let t{k} = hi{k}" for k in BANK] + clocked("probe") + [f"let down{k} = o{k} lt b{k}" for k in BANK]
-    # high at lo<k> and low at hi<k> as well is noise within one bracket: no held-high search
-    for k in BANK:
-        lines += [f"let n{k} = up{k} * down{k}", f"let up{k} = up{k} * (1 - n{k})", f"let down{k} = down{k} * (1 - n{k})"]
-    lines.append("let moved = " + " | ".join(f"up{k} | down{k}" for k in BANK))
-
-    # a comparator that decided high at lo<k> searches below it, any other above hi<k>: first in
-    # the next bracket of the held-low grid, then, where one disagrees there too, out to
-    # HYSTERESIS_MV from its held-low trip point c<k>, far end first
-    lines += ["if moved", "  let step = 0"]
-    for k in BANK:
-        lines += [f"  let c{k} = (lo{k} + hi{k}) / 2", f"  if up{k}", f"    let t{k} = lo{k} - {resolution()!r}",
-                  "  else", f"    let t{k} = hi{k} + {resolution()!r}", "  end"]
-    lines += clocked("high", "  ")
-    lines.append("  let wide = " + " | ".join(f"(up{k} & (o{k} gt b{k})) | (down{k} & (o{k} lt b{k}))" for k in BANK))
-    lines.append("  if wide")
-    for k in BANK:
-        lines += [f"    if up{k}", f"      let hi{k} = t{k}", f"      let t{k} = c{k} - {HYSTERESIS_MV:g}",
-                  "    else", f"      let lo{k} = t{k}", f"      let t{k} = c{k} + {HYSTERESIS_MV:g}", "    end"]
-    lines += clocked("high", "    ")
-    for k in BANK:
-        lines += [f"    if up{k}", f"      let lo{k} = t{k}", "    else", f"      let hi{k} = t{k}", "    end"]
-    lines += bisection("high", narrow_steps(), "    ") + ["  end", "end"]
+        lines += [f"vnotlow{k} notlow{k} 0 dc 0", f"vnothigh{k} nothigh{k} 0 dc 1",
+                  f"slow{k}a out{k} vss hold notlow{k} held", f"slow{k}b outb{k} vdd hold notlow{k} held",
+                  f"shigh{k}a out{k} vdd hold nothigh{k} held", f"shigh{k}b outb{k} vss hold nothigh{k} held"]
     return lines
 
 
-def deck(found, header, netlist, vdd, shift, tmax_ns=TMAX_NS):
+def deck(found, header, netlist, vdd, shift):
     text = (HERE / "offset.sp").read_text()
-    steps = "\n".join(search()).replace(f"tran {EDGE_NS:g}n {STOP_NS:g}n 0 {TMAX_NS:g}n", f"tran {EDGE_NS:g}n {STOP_NS:g}n 0 {tmax_ns:g}n")
     for key, value in (("{HEADER}", f'.include "{header}"'), ("{CELLS}", f'.include "{netlist}"'),
                        ("{PORTS}", " ".join(found)), ("{VDD}", f"{vdd:g}"), ("{CLOCK}", CLOCK),
-                       ("{SOURCES}", "\n".join(sources(shift, vdd))), ("{SEARCH}", steps)):
+                       ("{SOURCES}", "\n".join(sources(shift))), ("{HOLDS}", "\n".join(holds()))):
         text = text.replace(key, value)
     return text
 
 
-def run(text, folder):
-    path = folder / "offset.sp"
-    path.write_text(text)
-    log = folder / "offset.log"
-    try:
-        shutil.copy(kit.kit_root() / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    except OSError as error:
-        raise BenchError(f"the kit's .spiceinit: {error.strerror}") from None
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              text=True, env=dict(os.environ, PDK=kit.KIT), timeout=TIME_OUT_S)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        log.write_text("ngspice did not finish\n")
-        raise BenchError(f"ngspice did not finish in {TIME_OUT_S} s on {path}") from None
-    text = done.stdout
-    log.write_text(text)
-    bad = spice.ngspice_errors(text)
-    if done.returncode != 0 or bad:
-        causes = list(dict.fromkeys(bad))[:3] or [f"exit code {done.returncode}"]
-        raise BenchError(f"ngspice failed ({'; '.join(causes)}); see {log}")
-    return text
+class Trial(NamedTuple):
+    """One decision: the input in mV from the threshold, whether it decided high, and xn - xp in V
+    from the rising edge (times in ns after it)."""
+    mv: float
+    up: bool
+    times: np.ndarray
+    swing: np.ndarray
 
 
-def decision(k, state, step, trial, out, outb, vdd):
-    """1 when out<k> is high and outb<k> low, 0 the other way round; anything else fails."""
-    if out > HIGH * vdd and outb < LOW * vdd:
-        return 1
-    if out < LOW * vdd and outb > HIGH * vdd:
-        return 0
-    raise BenchError(f"comparator {k} ({FIGURES[k]}) undecided {state} at step {step}, input {trial:+g} mV from "
-                     f"its threshold: out{k} = {out:.3f} V, outb{k} = {outb:.3f} V at VDD {vdd:g} V")
+def interpolate(a, b, vdd):
+    """The trip point in mV that two decisions point at: at the latest time at which both are
+    still small signals, xn - xp is taken as proportional to the input less the trip point.
+    None when no such time separates them."""
+    if a.mv == b.mv:
+        return None
+    grid = np.arange(0.0, min(a.times[-1], b.times[-1]), GRID_NS)
+    first, second = np.interp(grid, a.times, a.swing), np.interp(grid, b.times, b.swing)
+    small = (np.abs(first) <= LINEAR * vdd) & (np.abs(second) <= LINEAR * vdd) & (np.abs(second - first) > FLOOR_V)
+    if not small.any():
+        return None
+    i = np.flatnonzero(small)[-1]
+    return a.mv - first[i] * (b.mv - a.mv) / (second[i] - first[i])
 
 
-class Log:
-    """The decisions of one session, {(search, step, k): (trial, out, outb)}, read back in the
-    order the session made them."""
+class Search:
+    """The trip point of one comparator in one held state, as a bracket low to high in mV from
+    the threshold. An end is known once a decision was made there (low at low, high at high);
+    an unknown end is where the search gives up. The search ends when both ends are known and
+    at most RESOLUTION_MV apart.
 
-    STATES = {"low": "holding low", "ends": "holding low (ends)", "probe": "holding high (probe)",
-              "high": "holding high"}
+    Each trial aims just beside the trip point that the two nearest decisions point at
+    (interpolate), on the side whose end lies farther, so that two trials usually close the
+    bracket; every second trial that does not halve the bracket is followed by a bisection."""
 
-    def __init__(self, text, vdd, where):
-        self.vdd, self.where, self.seen = vdd, where, {}
-        for line in text.split("\n"):
-            if not line.startswith("trial "):
-                continue
-            fields = line.split()
-            try:
-                if len(fields) != 7 or fields[1] not in self.STATES:
-                    raise ValueError
-                step, k = int(fields[2]), int(fields[3])
-                trial, out, outb = (float(value) for value in fields[4:])
-            except ValueError:
-                raise BenchError(f"unreadable line in {where}: {line.strip()}") from None
-            if (fields[1], step, k) in self.seen:
-                raise BenchError(f"{where} holds step {step} of comparator {k} {self.STATES[fields[1]]} twice")
-            self.seen[fields[1], step, k] = (trial, out, outb)
+    def __init__(self, what, vdd, low, high, known=(False, False), first=0.0, step=STEP_MV, beyond="", seen=(),
+                 aimed=True):
+        self.what, self.vdd, self.low, self.high, self.known = what, vdd, low, high, list(known)
+        self.first, self.step, self.beyond, self.aimed = first, step, beyond, aimed
+        self.trials, self.widths, self.halved = list(seen), [], False
 
-    def decides(self, search, step, k, expected):
-        """The decision of comparator k at one step, which must have tried the expected input.
-        The session logs its trials to six digits; it applied them exactly."""
-        if (search, step, k) not in self.seen:
-            raise BenchError(f"{self.where} holds no decision of comparator {k} ({FIGURES[k]}) "
-                             f"{self.STATES[search]} at step {step}")
-        trial, out, outb = self.seen[search, step, k]
-        if abs(trial - expected) > 1e-5 * max(1.0, abs(expected)):
-            raise BenchError(f"{self.where}: comparator {k} {self.STATES[search]} tried {trial} mV at step {step}, "
-                             f"not {expected:.6g} mV")
-        return decision(k, self.STATES[search], step, trial, out, outb, self.vdd)
+    @property
+    def done(self):
+        return all(self.known) and self.high - self.low <= RESOLUTION_MV * (1 + 1e-9)
 
-
-def held_low(log, k):
-    """The last bracket (mV from the threshold) of comparator k's held-low search."""
-    low, high = -BRACKET_MV, BRACKET_MV
-    for step in range(1, 1 + steps()):
-        middle = (low + high) / 2
-        if log.decides("low", step, k, middle):
-            high = middle
+    def add(self, trial):
+        if not self.low <= trial.mv <= self.high:
+            raise BenchError(f"{self.what}: trial at {trial.mv:+.6g} mV lies outside its bracket "
+                             f"{self.low:+.6g} to {self.high:+.6g} mV")
+        self.trials.append(trial)
+        if trial.up:
+            if trial.mv == self.low:
+                raise BenchError(f"{self.what} decides high at {trial.mv:+.4f} mV from its threshold, the lower end "
+                                 f"of its search: {self.beyond}")
+            self.high, self.known[1] = trial.mv, True
         else:
-            low = middle
-    if low == -BRACKET_MV or high == BRACKET_MV:
-        ends = [log.decides("ends", step, k, end) for step, end in ((1, -BRACKET_MV), (2, BRACKET_MV))]
-        if ends[0] == ends[1]:
-            raise BenchError(f"comparator {k} ({FIGURES[k]}) holding low decides {'high' if ends[0] else 'low'} "
-                             f"at both ends of its bracket, {-BRACKET_MV:g} and {BRACKET_MV:+g} mV from its "
-                             "threshold: the trip point lies outside")
-        if ends == [1, 0]:
-            raise BenchError(f"comparator {k} ({FIGURES[k]}) holding low decides high under its bracket and low "
-                             "over it: out and outb are swapped")
-    return low, high
+            if trial.mv == self.high:
+                raise BenchError(f"{self.what} decides low at {trial.mv:+.4f} mV from its threshold, the upper end "
+                                 f"of its search: {self.beyond}")
+            self.low, self.known[0] = trial.mv, True
+        self.widths.append(self.high - self.low if all(self.known) else None)
 
-
-def held_high(log, k, low, high):
-    """The last bracket of comparator k's held-high search (None when the probe at both ends of
-    its held-low bracket decides as holding low did, or against it at both, which is noise within
-    one bracket), whether it went past the next bracket, and whether the probe was against it at both."""
-    up = log.decides("probe", 1, k, low) == 1
-    down = log.decides("probe", 2, k, high) == 0
-    if up and down:
-        return None, False, True
-    if not (up or down):
-        return None, False, False
-    middle = (low + high) / 2
-    if up:
-        near, far = low - resolution(), middle - HYSTERESIS_MV
-    else:
-        near, far = high + resolution(), middle + HYSTERESIS_MV
-    if log.decides("high", 1, k, near) != up:
-        return (near, low) if up else (high, near), False, False
-    if log.decides("high", 2, k, far) == up:
-        raise BenchError(f"comparator {k} ({FIGURES[k]}) holding high decides {'high' if up else 'low'} at "
-                         f"{far:+.4f} mV from its threshold, {HYSTERESIS_MV:g} mV {'under' if up else 'over'} its "
-                         f"held-low trip point: its hysteresis exceeds {HYSTERESIS_MV:g} mV")
-    low, high = (far, near) if up else (near, far)
-    for step in range(3, 3 + narrow_steps()):
-        middle = (low + high) / 2
-        if log.decides("high", step, k, middle):
-            high = middle
+    def next(self):
+        if self.first is not None:
+            first, self.first = self.first, None
+            return min(max(first, self.low), self.high)
+        if not self.aimed:
+            return self._halve()
+        aim = self._aim()
+        if all(self.known):
+            return self._inside(aim)
+        # one end known: one step beyond it closes the bracket where the aim lies within that
+        # step; otherwise beyond the aim by a quarter of its distance from the known end, so that
+        # a rough aim still crosses, and at least the first step
+        sign = 1 if self.known[0] else -1
+        end = self.low if self.known[0] else self.high
+        if aim is None:
+            side = sum(1 for trial in self.trials if trial.up == self.known[1])
+            trial = end + sign * self.step * 2 ** (side - 1)
+        elif sign * (aim - end) < (1 - CLOSE) * RESOLUTION_MV:
+            trial = end + sign * RESOLUTION_MV
         else:
-            low = middle
-    return (low, high), True, False
+            trial = aim + sign * (0.25 * abs(aim - end) + LEAN * RESOLUTION_MV)
+            trial = end + sign * max(sign * (trial - end), RESOLUTION_MV)
+        return min(max(trial, self.low), self.high)
+
+    def _aim(self):
+        """The trip point that the best pair of the four decisions nearest the bracket's middle
+        (the known end, while the other is unknown) points at, or None. A pair is as good as its
+        farther member is near its own aim: a far decision leaves only an early time at which both
+        are small signals."""
+        if all(self.known):
+            centre = (self.low + self.high) / 2
+        else:
+            centre = self.low if self.known[0] else self.high
+        nearest = sorted(self.trials, key=lambda trial: abs(trial.mv - centre))[:4]
+        best, spread = None, None
+        for i, a in enumerate(nearest):
+            for b in nearest[i + 1:]:
+                aim = interpolate(a, b, self.vdd)
+                if aim is not None and (spread is None or max(abs(a.mv - aim), abs(b.mv - aim)) < spread):
+                    best, spread = aim, max(abs(a.mv - aim), abs(b.mv - aim))
+        # an aim past a known end says that the trip point lies next to it
+        return None if best is None else min(max(best, self.low), self.high)
+
+    def _inside(self, aim):
+        width, step = self.high - self.low, RESOLUTION_MV
+        # two aimed decisions that did not narrow the bracket fourfold hand over to one bisection
+        slow = (len(self.widths) >= 3 and None not in self.widths[-3:] and self.widths[-1] > 0.25 * self.widths[-3]
+                and not self.halved)
+        self.halved = False
+        if width <= 2 * step:
+            # either decision closes the bracket; the end of that range farther from the aim
+            # keeps the overdrive off zero
+            aim = (self.low + self.high) / 2 if aim is None else aim
+            near, far = self.high - step, self.low + step
+            return near if abs(near - aim) >= abs(far - aim) else far
+        if aim is None or slow:
+            self.halved = True
+            return (self.low + self.high) / 2
+        # one step from a known end closes the bracket when the trip point lies within it
+        if aim < self.low + (1 - CLOSE) * step:
+            return self.low + step
+        if aim > self.high - (1 - CLOSE) * step:
+            return self.high - step
+        lean = LEAN * step if self.high - aim > aim - self.low else -LEAN * step
+        return min(max(aim + lean, self.low + 0.05 * step), self.high - 0.05 * step)
+
+    def _halve(self):
+        """Plain bisection of the bracket as if both ends were known; an end still unknown is
+        clocked once the bracket is narrow enough."""
+        if self.high - self.low > RESOLUTION_MV * (1 + 1e-9):
+            return (self.low + self.high) / 2
+        return self.high if self.known[0] else self.low
+
+    @property
+    def trip(self):
+        return (self.low + self.high) / 2
 
 
-def trip_points(text, vdd, where="the log"):
-    """{k: (held-low trip point, held-high trip point or None, probe against both ends)} in mV from
-    the threshold. The held-high trip point is None when it lies in the held-low search's last
-    bracket, or when the probe decided against holding low at both of its ends."""
-    log = Log(text, vdd, where)
-    found, edge, moved, wide = {}, False, False, False
-    for k in BANK:
-        low, high = held_low(log, k)
-        bracket, widened, inverted = held_high(log, k, low, high)
-        found[k] = ((low + high) / 2, None if bracket is None else sum(bracket) / 2, inverted)
-        edge |= low == -BRACKET_MV or high == BRACKET_MV
-        moved |= bracket is not None
-        wide |= widened
-    for search, first, needed in (("ends", 1, edge), ("high", 1, moved), ("high", 2, wide)):
-        if not needed and any(key[0] == search and key[1] >= first for key in log.seen):
-            raise BenchError(f"{where} holds decisions {log.STATES[search]} from step {first} on, "
-                             "which no comparator called for")
-    return found
+class Comparator:
+    """The measurement of one comparator: its trip point holding low, then holding high.
+
+    The held-low search brackets the trip point. The held-high check then clocks the comparator,
+    holding high, at the bracket's end away from the threshold: where it decides as holding low
+    did, the held-high trip point lies no farther out and the held-low bracket holds the worse of
+    the two. Where it decides otherwise, the held-high trip point is searched outwards, at most
+    HYSTERESIS_MV from the held-low one. A held-high trip point on the threshold's side makes
+    the figure worse only past the threshold by more than the held-low one lies before it, a
+    hysteresis of more than twice HYSTERESIS_MV once that lies HYSTERESIS_MV out. Within
+    HYSTERESIS_MV of the threshold both ends are clocked and either side is searched. Decisions
+    against the held-low bracket at both ends are noise within one bracket, and nothing more is
+    searched."""
+
+    def __init__(self, k, vdd, aimed=True):
+        self.k, self.vdd, self.aimed = k, vdd, aimed
+        self.low = Search(what(k, False), vdd, -BRACKET_MV, BRACKET_MV, aimed=aimed,
+                          beyond=f"the trip point lies more than {BRACKET_MV:g} mV from the threshold")
+        self.high, self.probes, self.checked, self.noise = None, [], False, False
+
+    @property
+    def done(self):
+        return self.low.done and self.checked and (self.high is None or self.high.done)
+
+    def _ends(self):
+        if self.low.low >= HYSTERESIS_MV:
+            return [self.low.high]
+        if self.low.high <= -HYSTERESIS_MV:
+            return [self.low.low]
+        return [self.low.low, self.low.high]
+
+    def next(self):
+        """(held high, trial in mV) of the next decision."""
+        if not self.low.done:
+            return False, self.low.next()
+        if not self.checked:
+            return True, self._ends()[len(self.probes)]
+        return True, self.high.next()
+
+    def add(self, trial):
+        if not self.low.done:
+            self.low.add(trial)
+        elif not self.checked:
+            self.probes.append(trial)
+            if len(self.probes) == len(self._ends()):
+                self.high, self.checked = self._searched(), True
+        else:
+            self.high.add(trial)
+
+    def _searched(self):
+        """The held-high search that the probes call for, or None."""
+        under = [trial for trial in self.probes if trial.mv == self.low.low and trial.up]
+        over = [trial for trial in self.probes if trial.mv == self.low.high and not trial.up]
+        if under and over:
+            self.noise = True
+            return None
+        beyond = f"its hysteresis exceeds {HYSTERESIS_MV:g} mV"
+        if under:
+            return Search(what(self.k, True), self.vdd, self.low.trip - HYSTERESIS_MV, self.low.low, (False, True),
+                          self.low.low - RESOLUTION_MV, HIGH_STEP_MV, beyond, self.probes, self.aimed)
+        if over:
+            return Search(what(self.k, True), self.vdd, self.low.high, self.low.trip + HYSTERESIS_MV, (True, False),
+                          self.low.high + RESOLUTION_MV, HIGH_STEP_MV, beyond, self.probes, self.aimed)
+        return None
+
+    def lines(self):
+        """The comparator's figure, then its held-low trip point and what holding high showed."""
+        low, name_ = self.low, name(self.k)
+        if self.high is None:
+            lines = [f"{FIGURES[self.k]} = {low.trip:.4f}", f"vos_{name_}_held_low_mv = {low.trip:.4f}",
+                     f"hysteresis_{name_}_{'outward_' if len(self.probes) == 1 else ''}below_mv = "
+                     f"{low.high - low.low:.4f}"]
+            return lines + ([f"probe_against_both_ends_{name_} = 1"] if self.noise else [])
+        return [f"{FIGURES[self.k]} = {worst([low.trip, self.high.trip]):.4f}", f"vos_{name_}_held_low_mv = {low.trip:.4f}",
+                f"vos_{name_}_held_high_mv = {self.high.trip:.4f}", f"hysteresis_{name_}_mv = {low.trip - self.high.trip:.4f}"]
+
+
+class Bank:
+    """The bank in one ngspice session: each clock sets every comparator's input and held state,
+    runs one decision and reads it. Every decision is written to the trials log."""
+
+    def __init__(self, session, vdd, log):
+        self.session, self.vdd, self.log = session, vdd, log
+        self.count, self.stalled, self.held = 0, 0, {k: False for k in BANK}
+        self.session.command("save " + " ".join(f"out{k} outb{k} xdut.xp_{k} xdut.xn_{k}" for k in BANK))
+
+    def clock(self, wanted, parked=None):
+        """{k: (held high, mV)} -> {k: Trial}; the parked comparators are set alike and not read."""
+        self.count += 1
+        for k, (held, mv) in {**(parked or {}), **wanted}.items():
+            if held != self.held[k]:
+                self.session.command(f"alter @vnotlow{k}[dc] = {1 if held else 0}")
+                self.session.command(f"alter @vnothigh{k}[dc] = {0 if held else 1}")
+                self.held[k] = held
+            difference = THRESHOLDS[k] + float(mv) * 1e-3
+            self.session.command(f"alter @vinp{k}[dc] = {VCM + difference / 2!r}")
+            self.session.command(f"alter @vinn{k}[dc] = {VCM - difference / 2!r}")
+        try:
+            self.session.command(f"tran {EDGE_NS:g}n {STOP_NS:g}n 0 {TMAX_NS:g}n")
+        except SessionError as error:
+            if not any("timestep too small" in line.lower() for line in error.output):
+                raise
+            self.stalled += 1
+            self.session.command("destroy all")
+            self.session.command(f"tran {EDGE_NS:g}n {STOP_NS:g}n 0 {RETRY_TMAX_NS:g}n")
+        time = self.session.vector("time") * 1e9
+        after = time >= RISE_NS
+        found = {}
+        for k, (held, mv) in wanted.items():
+            out, outb = self.session.vector(f"out{k}"), self.session.vector(f"outb{k}")
+            xp, xn = self.session.vector(f"xdut.xp_{k}"), self.session.vector(f"xdut.xn_{k}")
+            self.log.write(f"trial {self.count} {k} held {'high' if held else 'low'} {float(mv):.6f} mV: out {out[-1]:.4f} "
+                           f"outb {outb[-1]:.4f} xp {xp[-1]:.4f} xn {xn[-1]:.4f}\n")
+            up = decision(k, mv, held, out[-1], outb[-1], xp[-1], xn[-1], self.vdd)
+            found[k] = Trial(float(mv), up, time[after] - RISE_NS, (xn - xp)[after])
+        self.session.command("destroy all")
+        return found
+
+
+def decision(k, mv, held, out, outb, xp, xn, vdd):
+    """True when comparator k decided high (out high, outb low, xp fallen under xn), False the
+    other way round. An output between the levels, xp and xn not yet apart, or outputs that
+    disagree with xp and xn fail: a latch still regenerating must not read as its held state."""
+    state = f"holding {'high' if held else 'low'}"
+    where = (f"comparator {k} ({FIGURES[k]}) {state}, input {mv:+.6g} mV from its threshold: out{k} = {out:.3f} V, "
+             f"outb{k} = {outb:.3f} V, xp = {xp:.3f} V, xn = {xn:.3f} V at VDD {vdd:g} V")
+    high = out > HIGH * vdd and outb < LOW * vdd
+    low = out < LOW * vdd and outb > HIGH * vdd
+    if not (high or low) or abs(xn - xp) < SPLIT * vdd:
+        raise BenchError(f"undecided {where}, {READ_NS:g} ns after the clock edge")
+    if high != (xn > xp):
+        raise BenchError(f"outputs against the latch: {where}")
+    return high
+
+
+def what(k, held):
+    return f"comparator {k} ({FIGURES[k]}) holding {'high' if held else 'low'}"
+
+
+def measure(bank, aimed=True, only=None):
+    """The comparators, measured: each takes its next decision in every clock of the bank until
+    all are done. A comparator that is done, or not measured (only), is parked PARK_MV above its
+    trip point or BRACKET_MV above its threshold, where it decides early: a neighbour regenerating
+    slowly beside a comparator near its own trip point moves that one's trip point."""
+    comparators = {k: Comparator(k, bank.vdd, aimed) for k in (BANK if only is None else [only])}
+    while wanted := {k: c.next() for k, c in comparators.items() if not c.done}:
+        if bank.count >= CLOCKS:
+            raise BenchError(f"the searches have not closed after {CLOCKS} decisions: "
+                             + ", ".join(f"comparator {k} still searching" for k in wanted))
+        parked = {k: (False, comparators[k].low.trip + PARK_MV if k in comparators else BRACKET_MV)
+                  for k in BANK if k not in wanted}
+        for k, trial in bank.clock(wanted, parked).items():
+            comparators[k].add(trial)
+    return list(comparators.values())
 
 
 def worst(trips):
@@ -360,22 +450,30 @@ def worst(trips):
     return max(trips, key=abs)
 
 
-def report(trips):
-    """The lines the bench prints: every figure, then each comparator's hysteresis."""
-    lines = []
-    for k, figure in enumerate(FIGURES):
-        low, high, _ = trips[k]
-        lines.append(f"{figure} = {low if high is None else worst([low, high]):.4f}")
-    for k in BANK:
-        low, high, inverted = trips[k]
-        if high is None:
-            lines.append(f"hysteresis_{name(k)}_below_mv = {resolution():.4f}")
-            if inverted:
-                lines.append(f"probe_against_both_ends_{name(k)} = 1")
-        else:
-            lines += [f"vos_{name(k)}_held_low_mv = {low:.4f}", f"vos_{name(k)}_held_high_mv = {high:.4f}",
-                      f"hysteresis_{name(k)}_mv = {low - high:.4f}"]
-    return lines
+def report(comparators, count, stalled):
+    """The lines the bench prints: every figure, then each comparator's held states."""
+    lines = [comparator.lines()[0] for comparator in comparators]
+    for comparator in comparators:
+        lines += comparator.lines()[1:]
+    return lines + [f"decisions = {count}", f"stalled_decisions = {stalled}"]
+
+
+def run(text, folder, vdd, aimed=True, only=None):
+    """Writes the deck, loads it and measures the bank: the report's lines."""
+    path = folder / "offset.sp"
+    path.write_text(text)
+    try:
+        shutil.copy(kit.kit_root() / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    except OSError as error:
+        raise BenchError(f"the kit's .spiceinit: {error.strerror}") from None
+    os.environ["PDK"] = kit.KIT
+    session = Session(path, folder / "offset.log", TIME_OUT_S)
+    try:
+        with open(folder / "trials.log", "w") as log:
+            bank = Bank(session, vdd, log)
+            return report(measure(bank, aimed, only), bank.count, bank.stalled)
+    finally:
+        session.write_log()
 
 
 def main(argv=None):
@@ -386,6 +484,10 @@ def main(argv=None):
     parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"), help="supply in V (default: the header's .param vdd)")
     parser.add_argument("--shift-mv", action="append", metavar="K=MV",
                         help="for tests: raise the reference of comparator K by MV (refp up, refn down by half each)")
+    parser.add_argument("--bisect", action="store_true",
+                        help="for tests: plain bisection over the whole bracket in place of the aimed search")
+    parser.add_argument("--only", type=int, choices=list(BANK), metavar="K",
+                        help="for tests: measure comparator K alone, the others parked")
     args = parser.parse_args(argv)
     try:
         if not args.netlist:
@@ -399,21 +501,10 @@ def main(argv=None):
         shift = shifts(args.shift_mv)
         folder = Path(args.dir or ".").resolve()
         folder.mkdir(parents=True, exist_ok=True)
-        text = deck(found, Path(args.header).resolve(), Path(args.netlist).resolve(), vdd, shift)
-        stalled = 0
-        try:
-            log = run(text, folder)
-        except BenchError:
-            first = folder / "offset.log"
-            if not first.is_file() or "Timestep too small" not in first.read_text():
-                raise
-            # the first session's log stays beside the second's; the figure below says it happened
-            first.replace(folder / "offset_first.log")
-            stalled = 1
-            log = run(deck(found, Path(args.header).resolve(), Path(args.netlist).resolve(), vdd, shift, RETRY_TMAX_NS), folder)
         # offset: the trip point less the threshold, positive when the comparator needs more input than
         # its threshold to decide high; with hysteresis, the worse of the two held states
-        lines = report(trip_points(log, vdd, f"{folder}/offset.log")) + [f"stalled_first_session = {stalled}"]
+        lines = run(deck(found, Path(args.header).resolve(), Path(args.netlist).resolve(), vdd, shift), folder, vdd,
+                    not args.bisect, args.only)
     except (BenchError, CanardError) as error:
         print(f"offset bench: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists every failing case raised against the design (R1 to R15 from the
+The table lists every failing case raised against the design (R1 to R18 from the
 CANARD design review, cases 1 to 5 from the second review of the plan, then the cases
 found while building), with its severity, the fix or the reason for none, and the test
 or run that covers it. Severity is high where a signed-off figure could be wrong or a
@@ -63,12 +63,16 @@ needed, and low for documentation or cost.
    * - R7. The offset Monte Carlo cannot fit CI on the whole stage.
      - medium
      - Built. The comparator bank (cmp_bank) is extracted alone, and the offset bench runs
-       the five trip-point searches in lockstep in one ngspice session per sample. Each
-       step moves the inputs with ``alter`` on their sources, so the session parses the
-       deck once and resets once (to hold the latches high for the hysteresis probe).
-       One session takes about 9 s on one core (doc/comparator.md).
+       the five trip-point searches in one ngspice session per sample, every comparator
+       in every decision. The session runs ngspice's shared library in the bench's
+       process: it parses the deck once, sets each latch's held state with bench-only
+       switches (no reset), and aims each comparator's next input from its last
+       decisions' waveforms. A session took 7 to 14 decisions in signoff's run, and 5.0
+       to 9.0 s on one core against 9.8 to 19.2 s for the earlier bisection on the same
+       six samples (doc/comparator.md).
      - The offset and fault lines of the CI time ledger on 2 cores,
-       tests/test_offset_bench.py and tests/test_reset_probe.py.
+       tests/test_offset_bench.py (the aimed search against a plain bisection at ss_hot
+       and ff_cold) and tests/test_ngshared.py.
    * - R8. Whole-stage transients and RC extractions overrun the CI budget.
      - medium
      - Each layout fault re-extracts only its own small cell. Both faults of cap_array
@@ -132,12 +136,13 @@ needed, and low for documentation or cost.
    * - Case 1. The offset bench redraws mismatch at every bisection step.
      - low
      - Built as required. Each sample's searches run in one session under signoff's
-       seeded header, and the steps use ``alter`` on the input sources, which keeps the
-       devices without a re-parse. With the seeded header reset kept delvto and the drain
-       current identical at all three steps, and seed 8 gave another device than seed 7.
-       Without ``.option seed`` reset drew a new device (probe decks run by hand, not
-       kept).
-     - tests/test_reset_probe.py with tests/cases/reset_keeps_mismatch.sp, and the seed
+       seeded header, which draws the sample when the deck is sourced, and the decisions
+       move the input sources and the held-state switches with ``alter``, which keeps the
+       devices. With the seeded header reset too kept delvto and the drain current
+       identical at all three steps, and seed 8 gave another device than seed 7. Without
+       ``.option seed`` reset drew a new device (probe decks run by hand, not kept).
+     - tests/test_ngshared.py (delvto kept across ``alter`` and three operating points),
+       tests/test_reset_probe.py with tests/cases/reset_keeps_mismatch.sp, and the seed
        test of tests/test_offset_bench.py (one seed twice gives the same figures, another
        seed other figures).
    * - Case 2. The stage does not tell the back end which q it applied.
@@ -289,17 +294,19 @@ needed, and low for documentation or cost.
      - Fixed. Two inverters sit between xp, xn and a NOR latch, so xp and xn see the same
        load before every evaluation. The held decisions then agree within the search's
        0.1 mV at every comparator on the same sizes (doc/comparator.md).
-     - The offset bench's probe, holding high, at both ends of every search's last
-       bracket, and tests/test_offset_bench.py.
+     - The offset bench's held-high check at every search's bracket, and
+       tests/test_offset_bench.py.
    * - The offset bench stalled ("Timestep too small" at a regenerating node) in 3 of 120
        extracted sessions, and in 7 more a probe held high decided against holding low at
        both ends of one 0.1 mV bracket (11 searches).
      - medium
-     - A stalled session runs again whole with a 0.05 ns maximum step and prints
-       ``stalled_first_session = 1``. A probe against both ends of one bracket is taken
-       as noise within the resolution and printed as ``probe_against_both_ends_<name>``.
-     - tests/test_offset_bench.py (a stalled session, one that stalls twice, another
-       failure, and the probe against both ends).
+     - A stalled decision runs again with a 0.05 ns maximum step and is counted in
+       ``stalled_decisions``. A probe against both ends of one bracket is taken as noise
+       within the resolution and printed as ``probe_against_both_ends_<name>``. In the
+       run of the aimed bench no decision stalled and no probe went against both ends;
+       its fault run had one of each.
+     - tests/test_offset_bench.py (a stalled decision, one that stalls twice, another
+       failure, and the probe against both ends on a synthetic bank).
    * - Matched pairs taken as any two devices of one size on one source misread the
        bank (its input and reference devices share the tail and the size).
      - medium
@@ -317,3 +324,43 @@ needed, and low for documentation or cost.
      - low
      - Fixed. Every file cites a document by its title and section.
      - A read of every file.
+   * - R16. The sizing model averages its two half circuits, and the pick misses T0 at the
+       swing ends (59.9 against 66.5 dB at ss_hot at +-0.38 V).
+     - high
+     - Not fixed yet. The model is to combine the halves as the circuit does, judge T0
+       with the output common mode off target by the CMFB's bound, keep a Vds margin on
+       every source and cascode, and choose again.
+     - The model against a netlist of the sized opamp at ss_hot at 0 and +-0.38 V within
+       1.5 dB, unequal halves in both orders (not built yet; the sizing repair's work
+       item).
+   * - R17. The offset rows hold for the seeds they were run on, by 1.7 mV (+41.80 mV at
+       -0.5 Vr and ss_hot with 40 other seeds).
+     - high
+     - Not fixed yet. The pairs are to be resized for +-32 mV on a pooled figure of three
+       disjoint seed sets, and dp/dn, xp/xn and the pins loaded alike. The aimed offset
+       bench gives the same rows within 0.1 mV (doc/comparator.md), so the margin is
+       unchanged.
+     - Pending ``review:cmp_offset_fresh_seed`` until the pooled figure of three seed sets
+       is within +-32 mV at every corner.
+   * - R18. The offset bench and its fault take half of CI with two cells built.
+     - medium
+     - Partly fixed. The aimed search takes 7 to 14 decisions where the bisection took 13
+       to 20, each 5 ns instead of 8.1 ns, and needs no reset: 58 % of the earlier CPU
+       time over six samples at three corners on one core (tt 52 %, ss_hot 82 %, ff_cold
+       48 %). At ss_hot a decision near the trip point costs about twice one far from it,
+       and the aimed search makes most of its decisions near it. The 40 % aim, the test suite's 2.5 minutes and the budget
+       table are not met yet.
+     - The CI time ledger on 2 cores, and tests/test_offset_bench.py.
+   * - Comparators of the bank pull each other's trip points when they regenerate slowly
+       at the same time (comparator 3, ff_cold, seed 1: 7.114 mV with its neighbours
+       0.5 mV from their own trip points, 6.908 mV with them 0.05 mV above).
+     - low
+     - None for the design: in the stage the five comparators see one input and never sit
+       near their trip points together, and 0.2 mV is under 1 % of the offset rows. A bench
+       that searches all five at once carries the pull in its figures. The offset bench
+       parks a finished comparator 2 mV above its trip point, and its comparison against a
+       bisection runs one comparator with the others parked. The earlier and the aimed
+       bench differ by more than one 0.0977 mV step in 54 of 600 figures, by at most
+       0.33 mV.
+     - A hand probe (deck not kept), and signoff's 120 samples of both benches
+       (doc/comparator.md).

@@ -1,8 +1,10 @@
+import math
 import os
 import re
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from canard import netlist, params
@@ -12,16 +14,18 @@ BENCH = ROOT / "benches" / "offset.py"
 SIZING = CASES / "comparator" / "sizing_provisional.json"
 FIGURES = ["vos_zero_mv", "vos_pos_quarter_mv", "vos_neg_quarter_mv", "vos_pos_half_mv", "vos_neg_half_mv"]
 NAMES = [figure.removeprefix("vos_").removesuffix("_mv") for figure in FIGURES]
+STEP = 200 / 2 ** 11
 
 sys.path.insert(0, str(BENCH.parent))
 import offset  # noqa: E402
 
 
-def header(folder, seed):
-    """The MOS part of a tt mismatch header as signoff writes it."""
-    path = folder / "header.spice"
-    path.write_text(f"* tt\n.lib {pdk_root()}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch\n"
-                    f".option seed={seed} \n.temp 27\n.param vdd=1.2\n")
+def header(folder, seed, corner="tt"):
+    """The MOS part of a mismatch header as signoff writes it, at tt, ss_hot or ff_cold."""
+    process, temp, vdd = {"tt": ("tt", 27, 1.2), "ss_hot": ("ss", 125, 1.08), "ff_cold": ("ff", -40, 1.32)}[corner]
+    path = folder / f"header_{corner}_{seed}.spice"
+    path.write_text(f"* {corner}\n.lib {pdk_root()}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib "
+                    f"mos_{process}_mismatch\n.option seed={seed} \n.temp {temp}\n.param vdd={vdd}\n")
     return path
 
 
@@ -58,6 +62,273 @@ def sample(tmp_path_factory):
     return spice, done.stdout, values
 
 
+# a synthetic bank: each comparator regenerates as vdd tanh(G (x - T) e^(t/TAU)), T its trip point
+# in the held state of the decision
+
+
+TIMES = np.arange(0.0, offset.READ_NS + 1e-9, 0.01)
+
+
+class Model:
+    """Trip points in mV of each comparator holding low and holding high, and the decisions
+    the search asked for. noise lists comparators whose decisions at the probe go against their
+    held-low bracket at both ends."""
+
+    def __init__(self, low, high=None, gain=1e-6, tau=0.15, noise=(), bend=0.0):
+        self.low, self.high = list(low), list(high or low)
+        self.gain, self.tau, self.noise, self.bend = gain, tau, set(noise), bend
+        self.count, self.asked = 0, []
+
+    def clock(self, wanted, parked=None):
+        self.count += 1
+        self.asked.append(dict(wanted))
+        found = {}
+        for k, (held, mv) in wanted.items():
+            trip = self.high[k] if held else self.low[k]
+            # bend skews the small-signal waveform so that an interpolation aims off the trip point
+            swing = 1.2 * np.tanh(self.gain * (mv - trip + self.bend * abs(mv - trip)) * np.exp(TIMES / self.tau) / 1.2)
+            up = mv > trip
+            if held and k in self.noise:
+                up = not up
+            found[k] = offset.Trial(mv, up, TIMES, swing)
+        return found
+
+    vdd = 1.2
+
+
+def measured(model, **options):
+    comparators = offset.measure(model, **options)
+    return {c.k: c for c in comparators}
+
+
+TRIPS = [3.3, -12.34, 45.6, -0.07, 99.0]
+
+
+def test_search_brackets_known_trip_points():
+    model = Model(TRIPS)
+    found = measured(model)
+    for k, trip in enumerate(TRIPS):
+        search = found[k].low
+        assert search.low < trip <= search.high and search.high - search.low <= STEP * (1 + 1e-9), k
+        assert found[k].high is None
+    lines = offset.report(found.values(), model.count, 0)
+    assert lines[:5] == [f"{figure} = {found[k].low.trip:.4f}" for k, figure in enumerate(FIGURES)]
+    assert lines[-2:] == [f"decisions = {model.count}", "stalled_decisions = 0"]
+
+
+def test_aimed_search_takes_fewer_decisions_than_bisection():
+    aimed, halved = Model(TRIPS), Model(TRIPS)
+    measured(aimed)
+    by_halves = measured(halved, aimed=False)
+    assert aimed.count < halved.count
+    assert halved.count >= math.ceil(math.log2(200 / STEP))
+    for k, trip in enumerate(TRIPS):
+        assert by_halves[k].low.low < trip <= by_halves[k].low.high
+
+
+def test_misleading_waveforms_still_close_by_bisection():
+    """Waveforms bent so that every interpolation aims off the trip point: the bracket still
+    closes, by the bisections that follow aimed decisions which did not narrow it enough."""
+    model = Model(TRIPS, bend=0.9)
+    found = measured(model)
+    for k, trip in enumerate(TRIPS):
+        assert found[k].low.low < trip <= found[k].low.high
+    assert model.count < offset.CLOCKS
+
+
+def test_search_that_does_not_close_fails_at_the_limit(monkeypatch):
+    monkeypatch.setattr(offset, "CLOCKS", 4)
+    with pytest.raises(offset.BenchError, match="have not closed after 4 decisions: comparator 0 still searching"):
+        measured(Model(TRIPS))
+
+
+@pytest.mark.parametrize("trip", [100.05, -100.05])
+def test_trip_point_just_outside_the_bracket_fails(trip):
+    trips = list(TRIPS)
+    trips[1] = trip
+    side = "low" if trip > 0 else "high"
+    with pytest.raises(offset.BenchError, match=rf"comparator 1 \(vos_pos_quarter_mv\) holding low decides {side} at "
+                                                r"[+-]100\.0000 mV .* the trip point lies more than 100 mV"):
+        measured(Model(trips))
+
+
+@pytest.mark.parametrize("trip", [99.95, -99.95])
+def test_trip_point_just_inside_the_bracket_reads(trip):
+    trips = list(TRIPS)
+    trips[1] = trip
+    assert measured(Model(trips))[1].low.trip == pytest.approx(trip, abs=STEP)
+
+
+@pytest.mark.parametrize("k, shift", [(0, 0.3), (1, -0.25), (2, 1.7), (3, 0.15), (3, -0.15), (4, 0.05)],
+                         ids=["zero_out", "pos_quarter_out", "neg_quarter_far_out", "near_up", "near_down", "pos_half_out"])
+def test_held_high_trip_point_farther_out_is_searched(k, shift):
+    """Holding high moves the trip point away from the threshold (or either way within 2 mV of
+    it): the figure is the held-high trip point, and the hysteresis is printed."""
+    high = list(TRIPS)
+    high[k] += shift
+    found = measured(Model(TRIPS, high))
+    assert found[k].high is not None
+    assert found[k].high.low < high[k] <= found[k].high.high
+    values = dict(line.split(" = ") for line in found[k].lines())
+    # within one step of the threshold the two may tie in size and the first is printed
+    assert float(values[FIGURES[k]]) == pytest.approx(offset.worst([found[k].low.trip, found[k].high.trip]), abs=1e-4)
+    assert abs(float(values[FIGURES[k]])) == pytest.approx(abs(offset.worst([TRIPS[k], high[k]])), abs=STEP)
+    assert float(values[f"hysteresis_{NAMES[k]}_mv"]) == pytest.approx(-shift, abs=2 * STEP)
+    for other in set(range(5)) - {k}:
+        assert found[other].high is None
+
+
+@pytest.mark.parametrize("k, shift", [(0, -0.3), (1, 0.25), (4, -1.9)])
+def test_held_high_trip_point_towards_the_threshold_leaves_the_figure(k, shift):
+    """Far from the threshold only the outward end is clocked holding high: a held-high trip point
+    on the threshold's side cannot make the figure worse, and is not searched."""
+    high = list(TRIPS)
+    high[k] += shift
+    found = measured(Model(TRIPS, high))
+    assert found[k].high is None and len(found[k].probes) == 1
+    values = dict(line.split(" = ") for line in found[k].lines())
+    assert float(values[FIGURES[k]]) == pytest.approx(TRIPS[k], abs=STEP)
+    assert f"hysteresis_{NAMES[k]}_outward_below_mv" in values
+
+
+def test_near_the_threshold_both_ends_are_clocked_holding_high():
+    found = measured(Model(TRIPS))
+    assert len(found[3].probes) == 2 and len(found[0].probes) == 1
+    assert "hysteresis_pos_half_outward_below_mv" not in dict(line.split(" = ") for line in found[3].lines())
+
+
+@pytest.mark.parametrize("shift, cause", [(2.1, "decides low at .* the upper end of its search: its hysteresis exceeds 2 mV"),
+                                          (-2.1, "decides high at .* the lower end of its search: its hysteresis exceeds 2 mV")])
+def test_hysteresis_just_past_two_millivolts_fails(shift, cause):
+    high = list(TRIPS)
+    high[3] += shift
+    with pytest.raises(offset.BenchError, match=r"comparator 3 \(vos_pos_half_mv\) holding high " + cause):
+        measured(Model(TRIPS, high))
+
+
+@pytest.mark.parametrize("shift", [1.85, -1.85])
+def test_hysteresis_just_inside_two_millivolts_reads(shift):
+    high = list(TRIPS)
+    high[3] += shift
+    found = measured(Model(TRIPS, high))
+    assert found[3].high.trip == pytest.approx(high[3], abs=STEP)
+
+
+def test_probe_against_both_ends_is_noise_within_a_bracket():
+    found = measured(Model(TRIPS, noise=(3,)))
+    assert found[3].noise and found[3].high is None
+    assert "probe_against_both_ends_pos_half = 1" in found[3].lines()
+
+
+def test_done_comparators_are_parked_away_from_their_trip_points():
+    model = Model(TRIPS)
+    parked = []
+    clock = model.clock
+
+    def spy(wanted, parked_now=None):
+        parked.append(parked_now)
+        return clock(wanted, parked_now)
+    model.clock = spy
+    found = measured(model)
+    assert any(parked)
+    for now in parked:
+        for k, (held, mv) in now.items():
+            assert not held and mv == pytest.approx(found[k].low.trip + offset.PARK_MV)
+
+
+@pytest.mark.parametrize("pair, worst", [((3.0, -4.0), -4.0), ((-3.0, 4.0), 4.0), ((5.0, -4.0), 5.0), ((-5.0, 4.0), -5.0)])
+def test_worst_held_state_in_both_orders(pair, worst):
+    assert offset.worst(list(pair)) == worst
+    assert offset.worst(list(reversed(pair))) == worst
+
+
+def test_interpolation_against_a_hand_value():
+    """Two straight waveforms 2 mV apart, one at -1 and one at +3 mV from a trip point at 0.5:
+    proportional to the input less the trip point at any time, so the aim is exactly 0.5."""
+    times = np.linspace(0.0, 2.0, 201)
+    a = offset.Trial(-0.5, False, times, -1e-3 * times)
+    b = offset.Trial(3.5, True, times, 3e-3 * times)
+    assert offset.interpolate(a, b, 1.2) == pytest.approx(0.5, abs=1e-9)
+    assert offset.interpolate(b, a, 1.2) == pytest.approx(0.5, abs=1e-9)
+    flat = offset.Trial(1.0, True, times, np.zeros_like(times))
+    assert offset.interpolate(flat, offset.Trial(2.0, True, times, np.zeros_like(times)), 1.2) is None
+    assert offset.interpolate(a, a, 1.2) is None
+
+
+@pytest.mark.parametrize("out, outb, xp, xn, cause", [
+    (0.6, 0.0, 0.0, 1.2, "undecided"),
+    (1.2, 0.3, 0.0, 1.2, "undecided"),
+    (1.2, 0.0, 0.3, 0.9, "undecided"),
+    (1.2, 0.0, 1.2, 0.0, "outputs against the latch"),
+    (0.0, 1.2, 0.0, 1.2, "outputs against the latch"),
+], ids=["out_between", "outb_between", "latch_not_apart", "high_against_latch", "low_against_latch"])
+def test_unclear_decision_fails(out, outb, xp, xn, cause):
+    with pytest.raises(offset.BenchError, match=cause):
+        offset.decision(2, 0.05, False, out, outb, xp, xn, 1.2)
+
+
+@pytest.mark.parametrize("out, outb, xp, xn, up", [
+    (0.97, 0.23, 0.0, 0.73, True), (0.23, 0.97, 0.73, 0.0, False)], ids=["high", "low"])
+def test_decision_just_inside_the_levels_reads(out, outb, xp, xn, up):
+    assert offset.decision(2, 0.05, False, out, outb, xp, xn, 1.2) is up
+
+
+class Stalling:
+    """A session whose first n analyses stop with 'Timestep too small'."""
+
+    def __init__(self, stalls):
+        self.stalls, self.commands = stalls, []
+
+    def command(self, text):
+        self.commands.append(text)
+        if text.startswith("tran") and self.stalls:
+            self.stalls -= 1
+            raise offset.SessionError("ngspice: 'tran' failed (tran simulation(s) aborted)", ["tran simulation(s) aborted"],
+                                      ["doAnalyses: TRAN:  Timestep too small; time = 2.2e-09", "tran simulation(s) aborted"])
+
+    def vector(self, name):
+        if name == "time":
+            return np.linspace(0.0, offset.STOP_NS * 1e-9, 50)
+        k = int(name[-1])
+        high = 1.2 if k % 2 else 0.0
+        return np.full(50, {"out": high, "outb": 1.2 - high, "xp": 1.2 - high, "xn": high}[re.sub(r"\d$", "", name.split(".")[-1]).removesuffix("_")])
+
+
+def test_stalled_decision_runs_again_with_a_finer_step(tmp_path):
+    session = Stalling(1)
+    with open(tmp_path / "trials.log", "w") as log:
+        bank = offset.Bank(session, 1.2, log)
+        found = bank.clock({k: (False, 0.0) for k in range(5)})
+    trans = [command for command in session.commands if command.startswith("tran")]
+    assert trans == [f"tran {offset.EDGE_NS:g}n {offset.STOP_NS:g}n 0 {offset.TMAX_NS:g}n",
+                     f"tran {offset.EDGE_NS:g}n {offset.STOP_NS:g}n 0 {offset.RETRY_TMAX_NS:g}n"]
+    assert bank.stalled == 1 and [found[k].up for k in range(5)] == [False, True, False, True, False]
+
+
+def test_decision_that_stalls_twice_fails(tmp_path):
+    with open(tmp_path / "trials.log", "w") as log:
+        bank = offset.Bank(Stalling(2), 1.2, log)
+        with pytest.raises(offset.SessionError, match="tran"):
+            bank.clock({0: (False, 0.0)})
+
+
+def test_other_failure_runs_no_second_analysis(tmp_path):
+    class Failing(Stalling):
+        def command(self, text):
+            self.commands.append(text)
+            if text.startswith("tran"):
+                raise offset.SessionError("ngspice: 'tran' failed (Error: no such vector)", ["Error: no such vector"],
+                                          ["Error: no such vector"])
+    session = Failing(0)
+    with open(tmp_path / "trials.log", "w") as log:
+        with pytest.raises(offset.SessionError, match="no such vector"):
+            offset.Bank(session, 1.2, log).clock({0: (False, 0.0)})
+    assert sum(command.startswith("tran") for command in session.commands) == 1
+
+
+# the bank in ngspice
+
+
 def test_second_simulation_moves_each_comparator_by_its_own_change(sample, tmp_path):
     """One session changes four comparators against the sample's own run, each by a hand value.
 
@@ -65,16 +336,18 @@ def test_second_simulation_moves_each_comparator_by_its_own_change(sample, tmp_p
     sit at 0.55 V with equal gm, so the source adds 5 mV to its input and its offset falls by 5 mV
     (at +-0.30 V the strong and the weak side's gm differ, and it would not refer 1:1).
     Comparators 1 and 2 have their reference raised by 5 mV and lowered by 5 mV. Comparator 3 gets
-    0.5 mV / VDD times v(out3) added to inp3 and taken from inn3, a differential 1 mV while the
-    latch holds high and none while it holds low: 1 mV of hysteresis, which the held-high search
-    must find. Comparator 4 is left alone."""
+    0.5 mV / VDD times v(out3) taken from inp3 and added to inn3, a differential -1 mV while the
+    latch holds high and none while it holds low. Its trip point lies above the threshold in
+    this sample, so holding high moves it 1 mV farther out, which the held-high check must find.
+    Comparator 4 is left alone."""
     spice, _, before = sample
+    assert before["vos_pos_half_held_low_mv"] > 0
     text = spice.read_text().replace("XMip_0 dp_0 inp0 ", "XMip_0 dp_0 inp0_gate ")
     text = text.replace("XMip_3 dp_3 inp3 ", "XMip_3 dp_3 inp3_gate ")
     text = text.replace("XMin_3 dn_3 inn3 ", "XMin_3 dn_3 inn3_gate ")
     gain = 0.5e-3 / 1.2
-    text = text.replace(".ends cmp_bank", f"Vgate_0 inp0_gate inp0 dc 5m\nEheld_p inp3_gate inp3 out3 vss {gain:.9g}\n"
-                                          f"Eheld_n inn3_gate inn3 out3 vss {-gain:.9g}\n.ends cmp_bank")
+    text = text.replace(".ends cmp_bank", f"Vgate_0 inp0_gate inp0 dc 5m\nEheld_p inp3_gate inp3 out3 vss {-gain:.9g}\n"
+                                          f"Eheld_n inn3_gate inn3 out3 vss {gain:.9g}\n.ends cmp_bank")
     changed = tmp_path / "changed.spice"
     changed.write_text(text)
     done, after = run(changed, header(tmp_path, 3), tmp_path / "run", "--shift-mv", "1=5", "--shift-mv", "2=-5")
@@ -82,21 +355,17 @@ def test_second_simulation_moves_each_comparator_by_its_own_change(sample, tmp_p
     for figure, moved in zip(FIGURES, [-5.0, 5.0, -5.0, None, 0.0]):
         if moved is not None:
             assert after[figure] - before[figure] == pytest.approx(moved, abs=0.5), figure
-    assert after["vos_pos_half_held_low_mv"] == pytest.approx(before["vos_pos_half_mv"], abs=0.5)
-    assert after["hysteresis_pos_half_mv"] == pytest.approx(1.0, abs=0.2)
-    assert after["vos_pos_half_held_high_mv"] == pytest.approx(after["vos_pos_half_held_low_mv"] - 1.0, abs=0.2)
+    assert after["vos_pos_half_held_low_mv"] == pytest.approx(before["vos_pos_half_held_low_mv"], abs=0.5)
+    assert after["hysteresis_pos_half_mv"] == pytest.approx(-1.0, abs=0.2)
+    assert after["vos_pos_half_held_high_mv"] == pytest.approx(after["vos_pos_half_held_low_mv"] + 1.0, abs=0.2)
     assert after["vos_pos_half_mv"] == offset.worst([after["vos_pos_half_held_low_mv"], after["vos_pos_half_held_high_mv"]])
 
 
 def test_mismatch_samples_are_fixed_by_seed(sample, tmp_path):
-    """A second session of seed 3 prints exactly what the first did; seed 4 moves every figure.
-    Without a held-high search each comparator's hysteresis is below the resolution."""
+    """A second session of seed 3 prints exactly what the first did; seed 4 moves every figure."""
     spice, text, first = sample
     for figure in FIGURES:
         assert abs(first[figure]) < 40, figure
-    for name in NAMES:
-        if f"hysteresis_{name}_mv" not in first:
-            assert first[f"hysteresis_{name}_below_mv"] == pytest.approx(offset.resolution(), abs=1e-4)
     done, _ = run(spice, header(tmp_path, 3), tmp_path / "again")
     assert done.returncode == 0, done.stderr
     assert done.stdout == text
@@ -104,6 +373,24 @@ def test_mismatch_samples_are_fixed_by_seed(sample, tmp_path):
     assert done.returncode == 0, done.stderr
     for figure in FIGURES:
         assert other[figure] != first[figure], figure
+
+
+@pytest.mark.parametrize("corner, seed", [("ss_hot", 5), ("ff_cold", 6)])
+def test_aimed_search_against_a_full_bisection(tmp_path, corner, seed):
+    """One comparator alone, the others parked: the aimed search and a plain bisection of the
+    whole bracket, each decision from its own operating point, end in brackets one resolution
+    step wide that overlap, in both held states."""
+    need_tools("ngspice")
+    spice, path = schematic(tmp_path), header(tmp_path, seed, corner)
+    results = []
+    for options in ([], ["--bisect"]):
+        done, values = run(spice, path, tmp_path / f"run{len(results)}", "--only", "3", *options)
+        assert done.returncode == 0, done.stderr
+        results.append(values)
+    aimed, halved = results
+    assert aimed["vos_pos_half_mv"] == pytest.approx(halved["vos_pos_half_mv"], abs=STEP)
+    assert aimed["vos_pos_half_held_low_mv"] == pytest.approx(halved["vos_pos_half_held_low_mv"], abs=STEP)
+    assert aimed["decisions"] < halved["decisions"]
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -126,7 +413,8 @@ def test_bad_header_fails(tmp_path, text, cause):
     path = tmp_path / "header.spice"
     path.write_text(text.format(folder=tmp_path))
     done, values = run(schematic(tmp_path), path, tmp_path)
-    assert done.returncode != 0 and "ngspice failed" in done.stderr and cause in done.stderr and not values
+    assert done.returncode != 0 and "failed" in done.stderr and not values
+    assert cause in done.stderr or cause in (tmp_path / "offset.log").read_text()
 
 
 def test_header_without_supply_fails(tmp_path):
@@ -171,240 +459,7 @@ def test_bad_shift_fails(tmp_path, option, cause):
     assert done.returncode != 0 and cause in done.stderr and not values
 
 
-def session_log(low, high=None, vdd=1.2, undecided=None, swapped=(), inverted=()):
-    """The log lines a session writes for comparators of the given held-low and held-high trip
-    points (mV), each search following its decisions as the deck does. undecided = (search, step,
-    k) leaves that output at mid-supply; comparators in swapped have out and outb exchanged, those
-    in inverted decide against their held-low bracket at both ends of the probe."""
-    high = high or low
-    lines = []
-
-    def clock(search, step, trials, trips):
-        decided = []
-        for k, trial in enumerate(trials):
-            above = (trial > trips[k]) != (k in swapped)
-            out = vdd if above != (search == "probe" and k in inverted) else 0.0
-            if undecided == (search, step, k):
-                out = vdd / 2
-            lines.append(f"trial {search} {step} {k} {trial:.6g} {out:g} {vdd - out:g}")
-            decided.append(out > vdd - out)
-        return decided
-
-    def bisect(search, first, count, brackets, trips):
-        for step in range(first, first + count):
-            trials = [(lo + hi) / 2 for lo, hi in brackets]
-            for bracket, trial, decided in zip(brackets, trials, clock(search, step, trials, trips)):
-                bracket[1 if decided else 0] = trial
-
-    brackets = [[-offset.BRACKET_MV, offset.BRACKET_MV] for _ in range(5)]
-    bisect("low", 1, offset.steps(), brackets, low)
-    if any(lo == -offset.BRACKET_MV or hi == offset.BRACKET_MV for lo, hi in brackets):
-        clock("ends", 1, [-offset.BRACKET_MV] * 5, low)
-        clock("ends", 2, [offset.BRACKET_MV] * 5, low)
-    up = clock("probe", 1, [lo for lo, _ in brackets], high)
-    down = [not decided for decided in clock("probe", 2, [hi for _, hi in brackets], high)]
-    up, down = [a and not b for a, b in zip(up, down)], [b and not a for a, b in zip(up, down)]
-    if any(up) or any(down):
-        middles = [(lo + hi) / 2 for lo, hi in brackets]
-        near = [lo - offset.resolution() if rises else hi + offset.resolution() for (lo, hi), rises in zip(brackets, up)]
-        decided = clock("high", 1, near, high)
-        if any((rises and still) or (falls and not still) for rises, falls, still in zip(up, down, decided)):
-            far = [middle + (-1 if rises else 1) * offset.HYSTERESIS_MV for middle, rises in zip(middles, up)]
-            brackets = [[end, inner] if rises else [inner, end] for inner, end, rises in zip(near, far, up)]
-            clock("high", 2, far, high)
-            bisect("high", 3, offset.narrow_steps(), brackets, high)
-    return "\n".join(lines) + "\n"
-
-
-TRIPS = [3.3, -12.34, 45.6, -0.07, 99.0]
-
-
-def test_log_replay_against_known_trip_points():
-    log = session_log(TRIPS)
-    assert "trial ends" not in log and "trial high" not in log
-    found = offset.trip_points(log, 1.2)
-    for k, value in enumerate(TRIPS):
-        assert found[k][0] == pytest.approx(value, abs=offset.resolution() / 2)
-        assert found[k][1] is None
-    lines = offset.report(found)
-    assert lines[:5] == [f"{figure} = {found[k][0]:.4f}" for k, figure in enumerate(FIGURES)]
-    assert lines[5:] == [f"hysteresis_{name}_below_mv = 0.0977" for name in NAMES]
-
-
-@pytest.mark.parametrize("shift, steps", [(-0.1, 1), (-1.0, 2 + offset.narrow_steps()), (0.7, 2 + offset.narrow_steps())],
-                         ids=["next_bracket", "trips_lower", "trips_higher"])
-def test_probe_that_disagrees_searches_holding_high(shift, steps):
-    """Comparator 1's held-high trip point lies outside its held-low search's last bracket, the
-    others' inside it: only comparator 1 reports two trip points and its hysteresis. A held-high
-    trip point in the next bracket takes one step, any other the search out to 2 mV."""
-    high = list(TRIPS)
-    high[1] += shift
-    high[3] += 0.02
-    log = session_log(TRIPS, high)
-    assert len(re.findall(r"(?m)^trial high \d+ 1 ", log)) == steps
-    found = offset.trip_points(log, 1.2)
-    assert found[1][1] == pytest.approx(high[1], abs=offset.resolution() / 2)
-    assert [found[k][1] for k in (0, 2, 3, 4)] == [None] * 4
-    values = dict(line.split(" = ") for line in offset.report(found))
-    assert float(values["vos_pos_quarter_mv"]) == pytest.approx(offset.worst([TRIPS[1], high[1]]), abs=0.1)
-    assert float(values["hysteresis_pos_quarter_mv"]) == pytest.approx(-shift, abs=0.1)
-    assert "hysteresis_pos_quarter_below_mv" not in values and "vos_zero_held_high_mv" not in values
-    assert float(values["hysteresis_pos_half_below_mv"]) == pytest.approx(offset.resolution(), abs=1e-4)
-
-
-@pytest.mark.parametrize("shift, cause", [(-2.1, "decides high at .* 2 mV under"), (2.1, "decides low at .* 2 mV over")])
-def test_hysteresis_just_past_the_narrow_bracket_fails(shift, cause):
-    high = list(TRIPS)
-    high[1] += shift
-    with pytest.raises(offset.BenchError, match=r"comparator 1 \(vos_pos_quarter_mv\) holding high " + cause
-                       + " its held-low trip point: its hysteresis exceeds 2 mV"):
-        offset.trip_points(session_log(TRIPS, high), 1.2)
-
-
-@pytest.mark.parametrize("shift", [-1.9, 1.9])
-def test_hysteresis_just_inside_the_narrow_bracket_reads(shift):
-    high = list(TRIPS)
-    high[1] += shift
-    found = offset.trip_points(session_log(TRIPS, high), 1.2)
-    assert found[1][1] == pytest.approx(high[1], abs=offset.resolution() / 2)
-
-
-@pytest.mark.parametrize("cut, cause", [
-    (lambda log: "", "holds no decision of comparator 0 (vos_zero_mv) holding low at step 1"),
-    (lambda log: log.rsplit("\n", 2)[0] + "\n",
-     "holds no decision of comparator 4 (vos_neg_half_mv) holding high (probe) at step 2"),
-    (lambda log: log.replace("trial low 5 2 ", "trial low 5 2 x"), "unreadable line"),
-    (lambda log: log.replace("trial low 5 2 ", "trial low 5 2 1 "), "unreadable line"),
-    (lambda log: log.replace("trial low 5 2 ", "trial lowish 5 2 "), "unreadable line"),
-    (lambda log: log.replace("trial probe 1 2 ", "trial low 1 2 "), "holds step 1 of comparator 2 holding low twice"),
-], ids=["empty", "truncated", "garbled", "extra_field", "unknown_search", "repeated"])
-def test_log_without_a_figure_fails(cut, cause):
-    with pytest.raises(offset.BenchError, match=re.escape(cause)):
-        offset.trip_points(cut(session_log(TRIPS)), 1.2)
-
-
-@pytest.mark.parametrize("where, cause", [
-    (("low", 7, 3), "comparator 3 (vos_pos_half_mv) undecided holding low at step 7"),
-    (("probe", 2, 0), "comparator 0 (vos_zero_mv) undecided holding high (probe) at step 2"),
-])
-def test_undecided_output_fails(where, cause):
-    with pytest.raises(offset.BenchError, match=re.escape(cause)):
-        offset.trip_points(session_log(TRIPS, undecided=where), 1.2)
-
-
-@pytest.mark.parametrize("trip, cause", [(100.5, "decides low at both ends"), (-100.5, "decides high at both ends")])
-def test_trip_point_just_outside_the_bracket_fails(trip, cause):
-    trips = list(TRIPS)
-    trips[1] = trip
-    with pytest.raises(offset.BenchError, match=r"comparator 1 \(vos_pos_quarter_mv\) holding low " + cause):
-        offset.trip_points(session_log(trips), 1.2)
-
-
-@pytest.mark.parametrize("trip", [99.95, -99.95])
-def test_trip_point_just_inside_the_bracket_reads(trip):
-    trips = list(TRIPS)
-    trips[1] = trip
-    log = session_log(trips)
-    assert "trial ends" in log
-    assert offset.trip_points(log, 1.2)[1][0] == pytest.approx(trip, abs=offset.resolution() / 2)
-
-
-def test_swapped_outputs_fail():
-    with pytest.raises(offset.BenchError, match=r"comparator 0 \(vos_zero_mv\) .*out and outb are swapped"):
-        offset.trip_points(session_log(TRIPS, swapped={0}), 1.2)
-
-
-@pytest.mark.parametrize("change, cause", [
-    (lambda log: log.replace("trial low 1 4 0 ", "trial low 1 4 0.5 "), "tried 0.5 mV at step 1, not 0 mV"),
-    (lambda log: re.sub(r"(?m)^trial probe 1 2 \S+", "trial probe 1 2 45.5", log), "tried 45.5 mV at step 1"),
-    (lambda log: log + "trial ends 1 0 -100 0 1.2\n", "holds decisions holding low (ends) from step 1 on, which no"),
-    (lambda log: log + "trial high 1 0 1.3 0 1.2\n", "holds decisions holding high from step 1 on, which no"),
-    (lambda log: session_log(TRIPS, [3.3, -12.44, 45.6, -0.07, 99.0]) + "trial high 2 0 1.3 0 1.2\n",
-     "holds decisions holding high from step 2 on, which no"),
-], ids=["bisection", "probe", "ends_not_called_for", "high_not_called_for", "wide_not_called_for"])
-def test_search_out_of_step_fails(change, cause):
-    with pytest.raises(offset.BenchError, match=re.escape(cause)):
-        offset.trip_points(change(session_log(TRIPS)), 1.2)
-
-
-@pytest.mark.parametrize("pair, worst", [((3.0, -4.0), -4.0), ((-3.0, 4.0), 4.0), ((5.0, -4.0), 5.0), ((-5.0, 4.0), -5.0)])
-def test_worst_held_state_in_both_orders(pair, worst):
-    assert offset.worst(list(pair)) == worst
-    assert offset.worst(list(reversed(pair))) == worst
-
-
-def test_resolution_and_brackets():
+def test_resolution_and_bracket():
     assert offset.BRACKET_MV >= 80
-    assert offset.resolution() == 2 * offset.BRACKET_MV / 2 ** offset.steps() <= offset.RESOLUTION_MV
-    narrow = (offset.HYSTERESIS_MV - offset.resolution() / 2) / 2 ** offset.narrow_steps()
-    assert narrow <= offset.RESOLUTION_MV
-
-
-def stalled_then(second, calls):
-    """A stand-in for offset.run: the first session stalls, the next returns `second`."""
-    def fake(text, folder):
-        calls.append(text)
-        if len(calls) == 1:
-            (folder / "offset.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 2.2e-09\ntran simulation(s) aborted\n")
-            raise offset.BenchError(f"ngspice failed (tran simulation(s) aborted); see {folder}/offset.log")
-        if second is None:
-            (folder / "offset.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
-            raise offset.BenchError(f"ngspice failed again; see {folder}/offset.log")
-        return second
-    return fake
-
-
-def test_stalled_session_runs_again_with_a_finer_step(tmp_path, monkeypatch, capsys):
-    calls = []
-    monkeypatch.setattr(offset, "run", stalled_then(session_log(TRIPS), calls))
-    code = offset.main(["--netlist", str(schematic(tmp_path)), "--header", str(plain_header(tmp_path)), "--dir", str(tmp_path),
-                        "--vdd", "1.2"])
-    assert code == 0
-    printed = capsys.readouterr()
-    assert "stalled_first_session = 1" in printed.out and printed.err == ""
-    assert len(calls) == 2
-    assert f" 0 {offset.TMAX_NS:g}n" in calls[0] and f" 0 {offset.RETRY_TMAX_NS:g}n" not in calls[0]
-    assert f" 0 {offset.RETRY_TMAX_NS:g}n" in calls[1] and f" 0 {offset.TMAX_NS:g}n" not in calls[1]
-    assert (tmp_path / "offset_first.log").is_file()
-
-
-def test_session_that_stalls_twice_fails(tmp_path, monkeypatch, capsys):
-    calls = []
-    monkeypatch.setattr(offset, "run", stalled_then(None, calls))
-    code = offset.main(["--netlist", str(schematic(tmp_path)), "--header", str(plain_header(tmp_path)), "--dir", str(tmp_path),
-                        "--vdd", "1.2"])
-    assert code == 1 and len(calls) == 2
-    assert "failed again" in capsys.readouterr().err
-
-
-def test_other_failure_runs_no_second_session(tmp_path, monkeypatch):
-    calls = []
-
-    def fake(text, folder):
-        calls.append(text)
-        (folder / "offset.log").write_text("Error: no such vector\n")
-        raise offset.BenchError("ngspice failed (Error: no such vector)")
-    monkeypatch.setattr(offset, "run", fake)
-    code = offset.main(["--netlist", str(schematic(tmp_path)), "--header", str(plain_header(tmp_path)), "--dir", str(tmp_path),
-                        "--vdd", "1.2"])
-    assert code == 1 and len(calls) == 1
-
-
-def test_probe_against_both_ends_is_noise_within_a_bracket():
-    log = session_log(TRIPS, inverted=(2,))
-    assert "trial high" not in log
-    found = offset.trip_points(log, 1.2)
-    assert found[2] == (pytest.approx(TRIPS[2], abs=offset.resolution() / 2), None, True)
-    assert found[1][2] is False
-    lines = offset.report(found)
-    assert "probe_against_both_ends_neg_quarter = 1" in lines
-    assert f"vos_neg_quarter_mv = {found[2][0]:.4f}" in lines
-
-
-def test_probe_against_both_ends_beside_a_real_hysteresis():
-    high = list(TRIPS)
-    high[0] -= 1.0
-    log = session_log(TRIPS, high, inverted=(2,))
-    found = offset.trip_points(log, 1.2)
-    assert found[0][1] == pytest.approx(TRIPS[0] - 1.0, abs=offset.resolution())
-    assert found[2][1] is None and found[2][2] is True
+    assert offset.RESOLUTION_MV == STEP <= 0.1
+    assert offset.PARK_MV > offset.RESOLUTION_MV and offset.HIGH_STEP_MV < offset.HYSTERESIS_MV

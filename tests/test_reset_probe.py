@@ -1,5 +1,6 @@
-# a seeded sample (signoff's .option seed=N) keeps its mismatch across reset, so a
-# bisection with reset tests one device throughout; the offset bench relies on this
+# a seeded sample (signoff's .option seed=N) keeps its mismatch across reset, so a bench that
+# searches with reset tests one device throughout; the offset bench searches with alter alone
+# (tests/test_ngshared.py holds the sample across alter)
 
 import os
 import re

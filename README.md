@@ -27,7 +27,7 @@ checkouts on the same machine, create and activate a virtual environment before 
 second command (`python3 -m venv .venv && . .venv/bin/activate`).
 
 The project needs these tools on PATH: `ngspice`, `klayout`, `magic`, `netgen` and
-`signoff`. `PDK_ROOT` must point at the folder that holds `ihp-sg13g2`. `signoff` is the
+`signoff`, and ngspice's shared library (`libngspice`), which the offset bench loads. `PDK_ROOT` must point at the folder that holds `ihp-sg13g2`. `signoff` is the
 sign-off command the project relies on, and only a last line `SIGNOFF PASS` means signed
 off. `SIGNOFF OPEN` means that everything failing is on the pending list, which is not a
 sign-off.
@@ -99,6 +99,9 @@ The gm/ID tables are built first if they are missing, because the sizing tests r
   common centroids in one row, a dummy finger at both ends and a closed, tied guard ring
   of the right tap.
 - `canard/ratio_stats.py` reads the ratio bench's logs of a signoff run (`canard ratio-stats`).
+- `canard/ngshared.py` runs ngspice's shared library in a bench's own process, so that a
+  search reads each decision's waveforms and chooses the next input without parsing the
+  deck again.
 - `benches/` holds the ngspice benches: the ratio bench (`ratio.py` with `ratio.sp`), the
   comparators' offset bench (`offset.py` with `offset.sp`) and their timing bench
   (`cmp_timing.py` with `cmp_timing.sp`). signoff runs the first two; the timing bench

@@ -126,9 +126,9 @@ The inverters remove it. During reset xp and xn are high, so both inverters hold
 whatever the NOR latch holds, and xp and xn see the same load before every evaluation. On the
 same provisional sizes the two held decisions then gave trip points within the search's 0.1 mV
 resolution at every comparator (offset bench at tt), and the sizing predicts no systematic
-shift. The offset bench still searches the trip point holding low and probes the held-high
-state at both ends of the last bracket, so that any hysteresis above the resolution shows
-(figures below).
+shift. The offset bench still searches the trip point holding low and then clocks the
+held-high state at the bracket's end, so that any hysteresis that could make the figure worse
+shows (figures below).
 
 ## Layout
 
@@ -158,50 +158,147 @@ that each pair's fingers share one row with common centroids, that a dummy finge
 pair's size gated by vss sits at both ends, and that a closed ptap ring on vss surrounds the
 row.
 
+## Offset bench
+
+The offset bench (benches/offset.py with benches/offset.sp) runs one ngspice session a Monte
+Carlo sample on the extracted bank. It loads ngspice's shared library into its own process
+(canard/ngshared.py), sources the deck once, so that the sample's mismatch is drawn once, and
+then runs one short transient for every decision of the bank. Between decisions it moves the
+input sources with `alter` and reads the waveforms back from memory, so it can choose each
+comparator's next input from its last decisions without parsing the deck again.
+
+One decision starts from an operating point in which bench-only switches hold every latch low
+or high (each comparator's state is set on its own). The switches let go 0.05 ns into the
+reset phase, the clock rises at 1 ns, and the bank is read 4 ns after the rising edge while it
+still evaluates. A decision counts only when out and outb sit beyond 80 % and 20 % of VDD, xp
+and xn lie at least 60 % of VDD apart, and the two agree. A latch still regenerating therefore
+fails the run as undecided and is never read as the state it held. A decision whose transient
+stalls ("Timestep too small") is simulated again with a 0.05 ns maximum step
+(`stalled_decisions`).
+
+Each comparator is searched on its own, and the bank clocks all that are still searching in
+every decision:
+
+1. Holding low, the first input is the threshold and the second lies 8 mV beyond it on the side
+   the first decision points to. From then on each input aims at the trip point that two
+   earlier decisions point at. At the latest time at which both decisions' xn - xp is still
+   below a quarter of VDD, xn - xp is taken as proportional to the input less the trip point.
+   Of the four decisions nearest the bracket, the pair whose farther member lies nearest its
+   own aim is used. The input goes 0.044 mV beside the aim on the side of the bracket's farther
+   end, or one resolution step from a known end where the aim lies within that step, so that
+   the decision closes the bracket. Two aimed decisions that do not narrow the bracket fourfold
+   are followed by a bisection.
+2. The search ends when a decision low and a decision high lie at most 0.0977 mV apart (the
+   step of the earlier bisection of 200 mV in 11 halvings). A trip point beyond 100 mV from the
+   threshold fails the run.
+3. Holding high, the comparator is clocked at the end of its held-low bracket away from the
+   threshold. If it decides there as it did holding low, the held-high trip point lies no
+   farther out and the held-low bracket holds the worse of the two. Otherwise the held-high
+   trip point is searched outwards in the same way, and a hysteresis of more than 2 mV fails
+   the run. A held-high trip point on the threshold's side can make the figure worse only if it
+   lies more than twice the bracket's distance from the threshold away, so within 2 mV of the
+   threshold both ends are clocked and either side is searched.
+4. A comparator that is done is parked 2 mV above its trip point until the others are done.
+
+The figure is the trip point less the threshold, positive when the comparator needs more input
+than its threshold to decide high, and with hysteresis the worse of the two held states. The
+bench also prints each comparator's held-low trip point, the held-high one where it was
+searched, the session's decisions and its stalled decisions.
+
+The tests (tests/test_offset_bench.py) run the search on a synthetic bank with known trip
+points (outside and inside the 100 mV bracket, hysteresis either way, just past and just
+inside 2 mV, waveforms bent so that every aim is wrong, the decision limit) and the bench in
+ngspice on the schematic. A second simulation moves three comparators by a reference shift of
++5 and -5 mV and a 5 mV gate source, and gives a fourth 1 mV of hysteresis, each of which
+the bench must read back within 0.5 mV and 0.2 mV. The aimed search is run against a plain
+bisection of the whole bracket on comparator 3 alone, the others parked, at ss_hot and at
+ff_cold, and the two must agree within one step.
+
+### Cost
+
+The earlier bench bisected the held-low trip point in 11 steps, reset once and probed the
+held-high state at both ends, each decision in an 8.1 ns window. Both benches ran on seeds 1
+and 2 at each corner of the extracted bank, one after the other on one core of this machine
+while two such pairs ran at once (user CPU time, s):
+
+| Corner | Earlier bench | Aimed bench | Ratio |
+|---|---|---|---|
+| tt | 10.74, 10.26 | 6.05, 4.77 | 52 % |
+| ss_hot | 9.62, 9.94 | 7.76, 8.28 | 82 % |
+| ff_cold | 18.94, 12.21 | 8.46, 6.51 | 48 % |
+| all six | 71.7 | 41.8 | 58 % |
+
+At ss_hot a decision within 0.1 mV of the trip point took 0.73 to 1.06 s against 0.36 to
+0.40 s for the first two, far from it (seed 2), and most of the aimed search's decisions lie
+near the trip point, so the gain there is small. In signoff's run (below) the sessions took
+7 to 14 decisions, 9.6 on average, with no stalled decision.
+
+### Agreement with the earlier bench
+
+signoff's 120 samples of the earlier bench (the CI run of commit 7009caf) and of this one
+(`make signoff` on this commit's working tree, the same extracted netlist) differ by +0.005 mV
+on average. Of the 600 figures 546 agree within one 0.0977 mV step and 54 do not, by at most
+0.33 mV (tt 0.14, ss_hot 0.24, ff_cold 0.33 mV). Two causes were found:
+
+- Neighbours. A comparator's trip point moves when a neighbour regenerates slowly at the
+  same time. In a hand probe (ff_cold, seed 1, deck not kept) comparator 3's trip point was
+  7.114 mV with its four neighbours 0.5 mV below or above their own trip points, 7.039 mV with
+  them 0.005 mV above, and 6.908 mV with them 0.05 mV above. Both benches search all five
+  comparators at once, so each figure carries the neighbours' late decisions of its own
+  search. In the stage the five comparators see one input and never sit near their trip
+  points together. The bench parks a finished comparator away from its trip point, and the
+  comparison against a plain bisection is made with the neighbours parked.
+- Held state. The earlier bench took a held-high trip point inside the held-low search's last
+  bracket as equal to the held-low one, and its figure then carries the held-low trip point
+  alone. Hysteresis of one or two steps is common (below), so the two benches can report
+  different held states of one comparator.
+
+The rows' statistic moves by less than 0.1 mV between the two benches at every comparator and
+corner.
+
 ## Offset after extraction
 
-signoff's offset bench (benches/offset.py) ran on the extracted bank in `make signoff` on
-commit 6bf2b42, 40 fixed-seed Monte Carlo samples at each of tt, ss_hot and ff_cold with the
-kit's MOS mismatch. One ngspice session a sample searches all five trip points in lockstep to
-0.1 mV, holding the latches low, then probes the held-high state at both ends of each last
-bracket. The rows hold the mean plus and minus 3 sigma within +-40 mV. Mean and sigma below are
-taken from signoff's two figures of each row and corner (build/signoff/stage/spec/values.csv),
-as their middle and a sixth of their span. The last two columns are the sizing model's hand
-sigma and 3 sigma (doc/sizing.md).
+signoff ran the offset bench on the extracted bank in `make signoff` on this commit's working
+tree, 40 fixed-seed Monte Carlo samples at each of tt, ss_hot and ff_cold with the kit's MOS
+mismatch. The rows hold the mean plus and minus 3 sigma within +-40 mV. Mean and sigma (n - 1)
+below are computed from the 40 sample logs of each corner (build/signoff/stage/spec/offset/),
+and their mean plus and minus 3 sigma equal signoff's figures of each row to 0.01 mV. The
+last two columns are the sizing model's hand sigma and 3 sigma (doc/sizing.md).
 
 | Comparator | Corner | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) | Hand sigma (mV) | Hand 3 sigma (mV) |
 |---|---|---|---|---|---|---|---|
-| zero | tt | +2.50 | 6.99 | -18.46 | +23.47 | 7.45 | 22.4 |
-| zero | ss_hot | +2.78 | 7.60 | -20.03 | +25.60 | 7.60 | 22.8 |
-| zero | ff_cold | +2.36 | 6.77 | -17.96 | +22.68 | 7.43 | 22.3 |
-| pos quarter | tt | +0.85 | 8.74 | -25.36 | +27.07 | 8.38 | 25.1 |
-| pos quarter | ss_hot | +0.59 | 9.18 | -26.96 | +28.14 | 8.41 | 25.2 |
-| pos quarter | ff_cold | +1.02 | 8.54 | -24.59 | +26.63 | 8.41 | 25.2 |
-| neg quarter | tt | +1.01 | 8.09 | -23.25 | +25.27 | 8.38 | 25.1 |
-| neg quarter | ss_hot | +1.22 | 8.88 | -25.41 | +27.85 | 8.41 | 25.2 |
-| neg quarter | ff_cold | +0.91 | 7.72 | -22.26 | +24.07 | 8.41 | 25.2 |
-| pos half | tt | +1.92 | 11.84 | -33.60 | +37.45 | 10.32 | 31.0 |
-| pos half | ss_hot | +1.51 | 12.27 | -35.31 | +38.34 | 10.19 | 30.6 |
-| pos half | ff_cold | +2.17 | 11.66 | -32.80 | +37.14 | 10.47 | 31.4 |
-| neg half | tt | +0.79 | 11.69 | -34.28 | +35.86 | 10.32 | 31.0 |
-| neg half | ss_hot | +0.45 | 12.18 | -36.08 | +36.97 | 10.19 | 30.6 |
-| neg half | ff_cold | +0.93 | 11.51 | -33.60 | +35.45 | 10.47 | 31.4 |
+| zero | tt | +2.49 | 6.98 | -18.46 | +23.44 | 7.45 | 22.4 |
+| zero | ss_hot | +2.79 | 7.61 | -20.03 | +25.61 | 7.60 | 22.8 |
+| zero | ff_cold | +2.36 | 6.78 | -17.99 | +22.71 | 7.43 | 22.3 |
+| pos quarter | tt | +0.86 | 8.73 | -25.33 | +27.05 | 8.38 | 25.1 |
+| pos quarter | ss_hot | +0.59 | 9.18 | -26.94 | +28.11 | 8.41 | 25.2 |
+| pos quarter | ff_cold | +1.02 | 8.53 | -24.57 | +26.61 | 8.41 | 25.2 |
+| neg quarter | tt | +1.01 | 8.09 | -23.27 | +25.30 | 8.38 | 25.1 |
+| neg quarter | ss_hot | +1.23 | 8.87 | -25.39 | +27.84 | 8.41 | 25.2 |
+| neg quarter | ff_cold | +0.91 | 7.72 | -22.27 | +24.08 | 8.41 | 25.2 |
+| pos half | tt | +1.94 | 11.84 | -33.58 | +37.46 | 10.32 | 31.0 |
+| pos half | ss_hot | +1.49 | 12.26 | -35.28 | +38.27 | 10.19 | 30.6 |
+| pos half | ff_cold | +2.19 | 11.66 | -32.80 | +37.18 | 10.47 | 31.4 |
+| neg half | tt | +0.79 | 11.70 | -34.33 | +35.90 | 10.32 | 31.0 |
+| neg half | ss_hot | +0.48 | 12.17 | -36.03 | +36.99 | 10.19 | 30.6 |
+| neg half | ff_cold | +0.94 | 11.52 | -33.62 | +35.51 | 10.47 | 31.4 |
 
-All five rows are met at the three corners. The worst end is +38.34 mV, at +0.5 Vr and ss_hot,
+All five rows are met at the three corners. The worst end is +38.27 mV, at +0.5 Vr and ss_hot,
 1.7 mV inside the row. At 0 and +-0.25 Vr the Monte Carlo sigma lies within 9 % of the hand
 sigma. At +-0.5 Vr it is 13 to 20 % above it, where the device 0.15 V under the common mode is
 nearly off and the hand model's small-signal gain is least accurate. The design margin of
-20 % (`offset_margin`) absorbed that. The means of +0.4 to +2.8 mV agree in sign and size with
-the extracted bank's trip points without mismatch (+1.2 to +1.7 mV, table below).
+20 % (`offset_margin`) absorbed that on these seeds. On other seeds it does not always: the
+design review's third round found +41.80 mV at -0.5 Vr and ss_hot with 40 other seeds, and
+that finding stays open (pending `review:cmp_offset_fresh_seed`). The means of +0.5 to
++2.8 mV agree in sign and size with the extracted bank's trip points without mismatch (+1.2
+to +1.7 mV, table below).
 
-In 253 of the 600 searches (120 sessions of five comparators) the held-high probe decided at
-both ends of the last bracket as holding low did, so the hysteresis lies under the 0.098 mV
-resolution. In 336 the held-high trip point was searched and lay 0.098 mV from the held-low
-one in 311 of them, and at most 0.35 mV away in the rest. In 11, in 7 sessions, the probe
-decided against holding low at both ends of one bracket, which the bench takes as noise
-within the resolution (`probe_against_both_ends_<name>`). Three sessions stalled ("Timestep too small") and were run
-again with a 0.05 ns maximum step (`stalled_first_session`). The figures come from the sample
-logs of the same run (build/signoff/stage/spec/offset/*/command.log).
+Of the 600 searches (120 sessions of five comparators) 315 clocked the outward end holding
+high and 48 both ends (trip points within 2 mV of the threshold), and in these the held-high
+trip point lay no farther out than the held-low bracket. In the other 237 the held-high trip
+point was searched and lay at most 0.31 mV from the held-low one. No decision stalled, and no probe decided
+against the held-low bracket at both ends. The figures come from the sample logs of the same
+run.
 
 ## Fault and checks
 
@@ -281,7 +378,6 @@ The decision rests on node differences far below ngspice's default reltol of 1e-
 default and a 0.1 ns step, comparators 3 and 4 at ff_cold decided against up to 30 mV of
 input, and the decisions changed with the time step. The timing bench sets reltol=1e-5. At
 ss_hot, reltol=1e-6 left the trip points unchanged and moved the decision time by less than
-1 %. The offset bench runs 13 to 20 transients a session and sets reltol=1e-4 with the gear
-method, which agreed with a 0.1 ns step at reltol 1e-5 within 0.1 to 0.4 mV on the schematic.
-Against the bench's earlier form (two full searches, alterparam and reset at every step) the
-same 18 samples gave equal figures in 79 of 90 cases and one 0.098 mV step apart in the rest.
+1 %. The offset bench sets reltol=1e-4 with the gear method. In the bisecting form of the
+bench that agreed with a 0.1 ns step at reltol 1e-5 within 0.1 to 0.4 mV on the schematic, which
+is the size of the neighbours' pull described above.
