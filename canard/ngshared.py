@@ -96,6 +96,8 @@ class Session:
             _session = self
             if earlier:
                 self.command("remcirc")
+            # one thread a run: parallel runs share the cores
+            self.command("set num_threads=1")
             self.command(f"source {self.deck.name}")
         finally:
             os.chdir(here)

@@ -31,6 +31,12 @@ def test_vectors_against_a_hand_value(tmp_path):
     assert float(values["out"]) == pytest.approx(1 - math.exp(-1000 / 1000), abs=2e-3)
 
 
+def test_session_runs_on_one_thread(tmp_path):
+    done = drive(tmp_path, "echo threads $num_threads")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "threads 1" in (tmp_path / "rc.sp.log").read_text()
+
+
 def test_alter_between_analyses_takes_effect(tmp_path):
     done = drive(tmp_path, "tran 10n 1001n 0 10n", "vector out", "destroy all", "alter @r1[resistance] = 500",
                  "tran 10n 1001n 0 10n", "vector out")

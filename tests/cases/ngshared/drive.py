@@ -14,6 +14,7 @@ try:
             print(f"{command.split()[1]} = {values[-1]:.6g} ({len(values)} points)")
         else:
             session.command(command)
+    session.write_log()
 except SessionError as error:
     print(f"session error: {error} | lines: {error.lines}")
     sys.exit(1)
