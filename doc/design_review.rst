@@ -303,8 +303,8 @@ needed, and low for documentation or cost.
      - A stalled decision runs again with a 0.05 ns maximum step and is counted in
        ``stalled_decisions``. A probe against both ends of one bracket is taken as noise
        within the resolution and printed as ``probe_against_both_ends_<name>``. In the
-       run of the aimed bench no decision stalled and no probe went against both ends;
-       its fault run had one of each.
+       run of the aimed bench no decision stalled and no probe went against both ends,
+       and its fault run had one of each.
      - tests/test_offset_bench.py (a stalled decision, one that stalls twice, another
        failure, and the probe against both ends on a synthetic bank).
    * - Matched pairs taken as any two devices of one size on one source misread the
@@ -331,7 +331,7 @@ needed, and low for documentation or cost.
        with the output common mode off target by the CMFB's bound, keep a Vds margin on
        every source and cascode, and choose again.
      - The model against a netlist of the sized opamp at ss_hot at 0 and +-0.38 V within
-       1.5 dB, unequal halves in both orders (not built yet; the sizing repair's work
+       1.5 dB, unequal halves in both orders (not built yet, the sizing repair's work
        item).
    * - R17. The offset rows hold for the seeds they were run on, by 1.7 mV (+41.80 mV at
        -0.5 Vr and ss_hot with 40 other seeds).
@@ -348,8 +348,11 @@ needed, and low for documentation or cost.
        to 20, each 5 ns instead of 8.1 ns, and needs no reset: 58 % of the earlier CPU
        time over six samples at three corners on one core (tt 52 %, ss_hot 82 %, ff_cold
        48 %). At ss_hot a decision near the trip point costs about twice one far from it,
-       and the aimed search makes most of its decisions near it. The 40 % aim, the test suite's 2.5 minutes and the budget
-       table are not met yet.
+       and the aimed search makes most of its decisions near it. CI on 2 cores took
+       33.33 minutes (commit 250e0ec) against 50.62 minutes (commit 7009caf), of which
+       the offset rows and the comparator fault 24 minutes. signoff runs the fault's 120
+       sessions on one worker. The 40 % aim, the test suite's 2.5 minutes, the budget
+       table and today's steps within 25 minutes are not met yet.
      - The CI time ledger on 2 cores, and tests/test_offset_bench.py.
    * - Comparators of the bank pull each other's trip points when they regenerate slowly
        at the same time (comparator 3, ff_cold, seed 1: 7.114 mV with its neighbours

@@ -195,8 +195,9 @@ every decision:
    threshold. If it decides there as it did holding low, the held-high trip point lies no
    farther out and the held-low bracket holds the worse of the two. Otherwise the held-high
    trip point is searched outwards in the same way, and a hysteresis of more than 2 mV fails
-   the run. A held-high trip point on the threshold's side can make the figure worse only if it
-   lies more than twice the bracket's distance from the threshold away, so within 2 mV of the
+   the run. A held-high trip point on the threshold's side makes the figure worse only if it
+   lies past the threshold by more than the held-low one lies before it, which takes a
+   hysteresis of over 4 mV once the held-low trip point lies 2 mV out. Within 2 mV of the
    threshold both ends are clocked and either side is searched.
 4. A comparator that is done is parked 2 mV above its trip point until the others are done.
 
@@ -236,7 +237,7 @@ near the trip point, so the gain there is small. In signoff's run (below) the se
 ### Agreement with the earlier bench
 
 signoff's 120 samples of the earlier bench (the CI run of commit 7009caf) and of this one
-(`make signoff` on this commit's working tree, the same extracted netlist) differ by +0.005 mV
+(the CI run of commit 250e0ec, the same extracted netlist) differ by +0.005 mV
 on average. Of the 600 figures 546 agree within one 0.0977 mV step and 54 do not, by at most
 0.33 mV (tt 0.14, ss_hot 0.24, ff_cold 0.33 mV). Two causes were found:
 
@@ -258,8 +259,8 @@ corner.
 
 ## Offset after extraction
 
-signoff ran the offset bench on the extracted bank in `make signoff` on this commit's working
-tree, 40 fixed-seed Monte Carlo samples at each of tt, ss_hot and ff_cold with the kit's MOS
+signoff ran the offset bench on the extracted bank in the CI run of commit 250e0ec (2 cores),
+40 fixed-seed Monte Carlo samples at each of tt, ss_hot and ff_cold with the kit's MOS
 mismatch. The rows hold the mean plus and minus 3 sigma within +-40 mV. Mean and sigma (n - 1)
 below are computed from the 40 sample logs of each corner (build/signoff/stage/spec/offset/),
 and their mean plus and minus 3 sigma equal signoff's figures of each row to 0.01 mV. The
@@ -305,14 +306,18 @@ run.
 The planted fault comparator_width_halved (tests/faults/comparator_width_halved.patch) halves
 the width of ip, one input device of the comparator at 0, through `for_comparator`, so that the
 schematic and the layout both follow. signoff rebuilt and re-extracted the bank with it and ran
-cmp_offset_zero's 120 samples (`make signoff` on commit f63ada8). The figures come from the
-fault run's sample logs.
+cmp_offset_zero's 120 samples with the aimed bench (the CI run of commit 250e0ec). The figures
+come from the fault run's sample logs, and the earlier bench's run (`make signoff` on commit
+f63ada8) gave the same to 0.01 mV.
 
 | Corner | Mean (mV) | Sigma (mV) | Mean + 3 sigma (mV) |
 |---|---|---|---|
 | tt | +53.28 | 9.39 | +81.46 |
-| ss_hot | +61.75 | 10.16 | +92.25 |
-| ff_cold | +48.41 | 9.10 | +75.70 |
+| ss_hot | +61.75 | 10.16 | +92.24 |
+| ff_cold | +48.41 | 9.10 | +75.71 |
+
+Its sessions took 8 to 14 decisions, 10.1 on average, with one stalled decision run again and
+one probe against both ends of a bracket.
 
 The row fails at every corner, so the fault is caught. A half-width ip draws less current at
 the same gate voltage, and the comparator needs about 50 mV more input to balance it.
