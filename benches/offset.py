@@ -180,9 +180,10 @@ class Search:
     an unknown end is where the search gives up. The search ends when both ends are known and
     at most RESOLUTION_MV apart.
 
-    Each trial aims just beside the trip point that the two nearest decisions point at
-    (interpolate), on the side whose end lies farther, so that two trials usually close the
-    bracket; every second trial that does not halve the bracket is followed by a bisection."""
+    Each trial aims just beside the trip point that two nearby decisions point at
+    (interpolate), on the side whose end lies farther, or one step from a known end where that
+    closes the bracket. Two aimed trials that do not narrow the bracket fourfold are followed by
+    a bisection. With aimed False every trial bisects."""
 
     def __init__(self, what, vdd, low, high, known=(False, False), first=0.0, step=STEP_MV, beyond="", seen=(),
                  aimed=True):
