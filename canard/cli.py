@@ -72,10 +72,13 @@ def size(args):
     specification = sizing_spec.specification(args.limits)
     design = sizing_spec.design(args.spec)
     tables = opamp.Tables(args.tables)
-    result = study.Study(specification, design, tables, jobs=args.jobs).run()
+    work = study.Study(specification, design, tables, jobs=args.jobs)
+    result = work.run()
+    out = Path(args.out)
+    if result["chosen"] is not None:
+        result["netlist_check"] = work.netlist_check(result["chosen"], out / "netlist_check")
     data = report.record(result, specification, design, tables)
     data["comparator"] = report.comparator_entry(comparator.size(specification, design, tables), specification, design, tables)
-    out = Path(args.out)
     if not data["feasible"]:
         (out / "stage.json").unlink(missing_ok=True)
         out.mkdir(parents=True, exist_ok=True)

@@ -25,8 +25,9 @@ needed, and low for documentation or cost.
    * - R2. In-spec comparator offsets push the residue to +-0.38 V.
      - high
      - T0 and settling are designed for +-0.38 V (0.5 Vr plus twice the offset row's
-       bound) at every corner. The least T0 is 66.5 dB at ss_hot at the ends of the swing
-       and 72.0 dB at the middle (doc/sizing.md).
+       bound) at every corner, with the output common mode on target and 30 mV off it
+       either way (R16). The least T0 is 66.7 dB at ss_hot at the ends of the swing with
+       the common mode 30 mV low, and 74.8 dB at the middle (doc/sizing.md).
      - Sizing model (doc/sizing.md). Settle cases at the +-0.38 V residues with one
        threshold shifted 40 mV, and the least T0 of the ``loopgain`` bench (not built
        yet, pending ``stage:spec:settling*`` and ``stage:spec:loop_gain*``).
@@ -81,9 +82,9 @@ needed, and low for documentation or cost.
        stage's transients are not built yet.
    * - R9. Stacked cascodes do not fit 1.08 V, and the input-length fault may not fail.
      - high
-     - Stacked cascodes are dropped, and the sizing study picks the NMOS-input
-       gain-boosted folded cascode over the PMOS-input one at every corner
-       (doc/sizing.md). At tt and VDS = 0.6 V, gm/gds for L = 0.5 to 2 um is 26.4 to
+     - Stacked cascodes are dropped, and the sizing study picks the PMOS-input
+       gain-boosted folded cascode. Since the model was repaired (R16) no NMOS-input
+       candidate meets T0 at the ends of the swing (doc/sizing.md). At tt and VDS = 0.6 V, gm/gds for L = 0.5 to 2 um is 26.4 to
        40.7 (NMOS) and 83.7 to 315.2 (PMOS) (doc/gmid_figures.md). The chosen 0.13 um
        pair halves to 65 nm, outside the kit, so that fault run is invalid (R15). No
        0.26 um candidate meets the binding rows within the current margin, so the page
@@ -96,7 +97,7 @@ needed, and low for documentation or cost.
      - medium
      - The noise is taken by .noise of both phases, integrated and referred to the
        input. The sizing model predicts both phases' thermal noise from the tables' sid
-       (70.9 dB at ss_hot, doc/sizing.md).
+       (70.3 dB at ss_hot, doc/sizing.md).
      - tests/test_sizing.py against a single-pole hand value and 2kT/C. Noise bench not
        built yet (pending ``brief:stretch:snr_ktc``).
    * - R11. The boosters' common-mode loops are ideal in every figure the plan quotes.
@@ -182,31 +183,34 @@ needed, and low for documentation or cost.
        (doc/gmid_figures.md).
    * - The whole T0 margin rests on the PMOS model's gds.
      - high
-     - Open. With every PMOS's gm/gds held to the NMOS's the least T0 is 52.1 dB at
-       ss_hot against 66.5 dB with the kit's model (doc/sizing.md). The lecture notes
+     - Open. With every PMOS's gm/gds held to the NMOS's the least T0 is 50.8 dB at
+       ss_hot against 66.7 dB with the kit's model (doc/sizing.md). The lecture notes
        "Analog Circuit Design" (JKU) call this gds non-physical. A second check of PMOS
        output conductance is to be chosen with the opamp.
      - ``canard size`` (doc/sizing.md). The opamp's ``loopgain`` bench on transistors
        (not built yet, pending ``stage:spec:loop_gain*``).
-   * - snr_ktc is predicted 1.1 dB short within the supply_current row.
+   * - snr_ktc is predicted 1.7 dB short within the supply_current row.
      - low
      - None within the row. A larger array needs more current than the row allows,
-       because the current sources' noise at the gm/ID that 1.08 V leaves is about 3.4
-       times the input pair's. The prediction stays printed (70.9 dB at ss_hot with
-       3.94 pF a side and 1.297 mA, doc/sizing.md).
+       because the current sources' noise at the gm/ID that 1.08 V leaves is several
+       times the input pair's. The prediction stays printed (70.3 dB at ss_hot with
+       3.67 pF a side and 1.216 mA, doc/sizing.md).
      - Capacitor rounds of the sizing study (doc/sizing.md). Stretch row not measured
        yet (pending ``brief:stretch:snr_ktc``).
    * - The output window at ss_hot is narrower than the swing.
      - medium
-     - Designed for. The cascodes keep Vdsat plus 30 mV only from 0.420 to 0.673 V a
-       side against 0.38 V of swing, and the boosters hold T0 over the row there (72.0 dB
-       at the middle, 66.5 dB at the ends, doc/sizing.md).
-     - Sizing study (doc/sizing.md). The ``loopgain`` bench is to read T0 at the ends
-       (R2).
+     - Designed for. The cascodes keep Vdsat plus 30 mV only from 0.416 to 0.674 V a
+       side against 0.38 V of swing, and at the ends the low side's NMOS cascode runs
+       36 mV under its Vdsat (68 mV with the common mode 30 mV low). The boosters hold T0
+       over the row plus its margin there (74.8 dB at the middle, 66.7 dB at the ends,
+       doc/sizing.md).
+     - Sizing study, with each device's Vds - Vdsat and the netlist check
+       (doc/sizing.md). The ``loopgain`` bench is to read T0 at the ends (R2).
    * - The NMOS-input pair sits at 0.96 V input common mode.
      - high
-     - The stage's switches must pass 0.96 V, because at ss_hot (1.08 V) an NMOS switch
-       cannot reset the summing nodes to it.
+     - No longer applies. The study now chooses the PMOS-input version, whose input
+       common mode is 0.179 V at every corner, where an NMOS switch conducts. The
+       switches are sized with the stage.
      - Sizing study (doc/sizing.md). Stage netlists not built yet (pending
        ``brief:stage_netlists``).
    * - ``make signoff SPEC=my.toml`` always failed, because SPEC leaked into signoff's
@@ -327,12 +331,19 @@ needed, and low for documentation or cost.
    * - R16. The sizing model averages its two half circuits, and the pick misses T0 at the
        swing ends (59.9 against 66.5 dB at ss_hot at +-0.38 V).
      - high
-     - Not fixed yet. The model is to combine the halves as the circuit does, judge T0
-       with the output common mode off target by the CMFB's bound, keep a Vds margin on
-       every source and cascode, and choose again.
-     - The model against a netlist of the sized opamp at ss_hot at 0 and +-0.38 V within
-       1.5 dB, unequal halves in both orders (not built yet, the sizing repair's work
-       item).
+     - Fixed. At the ends of the swing the two half circuits, each at its own operating
+       point, form one differential network with ideal common-mode loops, so their output
+       conductances add. Each booster's transconductance counts the share of its signal
+       current lost at its fold node. T0 is judged with the output common mode 30 mV off
+       target either way, and every current source keeps Vdsat plus 50 mV. The first
+       sizing's design now reads 60.2 dB by the model against 59.9 dB by its netlist. The
+       study chose again, the PMOS-input version with longer booster inputs and loads:
+       66.7 dB by the model and 66.3 dB by its netlist at ss_hot at +-0.38 V with the
+       common mode 30 mV low, at 1.216 mA (doc/sizing.md).
+     - tests/test_sizing.py (``test_model_against_a_transistor_netlist_at_ss_hot`` for
+       both designs within 1.5 dB, ``test_the_weaker_half_sets_the_combined_loop_gain`` in
+       both orders), and the netlist check of every corner on the sizing page, compared
+       by signoff's rebuilt check.
    * - R17. The offset rows hold for the seeds they were run on, by 1.7 mV (+41.80 mV at
        -0.5 Vr and ss_hot with 40 other seeds).
      - high

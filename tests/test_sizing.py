@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from canard import CanardError
-from canard.sizing import opamp, spec, stage, study
+from canard.sizing import netcheck, opamp, spec, stage, study
 from canard.sizing.spec import Role
 from conftest import CASES, ROOT, need_tools, pdk_root
 
@@ -39,6 +39,14 @@ def judged(specification, design, tables):
     work = study.Study(specification, design, tables)
     array, _ = work.capacitors()
     return work, array, work.candidate("nmos_input", 18, 0.13, 18, array)
+
+
+@pytest.fixture(scope="module")
+def chosen(specification, design, tables):
+    """The default design file's choice, the PMOS-input version at the study's first array."""
+    work = study.Study(specification, design, tables)
+    array, _ = work.capacitors()
+    return work, array, work.candidate("pmos_input", 18, 0.13, 18, array, 1.0)
 
 
 def design_text(**changes):
@@ -180,6 +188,36 @@ def test_output_noise_of_a_single_pole_network_against_hand_value():
     assert opamp.output_noise(net) == pytest.approx(hand, rel=0.03)
 
 
+@pytest.mark.parametrize("order", [(1e-6, 1e-5), (1e-5, 1e-6)])
+def test_the_weaker_half_sets_the_combined_loop_gain(order):
+    """Two half circuits whose output conductances differ tenfold, in both orders: with the common mode
+    held, the differential output sees the mean of the two conductances, so T0 is gm beta over that mean
+    (91 here) and not the mean of the halves' T0 (275)."""
+    first, second = (single_pole(g_out=g) for g in order)
+    halves = [opamp.loop_figures(net)[0] for net in (first, second)]
+    assert sorted(halves) == pytest.approx([50, 500], rel=1e-3)
+    combined = opamp.loop_figures(opamp.differential(first, second, 1e-3))[0]
+    assert combined == pytest.approx(1e-3 * 0.5 / ((order[0] + order[1]) / 2), rel=1e-3)
+    assert combined < 2 * min(halves)
+
+
+def test_differential_network_of_equal_halves_is_the_half_circuit():
+    half = single_pole()
+    net = opamp.differential(half, single_pole(), 1e-3)
+    assert opamp.loop_figures(net)[0] == pytest.approx(opamp.loop_figures(half)[0], rel=1e-6)
+    errors, per_volt, _ = opamp.step_error(net, [1e-9])
+    assert per_volt == pytest.approx(opamp.step_error(half, [1e-9])[1], rel=1e-6)
+    assert errors[0] == pytest.approx(opamp.step_error(half, [1e-9])[0][0], rel=1e-3)
+
+
+def test_booster_current_share_at_its_fold_node_against_hand_value():
+    op = {"sink": {"gds": 30e-6}, "input": {"gds": 10e-6}, "ncasc": {"gm": 300e-6, "gds": 20e-6}}
+    assert opamp.fold_share("pmos_input", op) == pytest.approx(320 / 360, rel=1e-12)
+    op = {"source": {"gds": 30e-6}, "input": {"gds": 10e-6}, "pcasc": {"gm": 300e-6, "gds": 20e-6}}
+    assert opamp.fold_share("nmos_input", op) == pytest.approx(320 / 360, rel=1e-12)
+    assert opamp.fold_share("nmos_input", {"source": {"gds": 30e-6}, "input": {"gds": 10e-6}}) == 1.0
+
+
 def test_expm_against_the_exponential_of_a_diagonal():
     a = np.diag([-1.0, -50.0, -2e3])
     assert np.allclose(opamp.expm(a * 0.01), np.diag(np.exp(np.diag(a) * 0.01)), rtol=1e-10, atol=1e-300)
@@ -206,6 +244,60 @@ def test_t0_against_the_hand_formula(judged):
     assert half["t0"] == pytest.approx(hand, rel=0.03)
 
 
+def test_current_sources_keep_the_source_margin(chosen, design):
+    work, array, candidate = chosen
+    assert design.source_margin == 0.05
+    for figures in candidate["corners"].values():
+        for case in figures["cases"].values():
+            for half in case["halves"].values():
+                for role in ("sink", "source"):
+                    assert half["op"][role]["vds"] - half["op"][role]["vdsat"] == pytest.approx(0.05, abs=1e-3)
+
+
+def test_least_t0_is_taken_over_the_common_mode_offsets(chosen, design):
+    work, array, candidate = chosen
+    figures = candidate["corners"]["ss_hot"]
+    assert sorted(figures["t0_cm_db"]) == [-design.cm_error, 0.0, design.cm_error]
+    every = [value for case in figures["t0_cm_db"].values() for key, value in case.items() if key in ("mid", "ends")]
+    assert figures["t0_min_db"] == pytest.approx(min(every), abs=1e-9)
+    assert figures["t0_min_db"] < figures["t0_cm_db"][0.0]["ends"]
+
+
+@pytest.mark.parametrize("version", ["pmos_input", "nmos_input"])
+def test_model_against_a_transistor_netlist_at_ss_hot(chosen, judged, version, tmp_path):
+    """The chosen version and the first sizing's NMOS-input version, each as sized, in ngspice with ideal
+    common-mode loops: T0 at ss_hot at zero output and at both ends of the swing, with the common mode
+    on target and off it, within 1.5 dB of the model."""
+    need_tools("ngspice")
+    work, array, candidate = chosen if version == "pmos_input" else judged
+    checks = work.netlist_check(candidate, tmp_path, corners=("ss_hot",))
+    assert {(c["point"], c["shift_v"]) for c in checks} == {(p, s) for p in ("-swing", "0", "+swing")
+                                                            for s in candidate["corners"]["ss_hot"]["cases"]}
+    for check in checks:
+        assert check["netlist_db"] == pytest.approx(check["model_db"], abs=1.5), check
+    # the ends are mirror images of one another
+    ends = {(c["shift_v"], c["point"]): c["netlist_db"] for c in checks}
+    for shift in candidate["corners"]["ss_hot"]["cases"]:
+        assert ends[(shift, "-swing")] == pytest.approx(ends[(shift, "+swing")], abs=0.01)
+
+
+def test_netlist_check_output_that_is_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(CanardError, match="no t_db"):
+        netcheck.parse("tv_db = 60.1\nt_deg = -0.4\n", "log")
+    with pytest.raises(CanardError, match="is not a number"):
+        netcheck.parse("t_db = sixty\ntv_db = 60.1\nt_deg = -0.4\n", "log")
+    with pytest.raises(CanardError, match="no t_db"):
+        netcheck.parse("t_db = nan\ntv_db = 60.1\nt_deg = -0.4\n", "log")
+    assert netcheck.parse("t_db = 6.0e+01\ntv_db = 60.1\nt_deg = -0.4\n", "log")["t_db"] == 60.0
+
+
+def test_netlist_check_deck_that_fails_in_ngspice_fails(tmp_path):
+    need_tools("ngspice")
+    deck = "broken\nx1 d g 0 0 sg13_lv_nokit w=1u l=1u\n.control\nop\nprint t_db\n.endc\n.end\n"
+    with pytest.raises(CanardError, match="loop-gain deck"):
+        netcheck.run(deck, tmp_path)
+
+
 def test_supply_current_is_the_sum_of_the_branches(judged, design):
     _, _, candidate = judged
     amp = candidate["amp"]
@@ -216,8 +308,8 @@ def test_supply_current_is_the_sum_of_the_branches(judged, design):
     assert candidate["current"] == pytest.approx(branches, rel=1e-12)
 
 
-def test_current_limit_just_past_the_models_need(judged, specification, design, tables):
-    work, array, candidate = judged
+def test_current_limit_just_past_the_models_need(chosen, specification, design, tables):
+    work, array, candidate = chosen
     need = candidate["current"] * 1e3 / (1 - design.current_margin)
     assert design.current_margin == 0.1
     for bound, feasible in ((need * 1.001, True), (need * 0.999, False)):
@@ -227,16 +319,16 @@ def test_current_limit_just_past_the_models_need(judged, specification, design, 
         assert ("supply_current" in record["why"]) is not feasible
 
 
-def test_current_margin_just_past(judged, specification, design, tables):
-    work, array, candidate = judged
+def test_current_margin_just_past(chosen, specification, design, tables):
+    work, array, candidate = chosen
     share = 1 - candidate["current"] * 1e3 / specification.supply_ma
     for margin, feasible in ((share - 0.001, True), (share + 0.001, False)):
         record = study.Study(specification, replace(design, current_margin=margin), tables).judge(candidate["amp"], array, {})
         assert ("supply_current" in record["why"]) is not feasible
 
 
-def test_loop_gain_limit_just_past_the_models_figure(judged, specification, design, tables):
-    work, array, candidate = judged
+def test_loop_gain_limit_just_past_the_models_figure(chosen, specification, design, tables):
+    work, array, candidate = chosen
     least = candidate["t0_min_db"] - design.t0_margin_db
     for bound, feasible in ((least - 0.01, True), (least + 0.01, False)):
         tight = study.Study(replace(specification, loop_gain_db=bound), design, tables)
@@ -331,6 +423,11 @@ def test_infeasible_specification_names_the_row(tmp_path):
     (("comparators", "5.5"), "comparators = 5.5 is not an integer"),
     (("current_margin", "0.51"), "current_margin = 0.51 must be at most 0.5"),
     (("current_margin", "-0.01"), "current_margin = -0.01 must be at least 0"),
+    (("cm_error_v", "0.21"), "cm_error_v = 0.21 must be at most 0.2"),
+    (("cm_error_v", "-0.001"), "cm_error_v = -0.001 must be at least 0"),
+    (("source_margin_v", "0.31"), "source_margin_v = 0.31 must be at most 0.3"),
+    (("source_margin_v", "'50 mV'"), "source_margin_v = '50 mV' is not a number"),
+    (("source_l_um", "[0.1]"), "source_l_um = 0.1 must be at least 0.13"),
 ])
 def test_garbled_design_file_fails(tmp_path, change, cause):
     path = tmp_path / "design.toml"
@@ -413,8 +510,8 @@ def test_pick_prefers_the_binding_rows_then_snr_then_current(order):
     assert study.pick([base[2]], 72.0) is None
 
 
-def test_settling_limit_just_past_the_models_figure(judged, specification, design, tables):
-    work, array, candidate = judged
+def test_settling_limit_just_past_the_models_figure(chosen, specification, design, tables):
+    work, array, candidate = chosen
     bound = candidate["settle_pct_fs"] * design.settle_margin
     for limit, feasible in ((bound * 1.001, True), (bound * 0.999, False)):
         tight = study.Study(replace(specification, settling_pct_fs=limit), design, tables)

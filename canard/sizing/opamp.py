@@ -24,6 +24,15 @@ NODES = 6
 FINGER_MAX_UM = 10.0
 
 
+@dataclass(frozen=True)
+class Margin:
+    """Vds - Vdsat kept by design: source on the current sources, the cascodes' sources held there by
+    the boosters or the bias, and device on the cascodes at the edges of the output window and on the
+    input pair and its tail."""
+    source: float
+    device: float
+
+
 class Unworkable(CanardError):
     """A design point with no operating point or no working loop. It fails the candidate and does not
     stop the study."""
@@ -138,7 +147,7 @@ def _rails(amp, tables, corner, margin, derate):
     for _ in range(4):
         sink = bias(amp.devices["sink"], tables, corner, vn, 0.0, derate)
         source = bias(amp.devices["source"], tables, corner, vp, 0.0, derate)
-        vn, vp = sink["vdsat"] + margin, source["vdsat"] + margin
+        vn, vp = sink["vdsat"] + margin.source, source["vdsat"] + margin.source
     return vn, vp
 
 
@@ -149,14 +158,14 @@ def output_window(amp, tables, corner, margin):
     for _ in range(3):
         if "ncasc" in amp.cascodes:
             ncasc = bias(amp.devices["ncasc"], tables, corner, max(vout - vn, 0.02), vn)
-            low = vn + ncasc["vdsat"] + margin
+            low = vn + ncasc["vdsat"] + margin.device
         else:
-            low = bias(amp.devices["sink"], tables, corner, max(vout, 0.02), 0.0)["vdsat"] + margin
+            low = bias(amp.devices["sink"], tables, corner, max(vout, 0.02), 0.0)["vdsat"] + margin.device
         if "pcasc" in amp.cascodes:
             pcasc = bias(amp.devices["pcasc"], tables, corner, max(corner.vdd - vp - vout, 0.02), vp)
-            high = corner.vdd - vp - pcasc["vdsat"] - margin
+            high = corner.vdd - vp - pcasc["vdsat"] - margin.device
         else:
-            high = corner.vdd - bias(amp.devices["source"], tables, corner, max(corner.vdd - vout, 0.02), 0.0)["vdsat"] - margin
+            high = corner.vdd - bias(amp.devices["source"], tables, corner, max(corner.vdd - vout, 0.02), 0.0)["vdsat"] - margin.device
         vout = (low + high) / 2
     return low, high
 
@@ -167,8 +176,8 @@ def input_range(amp, tables, corner, margin, vicm):
     top = corner.vdd - vp
     inp, tail, _ = input_stage(amp, tables, corner, vicm, vn, top, floor=0.02)
     if amp.version == "pmos_input":
-        return vn + inp["vdsat"] + margin - inp["vgs"], corner.vdd - tail["vdsat"] - margin - inp["vgs"]
-    return tail["vdsat"] + margin + inp["vgs"], top - inp["vdsat"] - margin + inp["vgs"]
+        return vn + inp["vdsat"] + margin.device - inp["vgs"], corner.vdd - tail["vdsat"] - margin.device - inp["vgs"]
+    return tail["vdsat"] + margin.device + inp["vgs"], top - inp["vdsat"] - margin.device + inp["vgs"]
 
 
 def input_stage(amp, tables, corner, vicm, vn, top, floor=None, derate=False):
@@ -226,17 +235,30 @@ def booster_loads(amp, tables, corner, op, nodes, margin, derate=False):
     loads = {}
     for role, booster in amp.boosters.items():
         sensed, driven = (nodes["vn"], nodes["gn"]) if role == "ncasc" else (nodes["vq"], nodes["gp"])
-        bop, _ = operating_point(booster, tables, corner, driven, sensed, margin, derate)
+        bop, bnodes = operating_point(booster, tables, corner, driven, sensed, margin, derate)
         g_out = output_conductance(booster.version, bop)
-        loads[role] = {"gm": bop["input"]["gm"], "g": g_out, "gain": bop["input"]["gm"] / g_out,
+        gm = bop["input"]["gm"] * fold_share(booster.version, bop)
+        loads[role] = {"gm": gm, "g": g_out, "gain": gm / g_out,
                        "c_out": sum(bop[r]["cdb"] + bop[r]["cgd"] for r in output_roles(booster)),
-                       "c_in": bop["input"]["cgg"], "op": bop}
+                       "c_in": bop["input"]["cgg"], "op": bop, "nodes": bnodes}
     return loads
 
 
 def output_roles(amp):
     """The devices whose drains are on the output: each cascode, or the current source where a side has none."""
     return [role if role in amp.cascodes else source for role, source in (("ncasc", "sink"), ("pcasc", "source"))]
+
+
+def fold_share(version, op):
+    """Share of the input device's signal current that leaves the fold node through the cascode; the
+    rest flows into the current source and the input device's own gds."""
+    fold = FOLD[version]
+    cascode = "ncasc" if fold == "sink" else "pcasc"
+    if cascode not in op:
+        return 1.0
+    g_fold = op[fold]["gds"] + op["input"]["gds"]
+    casc = op[cascode]
+    return (casc["gm"] + casc["gds"]) / (g_fold + casc["gm"] + casc["gds"])
 
 
 def output_conductance(version, op):
@@ -255,13 +277,32 @@ def output_conductance(version, op):
 
 @dataclass
 class Network:
-    """The differential half circuit in the amplify phase: C dv/dt + G v = Cs e_x dvin/dt."""
+    """The amplify-phase network: C dv/dt + G v = Cs inject dvin/dt. The input pair's current is
+    gm_in (x . v) leaving along f, the stage's output is o . v and the summing nodes hold their charge
+    at DC. Unset, these describe the differential half circuit."""
     G: np.ndarray
     C: np.ndarray
     cs: float
     gm_in: float
     fold: int
     noise: list  # (drain node, source node or None, A2/Hz)
+    x: np.ndarray = None
+    f: np.ndarray = None
+    o: np.ndarray = None
+    inject: np.ndarray = None
+    summing: tuple = (X,)
+
+    def __post_init__(self):
+        size = self.G.shape[0]
+        if self.x is None:
+            self.x, self.f, self.o = (_unit(size, node) for node in (X, self.fold, O))
+            self.inject = self.x.copy()
+
+
+def _unit(size, node):
+    vector = np.zeros(size)
+    vector[node] = 1.0
+    return vector
 
 
 def _stamp_cap(C, a, b, value):
@@ -315,14 +356,39 @@ def network(amp, op, loads, cs, cf, cp, c_load):
     return Network(G, C, cs, op["input"]["gm"], fold, noise)
 
 
+def differential(high, low, gm_in, cm_gain=1e4):
+    """The two half circuits of a differential output off zero, side p at the high output and side n at
+    the low one, in one network. The pair's current splits gm_in/2 (v_xp - v_xn) between the fold nodes.
+    The main common-mode loop and each booster's are ideal: a transconductance of cm_gain times the
+    pair's gm from the common mode of the output, of the NMOS cascodes' sources and of the PMOS
+    cascodes' sources, pulling down on the outputs and on the cascode gates of both sides."""
+    size = 2 * NODES
+    G, C = np.zeros((size, size)), np.zeros((size, size))
+    for offset, half in ((0, high), (NODES, low)):
+        span = slice(offset, offset + NODES)
+        G[span, span], C[span, span] = half.G, half.C
+        G[offset + high.fold, offset + X] -= gm_in
+    x, folds = (_unit(size, node) - _unit(size, node + NODES) for node in (X, high.fold))
+    f = folds / 2
+    G += gm_in * np.outer(f, x)
+    g_cm = cm_gain * gm_in
+    for driven, sensed in ((O, O), (GN, F), (GP, Q)):
+        for side in (0, NODES):
+            G[side + driven, sensed] += g_cm / 2
+            G[side + driven, sensed + NODES] += g_cm / 2
+    noise = high.noise + [(d + NODES, None if s is None else s + NODES, sid) for d, s, sid in low.noise]
+    o = _unit(size, O) - _unit(size, O + NODES)
+    return Network(G, C, high.cs, gm_in, high.fold, noise, x=x, f=f, o=o, inject=x / 2, summing=(X, X + NODES))
+
+
 def loop_gain(net, omega):
     """Return ratio of the input pair's gm, with the stage's input held: T = -v_x/v_t."""
-    G = net.G.copy()
-    G[net.fold, X] -= net.gm_in
+    G = net.G - net.gm_in * np.outer(net.f, net.x)
     omega = np.atleast_1d(omega)
-    rhs = np.zeros((omega.size, NODES, 1), dtype=complex)
-    rhs[:, net.fold, 0] = -net.gm_in
-    return -np.linalg.solve(G[None] + 1j * omega[:, None, None] * net.C[None], rhs)[:, X, 0]
+    size = G.shape[0]
+    rhs = np.broadcast_to((-net.gm_in * net.f).astype(complex)[None, :, None], (omega.size, size, 1))
+    v = np.linalg.solve(G[None] + 1j * omega[:, None, None] * net.C[None], rhs)[:, :, 0]
+    return -(v @ net.x)
 
 
 def loop_figures(net):
@@ -359,17 +425,18 @@ def expm(a):
 def step_error(net, times):
     """Relative output error |v_o(t) - v_o(inf)|/|v_o(inf)| after a step on Cs, v_o(inf) per volt, and the
     input pair's error |v_x(0+) - v_x(inf)| per volt, the feedthrough of the capacitors at t = 0+."""
-    injected = np.zeros(NODES)
-    injected[X] = net.cs
+    injected = net.cs * net.inject
     v0 = np.linalg.solve(net.C, injected)
     final_matrix = net.G.copy()
-    final_matrix[X, :] = net.C[X, :]
+    for node in net.summing:
+        final_matrix[node, :] = net.C[node, :]
     final = np.linalg.solve(final_matrix, injected)
     system = -np.linalg.solve(net.C, net.G)
     if np.max(np.linalg.eigvals(system).real) > 1e-3 * np.max(np.abs(np.linalg.eigvals(system))):
         raise Unworkable("the closed loop is unstable (a pole in the right half plane)")
-    errors = [abs((expm(system * t) @ v0)[O] - final[O]) / abs(final[O]) for t in np.atleast_1d(times)]
-    return np.array(errors), final[O], abs(v0[X] - final[X])
+    out = net.o @ final
+    errors = [abs(net.o @ (expm(system * t) @ v0) - out) / abs(out) for t in np.atleast_1d(times)]
+    return np.array(errors), out, abs(net.x @ (v0 - final))
 
 
 def output_noise(net, f_low=1e3, f_high=1e11, points=400):

@@ -5,6 +5,7 @@ from pathlib import Path
 
 from .. import ROOT
 from . import stage
+from . import netcheck
 from .study import residue_swing, worst
 
 SIDES = ("-swing", "0", "+swing")
@@ -44,9 +45,39 @@ def _devices(amp, chosen_corners=None):
     return out
 
 
+# current sources and cascodes of the opamp and its boosters: (label, booster or None, role)
+MARGIN_DEVICES = (("sink", None, "sink"), ("source", None, "source"), ("ncasc", None, "ncasc"), ("pcasc", None, "pcasc"),
+                  ("input", None, "input"), ("tail", None, "tail"),
+                  ("booster ncasc sink", "ncasc", "sink"), ("booster ncasc ncasc", "ncasc", "ncasc"),
+                  ("booster ncasc source", "ncasc", "source"), ("booster pcasc source", "pcasc", "source"),
+                  ("booster pcasc pcasc", "pcasc", "pcasc"), ("booster pcasc sink", "pcasc", "sink"))
+
+
+def _margins(amp, figures):
+    """Vds - Vdsat (V) of each device at zero output and on each side at the ends of the swing, with the
+    output common mode on target and off it toward the side's rail."""
+    cases = figures["cases"]
+    shifts = sorted(cases)
+    columns = {"mid": (0.0, "mid"), "low": (0.0, "low"), "high": (0.0, "high"),
+               "low_cm": (shifts[0], "low"), "high_cm": (shifts[-1], "high")}
+    out = {}
+    for label, booster, role in MARGIN_DEVICES:
+        if booster is not None and booster not in amp.boosters:
+            continue
+        row = {}
+        for column, (shift, half) in columns.items():
+            entry = cases[shift]["halves"][half]
+            op = entry["op"] if booster is None else entry["loads"][booster]["op"]
+            if role in op:
+                row[column] = op[role]["vds"] - op[role]["vdsat"]
+        if row:
+            out[label] = row
+    return out
+
+
 def _candidate_row(c):
     row = {"version": c["version"], "input_gm_id": c["input_gm_id"], "input_l_um": c["input_l_um"],
-           "source_gm_id": c["source_gm_id"], "feasible": c["feasible"], "why": c["why"]}
+           "source_gm_id": c["source_gm_id"], "source_l_um": c["source_l_um"], "feasible": c["feasible"], "why": c["why"]}
     if "amp" in c:
         row.update({"i_in_ua": c["amp"].i_in * 1e6, "supply_ma": c["current"] * 1e3, "t0_min_db": c["t0_min_db"],
                     "settle_pct_fs": c["settle_pct_fs"], "snr_db": c["snr_db"]})
@@ -71,6 +102,7 @@ def record(result, spec, design, tables):
                   "c_needed_pf": result["c_needed"] * 1e12,
                   "ratio_sigma_pct": stage.ratio_sigma_pct(array.units_cs, array.n_cf, unit_area, typ.sigma_unit)},
         "swing_v": residue_swing(spec, design),
+        "margins": {"source_v": design.source_margin, "device_v": design.vds_margin, "cm_error_v": design.cm_error},
         "settle_ns": design.amplify_ns - design.decision_ns,
         "rounds": [{"scale": r["scale"], "unit_um": r["array"].unit_um, "n_cs1": r["array"].n_cs1,
                     "c_side_pf": typ.unit(r["array"].unit_um) * (r["array"].units_cs + r["array"].n_cf) * 1e12,
@@ -107,6 +139,8 @@ def record(result, spec, design, tables):
             "halved_t0_min_db": (result["halved"].get("t0_min_db") or {}).get(name),
             "derated_t0_min_db": result["derated"].get(name),
             "limits": result["limits"][name],
+            "t0_cases": [{"shift_mv": shift * 1e3, **values} for shift, values in f["t0_cm_db"].items()],
+            "margins": _margins(chosen["amp"], f),
             "boosters": {role: {"gain": load["gain"],
                                 "ugf_mhz": load["gm"] / (2 * math.pi * (load["c_out"] + f["halves"]["mid"]["op"][role]["cgg"])) / 1e6}
                          for role, load in f["halves"]["mid"]["loads"].items()},
@@ -114,17 +148,20 @@ def record(result, spec, design, tables):
     bias_current = design.bias_branches * design.bias_branch_ua
     out["opamp"] = {
         "version": chosen["version"], "input_gm_id": chosen["input_gm_id"], "input_l_um": chosen["input_l_um"],
-        "source_gm_id": chosen["source_gm_id"],
+        "source_gm_id": chosen["source_gm_id"], "source_l_um": chosen["source_l_um"],
         "i_in_ua": amp.i_in * 1e6, "i_out_ua": amp.i_out * 1e6, "vicm": chosen["vicm"],
         "supply_ma": chosen["current"] * 1e3,
         "current_ua": {"main": 2 * (amp.i_in + amp.i_out) * 1e6,
-                       **{f"booster_{role}": b.supply_current() * 1e6 for role, b in amp.boosters.items()},
+                       **{key: value for role, b in amp.boosters.items() for key, value in (
+                           (f"booster_{role}", 2 * (b.i_in + b.i_out) * 1e6),
+                           (f"booster_{role}_loop", 2 * (b.i_in + b.i_out) * b.cmfb_share * 1e6))},
                        "bias": bias_current},
         "devices": _devices(amp, chosen["corners"]),
         "boosters": {role: {"version": b.version, "i_ua": b.i_in * 1e6, "cmfb_share": b.cmfb_share,
                             "devices": _devices(b)} for role, b in amp.boosters.items()},
     }
     out["corners"] = corners
+    out["netlist_check"] = [{key: value for key, value in point.items()} for point in result.get("netlist_check", [])]
     out["halved"] = {key: value for key, value in result["halved"].items() if key != "t0_min_db"}
     if "halved_runnable" in result:
         out["halved_runnable"] = result["halved_runnable"]
@@ -214,10 +251,10 @@ def markdown(d):
         f"## Opamp: {o['version'].replace('_', ' ')} folded cascode, both cascode pairs gain-boosted",
         "",
         f"Input pair at gm/ID {o['input_gm_id']:g} (at tt) and L = {o['input_l_um']:g} um, {o['i_in_ua']:.1f} uA a side; "
-        f"current sources at gm/ID {o['source_gm_id']:g} (at tt); cascode branches {o['i_out_ua']:.1f} uA a side; "
+        f"current sources at gm/ID {o['source_gm_id']:g} (at tt) and L = {o['source_l_um']:g} um; cascode branches {o['i_out_ua']:.1f} uA a side; "
         f"input common mode {o['vicm']:.3f} V at every corner.",
         "",
-        f"| corner | T0 at -{d['swing_v']:.2f} / 0 / +{d['swing_v']:.2f} V (dB) | A0 (dB) | beta | loop UGF (MHz) "
+        f"| corner | T0 at -{d['swing_v']:.2f} / 0 / +{d['swing_v']:.2f} V, common mode on target (dB) | A0 (dB) | beta | loop UGF (MHz) "
         "| phase margin (deg) | noise (uV rms) | SNR (dB) |",
         "|---|---|---|---|---|---|---|---|",
     ]
@@ -226,6 +263,7 @@ def markdown(d):
         t0 = " / ".join(_f(c["t0_db"][side]) for side in SIDES)
         lines.append(f"| {name} | {t0} | {_f(c['a0_db'])} | {c['beta']:.4f} | {_f(c['ugf_mhz'])} | {_f(c['pm_deg'])} "
                      f"| {_f(c['noise_uv'])} | {_f(c['snr_db'], 2)} |")
+    lines += _loop_gain(d)
     lines += [
         "",
         f"Settling of a {2 * d['swing_v']:.2f} V differential step (the opposite extreme residue to the other) in "
@@ -249,6 +287,8 @@ def markdown(d):
         lines.append(f"| {name} | {c['window'][0]:.3f} to {c['window'][1]:.3f} | {c['cs_pf']:.3f} / {c['cf_pf']:.3f} "
                      f"| {_f(c['cp_ff'])} | {_f(c['c_load_ff'])} | {_f(c['sampled_uv'])} / {_f(c['amplify_uv'])} "
                      f"| {_f(b['ncasc']['gain'])} / {_f(b['pcasc']['gain'])} | {_f(b['ncasc']['ugf_mhz'])} / {_f(b['pcasc']['ugf_mhz'])} |")
+    lines += _margin_tables(d)
+    lines += _netlist_check(d)
     halved = d["halved"]
     worst = d["worst"]
     lines += ["", "## Input-pair length halved, and PMOS gds at the NMOS self-gain", ""]
@@ -292,7 +332,8 @@ def markdown(d):
                      f"| {c['r1_pos']:.6f} | {c['r2_pos']:.6f} |")
     lines += ["", "## Supply current", "", "| branch | current (uA) |", "|---|---|"]
     for branch, value in o["current_ua"].items():
-        lines.append(f"| {branch.replace('_', ' ')} | {value:.1f} |")
+        label = branch.replace("_loop", " common-mode loop").replace("_", " ")
+        lines.append(f"| {label} | {value:.1f} |")
     lines.append(f"| total | {o['supply_ma'] * 1e3:.1f} |")
     lines += ["", "## Devices", "", "Widths are drawn in fingers of the tables' finger width. Bias at tt, output at mid-window.", "",
               "| device | type | W (um) | L (um) | fingers | current (uA) | VGS (V) | VDS (V) | gm/ID | gm/gds |",
@@ -309,6 +350,69 @@ def markdown(d):
         lines += [""] + _comparator(d["comparator"])
     lines += [""] + _candidates(d)
     return "\n".join(lines) + "\n"
+
+
+def _loop_gain(d):
+    """T0 of each half circuit and of the differential network at each output common mode."""
+    swing = d["swing_v"]
+    lines = ["", f"T0 at the ends of the swing is that of the differential network with one half circuit at the common mode "
+             f"plus {swing / 2:.2f} V and the other at the common mode less {swing / 2:.2f} V: their output conductances add, "
+             "so the weaker half sets the figure. Each half's own T0 is given beside it. The least T0 over these cases is "
+             "the loop_gain prediction.", "",
+             "| corner | output common mode (V) | T0 of the low / mid / high half (dB) | T0 at +-"
+             f"{swing:.2f} V, halves combined (dB) |", "|---|---|---|---|"]
+    for name, c in d["corners"].items():
+        for case in sorted(c["t0_cases"], key=lambda case: case["shift_mv"]):
+            shift = case["shift_mv"]
+            where = f"{c['vocm']:.3f}" + ("" if not shift else f" {shift:+.0f} mV")
+            lines.append(f"| {name} | {where} | {_f(case['low'])} / {_f(case['mid'])} / {_f(case['high'])} | {_f(case['ends'])} |")
+    return lines
+
+
+def _margin_tables(d):
+    lines = ["", "## Vds - Vdsat of the current sources and cascodes", "",
+             "Vdsat is the kit model's own (PSP vdss) at each device's bias. The current sources are held at their Vdsat "
+             f"plus {d['margins']['source_v'] * 1e3:.0f} mV by the boosters' references, room for a booster's offset, its "
+             "common-mode loop's error and the wiring's drop. The cascodes keep "
+             f"{d['margins']['device_v'] * 1e3:.0f} mV at the edges of the output window, and the window's middle is the "
+             "output common mode. At the ends of the swing a cascode may run under its Vdsat, and its gain there is in the "
+             f"T0 above. The last two columns take the output common mode {d['margins']['cm_error_v'] * 1e3:.0f} mV toward "
+             "the side's rail.", ""]
+    for name, c in d["corners"].items():
+        lines += [f"| {name}: device | zero output (mV) | low side (mV) | high side (mV) | low side, common mode "
+                  f"-{d['margins']['cm_error_v'] * 1e3:.0f} mV (mV) | high side, common mode +{d['margins']['cm_error_v'] * 1e3:.0f} mV (mV) |",
+                  "|---|---|---|---|---|---|"]
+        for label, row in c["margins"].items():
+            cells = " | ".join(_f(row.get(k) if row.get(k) is None else row[k] * 1e3, 0)
+                               for k in ("mid", "low", "high", "low_cm", "high_cm"))
+            lines.append(f"| {label} | {cells} |")
+        lines.append("")
+    return lines[:-1]
+
+
+def _netlist_check(d):
+    checks = d.get("netlist_check") or []
+    lines = ["", "## The model against a transistor netlist", ""]
+    if not checks:
+        return lines + ["No netlist check was run."]
+    lines += ["Every device of the chosen opamp and its boosters at its size, drawn from the kit's lv devices, with the "
+              "common-mode loops and the bias gates held ideal as the model assumes (bench-only behavioural sources), in "
+              "the amplify-phase network of this page's Cs, Cf, array Cp and load at each corner. The output is held "
+              "at the half circuits' voltages by the network's DC point, and T0 comes from a differential Middlebrook "
+              f"double injection at the input pair's gates at {netcheck.FREQUENCY_HZ} Hz (canard/sizing/netcheck.py, one ngspice "
+              "run a point).", "",
+              "| corner | output common mode | output | model (dB) | netlist (dB) | netlist - model (dB) |",
+              "|---|---|---|---|---|---|"]
+    for c in checks:
+        shift = "on target" if not c["shift_v"] else f"{c['shift_v'] * 1e3:+.0f} mV"
+        output = "0" if c["point"] == "0" else f"{c['point'][0]}{d['swing_v']:.2f} V"
+        lines.append(f"| {c['corner']} | {shift} | {output} | {_f(c['model_db'], 2)} | {_f(c['netlist_db'], 2)} "
+                     f"| {_f(c['netlist_db'] - c['model_db'], 2)} |")
+    worst = max(checks, key=lambda c: abs(c["netlist_db"] - c["model_db"]))
+    least = min(checks, key=lambda c: c["netlist_db"])
+    lines += ["", f"The largest difference is {_f(worst['netlist_db'] - worst['model_db'], 2)} dB ({worst['corner']}), and the "
+              f"netlist's least T0 is {_f(least['netlist_db'], 2)} dB ({least['corner']})."]
+    return lines
 
 
 COMPARATOR_GROUPS = (("tail", ("tail",)), ("input and reference pairs", ("ip", "in", "rn", "rp")), ("latch NMOS", ("lnp", "lnn")),
@@ -359,15 +463,17 @@ def _candidates(d):
     for k, r in enumerate(d["rounds"], 1):
         c = r["chosen"]
         chosen = ("none feasible" if c is None else
-                  f"{c['version']}, input gm/ID {c['input_gm_id']:g} L {c['input_l_um']:g}, sources gm/ID {c['source_gm_id']:g}")
+                  f"{c['version']}, input gm/ID {c['input_gm_id']:g} L {c['input_l_um']:g}, sources gm/ID {c['source_gm_id']:g} "
+                  f"L {c['source_l_um']:g}")
         lines.append(f"| {k} | {r['unit_um']:g} | {r['n_cs1']} | {r['c_side_pf']:.3f} | {chosen} "
                      f"| {_f(c and c['supply_ma'], 3)} | {_f(c and c['snr_db'], 2)} |")
     lines += ["", "Candidates of the array that was kept, each at the least current that settles at every corner:", "",
-              "| version | input gm/ID | input L (um) | sources gm/ID | input current (uA) | supply (mA) | least T0 (dB) | settling (% of FS) | SNR (dB) | meets the binding rows |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              "| version | input gm/ID | input L (um) | sources gm/ID | sources L (um) | input current (uA) | supply (mA) | least T0 (dB) | settling (% of FS) | SNR (dB) | meets the binding rows |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in d["candidates"]:
         verdict = "yes" if c["feasible"] else f"no: {c['why']}"
         settle = f"{c['settle_pct_fs']:.2e}" if "settle_pct_fs" in c else "-"
-        lines.append(f"| {c['version']} | {c['input_gm_id']:g} | {c['input_l_um']:g} | {c['source_gm_id']:g} | {_f(c.get('i_in_ua'))} "
+        lines.append(f"| {c['version']} | {c['input_gm_id']:g} | {c['input_l_um']:g} | {c['source_gm_id']:g} | {c['source_l_um']:g} "
+                     f"| {_f(c.get('i_in_ua'))} "
                      f"| {_f(c.get('supply_ma'), 3)} | {_f(c.get('t0_min_db'))} | {settle} | {_f(c.get('snr_db'), 2)} | {verdict} |")
     return lines + [""]

@@ -80,9 +80,11 @@ class Design:
     input_gm_id: tuple
     input_l_um: tuple
     source_gm_id: tuple
-    source_l_um: float
+    source_l_um: tuple
     output_current: float
     vds_margin: float
+    source_margin: float
+    cm_error: float
     t0_margin_db: float
     settle_margin: float
     current_margin: float
@@ -191,7 +193,7 @@ def design(path=None):
     expect("array", ("unit_max_um", "unit_grid_um", "cp_per_unit_ff", "amp_noise_share"))
     expect("load", ("next_stage", "comparators", "comparator_ff", "cmfb_sense_ff", "wire_ff"))
     expect("opamp", ("versions", "input_gm_id", "input_l_um", "source_gm_id", "source_l_um", "output_current",
-                     "vds_margin", "t0_margin_db", "settle_margin", "current_margin") + ROLES)
+                     "vds_margin", "source_margin_v", "cm_error_v", "t0_margin_db", "settle_margin", "current_margin") + ROLES)
     expect("booster", BOOSTER_ROLES + ("cmfb", "min_ua", "ugf_ratio"))
     expect("bias", ("branches", "branch_ua"))
     versions = opamp.get("versions")
@@ -216,9 +218,11 @@ def design(path=None):
         input_gm_id=_numbers(where("opamp"), opamp, "input_gm_id", 1, 30),
         input_l_um=_numbers(where("opamp"), opamp, "input_l_um", 0.13, 4.0),
         source_gm_id=_numbers(where("opamp"), opamp, "source_gm_id", 1, 30),
-        source_l_um=_number(where("opamp"), opamp, "source_l_um", low=0.13, high=4.0),
+        source_l_um=_numbers(where("opamp"), opamp, "source_l_um", 0.13, 4.0),
         output_current=_number(where("opamp"), opamp, "output_current", low=1.0, high=4.0),
         vds_margin=_number(where("opamp"), opamp, "vds_margin", low=0, high=0.3),
+        source_margin=_number(where("opamp"), opamp, "source_margin_v", low=0, high=0.3),
+        cm_error=_number(where("opamp"), opamp, "cm_error_v", low=0, high=0.2),
         t0_margin_db=_number(where("opamp"), opamp, "t0_margin_db", low=0),
         settle_margin=_number(where("opamp"), opamp, "settle_margin", low=1),
         current_margin=_number(where("opamp"), opamp, "current_margin", low=0, high=0.5),

@@ -1,13 +1,14 @@
 import math
 import multiprocessing
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from pathlib import Path
 from dataclasses import replace
 
 import numpy as np
 
 from .. import CanardError
 from ..gmid.sweep import workers
-from . import opamp, stage
+from . import netcheck, opamp, stage
 from .spec import Role
 
 CMP_OFFSETS = 2  # a wrong decision moves the residue by twice the offset row's bound
@@ -32,7 +33,7 @@ class Study:
     def __init__(self, spec, design, tables, jobs=None):
         self.spec, self.design, self.tables = spec, design, tables
         self.jobs = max(1, min(jobs or workers(), workers()))
-        self.margin = design.vds_margin
+        self.margin = opamp.Margin(design.source_margin, design.vds_margin)
         self.swing = residue_swing(spec, design)
         self.full_scale = design.vr
         self.settle_time = (design.amplify_ns - design.decision_ns) * 1e-9
@@ -65,9 +66,9 @@ class Study:
 
     # the opamp
 
-    def build_amp(self, version, i_in, input_role, source_gm_id):
+    def build_amp(self, version, i_in, input_role, source_gm_id, source_l_um=None):
         d = self.design
-        sources = Role(source_gm_id, d.source_l_um)
+        sources = Role(source_gm_id, source_l_um or d.source_l_um[0])
         roles = dict(d.roles, sink=sources, source=sources)
         devices = opamp.size(version, i_in, d.output_current * i_in, input_role, roles, self.tables)
         return opamp.Amp(version, devices, i_in, d.output_current * i_in, boosters={}, cmfb_share=0.0)
@@ -129,74 +130,91 @@ class Study:
         return (low + high) / 2
 
     def corner_figures(self, amp, array, corner, vicm, derate=False, settle=True, noise=True, loop=True):
-        """Loop gain over the output range, settling of the largest step and output noise at one corner."""
+        """Loop gain over the output range, settling of the largest step and output noise at one corner.
+
+        T0 is found with the output common mode at its target and off it by the main common-mode
+        loop's error bound either way; at the ends of the swing the two half circuits, each at its own
+        operating point, form one differential network. Settling and noise are taken at the target."""
         caps = self.caps_at(array, corner)
         low, high = opamp.output_window(amp, self.tables, corner, self.margin)
         vocm = (low + high) / 2
-        halves = {}
-        for name, vout in (("low", vocm - self.swing / 2), ("mid", vocm), ("high", vocm + self.swing / 2)):
-            op, nodes = opamp.operating_point(amp, self.tables, corner, vout, vicm, self.margin, derate)
-            loads = opamp.booster_loads(amp, self.tables, corner, op, nodes, self.margin, derate)
-            cp = caps["cp_array"] + op["input"]["cgg"]
-            net = opamp.network(amp, op, loads, caps["cs"], caps["cf"], caps["cp_array"], caps["c_external"])
-            if loop or name == "mid":
-                t0, ugf, pm = opamp.loop_figures(net)
-            else:
-                t0 = ugf = pm = None
-            halves[name] = {"op": op, "nodes": nodes, "loads": loads, "net": net, "t0": t0, "ugf": ugf, "pm": pm, "cp": cp}
+        shifts = (0.0, -self.design.cm_error, self.design.cm_error) if loop else (0.0,)
+        cases = {}
+        for shift in shifts:
+            halves = {name: self._half(amp, corner, vocm + shift + offset, vicm, caps, derate, loop or name == "mid")
+                      for name, offset in (("low", -self.swing / 2), ("mid", 0.0), ("high", self.swing / 2))}
+            ends = opamp.differential(halves["high"]["net"], halves["low"]["net"], halves["mid"]["op"]["input"]["gm"])
+            t0_end, ugf_end, pm_end = opamp.loop_figures(ends) if loop else (None, None, None)
+            cases[shift] = {"halves": halves, "ends": ends, "t0_ends": t0_end, "ugf_ends": ugf_end, "pm_ends": pm_end}
+        target = cases[0.0]
+        halves = target["halves"]
         mid = halves["mid"]
         beta = caps["cf"] / (caps["cs"] + caps["cf"] + mid["cp"])
-        t0_swing = (halves["low"]["t0"] + halves["high"]["t0"]) / 2 if loop else mid["t0"]
+        t0_swing = target["t0_ends"] if loop else mid["t0"]
+        t0_least = min(min(case["t0_ends"], case["halves"]["mid"]["t0"]) for case in cases.values()) if loop else mid["t0"]
         out = {
             "corner": corner.name, "vocm": vocm, "window": (low, high), "vicm": vicm,
             "t0_db": {"-swing": _db(t0_swing), "0": _db(mid["t0"]), "+swing": _db(t0_swing)},
-            "t0_min_db": _db(min(t0_swing, mid["t0"])),
+            "t0_min_db": _db(t0_least),
             "ugf_hz": mid["ugf"], "pm_deg": mid["pm"], "beta": beta, "cp": mid["cp"], "caps": caps,
-            "a0_db": _db(min(t0_swing, mid["t0"]) / beta), "halves": halves,
+            "a0_db": _db(t0_least / beta), "halves": halves, "cases": cases,
         }
+        if loop:
+            out["t0_cm_db"] = {shift: {"low": _db(case["halves"]["low"]["t0"]), "mid": _db(case["halves"]["mid"]["t0"]),
+                                       "high": _db(case["halves"]["high"]["t0"]), "ends": _db(case["t0_ends"])}
+                               for shift, case in cases.items()}
         if settle:
-            out.update(self.settling(amp, halves, beta, caps))
+            out.update(self.settling(amp, target, beta, caps))
         if noise:
             out.update(self.noise(mid["net"], caps, corner))
         return out
 
-    def settling(self, amp, halves, beta, caps):
-        """Slewing, then linear settling of the half circuit at each end of the swing; the worse end counts.
+    def _half(self, amp, corner, vout, vicm, caps, derate, loop):
+        """The differential half circuit with its output at vout."""
+        op, nodes = opamp.operating_point(amp, self.tables, corner, vout, vicm, self.margin, derate)
+        loads = opamp.booster_loads(amp, self.tables, corner, op, nodes, self.margin, derate)
+        cp = caps["cp_array"] + op["input"]["cgg"]
+        net = opamp.network(amp, op, loads, caps["cs"], caps["cf"], caps["cp_array"], caps["c_external"])
+        t0, ugf, pm = opamp.loop_figures(net) if loop else (None, None, None)
+        return {"op": op, "nodes": nodes, "loads": loads, "net": net, "t0": t0, "ugf": ugf, "pm": pm, "cp": cp,
+                "vout": vout}
+
+    def settling(self, amp, case, beta, caps):
+        """Slewing, then linear settling of the differential network at the end of the swing, where the
+        step ends; both halves sit at their own operating points there.
 
         The same step with boosters a thousand times faster (same DC gain) leaves out the doublet, and the
         difference is the doublet's tail.
         """
-        worst = None
-        for name in ("low", "high"):
-            half = halves[name]
-            op = half["op"]
-            (at_start,), per_volt, x_per_volt = opamp.step_error(half["net"], [0.0])
-            fast = {role: dict(load, gm=load["gm"] * 1e3, g=load["g"] * 1e3) for role, load in half["loads"].items()}
-            no_doublet = opamp.network(amp, op, fast, caps["cs"], caps["cf"], caps["cp_array"], caps["c_external"])
-            c_out = (caps["c_external"] + caps["cf"] * (1 - beta) + op["ncasc"]["cdb"] + op["pcasc"]["cdb"]
-                     + op["ncasc"]["cgd"] + op["pcasc"]["cgd"])
-            slew_rate = 2 * min(amp.i_in, amp.i_out) / c_out
-            linear_in = 2 / op["input"]["gm_id"]
-            # input step on Cs and the errors it starts with
-            drive = self.step / abs(per_volt)
-            output_error, input_error = drive * abs(per_volt) * at_start, drive * x_per_volt
-            if input_error > linear_in:
-                # slewing down to the pair's linear range over beta
-                start = linear_in / beta
-                slew = max(output_error - start, 0.0) / slew_rate
-            else:
-                start, slew = output_error, 0.0
-            remaining = [max(self.settle_time - slew, 0.0)]
-            error = start * opamp.step_error(half["net"], remaining)[0][0] / at_start
-            error_no_doublet = start * opamp.step_error(no_doublet, remaining)[0][0] / opamp.step_error(no_doublet, [0.0])[0][0]
-            figures = {"settle_error_v": float(error), "doublet_v": float(error - error_no_doublet),
-                       "slew_ns": float(slew) * 1e9, "c_out": c_out,
-                       "slew_v_per_ns": slew_rate * 1e-9,
-                       "tau_ns": 1e9 / (2 * math.pi * half["ugf"]) if half["ugf"] else None}
-            if worst is None or error > worst["settle_error_v"]:
-                worst = figures
-        worst["settle_pct_fs"] = 100 * worst["settle_error_v"] / self.full_scale
-        return worst
+        halves, net = case["halves"], case["ends"]
+        ends = (halves["high"], halves["low"])
+        (at_start,), per_volt, x_per_volt = opamp.step_error(net, [0.0])
+        fast = [opamp.network(amp, half["op"], {role: dict(load, gm=load["gm"] * 1e3, g=load["g"] * 1e3)
+                                                for role, load in half["loads"].items()},
+                              caps["cs"], caps["cf"], caps["cp_array"], caps["c_external"]) for half in ends]
+        no_doublet = opamp.differential(fast[0], fast[1], halves["mid"]["op"]["input"]["gm"])
+        drains = sum(half["op"][role][q] for half in ends for role in ("ncasc", "pcasc") for q in ("cdb", "cgd")) / 2
+        c_out = caps["c_external"] + caps["cf"] * (1 - beta) + drains
+        op = halves["mid"]["op"]
+        slew_rate = 2 * min(amp.i_in, amp.i_out) / c_out
+        linear_in = 2 / op["input"]["gm_id"]
+        # input step on Cs and the errors it starts with
+        drive = self.step / abs(per_volt)
+        output_error, input_error = drive * abs(per_volt) * at_start, drive * x_per_volt
+        if input_error > linear_in:
+            # slewing down to the pair's linear range over beta
+            start = linear_in / beta
+            slew = max(output_error - start, 0.0) / slew_rate
+        else:
+            start, slew = output_error, 0.0
+        remaining = [max(self.settle_time - slew, 0.0)]
+        error = start * opamp.step_error(net, remaining)[0][0] / at_start
+        error_no_doublet = start * opamp.step_error(no_doublet, remaining)[0][0] / opamp.step_error(no_doublet, [0.0])[0][0]
+        ugf = case["ugf_ends"]
+        return {"settle_error_v": float(error), "doublet_v": float(error - error_no_doublet),
+                "slew_ns": float(slew) * 1e9, "c_out": c_out, "slew_v_per_ns": slew_rate * 1e-9,
+                "tau_ns": 1e9 / (2 * math.pi * ugf) if ugf else None,
+                "settle_pct_fs": 100 * float(error) / self.full_scale}
 
     def noise(self, net, caps, corner):
         sampled = stage.sampled_noise(caps["cs"], caps["cf"], corner.temp)
@@ -207,10 +225,10 @@ class Study:
         return {"noise_sampled_v2": sampled, "noise_amplify_v2": amplify, "noise_uv": 1e6 * math.sqrt(total),
                 "snr_db": 10 * math.log10(self.signal / total)}
 
-    def least_current(self, version, input_role, source_gm_id, array):
+    def least_current(self, version, input_role, source_gm_id, array, source_l_um=None):
         """The least input-branch current at which the largest step settles at every corner."""
         def meets(i_in):
-            amp = self.add_boosters(self.build_amp(version, i_in, input_role, source_gm_id), array)
+            amp = self.add_boosters(self.build_amp(version, i_in, input_role, source_gm_id, source_l_um), array)
             vicm = self.input_cm(amp)
             for corner in self.spec.corners:
                 figures = self.corner_figures(amp, array, corner, vicm, noise=False, loop=False)
@@ -229,14 +247,16 @@ class Study:
                 low = middle
         return high
 
-    def candidate(self, version, gm_id, l_um, source_gm_id, array):
+    def candidate(self, version, gm_id, l_um, source_gm_id, array, source_l_um=None):
         input_role = Role(gm_id, l_um)
-        record = {"version": version, "input_gm_id": gm_id, "input_l_um": l_um, "source_gm_id": source_gm_id}
-        i_in = self.least_current(version, input_role, source_gm_id, array)
+        source_l_um = source_l_um or self.design.source_l_um[0]
+        record = {"version": version, "input_gm_id": gm_id, "input_l_um": l_um, "source_gm_id": source_gm_id,
+                  "source_l_um": source_l_um}
+        i_in = self.least_current(version, input_role, source_gm_id, array, source_l_um)
         if i_in is None:
             return dict(record, feasible=False, why="settling: no current up to the study's ceiling settles every corner")
         try:
-            amp = self.add_boosters(self.build_amp(version, i_in, input_role, source_gm_id), array)
+            amp = self.add_boosters(self.build_amp(version, i_in, input_role, source_gm_id, source_l_um), array)
             return self.judge(amp, array, record)
         except opamp.Unworkable as error:
             return dict(record, feasible=False, why=f"no working point: {error}")
@@ -306,14 +326,41 @@ class Study:
     def candidates(self, array):
         """Every candidate of the design file's grid at this array, in the grid's order; the candidates
         are independent, so they run in a pool of at most the cores this process may use."""
-        grid = [(v, g, l, s) for v in self.design.versions for g in self.design.input_gm_id
-                for l in self.design.input_l_um for s in self.design.source_gm_id]
+        grid = [(v, g, l, s, sl) for v in self.design.versions for g in self.design.input_gm_id
+                for l in self.design.input_l_um for s in self.design.source_gm_id for sl in self.design.source_l_um]
         if self.jobs == 1 or len(grid) == 1:
-            return [self.candidate(*point, array) for point in grid]
+            return [_candidate(point, (self, array)) for point in grid]
         global _WORK
         _WORK = (self, array)
         with ProcessPoolExecutor(self.jobs, mp_context=multiprocessing.get_context("fork")) as pool:
             return list(pool.map(_candidate, grid))
+
+    def netlist_check(self, chosen, folder, corners=None):
+        """T0 of the chosen design from its transistor netlist with ideal common-mode loops and bias, at
+        every corner and common-mode offset, at zero output and at both ends of the swing: one ngspice
+        run each, in a folder of its own."""
+        amp, points = chosen["amp"], []
+        for corner in self.spec.corners:
+            if corners is not None and corner.name not in corners:
+                continue
+            figures = chosen["corners"][corner.name]
+            for shift, case in figures["cases"].items():
+                halves = case["halves"]
+                mid = {"high": halves["mid"], "mid": halves["mid"], "low": halves["mid"]}
+                mirrored = {"high": halves["low"], "mid": halves["mid"], "low": halves["high"]}
+                for point, chosen_halves, model in (("-swing", mirrored, case["t0_ends"]), ("0", mid, halves["mid"]["t0"]),
+                                                    ("+swing", halves, case["t0_ends"])):
+                    text = netcheck.deck(amp, corner, chosen_halves, figures["caps"], chosen["vicm"], figures["vocm"] + shift)
+                    name = f"{corner.name}_cm{round(shift * 1e3):+d}mv_{point.replace('swing', 'end').replace('0', 'mid')}"
+                    points.append({"corner": corner.name, "shift_v": shift, "point": point, "model_db": _db(model),
+                                   "text": text, "folder": Path(folder) / name})
+
+        def run(point):
+            values = netcheck.run(point.pop("text"), point.pop("folder"))
+            return dict(point, netlist_db=values["t_db"], voltage_db=values["tv_db"])
+
+        with ThreadPoolExecutor(self.jobs) as pool:
+            return list(pool.map(run, points))
 
     def halved(self, chosen, array):
         amp = chosen["amp"]
@@ -369,9 +416,10 @@ class Study:
 _WORK = None
 
 
-def _candidate(point):
-    work, array = _WORK
-    return work.candidate(*point, array)
+def _candidate(point, work=None):
+    work, array = work or _WORK
+    version, gm_id, l_um, source_gm_id, source_l_um = point
+    return work.candidate(version, gm_id, l_um, source_gm_id, array, source_l_um)
 
 
 def pick(candidates, snr_db):

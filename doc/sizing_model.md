@@ -77,14 +77,19 @@ voltages follow from the devices.
 
 | node | voltage |
 |---|---|
-| cascode sources (held by the boosters) | Vdsat of the current source plus `vds_margin` |
-| output common mode | middle of the window in which both cascodes keep Vdsat plus `vds_margin` |
-| input common mode | one value for all corners, the middle of the range in which the pair and its tail stay saturated |
+| cascode sources (held by the boosters) | Vdsat of the current source plus `source_margin_v` (50 mV) |
+| output common mode | middle of the window in which both cascodes keep Vdsat plus `vds_margin` (30 mV) |
+| input common mode | one value for all corners, the middle of the range in which the pair and its tail keep Vdsat plus `vds_margin` |
 | output at the ends of the swing | the common mode plus or minus 0.19 V a side |
 
-The window at ss_hot is narrower than 0.38 V (0.420 to 0.673 V in the run below), so at
-the ends of the swing a cascode runs under its Vdsat plus margin. Its gm/gds there comes
-from the tables, and the boosters make up part of the loss.
+Vdsat is the kit model's own (PSP vdss) at the device's bias. The current sources keep
+50 mV above it for the booster's input offset, the error of its common-mode loop and the
+drop along the supply and ground wiring, which all move the cascodes' sources. With 30 mV
+(the first sizing) any of these took a current source to its Vdsat. The window at ss_hot
+is narrower than 0.38 V (0.416 to 0.674 V in the run below), so at the ends of the swing
+a cascode runs under its Vdsat. Its gm/gds there comes from the tables, and the boosters
+make up part of the loss. The sizing page gives every current source's and cascode's
+Vds - Vdsat at zero output and at the ends of the swing.
 
 The differential half circuit has six nodes: the summing node, the two cascode sources,
 the output and the two cascode gates. Every device is a gm and gds with its Cgs, Cgd,
@@ -93,32 +98,49 @@ its output conductance and capacitance. The feedback network (Cs, Cp, Cf) and th
 (next stage's Cs + Cf, half of this stage's, the next stage's five comparator inputs, the
 CMFB sense capacitor and wiring) are part of it. From this network:
 
-- T0 is the return ratio of the input pair's gm at 1 Hz, at the output's common mode and
-  at each end of the swing. The differential T0 at +-0.38 V is the mean of the two
-  half circuits' T0. The loop's unity-gain frequency and phase margin come from the same
-  ratio over frequency.
+- T0 is the return ratio of the input pair's gm at 1 Hz, at zero output and at the ends
+  of the swing. At +-0.38 V the two half circuits sit at different operating points, one
+  at the common mode plus 0.19 V and the other at the common mode less 0.19 V. They form
+  one differential network of twelve nodes. The input pair splits its current between
+  the two fold nodes, and the main common-mode loop and each booster's are ideal (a
+  transconductance of 10^4 times the pair's gm from the common mode of the outputs and of
+  the cascodes' sources). Both outputs carry the differential signal and their output
+  conductances add, so the weaker half sets T0. For two halves of equal gm the result is
+  gm beta over the mean of their output conductances, not the mean of their T0.
+- T0 is also judged with the output common mode off its target by `cm_error_v` (30 mV)
+  either way, the main common-mode loop's error bound until the opamp's own loop is shown
+  to hold it closer. The least T0 over the three common modes, at zero output and at the
+  ends of the swing, is the loop_gain prediction. The loop's unity-gain frequency and
+  phase margin come from the same return ratio over frequency at zero output.
 - Settling is slewing at the input pair's tail current while the input error exceeds the
-  pair's linear range (2/(gm/ID)), then the network's step response (a matrix
-  exponential) for the time left. Slewing ends when the output error falls to the linear
-  range over beta. Both ends of the swing are taken and the worse one counts. The same
+  pair's linear range (2/(gm/ID)), then the step response (a matrix exponential) of the
+  differential network at the end of the swing, where the step ends, for the time left.
+  Slewing ends when the output error falls to the linear range over beta. The same
   step with the boosters a thousand times faster (same DC gain) leaves out the doublet,
   and the page gives the difference.
 - Noise is the drain thermal noise (sid from the tables) of the input pair, current
   sources and cascodes, integrated at the output over 1 kHz to 100 GHz and referred to
   the input by G^2, plus 2kT/(Cs + Cf).
 
+Each booster is a transconductor into its output conductance. Its transconductance is
+the input device's gm times the share of the signal current that leaves the booster's
+fold node through its cascode, (gm + gds)/(g_fold + gm + gds) of the cascode, because the
+rest flows into the fold node's current source and the input device's gds. Leaving that
+share out overstated the boosters' gain by 8 to 11 % at ss_hot on the first sizing's
+design, and T0 at zero output by 0.8 dB, against the netlist below.
+
 Each booster's unity-gain frequency is set at `ugf_ratio` (3) times the loop's closed-loop
 bandwidth beta gm/C at the corner of lowest supply. Its current is at least `min_ua`, and
 its common-mode loop draws `cmfb` (half) of its own current. The bias network draws
 `branches` times `branch_ua`.
 
-For each version, input L and current-source gm/ID of the design file's grid, the input
-current is the least (by bisection, 2 % steps) at which the largest step settles to a
-third of the settling row's bound at every corner (`settle_margin`). The candidate then
-meets the binding rows if its least T0 over corners and swing is at least the loop_gain
-row plus `t0_margin_db` (6 dB) and its current is within the supply_current row less
-`current_margin` (10 %, kept for what the model leaves out, such as the switched CMFB's
-clocking and the bias network's start-up branch). The study
+For each version, input L, current-source gm/ID and current-source L of the design file's
+grid, the input current is the least (by bisection, 2 % steps) at which the largest step
+settles to a third of the settling row's bound at every corner (`settle_margin`). The
+candidate then meets the binding rows if its least T0 over corners, swing and common
+mode is at least the loop_gain row plus `t0_margin_db` (6 dB), and its current is within
+the supply_current row less `current_margin` (10 %, kept for what the model leaves out,
+such as the switched CMFB's clocking and the bias network's start-up branch). The study
 picks, among these, the least current of those that meet snr_ktc, or the best SNR if none
 does. Nothing else enters the choice.
 
@@ -143,7 +165,7 @@ compares it with the Monte Carlo after extraction.
 
 | left out | effect on the figures |
 |---|---|
-| body transconductance gmb | the cascodes' output resistance is underestimated slightly, so T0 is conservative |
+| body transconductance gmb | the cascodes' output resistance and the boosters' gain are underestimated slightly; the netlist check, which has it, still reads up to 1.0 dB under the model at ss_hot, and that remainder has not been traced to one term |
 | the boosters' and bias network's own noise, and the switches' noise | SNR is optimistic |
 | the boosters' second pole and their common-mode loops | common-mode loops are taken as ideal (R11), and their stability is left to the opamp's benches |
 | the switched-capacitor CMFB's effect other than its sense capacitor load | the CMFB's refresh is not modelled |
@@ -164,8 +186,34 @@ simulation at one point:
 | slewing time | twice the input branch current into the output load, down to 2/(gm/ID) over beta | 3 % |
 | integrated noise | the same network, S/gm^2 (1/beta)^2 (pi/2) f_u | 3 % |
 | T0 of the sized opamp at ss_hot | gm_in over the boosted cascodes' output conductance, times beta | 3 % |
+| T0 of two half circuits whose output conductances differ tenfold, in both orders | gm beta over the mean of the two conductances | 0.1 % |
+| a booster's share of its signal current at the fold node | (gm + gds)/(g_fold + gm + gds) by hand | 1e-12 |
+| T0 at ss_hot of the chosen design and of the first sizing's NMOS-input design | the transistor netlist in ngspice (below), at 0 and +-0.38 V and three output common modes | 1.5 dB |
+| Vds - Vdsat of every current source | `source_margin_v` | 1 mV |
 | supply current | the sum of the branch currents | exact |
 | A0 of a common-source stage | an ngspice operating point (gm and gds of both devices) | 3 % |
+
+## Netlist check
+
+`canard size` checks the model's T0 of the chosen design against a transistor netlist
+(canard/sizing/netcheck.py). Every device of the opamp and its boosters is drawn at its
+size from the kit's lv devices. The bias gates are ideal sources at the model's
+gate voltages, and the main common-mode loop and each booster's are ideal behavioural
+sources with a gain of 100, as the model assumes. The main loop holds the output common
+mode, and each booster's loop holds the common mode of the cascodes' sources it senses.
+The netlist sits in the amplify-phase network with the model's Cs, Cf, array Cp and load
+at each corner. Series 1 GOhm and 1 GH across each capacitor set the DC point and vanish
+at the probe frequency, and the input levels put the outputs at the half circuits'
+voltages. T0 comes from a differential Middlebrook double injection at the input pair's
+gates at 100 Hz. There is one ngspice run for each corner, output common mode and output
+(0 and +-0.38 V), 27 in all, and the sizing page gives each with the model's figure. At
+tt the two agree within 0.02 dB. At ss_hot and ff_cold the netlist reads 0.4 to 1.0 dB
+under the model. The netlist has the body effect, which the model leaves out, so the
+difference does not come from it. The operating points of the two agree within about 1 mV
+at every node.
+
+The netlist is not the opamp cell. Its common-mode loops and bias are ideal, and it has
+no switched-capacitor CMFB, so it checks the model and not the circuit.
 
 It also checks the current and loop-gain limits just past the model's figure, the worst
 corner and the pick in both orders, an infeasible specification (supply_current at
@@ -180,23 +228,46 @@ figure per corner.
 
 | figure | value |
 |---|---|
-| chosen opamp | NMOS-input folded cascode, input 50/0.13 um at 151 uA a side, current sources at gm/ID 14 |
-| least T0 (ss_hot, +-0.38 V) | 66.5 dB, 6.5 dB over the loop_gain row |
-| settling error at 32 ns (ss_hot) | 94.4 uV, 0.0157 % of FS against the 0.05 % row |
-| supply current | 1.297 mA against 1.5 mA (1.35 mA with the design margin) |
-| SNR (ss_hot) | 70.9 dB, 1.1 dB short of the stretch row snr_ktc |
-| array | 5 / 5 / 10 units of 11.4 um, 3.94 pF a side at tt |
-| T0 with PMOS gds at the NMOS self-gain | 52.1 dB at ss_hot, so the whole 6.5 dB margin rests on the PMOS model's gds |
+| chosen opamp | PMOS-input folded cascode, input 100/0.13 um at 157 uA a side, current sources at gm/ID 18 and L = 1 um |
+| least T0 (ss_hot, +-0.38 V, output common mode 30 mV low) | 66.7 dB by the model, 66.3 dB by the netlist |
+| T0 at ss_hot, +-0.38 V, common mode on target | 69.9 dB by the model, 69.4 dB by the netlist |
+| settling error at 32 ns (ss_hot) | 94.5 uV, 0.0158 % of FS against the 0.05 % row |
+| supply current | 1.216 mA against 1.5 mA (1.35 mA with the design margin) |
+| SNR (ss_hot) | 70.3 dB, 1.7 dB short of the stretch row snr_ktc |
+| array | 5 / 5 / 10 units of 11 um, 3.67 pF a side at tt |
+| T0 with PMOS gds at the NMOS self-gain | 50.8 dB at ss_hot, so the whole 6.7 dB margin rests on the PMOS model's gds |
 | input length halved | 65 nm, outside the kit's lengths, so the fault run is invalid (R15) |
 
-The PMOS-input version needs more current at every point of the grid (1.547 against
-1.297 mA with the chosen input length and source gm/ID). Its input pair is more than twice
-as wide at the same gm/ID, which loads the summing node and the fold node more. Both
-versions miss snr_ktc within the supply_current row. The current sources must run at high
-gm/ID to fit 0.38 V of swing into 1.08 V at ss_hot, and there the drain noise of the sink
-and the folding source is together about 3.4 times the input pair's (sid from the tables
-at tt and ss_hot). Sources at gm/ID 12 reach 71.2 dB but leave T0 at 64.3 dB, under the
-row plus the design margin. With cascodes of 0.26 um instead of 0.5 um, in the opamp and
-its boosters, the best design needed 0.84 mA, but no larger array kept T0 over the row
-plus the margin, and it reached 69.4 dB (a run of `canard size` on such a design file with
-the earlier 13.6 fF a unit for Cp and no current margin, not kept).
+The NMOS-input version, chosen by the first sizing, misses the loop_gain row plus its
+margin at every point of the grid. Its best least T0 is 60.6 dB, at ss_hot at the ends of
+the swing (the candidates of the kept array on the sizing page). In that version the input pair folds into the PMOS sources, and
+at the ends of the swing the PMOS cascode of the high side leaves saturation while its
+booster, with an NMOS input sensing a node near VDD, reaches a gain of only 20 to 30. In
+the PMOS-input version the NMOS sinks carry the folded current, the NMOS cascode's booster
+keeps a gain above 100, and the weaker half at the ends is the low side, which the common
+mode 30 mV low binds (62.7 dB for that half and 66.7 dB combined).
+
+Three choices of the design file bring the PMOS-input version over 66 dB within the
+current row. The boosters' input pairs run at gm/ID 20 and L = 0.36 um, and their loads
+at L = 2 um, which raises their gain at ss_hot from 75 and 19 to 126 and 31. The current
+sources may take L = 2 um as well as 1 um. With the boosters of the first sizing (gm/ID
+15, L = 0.5 um, 1 um loads) the best PMOS-input candidate reached 63.4 dB at 1.491 mA, over
+the current row less its margin, and 64.6 dB at 1.537 mA (probe runs of the study on the
+5/5/10 array of 11.4 um units, not kept).
+The current sources at gm/ID 18 keep the output window widest. Sources at gm/ID 12
+and 14 leave T0 at 59 to 64 dB.
+
+An earlier probe of a PMOS-input design, outside this study (pair 60/0.13 um at 150 uA a
+side, sinks 300/1 um, cascodes 100/0.5 and 200/0.26 um, one folded booster on each cascode
+pair, ideal common-mode loops, 0.86 mA), reached A0 80.5 dB at 0.19 V a side at ss_hot.
+The model, given those sizes with this study's sources, tail and boosters on the kept
+array, reads A0 74.2, 80.3 and 78.0 dB for the low, mid and high half circuits at ss_hot,
+and 75.9 dB for the two ends combined. Its T0 at +-0.38 V is 69.2 dB with the common mode
+on target and 66.1 dB with it 30 mV low, at 0.90 mA. Its settling error at ss_hot, 0.043 %
+of FS, misses a third of the settling row, so the study would need more input current for
+it (a probe run of the model, not kept). The probe's own boosters are not known to the
+model, so the two A0 figures are not of the same circuit.
+
+The design still misses snr_ktc within the supply_current row. The current sources must
+run at high gm/ID to fit 0.38 V of swing into 1.08 V at ss_hot, and there the drain noise of
+the sink and the folding source is several times the input pair's.
