@@ -286,9 +286,10 @@ needed, and low for documentation or cost.
        supply_current row (6/6/12 at 1.479 mA, 1.4 % under the row, with 11.8 fF a unit
        for Cp).
      - medium
-     - Fixed. The study keeps ``current_margin`` (10 %) of the row free. With the rewired
-       array's extracted 11.9 fF a unit it picks 5/5/10 units of 11.4 um at 1.297 mA
-       (doc/sizing.md).
+     - Fixed. The study keeps ``current_margin`` (10 %) of the row free. With 11.9 fF a
+       unit for Cp, the largest of three extracted arrays, it picks 5/5/10 units of 11 um
+       at 1.216 mA (doc/sizing.md). That array extracts 9.58 fF a unit, so the model's
+       Cp is on the safe side (doc/cap_array.md).
      - ``canard size`` (doc/sizing.md, compared by signoff's rebuilt check) and
        tests/test_sizing.py (``test_current_margin_just_past``).
    * - A NAND latch hung on the StrongARM's outputs pulled the trip point towards the

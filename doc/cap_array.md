@@ -22,15 +22,15 @@ read them from there.
 
 | Parameter | Value | Reason |
 |---|---|---|
-| unit | 11.4 um x 11.4 um cap_cmim | 3.94 pF a side, where the sizing study's capacitor rounds stop within the supply_current row and its design margin (doc/sizing.md) |
+| unit | 11 um x 11 um cap_cmim | 3.67 pF a side, where the sizing study's capacitor rounds stop within the supply_current row and its design margin (doc/sizing.md) |
 | counts a side | Cs1 = 5, Cs2 = 5, Cf = 10 | radix 2 with Cs split into equal halves |
-| unit capacitance | 196.764 fF by hand | 1.5 fF/um2 x 129.96 um2 + 0.04 fF/um x 45.6 um (the kit's cap_cmim model) |
+| unit capacitance | 183.26 fF by hand | 1.5 fF/um2 x 121 um2 + 0.04 fF/um x 44 um (the kit's cap_cmim model) |
 
 ## Placement
 
 The placer (canard/layout/placer.py) hands out point-symmetric pairs of places, outward
 from the centre, each to the group furthest behind its share. There are 5 x 8 active units
-and 30 dummy units in the ring, 7 x 10 units in all at a pitch of 13.2 um (the unit, twice
+and 30 dummy units in the ring, 7 x 10 units in all at a pitch of 12.8 um (the unit, twice
 the 0.6 um Metal5 enclosure and the 0.6 um wide-Metal5 space). Because Cs1 and Cs2 have odd
 counts, their centroids cannot all sit on the array's, and the worst lies 0.2 grid steps
 off. In the map below, rows are shown top first, `.` is a dummy and 0 to 5 are cs1_p,
@@ -67,14 +67,14 @@ on Metal2 trunks left of the array and the n tracks on trunks right of it. The v
 run from the left vss trunk to the right one, and both vss trunks are stacked up to both
 vss buses. Dummy units tie both plates to vss.
 
-The cell measures 141.2 um x 111.8 um, and signoff's figure cap_array.area_um2 is 15786.
-The first wiring, with one line order in every column and all tracks in one order on the
-left, measured 138.7 um x 106.8 um with the same units. The stretch row area (20000 um2)
-is meant for the whole stage.
+The cell measures 137.2 um x 109.0 um (14955 um2). The array of 11.4 um units drawn by the
+same generator measured 141.2 um x 111.8 um, and the first wiring, with one line order in
+every column and all tracks in one order on the left, 138.7 um x 106.8 um with those
+units. The stretch row area (20000 um2) is meant for the whole stage.
 
 ## Figures
 
-The figures below come from `make signoff` on commit d73b80b (this machine, all cores),
+The figures below come from `make signoff` on commit 883963a (this machine, all cores),
 read from build/signoff/stage/spec/ratio/<corner>/command.log and
 tabulated by `python3 -m canard ratio-stats`. The ratio bench (benches/ratio.py) drives
 each port of the Magic-extracted array in turn at 1 MHz with every other port held, all in
@@ -85,15 +85,16 @@ coupling capacitance and no wire resistance.
 
 | Corner | Cs1_p (fF) | Cs2_p (fF) | Cf_p (fF) | err_p (%) | err_n (%) | ratio.err_pct, worse side (%) |
 |---|---|---|---|---|---|---|
-| tt | 989.485 | 989.212 | 1978.766 | -0.0035 | +0.0315 | +0.0315 |
-| ss_hot (cap wcs) | 1087.357 | 1087.084 | 2174.511 | -0.0032 | +0.0286 | +0.0286 |
-| ff_cold (cap bcs) | 891.809 | 891.536 | 1783.415 | -0.0039 | +0.0349 | +0.0349 |
+| tt | 920.286 | 920.113 | 1840.406 | -0.0004 | +0.0228 | +0.0228 |
+| ss_hot (cap wcs) | 1011.410 | 1011.238 | 2022.655 | -0.0003 | +0.0207 | +0.0207 |
+| ff_cold (cap bcs) | 829.344 | 829.172 | 1658.522 | -0.0004 | +0.0253 | +0.0253 |
 
 The binding row cap_ratio (at most 0.2 % either way) is met at all three corners, with the
-worst error +0.0349 % at ff_cold. Side n reads about 0.03 % above side p at every corner, as
-it did with the first wiring. This is about 0.6 fF on 2 pF, and its cause has not been
-found. A unit reads 197.90 fF on the extracted array at tt (989.485 fF over 5), 0.6 %
-above the hand value, because the wiring couples to the summing node.
+worst error +0.0253 % at ff_cold. Side n reads about 0.02 % above side p at every corner,
+as it did on the array of 11.4 um units (about 0.03 %). This is about 0.4 fF on 1.8 pF, and
+its cause has not been found. A unit reads 184.06 fF on the extracted array at tt
+(920.286 fF over 5), 0.4 % above the hand value, because the wiring couples to the summing
+node.
 
 ### Parasitics of each side
 
@@ -103,39 +104,46 @@ differential mode. beta is Cf over the sum of the side's groups and Cp. The samp
 is the capacitance of a side's joined bottom plates to vss and to the other summing node,
 which are both held while the input is sampled. The extracted wiring capacitances carry no
 corner, so these figures are the same at all three corners except beta. The right-hand
-columns give the same bench on the first wiring, drawn by the generator of commit dc5c5a4
-from the same sizing result (`signoff run signoff/stage.toml --only spec` in a scratch
-clone, with this commit's ratio bench).
+columns give side p of the same generator's array of 11.4 um units (`make signoff` on
+commit d73b80b) and of its first wiring (commit dc5c5a4) with the same units.
 
-| Figure | p | n | p/n difference | p, first wiring | n, first wiring |
+| Figure | p | n | p/n difference | p, 11.4 um units | p, first wiring |
 |---|---|---|---|---|---|
-| sum_p to sum_n bridge (fF) | 55.49 | | | 92.39 | |
-| summing node to vss (fF) | 121.64 | 120.52 | 0.9 % | 122.45 | 105.00 |
-| Cp, differential mode (fF) | 237.91 | 236.67 | 0.5 % | 312.53 | 295.47 |
-| beta at tt | 0.4717 | 0.4717 | 0.0 % | 0.4634 | 0.4652 |
-| beta at ss_hot | 0.4741 | 0.4741 | 0.0 % | | |
-| beta at ff_cold | 0.4687 | 0.4688 | 0.0 % | | |
-| Cf to vss (fF) | 110.43 | 110.32 | 0.1 % | 20.84 | 106.51 |
-| Cf to the other side's Cs1 (fF) | 10.43 | 10.43 | 0.0 % | 94.97 | 12.81 |
-| sampling load (fF) | 222.71 | 220.39 | 1.0 % | 57.34 | 135.03 |
-| one side's bottom plates to the other's (fF) | 63.63 | | | 155.24 | |
+| sum_p to sum_n bridge (fF) | 39.17 | | | 55.49 | 92.39 |
+| summing node to vss (fF) | 109.25 | 108.31 | 0.9 % | 121.64 | 122.45 |
+| Cp, differential mode (fF) | 191.57 | 190.51 | 0.6 % | 237.91 | 312.53 |
+| beta at tt | 0.4753 | 0.4753 | 0.0 % | 0.4717 | 0.4634 |
+| beta at ss_hot | 0.4774 | 0.4775 | 0.0 % | 0.4741 | |
+| beta at ff_cold | 0.4727 | 0.4728 | 0.0 % | 0.4687 | |
+| Cf to vss (fF) | 106.81 | 106.69 | 0.1 % | 110.43 | 20.84 |
+| Cf to the other side's Cs1 (fF) | 10.11 | 10.11 | 0.0 % | 10.43 | 94.97 |
+| sampling load (fF) | 214.27 | 212.08 | 1.0 % | 222.71 | 57.34 |
+| one side's bottom plates to the other's (fF) | 61.67 | | | 63.63 | 155.24 |
 
-beta is 0.49998 with no Cp. No p/n difference is above 10 % of the larger value, so no
+beta is 0.500001 with no Cp. No p/n difference is above 10 % of the larger value, so no
 coupling is a listed miss. With the first wiring, Cf to vss, Cf to the other side's Cs1
-and the sampling load differed by 58 to 87 %. The vss tracks beside every group raise the
-sampling load to about 5.7 % of the 3.94 pF sampling capacitance, in exchange for equal
-sides.
+and the sampling load differed between the sides by 58 to 87 %. The vss tracks beside
+every group raise the sampling load to about 5.8 % of the 3.67 pF sampling capacitance, in
+exchange for equal sides.
 
-The 55.49 fF that remains of the bridge has two parts, which were estimated from Magic
+The bridge of 55.49 fF on the 11.4 um array had two parts, which were estimated from Magic
 extractions of a two-unit test layout that is not kept in the repository. Two top plates
 side by side couple by 0.80 fF, and the placement has 38 such pairs of a p unit beside an n
 unit (30 fF). A summing line over a top plate of the other side couples by 0.52 fF, and
-there are 40 such crossings (21 fF). A placement that keeps the sides apart would cut the
-first part, but it would put one side next to the dummy ring and make the sides unlike.
+there are 40 such crossings (21 fF). The 11 um array's bridge, 39.17 fF, is lower than the
+smaller units alone explain: an array of 11.7 um units from the same generator, extracted
+as a probe with the same bench at tt (`signoff sim signoff/stage.toml ratio`, not kept),
+gave 51.80 fF. The cause has not been traced. A placement that keeps the sides apart would
+cut the first part, but it would put one side next to the dummy ring and make the sides
+unlike.
 
-The sizing model takes `cp_per_unit_ff` = 11.9 fF a unit for Cp from this extraction
-(237.9 fF over 20 units on side p), so its Cp and the drawn array's agree. With the first
-wiring the same array extracted 15.6 fF a unit.
+The sizing model takes `cp_per_unit_ff` = 11.9 fF a unit for Cp, the largest of the three
+5/5/10 arrays extracted so far (9.58 fF a unit with 11 um units, 11.90 fF with 11.4 um and
+11.50 fF with 11.7 um). With 9.6 fF the study picks the 11.7 um array at 1.340 mA, whose Cp
+is 11.5 fF a unit, so a figure taken from whichever array was drawn last would not settle.
+On this array the model's Cp is 46 fF a side above the extracted one, and its beta 0.4590 at
+ss_hot (sizing page) lies under the extracted 0.4774, so the model's loop gain and settling
+are on the safe side.
 
 ### Mismatch
 
@@ -146,21 +154,21 @@ sample standard deviation (n - 1), which reproduces signoff's figure for the row
 
 | Figure | Mean (%) | Sigma (%) | Mean - 3 sigma (%) | Mean + 3 sigma (%) |
 |---|---|---|---|---|
-| err_p_pct | -0.0107 | 0.0389 | -0.1272 | +0.1059 |
-| err_n_pct | +0.0343 | 0.0427 | -0.0937 | +0.1623 |
-| ratio.err_pct (the row's figure) | +0.0178 | 0.0570 | -0.1532 | +0.1887 |
+| err_p_pct | -0.0025 | 0.0350 | -0.1074 | +0.1024 |
+| err_n_pct | +0.0186 | 0.0369 | -0.0921 | +0.1293 |
+| ratio.err_pct (the row's figure) | +0.0142 | 0.0467 | -0.1258 | +0.1543 |
 
-The row (at most 0.2 % either way) is met at +0.1887 %. Its sigma is 1.3 to 1.5 times
-either side's, so its figure moves with the seeds more than either side's does. With 11.5 um
-units and the same 40 seeds the row read +0.1546 % (run of commit 51f8cbb), because the
-kit draws each sample's devices anew when their size changes. The first wiring gave
-+0.1877 % with these units and seeds, so the spread comes from the MIM devices and not
-from the wiring. The sizing model's 3 sigma of one side is
-3 x 1 % x sqrt(2 / (10 x 129.96)) = 0.118 %, from the kit's MIM mismatch of 1 % over
-sqrt(area in um2) a device (agauss in capacitors_mod_mismatch.lib). The per-side figures
-(0.127 % on side p and 0.162 % on side n, the larger end of each) lie above it. Side n's
-mean of +0.034 % holds the systematic +0.031 % of the ratio table, and its sigma of 0.0427 %
-is 9 % above the model's 0.0392 % at 40 samples, within the spread that 40 samples allow.
+The row (at most 0.2 % either way) is met at +0.1543 %. Its sigma is 1.3 times either
+side's, so its figure moves with the seeds more than either side's does. With 11.4 um units
+and the same 40 seeds the row read +0.1887 % (commit d73b80b), and with 11.5 um units
++0.1546 % (commit 51f8cbb), because the kit draws each sample's devices anew when their
+size changes. The sizing model's 3 sigma of one side is
+3 x 1 % x sqrt(2 / (10 x 121)) = 0.122 %, from the kit's MIM mismatch of 1 % over
+sqrt(area in um2) a device (agauss in capacitors_mod_mismatch.lib). The larger end of
+side p, 0.107 %, lies under it and that of side n, 0.129 %, above it. Side n's mean of
++0.019 % holds the systematic +0.023 % of the ratio table, and the sides' sigmas of 0.0350
+and 0.0369 % lie 14 and 9 % under the model's 0.0407 %, within the spread that 40 samples
+allow.
 
 ### Faults
 

@@ -28,10 +28,13 @@ Cs = Cs1 + Cs2 in two equal halves and Cf = Cs.
 Cp is the summing node's capacitance in differential mode. It is the array's own
 parasitic, taken from the design file as `cp_per_unit_ff` times the number of units, plus
 the input pair's gate capacitance from the tables. The design file's 11.9 fF a unit is the
-extracted figure of the array that the same design file gives (237.9 fF over 20 units on
-side p, the capacitor array's page), so the model and the drawn array agree. With 11.9 and
-with 11.8 fF the study picks the same array. The first wiring extracted 13.6 fF a unit on
-the 4/4/8 array (CI run of 8a8c65a) and 15.7 fF on the 5/5/10 array (CI run of 23250d8). A0
+largest of the 5/5/10 arrays extracted with the present wiring (9.58 fF a unit with 11 um
+units, 11.90 fF with 11.4 um and 11.50 fF with 11.7 um, the capacitor array's page). The
+study picks the 11 um array with it, so the model's Cp lies 46 fF a side above the drawn
+array's, and its beta and loop gain are on the safe side. A figure taken from the array
+drawn last does not settle, because with 9.6 fF the study picks the 11.7 um array. The
+first wiring extracted 13.6 fF a unit on the 4/4/8 array (CI run of 8a8c65a) and 15.7 fF
+on the 5/5/10 array of 11.4 um units (CI run of 23250d8). A0
 is T0/beta of the study's opamp at the same corner. After layout the prediction test will
 read Cs1, Cs2, Cf and Cp from the extracted array instead. That test is not built yet.
 
