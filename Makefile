@@ -24,6 +24,8 @@ SIZING_SRC = $(wildcard canard/sizing/*.py) canard/gmid/table.py canard/params.p
 
 GDS = $(CELLS:%=build/gds/%.gds)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
+# drawn as a schematic only until its layout is built
+SCHEMATICS = build/netlist/opamp.spice
 LAYOUT_SRC = $(wildcard canard/*.py canard/layout/*.py)
 
 .PHONY: all gmid gmid-doc size docs layout netlist check signoff signoff-stage signoff-regfile test clean FORCE
@@ -35,7 +37,7 @@ $(STAMP): FORCE
 	@mkdir -p $(@D)
 	@stamp="$$(realpath --relative-to=. '$(SPEC)') sha256:$$(sha256sum < '$(SPEC)' | cut -c1-64)"; \
 	if [ "$$(cat $@ 2>/dev/null)" != "$$stamp" ]; then \
-	  rm -rf $(SIZING) $(SIZING_PAGE) $(GDS) $(NETLISTS) $(CONFIGS:%=build/signoff/%); \
+	  rm -rf $(SIZING) $(SIZING_PAGE) $(GDS) $(NETLISTS) $(SCHEMATICS) $(CONFIGS:%=build/signoff/%); \
 	  echo "$$stamp" > $@; echo "design file $$stamp"; fi
 
 gmid: $(GMID)
@@ -48,7 +50,7 @@ $(GMID_DOC): $(GMID) canard/gmid/doc.py canard/gmid/table.py
 
 size: $(SIZING)
 $(SIZING) $(SIZING_PAGE) &: $(SIZING_SRC) $(GMID)
-	rm -f $(SIZING) $(SIZING_PAGE) $(GDS) $(NETLISTS)
+	rm -f $(SIZING) $(SIZING_PAGE) $(GDS) $(NETLISTS) $(SCHEMATICS)
 	$(CANARD) size --spec $(SPEC) --out build/sizing
 
 docs: gmid-doc size
@@ -59,7 +61,7 @@ build/gds/%.gds: $(SIZING) $(STAMP) $(LAYOUT_SRC)
 	rm -f $@
 	$(CANARD) layout --cell $* --sizing $(SIZING) --out $@
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(SCHEMATICS)
 build/netlist/%.spice: $(SIZING) $(STAMP) canard/netlist.py canard/params.py
 	rm -f $@
 	$(CANARD) netlist --cell $* --sizing $(SIZING) --out $@

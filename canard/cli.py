@@ -106,7 +106,7 @@ def main(argv=None):
     for name, helptext in (("layout", "draw a cell's GDS"), ("netlist", "write a cell's SPICE schematic"), ("check", "layout rule checker")):
         one = sub.add_parser(name, help=helptext)
         if name != "check":
-            one.add_argument("--cell", choices=CELLS, default="cap_array")
+            one.add_argument("--cell", choices=CELLS + ["opamp"] if name == "netlist" else CELLS, default="cap_array")
             one.add_argument("--sizing", default=str(params.DEFAULT_SIZING), help="the sizing result (make size)")
             one.add_argument("--out")
         else:

@@ -146,3 +146,61 @@ def comparator(path=None):
         raise CanardError(f"sizing result {path}: the input and reference pairs need an even finger count "
                           "for their common-centroid rows")
     return Comparator(float(vcm), devices)
+
+
+@dataclass(frozen=True)
+class Stack:
+    """A device of the opamp as the sizing study drew it, with the current it carries."""
+    kind: str
+    w_um: float
+    l_um: float
+    ng: int
+    current_ua: float
+
+
+@dataclass(frozen=True)
+class Opamp:
+    version: str
+    devices: dict
+    boosters: dict  # {"ncasc" or "pcasc": {role: Stack}}
+
+
+OPAMP_ROLES = ("input", "tail", "sink", "source", "ncasc", "pcasc")
+BOOSTER_ROLES = {"ncasc": ("input", "tail", "sink", "source", "ncasc"), "pcasc": ("input", "tail", "sink", "source", "pcasc")}
+
+
+def _stack(path, where, entry):
+    if not isinstance(entry, dict):
+        raise CanardError(f"sizing result {path}: missing key {where}")
+    for key in ("kind", "w_um", "l_um", "ng", "current_ua"):
+        if key not in entry:
+            raise CanardError(f"sizing result {path}: missing key {where}.{key}")
+    kind, w, l, ng, current = (entry[key] for key in ("kind", "w_um", "l_um", "ng", "current_ua"))
+    if kind not in ("nmos", "pmos"):
+        raise CanardError(f"sizing result {path}: {where}.kind = {kind!r} is not nmos or pmos")
+    for key, value in (("w_um", w), ("l_um", l), ("current_ua", current)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise CanardError(f"sizing result {path}: {where}.{key} = {value!r} is not a positive number")
+    if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
+        raise CanardError(f"sizing result {path}: {where}.ng = {ng!r} is not a positive integer")
+    if l < MOS_L_MIN_UM - 1e-9:
+        raise CanardError(f"sizing result {path}: {where}.l_um = {l} is under the kit's {MOS_L_MIN_UM} um")
+    if not MOS_W_MIN_UM - 1e-9 <= w / ng <= MOS_FINGER_MAX_UM + 1e-9:
+        raise CanardError(f"sizing result {path}: {where} has fingers of {w / ng:g} um, outside "
+                          f"{MOS_W_MIN_UM} to {MOS_FINGER_MAX_UM} um")
+    return Stack(kind, float(w), float(l), ng, float(current))
+
+
+def opamp(path=None):
+    path, section = _section(path, "opamp")
+    version = section.get("version")
+    if version not in ("pmos_input", "nmos_input"):
+        raise CanardError(f"sizing result {path}: opamp.version = {version!r} is not pmos_input or nmos_input")
+    devices = {role: _stack(path, f"opamp.devices.{role}", (section.get("devices") or {}).get(role))
+               for role in OPAMP_ROLES}
+    boosters = {}
+    for booster, roles in BOOSTER_ROLES.items():
+        given = ((section.get("boosters") or {}).get(booster) or {}).get("devices") or {}
+        boosters[booster] = {role: _stack(path, f"opamp.boosters.{booster}.devices.{role}", given.get(role))
+                             for role in roles}
+    return Opamp(version, devices, boosters)

@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+"""Opamp start-up bench: from every node at 0 V, with a 1 us supply and reference-current ramp and the
+common-mode loop clocked, the opamp reaches the operating point of the loop-gain bench. Prints each
+node at the end and its difference from that operating point; fails when a node is off by more than
+the bound."""
+
+import json
+import re
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+sys.path.insert(0, str(HERE))
+
+from canard import CanardError  # noqa: E402
+import opamp_loop as loop  # noqa: E402
+
+RAMP_S = 1e-6
+STOP_S = 12e-6
+STEP_S = 1e-9
+# the stage's phases: 40 ns each, 0.5 ns apart
+PERIOD_S, EDGE_S = 80e-9, 0.1e-9
+FEEDBACK_OHM = 100e3
+LOAD_F = 2e-12
+BOUND_MV = 20.0
+HANG_GUARD_S = 900
+
+
+def deck(netlist, sizing, corner, ibias_ua):
+    try:
+        record = json.loads(Path(sizing).read_text())
+        vicm, vocm = record["opamp"]["vicm"], record["corners"][corner.name]["vocm"]
+    except OSError as error:
+        raise loop.BenchError(f"sizing result {sizing}: {error.strerror}") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise loop.BenchError(f"sizing result {sizing}: no {error} for the start-up bench") from None
+    loop.devices(netlist)
+    measures = []
+    for node in loop.NODES + ("outp", "outn"):
+        net = node if node in ("cmfb", "outp", "outn") else f"xdut.{node}"
+        measures.append(f"meas tran end_{node} find v({net}) at={STOP_S - 2 * STEP_S:g}")
+    values = {"PROCESS": corner.process, "CAP": corner.cap, "TEMP": f"{corner.temp:g}", "VDD": f"{corner.vdd:g}",
+              "CELL": str(Path(netlist).resolve()), "RAMP": f"{RAMP_S:g}", "IBIAS": f"{ibias_ua:.6g}u",
+              "EDGE": f"{EDGE_S:g}", "HIGH": f"{PERIOD_S / 2 - 0.5e-9 - 2 * EDGE_S:g}", "PERIOD": f"{PERIOD_S:g}",
+              "HALF": f"{PERIOD_S / 2:g}", "VIN": f"{2 * vicm - vocm:.6f}", "R": f"{FEEDBACK_OHM:g}", "CL": f"{LOAD_F:g}",
+              "STEP": f"{STEP_S:g}", "STOP": f"{STOP_S:g}", "MEASURES": "\n".join(measures)}
+    text = (HERE / "opamp_startup.sp").read_text()
+    for key, value in values.items():
+        text = text.replace("{" + key + "}", value)
+    return text
+
+
+def parse(log, where):
+    values = {}
+    for name, value in re.findall(r"(?m)^(end_\w+)\s*=\s*(\S+)", log):
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise loop.BenchError(f"{name} = {value} is not a number; see {where}") from None
+    for node in loop.NODES + ("outp", "outn"):
+        if f"end_{node}" not in values:
+            raise loop.BenchError(f"ngspice printed no end_{node}; see {where}")
+    return values
+
+
+def compare(end, reference):
+    """{node: end value less the operating point's, mV} for every compared node, with the output common
+    mode, and (node, difference) of the largest in size."""
+    differences = {node: (end[f"end_{node}"] - reference[f"mid_v_{node}"]) * 1e3 for node in loop.NODES}
+    differences["output_cm"] = ((end["end_outp"] + end["end_outn"]) - (reference["mid_out_p"] + reference["mid_out_n"])) / 2e-3
+    worst = max(differences, key=lambda node: abs(differences[node]))
+    return differences, (worst, differences[worst])
+
+
+def run(netlist, sizing, corner, ibias_ua, folder):
+    log, log_path = loop.simulate(deck(netlist, sizing, corner, ibias_ua), folder, "opamp_startup", HANG_GUARD_S)
+    return parse(log, log_path)
+
+
+def main(argv=None):
+    args = loop.arguments(__doc__, "startup").parse_args(argv)
+    try:
+        corner, ibias, folder = loop.prepare(args, "startup")
+        reference = loop.run(args.netlist, args.sizing, corner, ibias, folder / "reference")
+        end = run(args.netlist, args.sizing, corner, ibias, folder)
+    except (loop.BenchError, CanardError) as error:
+        print(f"opamp_startup: {error}", file=sys.stderr)
+        return 1
+    differences, (worst, value) = compare(end, reference)
+    for node, difference in differences.items():
+        print(f"startup.{node}_mv = {difference:.3f}")
+    print(f"startup.worst = {worst}")
+    print(f"startup.worst_mv = {value:.3f}")
+    failure = verdict(worst, value, corner.name)
+    if failure:
+        print(f"opamp_startup: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def verdict(worst, value, corner):
+    """None when the node that is furthest off stays within the bound, else the cause."""
+    if abs(value) <= BOUND_MV:
+        return None
+    return (f"{worst} ends {value:+.1f} mV from the operating point, beyond +-{BOUND_MV:g} mV "
+            f"({STOP_S * 1e6:g} us after a {RAMP_S * 1e6:g} us ramp at {corner})")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
