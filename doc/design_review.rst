@@ -18,10 +18,14 @@ needed, and low for documentation or cost.
      - Covered by
    * - R1. The loop-gain bench has no DC operating point and no place for a probe.
      - high
-     - The opamp is its own cell with the CMFB node as a port. Bench-only elements that
-       vanish above 1 Hz set the DC point, and the probe is differential.
-     - ``loopgain`` bench, with a tt cross-check of T0 against the extracted stage's
-       static error within 1 dB (not built yet, pending ``stage:spec:loop_gain*``).
+     - Partly fixed. The opamp is its own cell with the CMFB node as a port
+       (doc/opamp.md). Its bench sets the DC point with series 1 GOhm and 1 GH across each
+       capacitor and a bench-only source on cmfb through 1 GH, and the probe is a
+       differential double injection. It reads the sizing page's capacitances, not yet
+       the extracted array's.
+     - benches/opamp_loop.py at three corners in CI, and tests/test_opamp_loop.py (a
+       resistive load against its hand value). The tt cross-check against the static
+       error and the signoff bench are not built yet (pending ``stage:spec:loop_gain*``).
    * - R2. In-spec comparator offsets push the residue to +-0.38 V.
      - high
      - T0 and settling are designed for +-0.38 V (0.5 Vr plus twice the offset row's
@@ -102,16 +106,22 @@ needed, and low for documentation or cost.
        built yet (pending ``brief:stretch:snr_ktc``).
    * - R11. The boosters' common-mode loops are ideal in every figure the plan quotes.
      - high
-     - Transistor common-mode feedback for each booster, with transistor level shifts and
-       bias regulators. Not built yet.
-     - Common-mode loop probes on each booster loop and on the main CMFB at every corner,
-       and start-up from 0 V with a 1 us ramp (pending ``stage:spec:loop_gain*``).
+     - Fixed in the schematic. Each booster holds its sensed nodes at a replica reference
+       with two transistor pairs that drive a quarter of its fold devices, and the bias
+       network is transistors from one reference current. The loops' phase margins are
+       51 to 72 degrees at the three corners, and the opamp starts from 0 V into its
+       operating point within 10.1 mV (doc/opamp.md). T0 at ss_hot at +-0.38 V is 68.3 dB
+       with these loops against 69.4 dB with ideal ones.
+     - benches/opamp_cmloop.py and benches/opamp_startup.py at three corners in CI, and
+       tests/test_opamp_loop.py.
    * - R12. The switched-capacitor CMFB node has no DC path, and its capacitors load the
        output.
      - high
-     - A bench-only servo holds the CMFB node until the first CMFB clock, the refresh
-       capacitors are preset, and the CMFB capacitors are counted in the settling load.
-       The sizing model counts a 40 fF sense capacitor on each output. Not built yet.
+     - Partly fixed. The cell's sense and refresh capacitors are 38 fF each, against the
+       40 fF a side that the sizing model counts, and they drive a quarter of the sources'
+       fingers (doc/opamp.md). The loop-gain bench holds cmfb with a bench-only source at
+       the loop's steady state. The settle benches with the servo and the preset are not
+       built yet.
      - A settle case from the servo against the same case after 40 clocked periods
        (pending ``stage:spec:settling*``).
    * - R13. The fast transient method was checked on one case at one corner, and tt
@@ -325,6 +335,37 @@ needed, and low for documentation or cost.
        bank. Its figures name their run in doc/comparator.md, and its tests compare each
        kind with a hand value or a second simulation.
      - tests/test_cmp_timing.py.
+   * - The PMOS cascodes' booster loop, driving the whole fold device, had a phase margin
+       of -4 degrees at ff_cold, and the opamp oscillated at 2.5 MHz after start-up.
+     - high
+     - Fixed. Each booster's loop drives a quarter of its fold devices and the rest sits
+       at a fixed bias: 51 to 58 degrees at the three corners (doc/opamp.md).
+     - benches/opamp_cmloop.py and benches/opamp_startup.py at three corners in CI.
+   * - A booster's common-mode pairs with their sensing drains on a rail held q 30 mV off
+       its reference, from the pairs' unequal drain voltages.
+     - medium
+     - Fixed. The sensing drains meet in a diode of the same size as the reference side's.
+     - benches/opamp_loop.py (q at each corner, doc/opamp.md).
+   * - The opamp's DC supply current is 1.322 to 1.405 mA against the model's 1.216 mA.
+     - medium
+     - Open. The bias network draws 98 uA against the design file's 60 uA, and the tails'
+       references see 0.2 V of Vds against the tails' 0.5 V, so the tails run 4 to 19 %
+       high. The row's 1.5 mA holds, but ff_cold lies over the study's 1.35 mA.
+     - benches/opamp_loop.py (supply at each point), doc/opamp.md. The clocked supply
+       bench is not built yet (pending ``stage:spec:supply_current*``).
+   * - q sits 23 to 59 mV below the model's level.
+     - low
+     - Open. The PMOS cascodes' booster loop has 12 to 14 dB of gain and leaves most of the
+       mismatch between its fixed fold bias and the current it needs. The sources get the
+       room the PMOS cascode loses at the high end of the swing.
+     - benches/opamp_loop.py, doc/opamp.md.
+   * - The main common-mode loop has 10 to 12 dB of gain between refreshes.
+     - medium
+     - Open. Its 38 fF sense capacitors are small against the gates they drive. The
+       refresh sets the DC level, and the start-up bench reaches it at every corner. The
+       common-mode error during the amplify phase is to be read by the settling bench.
+     - benches/opamp_cmloop.py at three corners. Settling bench not built yet (pending
+       ``stage:spec:settling*``).
    * - Files cited documents by file name.
      - low
      - Fixed. Every file cites a document by its title and section.

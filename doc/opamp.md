@@ -1,0 +1,186 @@
+# Opamp (opamp)
+
+The opamp is the residue amplifier of the stage: a fully differential folded cascode with a
+PMOS input pair, both cascode pairs gain-boosted by fully differential folded boosters, a
+continuous-time common-mode loop in each booster, a switched-capacitor main common-mode
+loop, and a bias network fed by one reference current. Its sizes come from the sizing
+study (the sizing model's page, and the generated sizing page for the figures), and
+canard/netlist.py draws the cell from build/sizing/stage.json (`make netlist` writes
+build/netlist/opamp.spice). Every element of the cell is a kit lv MOS device or a
+cap_cmim. The cell has no layout yet.
+
+## Ports
+
+| Port | Function |
+|---|---|
+| vdd, vss | supply |
+| inp, inn | input pair's gates, the stage's summing nodes; input common mode 0.179 V at every corner |
+| outp, outn | outputs; outp is on inp's side, so outp - outn = -A (inp - inn) |
+| cmfb | gates of the sources' share under the main common-mode loop; a port so that a bench can hold it |
+| ibias | reference current, 9.84 uA sunk into the cell (the sinks' current density times the master's 10 um) |
+| phi1, phi1b | refresh phase of the main common-mode loop: refresh capacitors charged to vocm and vbps |
+| phi2, phi2b | the refresh capacitors across the sense capacitors |
+
+## Circuit
+
+### Main amplifier
+
+The input pair folds into the NMOS sinks. The NMOS and PMOS cascodes carry the output
+branch, and their gates are driven by the boosters. Three quarters of each PMOS source's
+fingers sit at vbps, the bias the sources' current needs, and one quarter at cmfb.
+
+| Device | Type | W / L (um) | Fingers | Current (uA) |
+|---|---|---|---|---|
+| input pair (each) | pmos | 100 / 0.13 | 20 | 157.4 |
+| tail | pmos | 260 / 1 | 52 | 314.9 |
+| sink (each) | nmos | 320 / 1 | 64 | 314.9 |
+| NMOS cascode (each) | nmos | 90 / 0.5 | 18 | 157.4 |
+| PMOS cascode (each) | pmos | 320 / 0.5 | 64 | 157.4 |
+| source (each), at vbps and at cmfb | pmos | 455 and 150 / 1 | 91 and 30 | 157.4 together |
+
+### Boosters and their common-mode loops
+
+The booster of the NMOS cascodes has a PMOS input pair that senses the sinks' drains (f)
+and drives the NMOS cascodes' gates (gn). The booster of the PMOS cascodes has an NMOS
+pair that senses the sources' drains (q) and drives gp. Each is a folded cascode, cascoded
+on its fold side only, with the sizes of the sizing page.
+
+Each booster holds its sensed nodes' common mode at a reference (refn for f, refq for q)
+with two differential pairs, one on each sensed node, each against the reference. The
+reference devices' drains meet in a diode that drives one quarter of the booster's fold
+devices. The sensing devices' drains meet in a diode of the same size, so that both sides
+of each pair see the same drain voltage (with the sensing drains on a rail, q sat 30 mV
+off its reference). The other three quarters of the fold devices sit at a fixed bias.
+With the whole fold device under the loop, the PMOS cascodes' loop had a phase margin of
+-4 degrees at ff_cold, and the opamp oscillated at 2.5 MHz after start-up (a probe run on
+the working tree, not kept).
+
+### Main common-mode loop
+
+A 38 fF sense capacitor (5 um x 5 um cap_cmim) couples each output to cmfb. In phi1 a
+refresh capacitor of the same size is charged between vocm and vbps, and in phi2 it is
+placed across the sense capacitor, so that in the periodic steady state cmfb sits at vbps
+plus the output common mode less vocm. vocm is VDD/2 from two diode-connected PMOS
+devices, each in its own well. The switches are transmission gates of 1/0.13 um NMOS and
+2/0.13 um PMOS.
+
+### Bias network
+
+The reference current flows through a diode-connected cascode into the master diode (vbn).
+Every NMOS copy is a device at vbn under a cascode whose gate is the pin's voltage, so that
+it sees the master's Vds. Two replica stacks, each a diode-connected cascode replica on a
+current-source replica in triode, give refn and refq, the sensed nodes' references, and
+vbnc and vbpc, the boosters' cascode gates. The triode widths (1 um NMOS, 2.2 um PMOS) were
+tuned at tt in ngspice so that refn and refq sit at the sources' Vdsat plus 50 mV, and they
+track it at the other corners only roughly (below). vbpc and vbnc cascode the wide-swing
+references (vbpt for the tails and the PMOS copies, vbps, vbns for the sinks, and the
+boosters' fixed fold bias), so each of them sees its devices' Vds. No reference depends on
+one drawn after it, so the network has no state without current. It draws 10 copies of
+the reference current, 98 uA, against the 60 uA of the sizing study's design file.
+
+## Figures
+
+The figures below come from the opamp step of `.ci/run` (benches/opamp_loop.py,
+benches/opamp_cmloop.py and benches/opamp_startup.py at each corner), run by hand on the
+tree of commit db9ac21.
+The loop-gain bench holds the opamp in the amplify-phase network with the sizing page's
+Cs, Cf, array Cp and load, sets the DC point with series 1 GOhm and 1 GH across each
+capacitor, and reads T0 by a differential Middlebrook double injection at the input pair's
+gates at 100 Hz. The main common-mode loop's steady state is set by a bench-only source on
+cmfb, vbps plus the output common mode less vocm, through 1 GH, and the clocks are held in
+phi1. The model's and the ideal-loop netlist's figures are those of the sizing page, with
+the output common mode on target.
+
+### Loop gain
+
+| Corner | T0 at -0.38 / 0 / +0.38 V (dB) | model (dB) | netlist with ideal loops (dB) | bench - model at +-0.38 V (dB) |
+|---|---|---|---|---|
+| tt | 79.7 / 80.3 / 79.7 | 79.4 / 79.8 / 79.4 | 79.35 / 79.77 / 79.35 | +0.3 |
+| ss_hot | 68.3 / 74.1 / 68.3 | 69.9 / 74.8 / 69.9 | 69.42 / 73.83 / 69.42 | -1.6 |
+| ff_cold | 82.9 / 83.4 / 82.9 | 83.2 / 83.6 / 83.2 | 82.37 / 82.74 / 82.37 | -0.3 |
+
+The least T0 is 68.3 dB at ss_hot at the ends of the swing, 8.3 dB over the loop_gain row
+before layout, and over the 63 dB at which the design would go back to the study. The
+model's least T0, 66.7 dB, has the output common mode 30 mV low. The cell's own common mode
+at ss_hot is 0.5436 V against the model's 0.5450 V.
+
+The bench's second check, a differential resistor equal to the opamp's own output
+resistance, lowers T0 at zero output by 6.02 dB by hand, and the bench reads it within
+0.3 dB at tt (tests/test_opamp_loop.py). T0 from the closed-loop static error of the same
+network (the issue's second simulation at tt) is not built yet.
+
+### Operating point
+
+| Corner | supply (mA) | model (mA) | f (V) | model's f (V) | q (V) | model's q (V) | output common mode (V) | model's (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.355 | 1.216 | 0.188 | 0.182 | 0.981 | 1.022 | 0.608 | 0.601 |
+| ss_hot | 1.322 | 1.216 | 0.228 | 0.220 | 0.845 | 0.868 | 0.544 | 0.545 |
+| ff_cold | 1.405 | 1.216 | 0.161 | 0.157 | 1.107 | 1.166 | 0.671 | 0.660 |
+
+The supply current exceeds the model's by 0.11 to 0.19 mA. 38 uA of it is the bias network
+beyond the design file's 60 uA, and most of the rest is the tails, which run 4 to 10 %
+(main tail and the NMOS cascodes' booster) and 4 to 19 % (the PMOS cascodes' booster) above
+their design current, because their references see about 0.2 V of Vds against the tails'
+0.5 V (tail currents from an operating point of the same cell, a probe run not kept). The
+DC supply current lies under the supply_current row's 1.5 mA at every corner, but at
+ff_cold it is over the 1.35 mA that the study keeps with its design margin. q sits 23 to 59 mV below the
+model's level, because the PMOS cascodes' booster loop, with 12 to 14 dB of gain, leaves
+most of the mismatch between its fixed fold bias and the current it needs. This gives the
+PMOS sources more room and the PMOS cascode less at the high end of the swing. f sits 4 to
+8 mV above the model's level, from the refn replica.
+
+Vds - Vdsat of the stack devices at ss_hot at -0.38 V (side p low) and +0.38 V (side p
+high), in mV:
+
+| Device | -0.38 V, side p | -0.38 V, side n | +0.38 V, side p | +0.38 V, side n |
+|---|---|---|---|---|
+| tail | 222 | 222 | 222 | 222 |
+| input pair | 237 | 236 | 236 | 237 |
+| sink | 57 | 58 | 58 | 57 |
+| NMOS cascode | -45 | 343 | 343 | -45 |
+| PMOS cascode | 328 | -54 | -54 | 328 |
+| source | 73 | 73 | 73 | 73 |
+| booster n: sink, cascode, load | 82, 163, 341 | | 81, 136, 369 | |
+| booster p: fold source, cascode, load | 139, 206, 236 | | 140, 216, 226 | |
+
+At the ends of the swing the low side's NMOS cascode runs 45 mV under its Vdsat and the
+high side's PMOS cascode 54 mV under it, and the boosters hold T0 there.
+
+### Common-mode loops
+
+Each loop is opened between its control node and the gates it drives, with a Middlebrook
+double injection, in the loop-gain bench's network at zero output. The main loop is seen
+through its sense capacitors with the clocks in phi1, as it acts between refreshes.
+
+| Corner | booster n: T0 (dB), UGF (MHz), margin (deg) | booster p | main, through the sense capacitors |
+|---|---|---|---|
+| tt | 24.4, 32.0, 71.0 | 13.6, 23.8, 51.5 | 11.6, 1.13, 98.9 |
+| ss_hot | 21.9, 23.9, 72.3 | 12.3, 19.0, 54.5 | 10.4, 1.00, 101.5 |
+| ff_cold | 26.1, 39.3, 70.4 | 13.7, 25.6, 58.2 | 11.8, 1.20, 97.9 |
+
+Every loop is stable at every corner. The main loop has little gain between refreshes,
+because its sense capacitors are small against the 150 um of gate they drive. Its DC
+level is set by the refresh.
+
+### Start-up
+
+Every node starts at 0 V, the supply and the reference current ramp up in 1 us, and the
+main loop is clocked with the stage's 40 ns phases. 12 us later the fold nodes, the
+boosters' nodes, the cascode gates, cmfb and the output common mode lie within 20 mV of the
+loop-gain bench's operating point at every corner (largest difference: the output common
+mode, -7.2 mV at tt and -10.1 mV at ss_hot; cmfb, -6.3 mV at ff_cold). A0 after start-up is
+taken to be the bench's, because the operating point is the same. It was not measured
+after the transient.
+
+## Not built yet
+
+| Item | State |
+|---|---|
+| loop gain on the extracted array's capacitances | the bench takes the sizing page's Cs, Cf and Cp |
+| T0 from the closed-loop static error at tt | not built |
+| supply bench, clocked, against the branch sum and the model's split | the operating point's supply current only |
+| settling of the amplify phase, with the real common-mode loop load | not built |
+| transient method against a reference, and each case's cost | not built |
+| input-referred noise | not built |
+| input-pair length halved (R15) | not run; 65 nm lies outside the kit |
+| a hand value or second simulation for the common-mode loops' gain | not built |
