@@ -5,6 +5,7 @@ stack device's Vds - Vdsat and the supply current at each point."""
 
 import argparse
 import json
+import math
 import os
 import re
 import shutil
@@ -29,6 +30,12 @@ DC_OHM, DC_HENRY = 1e9, 1e9
 POINTS = (("neg", -1), ("mid", 0), ("pos", 1))
 # nodes printed at each point, and compared after a start-up (fold nodes, cascode gates, common-mode control)
 NODES = ("f_p", "f_n", "q_p", "q_n", "gn_p", "gn_n", "gp_p", "gp_n", "bn_f_p", "bn_f_n", "bp_q_p", "bp_q_n", "cmfb")
+# the supply current's branches, from vdd: {branch: devices whose drain current it is}
+BRANCHES = {"main": ("XMtail", "XMsource_p", "XMsource_cm_p", "XMsource_n", "XMsource_cm_n"),
+            "booster_ncasc": ("XMbn_tail", "XMbn_source_p", "XMbn_source_n"),
+            "booster_ncasc_loop": ("XMbn_cmtail_p", "XMbn_cmtail_n"),
+            "booster_pcasc": ("XMbp_source_p", "XMbp_source_cm_p", "XMbp_source_n", "XMbp_source_cm_n"),
+            "booster_pcasc_loop": ("XMbp_cm", "XMbp_dummy")}
 # the stack devices whose Vds - Vdsat is printed: the main amplifier and each booster's
 STACK = re.compile(r"^XM((input|tail|sink|source|ncasc|pcasc)(_[pn])?|b[np]_(input|tail|sink|source|ncasc|pcasc)(_[pn])?)$")
 HANG_GUARD_S = 300
@@ -36,6 +43,17 @@ HANG_GUARD_S = 300
 
 class BenchError(Exception):
     pass
+
+
+def kinds(netlist):
+    """{device name: nmos or pmos} of every MOS device of the cell."""
+    _, body, _ = spice.subckt(netlist, CELL)
+    found = {fields[0]: fields[5][-4:] for fields in (line.split() for line in body.splitlines())
+             if len(fields) >= 6 and fields[0].upper().startswith("XM")}
+    missing = [name for devices in BRANCHES.values() for name in devices if name not in found]
+    if missing:
+        raise BenchError(f"netlist {netlist}: no device {missing[0]} in {CELL}")
+    return found
 
 
 def devices(netlist):
@@ -75,7 +93,7 @@ def network(caps, vin):
     return "\n".join(lines)
 
 
-def points(stack, levels):
+def points(stack, levels, kinds):
     """The control script: for each output point an operating point and the two injections."""
     lines = []
     for k, (label, (vin_p, vin_n)) in enumerate(levels.items()):
@@ -87,6 +105,11 @@ def points(stack, levels):
                   f"print {label}_out_p", f"print {label}_out_n", f"print {label}_supply_ua", f"print {label}_gm_input_us"]
         for node in NODES:
             lines += [f"let {label}_v_{node} = {_volt(node if node == 'cmfb' else 'xdut.' + node)}", f"print {label}_v_{node}"]
+        if label == "mid":
+            for devices in BRANCHES.values():
+                for name in devices:
+                    lines += [f"let mid_id_{name.lower()}_ua = abs(@n.xdut.{name.lower()}.nsg13_lv_{kinds[name]}[ids]) * 1e6",
+                              f"print mid_id_{name.lower()}_ua"]
         for name, (kind, drain, source) in stack.items():
             model = f"@n.xdut.{name.lower()}.nsg13_lv_{kind}"
             lines += [f"let {label}_{name.lower()}_margin_mv = (abs({_volt(drain)} - {_volt(source)}) - abs({model}[vdss])) * 1e3",
@@ -132,7 +155,7 @@ def deck(netlist, sizing, corner, ibias_ua, extra=""):
     for key, value in (("PROCESS", corner.process), ("CAP", corner.cap), ("TEMP", f"{corner.temp:g}"), ("VDD", f"{corner.vdd:g}"),
                        ("IBIAS", f"{ibias_ua:.6g}u"), ("CELL", str(Path(netlist).resolve())),
                        ("NETWORK", network(caps, {"p": levels["mid"][0], "n": levels["mid"][1]}) + extra),
-                       ("POINTS", points(stack, levels))):
+                       ("POINTS", points(stack, levels, kinds(netlist)))):
         text = text.replace("{" + key + "}", value)
     return text, stack
 
@@ -150,6 +173,23 @@ def parse(log, stack, where):
         if name not in values:
             raise BenchError(f"ngspice printed no {name}; see {where}")
     return values
+
+
+def split(values):
+    """The supply current's branches at zero output (uA), the bias network taking what is left."""
+    out = {branch: sum(values[f"mid_id_{name.lower()}_ua"] for name in devices) for branch, devices in BRANCHES.items()}
+    out["bias"] = values["mid_supply_ua"] - sum(out.values())
+    return out
+
+
+def static_t0(values, swing, beta):
+    """T0 from the closed loop's static error between zero output and the positive end: the resistive
+    DC network (beta 1/2) gives A from the error, and A times the network's capacitive beta is T0."""
+    change = (values["pos_out_p"] - values["pos_out_n"]) - (values["mid_out_p"] - values["mid_out_n"])
+    error = 1 - change / swing
+    if not 0 < error < 1:
+        raise BenchError(f"the static error {error:.3g} between zero output and the positive end is not a gain's")
+    return 20 * math.log10((1 / error - 1) * beta / 0.5)
 
 
 def least(values):
@@ -221,6 +261,15 @@ def main(argv=None):
     label, t0 = least(values)
     print(f"loopgain.t0_db = {t0:.4f}")
     print(f"loopgain.t0_point = {label}")
+    record = json.loads(Path(args.sizing).read_text())
+    try:
+        static = static_t0(values, record["swing_v"], record["corners"][corner.name]["beta"])
+    except BenchError as error:
+        print(f"opamp_loop: {error}", file=sys.stderr)
+        return 1
+    print(f"loopgain.static_t0_db = {static:.4f}")
+    for branch, value in split(values).items():
+        print(f"supply.{branch}_ua = {value:.2f}")
     return 0
 
 

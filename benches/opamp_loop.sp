@@ -19,6 +19,7 @@ lservo lservo cmfb 1G
 {NETWORK}
 .control
 set num_threads=1
+set numdgt=10
 {POINTS}
 .endc
 .end

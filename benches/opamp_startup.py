@@ -24,6 +24,8 @@ PERIOD_S, EDGE_S = 80e-9, 0.1e-9
 FEEDBACK_OHM = 100e3
 LOAD_F = 2e-12
 BOUND_MV = 20.0
+# the clocked supply current against the operating point's, in per cent
+SUPPLY_BOUND_PCT = 2.0
 HANG_GUARD_S = 900
 
 
@@ -40,6 +42,8 @@ def deck(netlist, sizing, corner, ibias_ua):
     for node in loop.NODES + ("outp", "outn"):
         net = node if node in ("cmfb", "outp", "outn") else f"xdut.{node}"
         measures.append(f"meas tran end_{node} find v({net}) at={STOP_S - 2 * STEP_S:g}")
+    # the supply current over the last whole clock period
+    measures.append(f"meas tran end_supply avg i(vdd) from={STOP_S - PERIOD_S - 2 * STEP_S:g} to={STOP_S - 2 * STEP_S:g}")
     values = {"PROCESS": corner.process, "CAP": corner.cap, "TEMP": f"{corner.temp:g}", "VDD": f"{corner.vdd:g}",
               "CELL": str(Path(netlist).resolve()), "RAMP": f"{RAMP_S:g}", "IBIAS": f"{ibias_ua:.6g}u",
               "EDGE": f"{EDGE_S:g}", "HIGH": f"{PERIOD_S / 2 - 0.5e-9 - 2 * EDGE_S:g}", "PERIOD": f"{PERIOD_S:g}",
@@ -58,7 +62,7 @@ def parse(log, where):
             values[name] = float(value)
         except ValueError:
             raise loop.BenchError(f"{name} = {value} is not a number; see {where}") from None
-    for node in loop.NODES + ("outp", "outn"):
+    for node in loop.NODES + ("outp", "outn", "supply"):
         if f"end_{node}" not in values:
             raise loop.BenchError(f"ngspice printed no end_{node}; see {where}")
     return values
@@ -92,11 +96,26 @@ def main(argv=None):
         print(f"startup.{node}_mv = {difference:.3f}")
     print(f"startup.worst = {worst}")
     print(f"startup.worst_mv = {value:.3f}")
-    failure = verdict(worst, value, corner.name)
+    clocked = -end["end_supply"] * 1e3
+    difference = supply_difference(clocked, reference["mid_supply_ua"] * 1e-3)
+    print(f"supply.clocked_ma = {clocked:.4f}")
+    print(f"supply.clocked_vs_op_pct = {difference:.3f}")
+    failure = verdict(worst, value, corner.name) or supply_verdict(difference, corner.name)
     if failure:
         print(f"opamp_startup: {failure}", file=sys.stderr)
         return 1
     return 0
+
+
+def supply_difference(clocked_ma, op_ma):
+    return 100 * (clocked_ma - op_ma) / op_ma
+
+
+def supply_verdict(difference, corner):
+    if abs(difference) <= SUPPLY_BOUND_PCT:
+        return None
+    return (f"the clocked supply current differs from the operating point's by {difference:+.2f} %, beyond "
+            f"+-{SUPPLY_BOUND_PCT:g} % at {corner}")
 
 
 def verdict(worst, value, corner):

@@ -24,8 +24,9 @@ needed, and low for documentation or cost.
        differential double injection. It reads the sizing page's capacitances, not yet
        the extracted array's.
      - benches/opamp_loop.py at three corners in CI, and tests/test_opamp_loop.py (a
-       resistive load against its hand value). The tt cross-check against the static
-       error and the signoff bench are not built yet (pending ``stage:spec:loop_gain*``).
+       resistive load against its hand value, and T0 from the static error at tt within
+       1 dB, 0.72 dB on the sizing page's capacitances). The signoff bench on the extracted
+       stage is not built yet (pending ``stage:spec:loop_gain*``).
    * - R2. In-spec comparator offsets push the residue to +-0.38 V.
      - high
      - T0 and settling are designed for +-0.38 V (0.5 Vr plus twice the offset row's
@@ -348,11 +349,13 @@ needed, and low for documentation or cost.
      - benches/opamp_loop.py (q at each corner, doc/opamp.md).
    * - The opamp's DC supply current is 1.322 to 1.405 mA against the model's 1.216 mA.
      - medium
-     - Open. The bias network draws 98 uA against the design file's 60 uA, and the tails'
+     - Open. The bias network draws 118 uA against the design file's 60 uA, and the tails'
        references see 0.2 V of Vds against the tails' 0.5 V, so the tails run 4 to 19 %
-       high. The row's 1.5 mA holds, but ff_cold lies over the study's 1.35 mA.
-     - benches/opamp_loop.py (supply at each point), doc/opamp.md. The clocked supply
-       bench is not built yet (pending ``stage:spec:supply_current*``).
+       high. The row's 1.5 mA holds, but ff_cold lies over the study's 1.35 mA. The clocked
+       mean over one period lies within 0.7 % of the operating point's.
+     - benches/opamp_loop.py (the branches at each corner) and benches/opamp_startup.py
+       (the clocked mean), doc/opamp.md. The signoff supply bench is not built yet
+       (pending ``stage:spec:supply_current*``).
    * - q sits 23 to 59 mV below the model's level.
      - low
      - Open. The PMOS cascodes' booster loop has 12 to 14 dB of gain and leaves most of the

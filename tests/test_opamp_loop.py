@@ -189,7 +189,7 @@ def test_startup_bound_just_past(value, fails):
 
 
 def test_startup_output_missing_or_garbled_fails():
-    log = "\n".join(f"end_{node} = 0.5" for node in bench.NODES) + "\nend_outp = 0.6\n"
+    log = "\n".join(f"end_{node} = 0.5" for node in bench.NODES) + "\nend_outp = 0.6\nend_supply = -1.3e-3\n"
     with pytest.raises(bench.BenchError, match="printed no end_outn"):
         startup.parse(log, "log")
     with pytest.raises(bench.BenchError, match="is not a number"):
@@ -217,3 +217,39 @@ def test_cmloop_opens_each_loop_at_both_sides_gates(cell):
     broken.write_text(cell.read_text().replace("XMsource_cm_p", "XMsource_x_p"))
     with pytest.raises(bench.BenchError, match="1 devices match"):
         cmloop.broken_cell(broken, "main")
+
+
+def test_static_t0_against_a_hand_value():
+    """A 0.38 V step that the closed loop follows to 1e-4 short: A beta_R = 9999 with the resistive
+    network's 1/2, so A = 19998 and T0 = A 0.46 = 9199, 79.27 dB."""
+    values = {"mid_out_p": 0.6, "mid_out_n": 0.6, "pos_out_p": 0.6 + 0.19 * (1 - 1e-4), "pos_out_n": 0.6 - 0.19 * (1 - 1e-4)}
+    assert bench.static_t0(values, 0.38, 0.46) == pytest.approx(20 * math.log10(9999 * 0.46 / 0.5), abs=1e-6)
+
+
+@pytest.mark.parametrize("change", [0.38, 0.39, -0.38])
+def test_static_error_that_is_no_gain_fails(change):
+    values = {"mid_out_p": 0.6, "mid_out_n": 0.6, "pos_out_p": 0.6 + change / 2, "pos_out_n": 0.6 - change / 2}
+    with pytest.raises(bench.BenchError, match="static error"):
+        bench.static_t0(values, 0.38, 0.46)
+
+
+def test_static_t0_agrees_with_the_probe_at_tt(tt):
+    """The second simulation at tt: T0 from the closed loop's static error between zero output and the
+    positive end, against the double injection at that end, within 1 dB."""
+    record = json.loads(SIZING.read_text())
+    static = bench.static_t0(tt, record["swing_v"], record["corners"]["tt"]["beta"])
+    assert static == pytest.approx(tt["pos_t0_db"], abs=1.0)
+
+
+def test_supply_split_leaves_the_rest_to_the_bias_network():
+    values = {f"mid_id_{name.lower()}_ua": 10.0 for devices in bench.BRANCHES.values() for name in devices}
+    values["mid_supply_ua"] = 250.0
+    split = bench.split(values)
+    assert split["main"] == 50.0 and split["booster_pcasc"] == 40.0
+    assert split["bias"] == pytest.approx(250.0 - 10.0 * sum(len(d) for d in bench.BRANCHES.values()))
+
+
+@pytest.mark.parametrize("clocked, fails", [(1.0199, False), (0.9801, False), (1.0201, True), (0.9799, True)])
+def test_clocked_supply_bound_just_past(clocked, fails):
+    difference = startup.supply_difference(clocked, 1.0)
+    assert (startup.supply_verdict(difference, "tt") is not None) is fails

@@ -75,14 +75,16 @@ tuned at tt in ngspice so that refn and refq sit at the sources' Vdsat plus 50 m
 track it at the other corners only roughly (below). vbpc and vbnc cascode the wide-swing
 references (vbpt for the tails and the PMOS copies, vbps, vbns for the sinks, and the
 boosters' fixed fold bias), so each of them sees its devices' Vds. No reference depends on
-one drawn after it, so the network has no state without current. It draws 10 copies of
-the reference current, 98 uA, against the 60 uA of the sizing study's design file.
+one drawn after it, so the network has no state without current. With the reference it
+draws 12 times the reference current, 118 uA, against the 60 uA of the sizing study's
+design file.
 
 ## Figures
 
 The figures below come from the opamp step of `.ci/run` (benches/opamp_loop.py,
 benches/opamp_cmloop.py and benches/opamp_startup.py at each corner), run by hand on the
-tree of commit db9ac21.
+tree of commit db9ac21, and the static T0 and the supply figures from the same benches on
+the tree of the commit that added them (the commit after c560b10).
 The loop-gain bench holds the opamp in the amplify-phase network with the sizing page's
 Cs, Cf, array Cp and load, sets the DC point with series 1 GOhm and 1 GH across each
 capacitor, and reads T0 by a differential Middlebrook double injection at the input pair's
@@ -104,10 +106,28 @@ before layout, and over the 63 dB at which the design would go back to the study
 model's least T0, 66.7 dB, has the output common mode 30 mV low. The cell's own common mode
 at ss_hot is 0.5436 V against the model's 0.5450 V.
 
-The bench's second check, a differential resistor equal to the opamp's own output
-resistance, lowers T0 at zero output by 6.02 dB by hand, and the bench reads it within
-0.3 dB at tt (tests/test_opamp_loop.py). T0 from the closed-loop static error of the same
-network (the issue's second simulation at tt) is not built yet.
+A differential resistor equal to the opamp's own output resistance lowers T0 at zero
+output by 6.02 dB by hand, and the bench reads it within 0.3 dB at tt
+(tests/test_opamp_loop.py).
+
+The second simulation reads T0 from the closed loop's static error. Between zero output and
+the positive end the DC network (equal resistors, feedback factor 1/2) follows the input
+step short by 1/(1 + A/2), which gives A, and A times the capacitive feedback factor of
+the sizing page is T0. This averages the gain over the half swing.
+
+| Corner | T0 from the static error (dB) | double injection at 0 / +0.38 V (dB) |
+|---|---|---|
+| tt | 79.0 | 80.3 / 79.7 |
+| ss_hot | 72.3 | 74.1 / 68.3 |
+| ff_cold | 81.0 | 83.4 / 82.9 |
+
+At tt the two agree within 0.72 dB of the end's figure (tests/test_opamp_loop.py holds
+them within 1 dB). At ss_hot the gain falls by 5.8 dB across the half swing, so an average
+lies between the two points, as it does. At ff_cold the static figure lies 1.9 dB under
+both points. The error there is 6e-5 of the step, 24 uV of output, well inside ngspice's
+default convergence tolerance on the output (a relative tolerance of 1e-3, 0.67 mV), so the
+figure may not be resolved. A run with a relative tolerance of 1e-7 did not converge at
+ff_cold (at tt it gave the same figure), so the cause was not settled.
 
 ### Operating point
 
@@ -117,7 +137,7 @@ network (the issue's second simulation at tt) is not built yet.
 | ss_hot | 1.322 | 1.216 | 0.228 | 0.220 | 0.845 | 0.868 | 0.544 | 0.545 |
 | ff_cold | 1.405 | 1.216 | 0.161 | 0.157 | 1.107 | 1.166 | 0.671 | 0.660 |
 
-The supply current exceeds the model's by 0.11 to 0.19 mA. 38 uA of it is the bias network
+The supply current exceeds the model's by 0.11 to 0.19 mA. 59 uA of it is the bias network
 beyond the design file's 60 uA, and most of the rest is the tails, which run 4 to 10 %
 (main tail and the NMOS cascodes' booster) and 4 to 19 % (the PMOS cascodes' booster) above
 their design current, because their references see about 0.2 V of Vds against the tails'
@@ -145,6 +165,28 @@ high), in mV:
 
 At the ends of the swing the low side's NMOS cascode runs 45 mV under its Vdsat and the
 high side's PMOS cascode 54 mV under it, and the boosters hold T0 there.
+
+### Supply current
+
+The loop-gain bench splits the DC supply current at zero output by the devices each branch
+flows through from vdd, and the bias network takes what is left. The start-up bench
+averages the supply current over the last 80 ns clock period, with the main loop clocked,
+and compares it with the operating point's (at most 2 % apart, or the bench fails).
+
+| Branch (uA) | tt | ss_hot | ff_cold | model |
+|---|---|---|---|---|
+| main | 645.0 | 642.5 | 652.8 | 629.7 |
+| booster n | 89.0 | 87.4 | 91.2 | 85.2 |
+| booster n, common-mode loop | 52.0 | 50.7 | 53.7 | 42.6 |
+| booster p | 302.5 | 283.9 | 328.0 | 265.8 |
+| booster p, common-mode loop | 147.9 | 139.1 | 159.4 | 132.9 |
+| bias network | 118.8 | 118.3 | 120.0 | 60.0 |
+| total, operating point | 1355.2 | 1321.8 | 1405.1 | 1216.3 |
+| total, clocked, mean over one period | 1363.6 | 1328.9 | 1414.7 | |
+
+The clocked mean lies 0.54 to 0.68 % above the operating point's. The booster n loop's
+tails take 4 of the booster tail's 7 fingers, where half would be 3.5, so the loop draws
+22 % more than the model's half of the booster's current.
 
 ### Common-mode loops
 
@@ -177,8 +219,7 @@ after the transient.
 | Item | State |
 |---|---|
 | loop gain on the extracted array's capacitances | the bench takes the sizing page's Cs, Cf and Cp |
-| T0 from the closed-loop static error at tt | not built |
-| supply bench, clocked, against the branch sum and the model's split | the operating point's supply current only |
+| supply over a whole conversion with the stage's load and steps | the start-up bench's mean over one clock period only |
 | settling of the amplify phase, with the real common-mode loop load | not built |
 | transient method against a reference, and each case's cost | not built |
 | input-referred noise | not built |
