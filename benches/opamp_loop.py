@@ -136,18 +136,24 @@ def corner_of(name, limits):
     return specification(limits).corner(name)
 
 
-def deck(netlist, sizing, corner, ibias_ua, extra=""):
-    """The bench deck at one corner, from the sizing result's capacitors, input common mode and swing."""
+def network_figures(sizing, corner):
+    """(capacitors, input common mode, output common mode, swing) of the amplify-phase network at a
+    corner, from the sizing result."""
     try:
         record = json.loads(Path(sizing).read_text())
         figures = record["corners"][corner.name]
         caps = {"cs": figures["cs_pf"] * 1e-12, "cf": figures["cf_pf"] * 1e-12, "cp": figures["cp_array_ff"] * 1e-15,
                 "cl": figures["c_external_ff"] * 1e-15}
-        vicm, vocm, swing = record["opamp"]["vicm"], figures["vocm"], record["swing_v"]
+        return caps, record["opamp"]["vicm"], figures["vocm"], record["swing_v"]
     except OSError as error:
         raise BenchError(f"sizing result {sizing}: {error.strerror}") from None
     except (ValueError, KeyError, TypeError) as error:
-        raise BenchError(f"sizing result {sizing}: no {error} for the loop-gain bench") from None
+        raise BenchError(f"sizing result {sizing}: no {error} for the opamp's benches") from None
+
+
+def deck(netlist, sizing, corner, ibias_ua, extra=""):
+    """The bench deck at one corner, from the sizing result's capacitors, input common mode and swing."""
+    caps, vicm, vocm, swing = network_figures(sizing, corner)
     stack = devices(netlist)
     # each input level puts its side's output at the point, the summing nodes at the input common mode
     levels = {label: (2 * vicm - (vocm + sign * swing / 2), 2 * vicm - (vocm - sign * swing / 2)) for label, sign in POINTS}

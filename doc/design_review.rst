@@ -369,6 +369,22 @@ needed, and low for documentation or cost.
        common-mode error during the amplify phase is to be read by the settling bench.
      - benches/opamp_cmloop.py at three corners. Settling bench not built yet (pending
        ``stage:spec:settling*``).
+   * - The refresh switches' charge injection kicks vocm by 31 mV when phi1 ends, and vocm
+       takes about 40 ns to recover.
+     - medium
+     - Open. vocm comes from two long diode-connected devices and has little to hold it. A
+       settling bench whose servo let go after the kick put cmfb 32 mV low and the output
+       common mode ran up by 0.16 V within 40 ns. The bench now lets go before phi1 ends.
+       In clocked operation the kick reaches the refresh capacitors every period, and its
+       effect on the output common mode has not been measured.
+     - benches/opamp_settle.py (settling from the servo), doc/opamp.md.
+   * - The opamp's settling error at 32 ns is 146 uV at ss_hot before layout, over the
+       third of the row (100 uV) that the study keeps, against the model's 94.5 uV.
+     - medium
+     - Open. The row's 300 uV holds for the opamp alone; the stage's own settling bench
+       reads the row.
+     - benches/opamp_settle.py at three corners in CI, doc/opamp.md (pending
+       ``stage:spec:settling*``).
    * - Files cited documents by file name.
      - low
      - Fixed. Every file cites a document by its title and section.

@@ -253,3 +253,38 @@ def test_supply_split_leaves_the_rest_to_the_bias_network():
 def test_clocked_supply_bound_just_past(clocked, fails):
     difference = startup.supply_difference(clocked, 1.0)
     assert (startup.supply_verdict(difference, "tt") is not None) is fails
+
+
+import opamp_settle as settle  # noqa: E402
+
+
+def test_settle_errors_are_the_transient_less_the_settled_level():
+    values = {"start": -0.38, "settled": 0.38, "at_32ns": 0.3799, "at_40ns": 0.38002, "cm_32ns": 0.6, "cm_40ns": 0.6}
+    assert settle.errors(values) == {32: pytest.approx(-100.0), 40: pytest.approx(20.0)}
+
+
+def test_settle_cases_step_between_the_swing_ends(cell, ibias):
+    need_tools("ngspice")
+    swing = json.loads(SIZING.read_text())["swing_v"]
+    _, levels = settle.deck(cell, SIZING, bench.corner_of("tt", LIMITS), ibias, "to_pos")
+    # each side's input moves by half the swing the other way, so the differential output moves by the swing
+    assert levels["p"][1] - levels["p"][0] == pytest.approx(-swing, abs=1e-9)
+    assert levels["n"][1] - levels["n"][0] == pytest.approx(swing, abs=1e-9)
+
+
+def test_settle_output_missing_or_garbled_fails():
+    log = "start = -0.38\nat_32ns = 0.37\nat_40ns = 0.38\ncm_32ns = 0.6\ncm_40ns = 0.6\n"
+    with pytest.raises(bench.BenchError, match="printed no settled"):
+        settle.parse(log, "log")
+    with pytest.raises(bench.BenchError, match="is not a number"):
+        settle.parse(log + "settled = failed\n", "log")
+
+
+def test_settle_case_with_no_step_holds_its_level(cell, ibias, tmp_path, monkeypatch):
+    """The hand value of a case whose input does not step is no error: the bench's switching at T0
+    alone must leave the output within 1 uV of its level by 32 ns."""
+    need_tools("ngspice")
+    monkeypatch.setitem(settle.CASES, "hold", (-1, -1))
+    values = settle.run(cell, SIZING, bench.corner_of("tt", LIMITS), ibias, "hold", tmp_path)
+    assert abs(values["settled"] - values["start"]) < 1e-6
+    assert abs(settle.errors(values)[32]) < 1.0

@@ -83,8 +83,9 @@ design file.
 
 The figures below come from the opamp step of `.ci/run` (benches/opamp_loop.py,
 benches/opamp_cmloop.py and benches/opamp_startup.py at each corner), run by hand on the
-tree of commit db9ac21, and the static T0 and the supply figures from the same benches on
-the tree of the commit that added them (the commit after c560b10).
+tree of commit db9ac21, the static T0 and the supply figures from the same benches on the
+tree of commit 78ee593, and the settling figures from benches/opamp_settle.py on the tree
+of the commit that added it (the commit after 78ee593).
 The loop-gain bench holds the opamp in the amplify-phase network with the sizing page's
 Cs, Cf, array Cp and load, sets the DC point with series 1 GOhm and 1 GH across each
 capacitor, and reads T0 by a differential Middlebrook double injection at the input pair's
@@ -188,6 +189,34 @@ The clocked mean lies 0.54 to 0.68 % above the operating point's. The booster n 
 tails take 4 of the booster tail's 7 fingers, where half would be 3.5, so the loop draws
 22 % more than the model's half of the booster's current.
 
+### Settling of the amplify phase
+
+benches/opamp_settle.py holds the opamp at the previous residue in the amplify-phase network
+(the sizing page's Cs, Cf, array Cp and load) with bench-only switches, the load charged
+to that residue. The servo on cmfb lets go 1 ns before the amplify phase, before phi1 ends,
+and the refresh capacitors are preset by phi1. At T0 the network's DC paths open, phi2
+closes, and the input steps so that the output moves to the other level. The error is the
+differential output less the settled level, an operating point at the final input with
+the DC paths closed (its own loop-gain error differs from the capacitive network's by
+about 12 uV at ss_hot). The transient runs to 45 ns with steps of at most 10 ps, with
+ngspice's default method. The method has not been checked against a reference yet.
+
+| Corner | -0.38 V from +0.38 V, at 32 / 40 ns (uV) | 0 from -0.38 V | +0.38 V from -0.38 V | output common mode at 40 ns (V) |
+|---|---|---|---|---|
+| tt | 8.1 / -10.2 | 1.4 / 1.8 | -8.1 / 10.2 | 0.610 |
+| ss_hot | 146.4 / 68.8 | -13.3 / -3.5 | -146.4 / -68.8 | 0.546 |
+| ff_cold | -15.5 / -19.1 | 8.4 / 8.4 | 15.5 / 19.1 | 0.673 |
+
+The worst error at 32 ns, 146 uV at ss_hot, is 0.024 % of the 0.6 V full scale against
+the settling row's 0.05 %, and above the third of it (100 uV) that the sizing study keeps.
+The model predicted 94.5 uV there. These are the opamp's own figures before layout, not
+the stage's: the settling row is read on the whole stage.
+
+A first version of the bench let the servo go at T0, after phi1's switches had kicked vocm
+by 31 mV through their charge injection, and the servo's last value took cmfb 32 mV low.
+The output common mode then ran up by 0.16 V within 40 ns and the differential error grew
+to 3 mV. vocm, two long diode-connected devices, recovers from that kick in about 40 ns.
+
 ### Common-mode loops
 
 Each loop is opened between its control node and the gates it drives, with a Middlebrook
@@ -220,8 +249,8 @@ after the transient.
 |---|---|
 | loop gain on the extracted array's capacitances | the bench takes the sizing page's Cs, Cf and Cp |
 | supply over a whole conversion with the stage's load and steps | the start-up bench's mean over one clock period only |
-| settling of the amplify phase, with the real common-mode loop load | not built |
-| transient method against a reference, and each case's cost | not built |
+| settling: the case after 40 clocked periods from a 1 us supply ramp against the servo's start | not built |
+| transient method against a reference, broken-run detection, and each case's cost in the ledger | not built |
 | input-referred noise | not built |
 | input-pair length halved (R15) | not run; 65 nm lies outside the kit |
 | a hand value or second simulation for the common-mode loops' gain | not built |

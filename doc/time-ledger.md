@@ -19,11 +19,13 @@ simulation of the opamp on the other cores. A line is renewed when its step chan
 | signoff regfile | `signoff run signoff/regfile.toml`, lock and spec rows only (nothing built yet) | 0.02 |
 | all | | 33.28 |
 
-That commit had no opamp cell yet. The opamp step that follows the build
-(the loop-gain, common-mode loop and start-up benches at three corners, the corners side
-by side) took 2.06 minutes on 2 cores of this machine in the working tree before it was
-committed (`taskset -c 2,3` on the step's own function), of which the three start-up
-transients take most: 12 us of clocked transient a corner, about 45 s each on one core.
+That commit had no opamp cell yet. The opamp step that follows the build (the loop-gain,
+common-mode loop, start-up and settling benches at three corners, each corner's benches
+one after another and the corners side by side) took 2.85 minutes on 2 cores of this
+machine in the working tree of the commit that added the settling bench (`taskset -c 2,3`
+on the step's own function), of which the three start-up transients take most: 12 us of
+clocked transient a corner, about 45 s each on one core. The settling bench's three cases
+take about 25 s a corner.
 
 The comparator fault is the largest item. signoff runs it on one worker while the two cores
 are held, so its 120 sessions run one after another and the second core idles for most of
