@@ -128,15 +128,21 @@ needed, and low for documentation or cost.
    * - R13. The fast transient method was checked on one case at one corner, and tt
        breaks.
      - high
-     - The method is to be chosen on the transistor-level opamp at all three corners, with
-       a run marked broken when a node leaves -0.1 V to VDD + 0.1 V or the supply current
-       moves by more than 10 %. Not built yet.
-     - Fast against reference for each case type and corner (pending
-       ``stage:spec:settling*``).
+     - Partly fixed. On the transistor-level opamp the settling bench's method (10 ps
+       steps, default tolerances) agrees with a reference (2 ps, relative tolerance 1e-5)
+       within 1.6 uV at 32 ns for each case at all three corners, and a run is marked
+       broken when a watched node leaves -0.1 V to VDD + 0.1 V or the supply current moves
+       by more than 10 % after the first 5 ns (doc/opamp.md). The stage's cases are not
+       built yet.
+     - ``benches/opamp_settle.py --compare`` at three corners in CI, failing beyond 20 uV,
+       and tests/test_opamp_loop.py (the bounds just past). The stage's cases are pending
+       ``stage:spec:settling*``.
    * - R14. Whole-stage settling cases overrun the CI budget.
      - medium
      - Each case's cost is to be measured on the first transistor-level stage before the
-       case list is fixed. Not built yet.
+       case list is fixed. The opamp alone takes about 8 s a case on one core with the
+       bench's method and 40 s with the reference (time ledger). The stage is not built
+       yet.
      - The time ledger's settling line on 2 cores (pending ``stage:spec:settling*``).
    * - R15. Halving a 0.13 um input pair leaves the model, so the fault says nothing.
      - medium

@@ -288,3 +288,28 @@ def test_settle_case_with_no_step_holds_its_level(cell, ibias, tmp_path, monkeyp
     values = settle.run(cell, SIZING, bench.corner_of("tt", LIMITS), ibias, "hold", tmp_path)
     assert abs(values["settled"] - values["start"]) < 1e-6
     assert abs(settle.errors(values)[32]) < 1.0
+
+
+def _watched(high=0.9, low=0.1, supply=(-1.30e-3, -1.25e-3, -1.35e-3)):
+    values = {f"{edge}_{k}": value for k in range(len(settle.WATCHED)) for edge, value in (("high", high), ("low", low))}
+    values.update(supply_dc=supply[0], supply_high=supply[1], supply_low=supply[2])
+    return values
+
+
+@pytest.mark.parametrize("high, low, broken", [(1.179, 0.0, False), (1.181, 0.0, True), (0.9, -0.099, False),
+                                               (0.9, -0.101, True)])
+def test_settle_run_outside_the_rails_is_broken(high, low, broken):
+    assert (settle.broken(_watched(high=high, low=low), 1.08) is not None) is broken
+
+
+@pytest.mark.parametrize("moved, broken", [(0.099, False), (0.101, True), (-0.099, False), (-0.101, True)])
+def test_settle_run_whose_supply_moves_is_broken(moved, broken):
+    dc = -1.3e-3
+    values = _watched(supply=(dc, dc * (1 + moved), dc))
+    assert (settle.broken(values, 1.08) is not None) is broken
+
+
+@pytest.mark.parametrize("difference, fails", [(19.9, False), (-19.9, False), (20.1, True), (-20.1, True)])
+def test_settle_method_bound_just_past(difference, fails):
+    verdict = settle.method_verdict({32: 100.0 + difference}, {32: 100.0}, "to_pos", "ss_hot")
+    assert (verdict is not None) is fails

@@ -85,7 +85,8 @@ The figures below come from the opamp step of `.ci/run` (benches/opamp_loop.py,
 benches/opamp_cmloop.py and benches/opamp_startup.py at each corner), run by hand on the
 tree of commit db9ac21, the static T0 and the supply figures from the same benches on the
 tree of commit 78ee593, and the settling figures from benches/opamp_settle.py on the tree
-of the commit that added it (the commit after 78ee593).
+of commit 931db2c, its check against the reference method on the tree of the commit that
+added that check (the commit after 931db2c).
 The loop-gain bench holds the opamp in the amplify-phase network with the sizing page's
 Cs, Cf, array Cp and load, sets the DC point with series 1 GOhm and 1 GH across each
 capacitor, and reads T0 by a differential Middlebrook double injection at the input pair's
@@ -198,8 +199,15 @@ and the refresh capacitors are preset by phi1. At T0 the network's DC paths open
 closes, and the input steps so that the output moves to the other level. The error is the
 differential output less the settled level, an operating point at the final input with
 the DC paths closed (its own loop-gain error differs from the capacitive network's by
-about 12 uV at ss_hot). The transient runs to 45 ns with steps of at most 10 ps, with
-ngspice's default method. The method has not been checked against a reference yet.
+about 12 uV at ss_hot). The transient runs to 45 ns with steps of at most 10 ps and
+ngspice's default tolerances. A run is broken, and the bench fails naming its log, when
+an output, a fold node, a cascode gate or cmfb leaves the rails by more than 0.1 V, or the
+supply current moves more than 10 % from its DC value, after the first 5 ns.
+
+The method is checked against a reference run of each case at each corner (steps of at
+most 2 ps, relative tolerance 1e-5): the two errors at 32 ns differ by at most 1.6 uV
+(ff_cold), against the 20 uV (0.02 mV) that the bench allows before it fails. On one core
+a case takes about 8 s with the bench's method and about 40 s with the reference.
 
 | Corner | -0.38 V from +0.38 V, at 32 / 40 ns (uV) | 0 from -0.38 V | +0.38 V from -0.38 V | output common mode at 40 ns (V) |
 |---|---|---|---|---|
@@ -250,7 +258,7 @@ after the transient.
 | loop gain on the extracted array's capacitances | the bench takes the sizing page's Cs, Cf and Cp |
 | supply over a whole conversion with the stage's load and steps | the start-up bench's mean over one clock period only |
 | settling: the case after 40 clocked periods from a 1 us supply ramp against the servo's start | not built |
-| transient method against a reference, broken-run detection, and each case's cost in the ledger | not built |
+| the stage's own settling cases and their cost in CI | not built (the stage is not built) |
 | input-referred noise | not built |
 | input-pair length halved (R15) | not run; 65 nm lies outside the kit |
 | a hand value or second simulation for the common-mode loops' gain | not built |

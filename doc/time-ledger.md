@@ -19,13 +19,16 @@ simulation of the opamp on the other cores. A line is renewed when its step chan
 | signoff regfile | `signoff run signoff/regfile.toml`, lock and spec rows only (nothing built yet) | 0.02 |
 | all | | 33.28 |
 
-That commit had no opamp cell yet. The opamp step that follows the build (the loop-gain,
-common-mode loop, start-up and settling benches at three corners, each corner's benches
-one after another and the corners side by side) took 2.85 minutes on 2 cores of this
-machine in the working tree of the commit that added the settling bench (`taskset -c 2,3`
-on the step's own function), of which the three start-up transients take most: 12 us of
-clocked transient a corner, about 45 s each on one core. The settling bench's three cases
-take about 25 s a corner.
+That commit had no opamp cell yet. The CI run of commit 931db2c on a fresh clone, taken the
+same way on a quieter machine, took 29.32 minutes: install 0.20, gm/ID tables 3.35, sizing
+1.02, tests 5.70, build 0.15, the opamp step 2.18 (the loop-gain, common-mode loop, start-up
+and settling benches at three corners, each corner's benches one after another and the
+corners side by side), signoff stage 16.70 (spec 313 s, faults 689 s), ratio-stats 0.00
+and signoff regfile 0.02. The next commit runs the settling bench against its reference
+method as well, and the opamp step then took 5.11 minutes on 2 cores of this machine in its
+working tree (`taskset -c 2,3` on the step's own function). Of that, a settling case takes
+about 8 s on one core with the bench's method and about 40 s with the reference, and a
+start-up transient (12 us, clocked) about 45 s.
 
 The comparator fault is the largest item. signoff runs it on one worker while the two cores
 are held, so its 120 sessions run one after another and the second core idles for most of
