@@ -191,8 +191,8 @@ def opamp(amp):
     dda_current_n = dda_tail_n.ng / bn_tail.ng * bn_tail.current_ua
     sink = bn["sink"]
     controlled_n = max(1, round(CONTROLLED_SHARE * sink.ng))
-    # at balance the diode carries one tail's current, and the controlled fingers their share of the sink's
-    diode_n = max(1, round(controlled_n * dda_current_n / (sink.current_ua * controlled_n / sink.ng)))
+    # at balance the diode carries one tail's current at the sink's density
+    diode_n = max(1, round(sink.ng * dda_current_n / sink.current_ua))
     for side in ("p", "n"):
         lines += [
             _stack(f"bn_input_{side}", bn["input"], f"bn_f_{side}", f"f_{side}", "bn_tail", "bn_tail"),
@@ -217,7 +217,7 @@ def opamp(amp):
     dda_current_p = dda_tail_p.ng / bp_tail.ng * bp_tail.current_ua
     source = bp["source"]
     controlled_p = max(1, round(CONTROLLED_SHARE * source.ng))
-    diode_p = max(1, round(controlled_p * dda_current_p / (source.current_ua * controlled_p / source.ng)))
+    diode_p = max(1, round(source.ng * dda_current_p / source.current_ua))
     for side in ("p", "n"):
         lines += [
             _stack(f"bp_input_{side}", bp["input"], f"bp_q_{side}", f"q_{side}", "bp_tail"),
