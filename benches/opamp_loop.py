@@ -6,10 +6,7 @@ stack device's Vds - Vdsat and the supply current at each point."""
 import argparse
 import json
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -18,7 +15,6 @@ sys.path.insert(0, str(HERE.parent))  # this tree's canard, also in signoff's pa
 
 from canard import CanardError, spice  # noqa: E402
 from canard.sizing.spec import specification  # noqa: E402
-from canard.layout import kit  # noqa: E402
 
 CELL = "opamp"
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "cmfb", "ibias", "phi1", "phi1b", "phi2", "phi2b"]
@@ -205,29 +201,12 @@ def least(values):
 
 
 def simulate(text, folder, name, guard_s=HANG_GUARD_S):
-    """Runs one deck in its own folder beside the kit's .spiceinit: the log's text. A failed run, an
-    error line or a time-out fails with the log named."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    """Runs one deck in its own folder beside the kit's .spiceinit: (log text, log path). A failed run,
+    an error line or a time-out fails with the log named."""
     try:
-        shutil.copy(kit.kit_root() / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    except (OSError, CanardError) as error:
-        raise BenchError(f"the kit's .spiceinit: {error}") from None
-    (folder / f"{name}.sp").write_text(text)
-    log_path = folder / f"{name}.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                              env=dict(os.environ, PDK=kit.KIT), timeout=guard_s)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice did not finish within {guard_s} s; see {folder}") from None
-    log = done.stdout + done.stderr
-    log_path.write_text(log)
-    bad = spice.ngspice_errors(log)
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed ({(bad or ['exit code %d' % done.returncode])[0]}); see {log_path}")
-    return log, log_path
+        return spice.run_batch(text, folder, name, guard_s)
+    except CanardError as error:
+        raise BenchError(str(error)) from None
 
 
 def run(netlist, sizing, corner, ibias_ua, folder, extra=""):

@@ -1,9 +1,13 @@
+import os
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from . import CanardError
+from .layout import kit as kitfiles
 
 
 def subckt(path, cell, what="netlist"):
@@ -51,3 +55,29 @@ def read_raw(path):
         raise CanardError(f"raw file {path}: {len(body)} bytes of data, {8 * count * points} expected (truncated?)")
     table = np.frombuffer(body, dtype="<f8").reshape(points, count)
     return fields, {name: table[:, k].copy() for k, name in enumerate(names)}
+
+
+def run_batch(text, folder, name, guard_s, what="ngspice failed", kit=kitfiles.KIT):
+    """Runs one deck in batch mode in its own folder beside the kit's .spiceinit: (log text, log path).
+    A missing ngspice, a time-out, an exit code or an error line fails, naming the log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        shutil.copy(kitfiles.kit_root(kit) / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    except OSError as error:
+        raise CanardError(f"the kit's .spiceinit: {error.strerror}") from None
+    (folder / f"{name}.sp").write_text(text)
+    log_path = folder / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                              env=dict(os.environ, PDK=kit), timeout=guard_s)
+    except FileNotFoundError:
+        raise CanardError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise CanardError(f"ngspice did not finish {name}.sp within {guard_s} s; see {folder}") from None
+    log = done.stdout + done.stderr
+    log_path.write_text(log)
+    bad = ngspice_errors(log)
+    if done.returncode != 0 or bad:
+        raise CanardError(f"{what} ({(bad or ['exit code %d' % done.returncode])[0]}); see {log_path}")
+    return log, log_path

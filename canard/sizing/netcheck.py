@@ -1,12 +1,7 @@
 import math
-import os
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 from .. import CanardError, spice
-from ..layout import kit as kitfiles
 
 FREQUENCY_HZ = 100
 # series R and L across each capacitor of the feedback network: its DC point at DC only, an open
@@ -15,7 +10,6 @@ DC_OHM, DC_HENRY = 1e9, 1e9
 CM_GAIN = 100
 HANG_GUARD_S = 300
 SIDES = ("p", "n")
-ROLES = ("input", "tail", "sink", "source", "ncasc", "pcasc")
 
 
 def _mos(name, kind, d, g, s, b, device):
@@ -23,7 +17,7 @@ def _mos(name, kind, d, g, s, b, device):
             f"ng={device.fingers}")
 
 
-def _main(amp, side, bias):
+def _main(amp, side):
     """The main amplifier's devices on one side; both sides share the tail node."""
     d = amp.devices
     lines = []
@@ -97,7 +91,7 @@ def deck(amp, corner, halves, caps, vicm, vocm):
     nodeset = {"tail": nodes["tail"]}
     for side in SIDES:
         half = halves["high" if side == "p" else "low"]
-        lines += _main(amp, side, None)
+        lines += _main(amp, side)
         for role, booster in amp.boosters.items():
             lines += _booster(role, booster, side)
             bnodes = half["loads"][role]["nodes"]
@@ -121,17 +115,7 @@ def deck(amp, corner, halves, caps, vicm, vocm):
         nodeset.update({f"f_{side}": hn["vn"], f"q_{side}": hn["vq"], f"o_{side}": outputs[side], f"gn_{side}": hn["gn"],
                         f"gp_{side}": hn["gp"], f"x_{side}": vicm, f"g_{side}": vicm})
     lines.append(".nodeset " + " ".join(f"v({node})={value:.6f}" for node, value in sorted(nodeset.items())))
-    devices = [f"{'in' if role == 'input' else role}_{side}" for role in ROLES if role != "tail" for side in SIDES] + ["tail"]
-    devices += [f"b{role[0]}{part}_{side}" for role in amp.boosters for part in ("in", "sink", "casc", "source")
-                for side in SIDES]
-    probes = []
-    for name in devices:
-        kind = "pmos" if _kind(amp, name) == "pmos" else "nmos"
-        for value in ("ids", "vdss", "gm", "gds"):
-            probes.append(f"@n.x{name}.nsg13_lv_{kind}[{value}]")
     lines += [".control", "set num_threads=1", "op",
-              "print " + " ".join(f"v({node})" for node in sorted(set(nodeset) | {"vdd"})),
-              "print " + " ".join(probes),
               f"ac lin 1 {FREQUENCY_HZ} {FREQUENCY_HZ}",
               "let tv = -(v(x_p) - v(x_n)) / (v(g_p) - v(g_n))",
               "alter vprobe_p ac = 0", "alter vprobe_n ac = 0",
@@ -147,37 +131,10 @@ def deck(amp, corner, halves, caps, vicm, vocm):
     return "\n".join(lines)
 
 
-def _kind(amp, name):
-    role, _, _ = name.partition("_")
-    if role.startswith("bn") or role.startswith("bp"):
-        booster = amp.boosters["ncasc" if role.startswith("bn") else "pcasc"]
-        part = role[2:]
-        return booster.devices[{"in": "input", "casc": "ncasc" if role.startswith("bn") else "pcasc"}.get(part, part)].kind
-    return amp.devices["input" if role == "in" else role].kind
-
-
-def run(text, folder, kit=kitfiles.KIT):
+def run(text, folder):
     """Runs one deck in its own folder: {printed name: value}."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    try:
-        shutil.copy(kitfiles.kit_root(kit) / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    except OSError as error:
-        raise CanardError(f"the kit's .spiceinit: {error.strerror}") from None
-    (folder / "loop.sp").write_text(text)
-    log = folder / "loop.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, env=dict(os.environ, PDK=kit),
-                              capture_output=True, text=True, timeout=HANG_GUARD_S)
-    except FileNotFoundError:
-        raise CanardError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise CanardError(f"ngspice did not finish the loop-gain deck in {folder} within {HANG_GUARD_S} s") from None
-    log.write_text(done.stdout + done.stderr)
-    bad = spice.ngspice_errors(done.stdout + done.stderr)
-    if done.returncode != 0 or bad:
-        raise CanardError(f"loop-gain deck: {(bad or ['exit code %d' % done.returncode])[0]}; see {log}")
-    return parse(done.stdout, log)
+    log, log_path = spice.run_batch(text, folder, "loop", HANG_GUARD_S, what="loop-gain deck")
+    return parse(log, log_path)
 
 
 def parse(text, where):
