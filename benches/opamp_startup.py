@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Opamp start-up bench: from every node at 0 V, with a 1 us supply and reference-current ramp and the
 common-mode loop clocked, the opamp reaches the operating point of the loop-gain bench. Prints each
-node at the end and its difference from that operating point; fails when a node is off by more than
-the bound."""
+node at the end and its difference from that operating point, and A0 and T0 at zero output from the
+loop-gain bench's operating point seeded (.nodeset) with every node of the cell at the end of the
+start-up; fails when a node is off by more than its bound or A0 by more than 1 dB."""
 
 import json
 import re
@@ -26,6 +27,10 @@ LOAD_F = 2e-12
 BOUND_MV = 20.0
 # the clocked supply current against the operating point's, in per cent
 SUPPLY_BOUND_PCT = 2.0
+# A0 from the state the start-up reached against the loop-gain bench's, in dB
+A0_BOUND_DB = 1.0
+# the cell's ports that the start-up and loop-gain benches both name as nets of their own
+SEEDED_PORTS = ("outp", "outn", "cmfb")
 HANG_GUARD_S = 900
 
 
@@ -38,7 +43,7 @@ def deck(netlist, sizing, corner, ibias_ua):
     except (ValueError, KeyError, TypeError) as error:
         raise loop.BenchError(f"sizing result {sizing}: no {error} for the start-up bench") from None
     loop.devices(netlist)
-    measures = []
+    measures = [f"meas tran state_{net} find v(xdut.{net}) at={STOP_S - 2 * STEP_S:g}" for net in internal_nets(netlist)]
     for node in loop.NODES + ("outp", "outn"):
         net = node if node in ("cmfb", "outp", "outn") else f"xdut.{node}"
         measures.append(f"meas tran end_{node} find v({net}) at={STOP_S - 2 * STEP_S:g}")
@@ -55,9 +60,27 @@ def deck(netlist, sizing, corner, ibias_ua):
     return text
 
 
+def internal_nets(netlist):
+    """The cell's nets that are not ports, from its instance lines (name, nets, model, parameters)."""
+    ports, body, _ = loop.spice.subckt(netlist, loop.CELL)
+    nets = set()
+    for line in body.splitlines():
+        fields = [field for field in line.split() if "=" not in field]
+        if len(fields) >= 3 and fields[0][0].upper() in "XMCRV":
+            nets.update(fields[1:-1] if fields[0][0].upper() in "XM" else fields[1:3])
+    return sorted(nets - set(ports) - {"0"})
+
+
+def seeded(end):
+    """.nodeset lines for the loop-gain bench: every node of the cell at the end of the start-up."""
+    sets = [f"v(xdut.{name[6:]})={value:.6f}" for name, value in end.items() if name.startswith("state_")]
+    sets += [f"v({port})={end[f'end_{port}']:.6f}" for port in SEEDED_PORTS]
+    return "\n.nodeset " + " ".join(sets)
+
+
 def parse(log, where):
     values = {}
-    for name, value in re.findall(r"(?m)^(end_\w+)\s*=\s*(\S+)", log):
+    for name, value in re.findall(r"(?m)^((?:end|state)_\w+)\s*=\s*(\S+)", log):
         try:
             values[name] = float(value)
         except ValueError:
@@ -86,8 +109,9 @@ def main(argv=None):
     args = loop.arguments(__doc__, "startup").parse_args(argv)
     try:
         corner, ibias, folder = loop.prepare(args, "startup")
-        reference = loop.run(args.netlist, args.sizing, corner, ibias, folder / "reference")
+        reference = loop.run(args.netlist, args.sizing, corner, ibias, folder / "reference", array=args.array)
         end = run(args.netlist, args.sizing, corner, ibias, folder)
+        after = loop.run(args.netlist, args.sizing, corner, ibias, folder / "seeded", extra=seeded(end), array=args.array)
     except (loop.BenchError, CanardError) as error:
         print(f"opamp_startup: {error}", file=sys.stderr)
         return 1
@@ -100,7 +124,12 @@ def main(argv=None):
     difference = supply_difference(clocked, reference["mid_supply_ua"] * 1e-3)
     print(f"supply.clocked_ma = {clocked:.4f}")
     print(f"supply.clocked_vs_op_pct = {difference:.3f}")
-    failure = verdict(worst, value, corner.name) or supply_verdict(difference, corner.name)
+    a0_difference = after["mid_a0_db"] - reference["mid_a0_db"]
+    print(f"startup.a0_db = {after['mid_a0_db']:.4f}")
+    print(f"startup.a0_difference_db = {a0_difference:.4f}")
+    print(f"startup.t0_difference_db = {after['mid_t0_db'] - reference['mid_t0_db']:.4f}")
+    failure = (verdict(worst, value, corner.name) or supply_verdict(difference, corner.name)
+               or a0_verdict(a0_difference, corner.name))
     if failure:
         print(f"opamp_startup: {failure}", file=sys.stderr)
         return 1
@@ -116,6 +145,13 @@ def supply_verdict(difference, corner):
         return None
     return (f"the clocked supply current differs from the operating point's by {difference:+.2f} %, beyond "
             f"+-{SUPPLY_BOUND_PCT:g} % at {corner}")
+
+
+def a0_verdict(difference, corner):
+    if abs(difference) <= A0_BOUND_DB:
+        return None
+    return (f"A0 from the state after the start-up differs from the loop-gain bench's by {difference:+.2f} dB, beyond "
+            f"+-{A0_BOUND_DB:g} dB at {corner}")
 
 
 def verdict(worst, value, corner):

@@ -19,14 +19,16 @@ needed, and low for documentation or cost.
    * - R1. The loop-gain bench has no DC operating point and no place for a probe.
      - high
      - Partly fixed. The opamp is its own cell with the CMFB node as a port
-       (doc/opamp.md). Its bench sets the DC point with series 1 GOhm and 1 GH across each
-       capacitor and a bench-only source on cmfb through 1 GH, and the probe is a
-       differential double injection. It reads the sizing page's capacitances, not yet
-       the extracted array's.
+       (doc/opamp.md). Its bench holds it in the amplify-phase network of the extracted
+       capacitor array, sets the DC point with series 1 GOhm and 1 GH from each summing
+       node and a bench-only source on cmfb through 1 GH, and the probe is a differential
+       double injection swept from 100 Hz, with the loop's unity-gain frequency and phase
+       margin. The stage's own bench on the extracted stage is not built yet.
      - benches/opamp_loop.py at three corners in CI, and tests/test_opamp_loop.py (a
-       resistive load against its hand value, and T0 from the static error at tt within
-       1 dB, 0.72 dB on the sizing page's capacitances). The signoff bench on the extracted
-       stage is not built yet (pending ``stage:spec:loop_gain*``).
+       resistive load against its hand value, the gain from the static error at tt within
+       1 dB of the injection's, T0 against A0 times the feedback factor, the extracted
+       array's instance). The signoff bench on the extracted stage is not built yet
+       (pending ``stage:spec:loop_gain*``).
    * - R2. In-spec comparator offsets push the residue to +-0.38 V.
      - high
      - T0 and settling are designed for +-0.38 V (0.5 Vr plus twice the offset row's
@@ -118,13 +120,19 @@ needed, and low for documentation or cost.
    * - R12. The switched-capacitor CMFB node has no DC path, and its capacitors load the
        output.
      - high
-     - Partly fixed. The cell's sense and refresh capacitors are 38 fF each, against the
-       40 fF a side that the sizing model counts, and they drive a quarter of the sources'
-       fingers (doc/opamp.md). The loop-gain bench holds cmfb with a bench-only source at
-       the loop's steady state. The settle benches with the servo and the preset are not
+     - Fixed for the opamp. The cell's sense and refresh capacitors are 38 fF each, against
+       the 40 fF a side that the sizing model counts, and they drive a quarter of the
+       sources' fingers (doc/opamp.md). The loop-gain bench holds cmfb with a bench-only
+       source at the loop's steady state, and the settling bench with a servo that lets go
+       before phi1 ends, the refresh capacitors preset by phi1. The case of -0.38 V from
+       +0.38 V at ss_hot from that start agrees with the same case after 40 clocked periods
+       from a 1 us supply ramp within 7.1 uV differential and 3.5 mV common mode (bounds 30 uV
+       and 5 mV). The stage's settling cases are not
        built yet.
-     - A settle case from the servo against the same case after 40 clocked periods
-       (pending ``stage:spec:settling*``).
+     - ``benches/opamp_settle.py --clocked to_neg`` at ss_hot in CI, failing beyond 30 uV
+       differential or 5 mV common mode at 32 or 40 ns, and tests/test_opamp_loop.py (the
+       bounds just past, either time, the start's state file missing, garbled or short).
+       The stage's cases are pending ``stage:spec:settling*``.
    * - R13. The fast transient method was checked on one case at one corner, and tt
        breaks.
      - high
@@ -146,11 +154,13 @@ needed, and low for documentation or cost.
      - The time ledger's settling line on 2 cores (pending ``stage:spec:settling*``).
    * - R15. Halving a 0.13 um input pair leaves the model, so the fault says nothing.
      - medium
-     - A fault run whose device leaves the kit's lengths is reported invalid. The sizing
-       page reports the halved pair of the chosen design as invalid (65 nm) and the change
+     - A fault run whose device leaves the kit's lengths is reported invalid. The opamp's
+       loop-gain bench refuses a device under the kit's 0.13 um as an invalid run, so the
+       opamp's halved pair (65 nm) gives no T0. The sizing page reports the halved pair of
+       the chosen design as invalid (65 nm) and the change
        at 0.26 um (doc/sizing.md).
-     - The fault run at the drawn length (pending
-       ``brief:fault:input_pair_length_halved``).
+     - tests/test_opamp_loop.py (65 and 129 nm refused, 130 nm run). The fault run on the
+       stage (pending ``brief:fault:input_pair_length_halved``).
    * - Case 1. The offset bench redraws mismatch at every bisection step.
      - low
      - Built as required. Each sample's searches run in one session under signoff's
@@ -372,25 +382,60 @@ needed, and low for documentation or cost.
      - medium
      - Open. Its 38 fF sense capacitors are small against the gates they drive. The
        refresh sets the DC level, and the start-up bench reaches it at every corner. The
-       common-mode error during the amplify phase is to be read by the settling bench.
-     - benches/opamp_cmloop.py at three corners. Settling bench not built yet (pending
-       ``stage:spec:settling*``).
+       output common mode at 40 ns of the amplify phase lies within 3 mV of its operating
+       point at every corner (doc/opamp.md). A second simulation (a common-mode current
+       with the loop and with cmfb shorted) agrees with the double injection within
+       0.08 dB.
+     - benches/opamp_cmloop.py at three corners (both methods), benches/opamp_settle.py.
+       The stage's settling bench is pending ``stage:spec:settling*``.
    * - The refresh switches' charge injection kicks vocm by 31 mV when phi1 ends, and vocm
        takes about 40 ns to recover.
      - medium
      - Open. vocm comes from two long diode-connected devices and has little to hold it. A
        settling bench whose servo let go after the kick put cmfb 32 mV low and the output
        common mode ran up by 0.16 V within 40 ns. The bench now lets go before phi1 ends.
-       In clocked operation the kick reaches the refresh capacitors every period, and its
-       effect on the output common mode has not been measured.
-     - benches/opamp_settle.py (settling from the servo), doc/opamp.md.
-   * - The opamp's settling error at 32 ns is 146 uV at ss_hot before layout, over the
-       third of the row (100 uV) that the study keeps, against the model's 94.5 uV.
+       In clocked operation the kick reaches the refresh capacitors every period; after 40
+       clocked periods the output common mode during the amplify phase lies 3.3 to 3.5 mV
+       under the servo start's at ss_hot, within the bench's 5 mV.
+     - benches/opamp_settle.py (settling from the servo, and ``--clocked``), doc/opamp.md.
+   * - The opamp's settling error at 32 ns is 201 uV at ss_hot before layout on the
+       extracted array (136.5 uV on the sizing page's capacitances), twice the third of the
+       row (100 uV) that the study keeps, against the model's 94.5 uV.
      - medium
      - Open. The row's 300 uV holds for the opamp alone; the stage's own settling bench
-       reads the row.
+       reads the row. Part of the difference is the array's output side (next row).
      - benches/opamp_settle.py at three corners in CI, doc/opamp.md (pending
        ``stage:spec:settling*``).
+   * - The sizing model's load leaves out the array's output side: Cf's bottom plate
+       (107 fF a side to vss) and its couplings to the other side's plates.
+     - medium
+     - Open. On the extracted array the settling error at ss_hot at 32 ns is 201 uV
+       against 136.5 uV on the sizing page's capacitances; 107 fF more on each output of
+       that network gives 164.9 uV. The model's load is to take the extracted output-side
+       capacitance when the study is next run.
+     - benches/opamp_settle.py on the extracted array and on the sizing page's
+       capacitances (doc/opamp.md).
+   * - The opamp's amplify-phase noise lies 18 to 19 % over the sizing model's from 1 MHz
+       up (97.2 against 82.3 uV at ss_hot) and 25 to 26 % from 1 kHz.
+     - medium
+     - Open. The model takes only the main amplifier's thermal noise; the cell adds the
+       boosters', the loops' and the bias network's devices and the kit's flicker noise.
+       The stage's noise by the model's sum would give 68.8 dB of SNR at ss_hot against the
+       model's 70.3 dB; snr_ktc is a stretch row (72 dB).
+     - benches/opamp_noise.py at three corners in CI, and tests/test_opamp_loop.py (a hand
+       value of the referral, and the bench within a third over the model at tt).
+   * - The loop-gain and settling benches counted the common-mode sense capacitor twice
+       (in the cell and in the sizing page's load, 40 fF a side).
+     - low
+     - Fixed. The benches take the load outside the array less the sense capacitor.
+     - benches/opamp_loop.py and opamp_settle.py (``network_figures``).
+   * - T0 from the static error, read from the outputs (24 uV of 0.38 V), was not resolved
+       by ngspice at ff_cold (1.9 dB under both points).
+     - low
+     - Fixed. The gain is read from the error across the input pair's gates, which lies
+       between the injection's figures at both points at every corner.
+     - tests/test_opamp_loop.py (a hand value, an error that is no gain, and the agreement
+       at tt).
    * - Files cited documents by file name.
      - low
      - Fixed. Every file cites a document by its title and section.

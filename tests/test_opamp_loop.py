@@ -219,26 +219,76 @@ def test_cmloop_opens_each_loop_at_both_sides_gates(cell):
         cmloop.broken_cell(broken, "main")
 
 
-def test_static_t0_against_a_hand_value():
-    """A 0.38 V step that the closed loop follows to 1e-4 short: A beta_R = 9999 with the resistive
-    network's 1/2, so A = 19998 and T0 = A 0.46 = 9199, 79.27 dB."""
-    values = {"mid_out_p": 0.6, "mid_out_n": 0.6, "pos_out_p": 0.6 + 0.19 * (1 - 1e-4), "pos_out_n": 0.6 - 0.19 * (1 - 1e-4)}
-    assert bench.static_t0(values, 0.38, 0.46) == pytest.approx(20 * math.log10(9999 * 0.46 / 0.5), abs=1e-6)
+def test_static_a0_against_a_hand_value():
+    """The output moves by 0.38 V while the error across the gates moves by -19 uV: A = 20000, 86.02 dB;
+    with the network's T0 7 dB under A0 at zero output, T0 = 79.02 dB."""
+    values = {"mid_out_p": 0.6, "mid_out_n": 0.6, "pos_out_p": 0.79, "pos_out_n": 0.41, "mid_error_uv": 1.0,
+              "pos_error_uv": -18.0, "mid_t0_db": 80.0, "mid_a0_db": 87.0}
+    assert bench.static_a0(values) == pytest.approx(20 * math.log10(20000), abs=1e-9)
+    assert bench.static_t0(values) == pytest.approx(20 * math.log10(20000) - 7.0, abs=1e-9)
 
 
-@pytest.mark.parametrize("change", [0.38, 0.39, -0.38])
-def test_static_error_that_is_no_gain_fails(change):
-    values = {"mid_out_p": 0.6, "mid_out_n": 0.6, "pos_out_p": 0.6 + change / 2, "pos_out_n": 0.6 - change / 2}
-    with pytest.raises(bench.BenchError, match="static error"):
-        bench.static_t0(values, 0.38, 0.46)
+@pytest.mark.parametrize("pos_error_uv, fails", [(1.0, True), (5.0, True), (0.999, False)])
+def test_static_error_that_is_no_gain_fails(pos_error_uv, fails):
+    """An error that does not move against the output (no move, or the same way) is no gain; one just
+    past that, a move of -1 nV, is a gain."""
+    values = {"mid_out_p": 0.6, "mid_out_n": 0.6, "pos_out_p": 0.79, "pos_out_n": 0.41, "mid_error_uv": 1.0,
+              "pos_error_uv": pos_error_uv}
+    if not fails:
+        assert bench.static_a0(values) == pytest.approx(20 * math.log10(0.38 / 1e-9), abs=1e-3)
+        return
+    with pytest.raises(bench.BenchError, match="no gain"):
+        bench.static_a0(values)
 
 
-def test_static_t0_agrees_with_the_probe_at_tt(tt):
-    """The second simulation at tt: T0 from the closed loop's static error between zero output and the
-    positive end, against the double injection at that end, within 1 dB."""
+def test_static_a0_agrees_with_the_probe_at_tt(tt):
+    """The second simulation at tt: the gain from the closed loop's static error between zero output and
+    the positive end, a mean over that half of the swing, lies within 1 dB of the double injection's at
+    both points, and so does T0."""
+    static = bench.static_a0(tt)
+    for point in ("mid", "pos"):
+        assert static == pytest.approx(tt[f"{point}_a0_db"], abs=1.0)
+    assert bench.static_t0(tt) == pytest.approx(tt["pos_t0_db"], abs=1.0)
+
+
+def test_loop_crossing_and_margin_are_printed_at_each_point(tt):
+    """The loop's unity-gain frequency lies near gm / (2 pi C) of its input pair over the load, and the
+    margin is 180 degrees plus the phase there."""
+    for point, _ in bench.POINTS:
+        assert 10e6 < tt[f"{point}_ugf_hz"] < 300e6
+        assert tt[f"{point}_margin_deg"] == pytest.approx(180 + tt[f"{point}_phase_deg"])
+        assert 45 < tt[f"{point}_margin_deg"] < 120
+
+
+def test_a0_lies_over_t0_by_the_networks_feedback_factor(tt):
+    """Hand value: T0 = A0 beta, with beta = Cf over the summing node's whole capacitance, about 0.46
+    (-6.8 dB) on the sizing result's capacitors and the input pair's gate. The double injection's T0 lies
+    further under A0 by the share of the injected current that the opamp's input takes (about 0.9 dB at
+    tt at 100 Hz, where the voltage injection alone reads A0 beta), so the bound is 1 dB: a factor of 2
+    (6 dB) fails."""
     record = json.loads(SIZING.read_text())
-    static = bench.static_t0(tt, record["swing_v"], record["corners"]["tt"]["beta"])
-    assert static == pytest.approx(tt["pos_t0_db"], abs=1.0)
+    beta_db = 20 * math.log10(record["corners"]["tt"]["beta"])
+    assert tt["mid_t0_db"] - tt["mid_a0_db"] == pytest.approx(beta_db, abs=1.0)
+
+
+def test_the_extracted_array_takes_the_networks_capacitors(tmp_path):
+    """With the array's netlist the network holds its instance on the summing nodes, inputs and outputs
+    and no capacitor of its own but the load; an array with other ports or no MIM fails."""
+    array = tmp_path / "cap_array.spice"
+    array.write_text(".subckt cap_array sum_p sum_n cs1_p cs2_p cf_p cs1_n cs2_n cf_n vss\n"
+                     "X0 sum_p cs1_p cap_cmim l=11u w=11u\n.ends\n")
+    caps = {"cs": 2e-12, "cf": 2e-12, "cp": 2e-13, "cl": 2e-12}
+    text = bench.network(caps, {"p": 0.1, "n": 0.1}, array)
+    assert "xarray x_p x_n in_p in_p outp in_n in_n outn 0 cap_array" in text
+    assert [line.split()[0] for line in text.splitlines() if line[:1] == "c"] == ["cl_p", "cl_n"]
+    array.write_text(".subckt cap_array sum_p sum_n cs1_p cs2_p cf_p cs1_n cs2_n vss\nX0 sum_p cs1_p cap_cmim\n.ends\n")
+    with pytest.raises(bench.BenchError, match="has ports"):
+        bench.network(caps, {"p": 0.1, "n": 0.1}, array)
+    array.write_text(".subckt cap_array sum_p sum_n cs1_p cs2_p cf_p cs1_n cs2_n cf_n vss\nC0 sum_p cs1_p 1p\n.ends\n")
+    with pytest.raises(bench.BenchError, match="no cap_cmim"):
+        bench.network(caps, {"p": 0.1, "n": 0.1}, array)
+    with pytest.raises(bench.CanardError, match="No such file"):
+        bench.network(caps, {"p": 0.1, "n": 0.1}, tmp_path / "missing.spice")
 
 
 def test_supply_split_leaves_the_rest_to_the_bias_network():
@@ -274,6 +324,7 @@ def test_settle_cases_step_between_the_swing_ends(cell, ibias):
 
 def test_settle_output_missing_or_garbled_fails():
     log = "start = -0.38\nat_32ns = 0.37\nat_40ns = 0.38\ncm_32ns = 0.6\ncm_40ns = 0.6\n"
+    log += "".join(f"{name} = {value}\n" for name, value in _watched().items())
     with pytest.raises(bench.BenchError, match="printed no settled"):
         settle.parse(log, "log")
     with pytest.raises(bench.BenchError, match="is not a number"):
@@ -313,3 +364,158 @@ def test_settle_run_whose_supply_moves_is_broken(moved, broken):
 def test_settle_method_bound_just_past(difference, fails):
     verdict = settle.method_verdict({32: 100.0 + difference}, {32: 100.0}, "to_pos", "ss_hot")
     assert (verdict is not None) is fails
+
+
+# the clocked start of a settling case
+
+@pytest.mark.parametrize("diff_uv, cm_mv, fails", [(29.9, 0.0, False), (-29.9, 4.99, False), (30.1, 0.0, True),
+                                                   (-30.1, 0.0, True), (0.0, 5.01, True), (0.0, -5.01, True)])
+def test_clocked_start_bounds_just_past(diff_uv, cm_mv, fails):
+    servo = {"at_32ns": 0.38, "at_40ns": 0.38, "cm_32ns": 0.6, "cm_40ns": 0.6}
+    clocked = {"at_32ns": 0.38, "at_40ns": 0.38 + diff_uv * 1e-6, "cm_32ns": 0.6, "cm_40ns": 0.6 + cm_mv * 1e-3}
+    differences = settle.start_differences(servo, clocked)
+    assert differences[40] == (pytest.approx(diff_uv), pytest.approx(cm_mv))
+    assert (settle.start_verdict(differences, "to_neg", "ss_hot") is not None) is fails
+
+
+@pytest.mark.parametrize("order", [(12.0, -40.0), (-40.0, 12.0)])
+def test_clocked_start_fails_on_either_time(order):
+    """The verdict looks at both times, whichever of them is off."""
+    servo = {"at_32ns": 0.38, "at_40ns": 0.38, "cm_32ns": 0.6, "cm_40ns": 0.6}
+    clocked = {"at_32ns": 0.38 + order[0] * 1e-6, "at_40ns": 0.38 + order[1] * 1e-6, "cm_32ns": 0.6, "cm_40ns": 0.6}
+    verdict = settle.start_verdict(settle.start_differences(servo, clocked), "to_neg", "ss_hot")
+    assert verdict is not None and f"at {32 if order[0] == -40.0 else 40} ns" in verdict
+
+
+def test_clocked_start_reads_the_networks_nodes_from_the_servos_state():
+    """The inputs, the summing nodes, the outputs and the array's inner nodes, not the opamp's, the
+    supply's or the clocks'."""
+    state = settle.start_state(CASES / "opamp" / "servo_start.ic")
+    assert state == {"x_p": 0.186837, "outp": 0.733534, "x_n": 0.186875, "outn": 0.353619, "xarray.x2.1": 0.186875,
+                     "in_n": 0.003839}
+
+
+def test_clocked_start_state_missing_garbled_or_short_fails(tmp_path):
+    text = (CASES / "opamp" / "servo_start.ic").read_text()
+    with pytest.raises(bench.BenchError, match="No such file"):
+        settle.start_state(tmp_path / "none.ic")
+    (tmp_path / "garbled.ic").write_text(text + ".ic v(x_q) 0.1\n")
+    with pytest.raises(bench.BenchError, match="cannot read the line"):
+        settle.start_state(tmp_path / "garbled.ic")
+    (tmp_path / "nan.ic").write_text(text.replace("0.353619", "high"))
+    with pytest.raises(bench.BenchError, match="high is not a number"):
+        settle.start_state(tmp_path / "nan.ic")
+    (tmp_path / "short.ic").write_text(text.replace(".ic v(outn) = 0.353619\n", ""))
+    with pytest.raises(bench.BenchError, match="no outn"):
+        settle.start_state(tmp_path / "short.ic")
+
+
+def test_clocked_deck_starts_from_the_servos_charges_after_40_periods(cell, ibias):
+    initial = {"x_p": 0.18, "x_n": 0.181, "outp": 0.4, "outn": 0.8}
+    text = settle.clocked_deck(cell, SIZING, bench.corner_of("tt", LIMITS), ibias, "to_pos", initial)
+    assert ".ic v(x_p)=0.180000000 v(x_n)=0.181000000 v(outp)=0.400000000 v(outn)=0.800000000" in text
+    assert " uic" in text and "servo" not in text.lower().split(".control")[1]
+    # the case's amplify phase starts where a phi2 phase does, 40 periods after the ramp
+    assert settle.CLOCKED_T0_S == pytest.approx(4.2e-6)
+    assert (settle.CLOCKED_T0_S - settle.PHI2_DELAY_S) / settle.PERIOD_S == pytest.approx(52)
+    assert f"meas tran at_32ns find d at={settle.CLOCKED_T0_S + 32e-9:g}" in text
+
+
+def test_clocked_output_missing_fails():
+    log = "\n".join(f"{name} = 0.1" for name in ["at_32ns", "at_40ns", "cm_32ns", "cm_40ns", "supply_dc", "supply_high"])
+    with pytest.raises(bench.BenchError, match="printed no"):
+        settle.parse(log, "log", clocked=True)
+
+
+# the second simulation of the common-mode loops, the start-up's A0, the noise bench
+
+def test_cmloop_second_simulation_agrees_with_the_probe_at_tt(cell, ibias, tmp_path):
+    """The closed loop's common-mode response to an injected current against the same with the control
+    node shorted gives 1 + T; it lies within 0.5 dB of the double injection for each loop at tt."""
+    need_tools("ngspice")
+    corner = bench.corner_of("tt", LIMITS)
+    for name in cmloop.LOOPS:
+        probe = cmloop.run(cell, SIZING, corner, ibias, name, tmp_path / name)["t0_db"]
+        second = cmloop.run_second(cell, SIZING, corner, ibias, name, tmp_path / f"{name}_second")
+        assert second == pytest.approx(probe, abs=0.5), name
+
+
+def test_cmloop_injection_needs_the_held_nodes(cell):
+    text = cmloop.injected_cell(cell, "booster_p")
+    assert "iinject_0 0 q_p dc 0 ac 0" in text and "cshort_cm bp_cm 0 1e-21" in text
+    broken = cell.parent / "no_q.spice"
+    broken.write_text(cell.read_text().replace(" q_n ", " qq_n "))
+    with pytest.raises(bench.BenchError, match="no node q_n"):
+        cmloop.injected_cell(broken, "booster_p")
+
+
+def test_startup_seeds_every_internal_node(cell):
+    nets = startup.internal_nets(cell)
+    assert {"f_p", "q_n", "gn_p", "vocm", "bn_cm", "cr_top_p"} <= set(nets)
+    assert not set(nets) & set(bench.PORTS)
+    end = {f"state_{net}": 0.25 for net in nets}
+    end.update(end_outp=0.6, end_outn=0.61, end_cmfb=0.5)
+    line = startup.seeded(end)
+    assert line.startswith("\n.nodeset ") and "v(xdut.f_p)=0.250000" in line and "v(outn)=0.610000" in line
+    assert line.count("=") == len(nets) + 3
+
+
+@pytest.mark.parametrize("difference, fails", [(0.99, False), (-0.99, False), (1.01, True), (-1.01, True)])
+def test_startup_a0_bound_just_past(difference, fails):
+    assert (startup.a0_verdict(difference, "ss_hot") is not None) is fails
+
+
+import opamp_noise as noise  # noqa: E402
+
+
+def test_noise_referred_to_the_input_against_a_hand_value():
+    """200 uV at the output over a closed-loop gain of 2 is 100 uV at the input; 20 nV/sqrt(Hz) at the
+    output with a feedback factor of 0.47 is 9.4 nV/sqrt(Hz) at the opamp's input."""
+    values = {"beta": 0.47, "density_hz": 1e7, "density": 20e-9, "total_v": 200e-6, "above_v": 180e-6}
+    out = noise.referred(values, 2.0)
+    assert out == {"amplify_uv": pytest.approx(100.0), "amplify_above_1mhz_uv": pytest.approx(90.0),
+                   "input_density_nv": pytest.approx(9.4)}
+    with pytest.raises(bench.BenchError, match="refer no noise"):
+        noise.referred(values, 0.0)
+
+
+def test_noise_output_missing_garbled_or_off_its_point_fails():
+    log = "beta = 0.47\ndensity_hz = 1e7\ndensity = 2e-8\ntotal_v = 2e-4\n"
+    with pytest.raises(bench.BenchError, match="0 values of above_v"):
+        noise.parse(log, "log")
+    with pytest.raises(bench.BenchError, match="is not a number"):
+        noise.parse(log + "above_v = failed\n", "log")
+    with pytest.raises(bench.BenchError, match="not 1e\\+07"):
+        noise.parse(log.replace("density_hz = 1e7", "density_hz = 1.1e7") + "above_v = 1.8e-4\n", "log")
+
+
+def test_noise_of_the_amplify_phase_near_the_sizing_models_at_tt(cell, ibias, tmp_path):
+    """The model takes the main devices' thermal noise from the tables; the bench adds the boosters',
+    the loops' and the bias network's, and the kit's flicker noise. Above 1 MHz the bench lies within
+    a third over the model, so a factor of 2 either way fails."""
+    need_tools("ngspice")
+    values = noise.run(cell, SIZING, bench.corner_of("tt", LIMITS), ibias, tmp_path)
+    figures = json.loads(SIZING.read_text())["corners"]["tt"]
+    out = noise.referred(values, figures["gain"])
+    assert figures["amplify_uv"] <= out["amplify_above_1mhz_uv"] <= figures["amplify_uv"] * 4 / 3
+
+
+@pytest.mark.parametrize("length, invalid", [("0.065u", True), ("0.129u", True), ("0.13u", False)])
+def test_input_pair_length_halved_is_an_invalid_run(cell, tmp_path, length, invalid):
+    """R15: the chosen pair's 0.13 um halved is 65 nm, outside the kit, so the bench refuses the run as
+    invalid instead of reporting a T0 from a model outside its range; the kit's shortest length runs."""
+    halved = tmp_path / "opamp.spice"
+    halved.write_text(cell.read_text().replace("l=0.13u ng=20", f"l={length} ng=20"))
+    assert halved.read_text().count(f"l={length} ng=20") >= 2
+    if invalid:
+        with pytest.raises(bench.BenchError, match="XMinput_p has L = .* the run is invalid"):
+            bench.kinds(halved)
+    else:
+        assert bench.kinds(halved)["XMinput_p"] == "pmos"
+
+
+def test_a_device_without_a_readable_length_fails(cell, tmp_path):
+    garbled = tmp_path / "opamp.spice"
+    garbled.write_text(cell.read_text().replace("l=0.13u ng=20", "l=short ng=20", 1))
+    with pytest.raises(bench.BenchError, match="has no length in um"):
+        bench.kinds(garbled)

@@ -10,7 +10,8 @@ Built so far are the gm/ID tables of both lv devices at every corner, the sizing
 (the stage's capacitors, the opamp topology study and the comparators' pairs), the stage's
 capacitor array (cell `cap_array`) with its generators and its ratio bench, the comparator
 bank (cell `cmp_bank`) with its generators, its offset bench and its timing bench, the
-project's layout rule checker, and the sign-off configurations. Everything not built or not met yet is listed, a row
+opamp's schematic (cell `opamp`, no layout yet) with its benches, the project's layout rule
+checker, and the sign-off configurations. Everything not built or not met yet is listed, a row
 each, in `signoff/pending`.
 
 ## Set-up
@@ -52,13 +53,29 @@ the other.
 | gm/ID tables | `build/gmid/<corner>/<device>.npz` |
 | sizing result and its page | `build/sizing/stage.json`, `build/sizing/sizing.md` |
 | layouts | `build/gds/` (`cap_array.gds`, `cmp_bank.gds`) |
-| schematics | `build/netlist/` |
+| schematics | `build/netlist/` (`cap_array.spice`, `cmp_bank.spice`, `opamp.spice`) |
+| extracted array for the opamp's benches | `build/extracted/cap_array.spice` (`signoff extract`) |
+| opamp bench runs | `build/opamp/<bench>_<corner>/` (deck and ngspice log of each run) |
 | signoff reports | `build/signoff/stage/report.json`, `build/signoff/regfile/report.json` |
 
 The array can be viewed with `klayout build/gds/cap_array.gds`. After the stage's signoff
 run, `python3 -m canard ratio-stats` prints the ratio bench's figures of each side (the
 groups, the summing node's parasitic Cp, beta and the couplings) at every corner, and the
 mismatch statistic of each side.
+
+The opamp has no layout yet, so signoff does not run its benches. They run by hand (and in
+CI at three corners) on the schematic and the extracted capacitor array, each printing
+`name = value` lines, for example:
+
+    signoff extract signoff/stage.toml cap_array
+    python3 benches/opamp_loop.py --corner ss_hot --array build/extracted/cap_array.spice
+
+The benches are `opamp_loop.py` (T0 at zero output and the swing's ends, the loop's
+unity-gain frequency and phase margin, A0, the supply current's branches), `opamp_cmloop.py`
+(each common-mode loop's gain and margin, with a second simulation of its gain),
+`opamp_noise.py`, `opamp_startup.py` (start-up from 0 V with the clocks running) and
+`opamp_settle.py` (the amplify phase's settling; `--compare` checks its transient method,
+`--clocked CASE` its start). Their figures are in `doc/opamp.md`.
 
 `make` alone builds and checks everything short of the signoff runs, and `make docs`
 copies the generated gm/ID and sizing pages and the gm/ID plots into `doc/`. Every built
@@ -103,13 +120,15 @@ The gm/ID tables are built first if they are missing, because the sizing tests r
   search reads each decision's waveforms and chooses the next input without parsing the
   deck again.
 - `benches/` holds the ngspice benches: the ratio bench (`ratio.py` with `ratio.sp`), the
-  comparators' offset bench (`offset.py` with `offset.sp`) and their timing bench
-  (`cmp_timing.py` with `cmp_timing.sp`). signoff runs the first two; the timing bench
-  has no row and runs with `signoff sim signoff/stage.toml cmp --corner tt`.
+  comparators' offset bench (`offset.py` with `offset.sp`), their timing bench
+  (`cmp_timing.py` with `cmp_timing.sp`) and the opamp's benches (`opamp_*.py` with their
+  decks). signoff runs the first two; the timing bench has no row and runs with
+  `signoff sim signoff/stage.toml cmp --corner tt`, and the opamp's run by hand and in CI.
 - `tests/` holds the pytest cases, with the project's own test inputs in `tests/cases/`
   and the planted faults in `tests/faults/` (patches that `signoff` applies to a copy).
 - `doc/` holds the design review table (`design_review.rst`), the gm/ID tables' page
   (`gmid.md`, with the generated `gmid_figures.md` and plots that `make docs` copies in),
   the sizing model (`sizing_model.md`, with the generated `sizing.md`), the array's
-  figures (`cap_array.md`), the comparator bank (`comparator.md`) and the CI time ledger
+  figures (`cap_array.md`), the comparator bank (`comparator.md`), the opamp (`opamp.md`)
+  and the CI time ledger
   (`time-ledger.md`).

@@ -81,55 +81,75 @@ design file.
 
 ## Figures
 
-The figures below come from the opamp step of `.ci/run` (benches/opamp_loop.py,
-benches/opamp_cmloop.py and benches/opamp_startup.py at each corner), run by hand on the
-tree of commit db9ac21, the static T0 and the supply figures from the same benches on the
-tree of commit 78ee593, and the settling figures from benches/opamp_settle.py on the tree
-of commit 931db2c, its check against the reference method on the tree of the commit that
-added that check (the commit after 931db2c).
-The loop-gain bench holds the opamp in the amplify-phase network with the sizing page's
-Cs, Cf, array Cp and load, sets the DC point with series 1 GOhm and 1 GH across each
-capacitor, and reads T0 by a differential Middlebrook double injection at the input pair's
-gates at 100 Hz. The main common-mode loop's steady state is set by a bench-only source on
-cmfb, vbps plus the output common mode less vocm, through 1 GH, and the clocks are held in
-phi1. The model's and the ideal-loop netlist's figures are those of the sizing page, with
-the output common mode on target.
+The figures below come from the opamp step of `.ci/run` in the CI run of commit RUNCOMMIT on
+a fresh clone (benches/opamp_loop.py, opamp_cmloop.py, opamp_noise.py, opamp_startup.py
+and opamp_settle.py at each corner, and opamp_settle.py's clocked start at ss_hot). The
+operating point and supply tables are from the same benches; their figures do not depend
+on the network's capacitors and are unchanged from the runs of commits db9ac21 and
+78ee593.
+
+Every bench holds the opamp in the amplify-phase network made of the capacitor array as
+signoff extracts it (`signoff extract signoff/stage.toml cap_array`), at the corner's
+capacitor corner: both input groups of a side on its input source, Cf on the output, and
+the summing nodes on the input pair's gates. The load outside the array is the sizing
+page's (the next stage, the comparators, the wiring) less the common-mode sense capacitor,
+which the cell holds itself; the benches before commit RUNCOMMIT counted that capacitor
+twice (40 fF a side). The loop-gain bench sets the DC point with series 1 GOhm and 1 GH
+from each summing node to its input and its output, and reads T0 by a differential
+Middlebrook double injection at the input pair's gates, swept from 100 Hz up: T0 at 100 Hz,
+the unity-gain frequency and the phase margin where the loop gain crosses 0 dB, and A0, the
+opamp's own gain from its gates to its outputs in that network, at 100 Hz. The main
+common-mode loop's steady state is set by a bench-only source on cmfb, vbps plus the
+output common mode less vocm, through 1 GH, and the clocks are held in phi1. The model's
+figures are the sizing page's, with the output common mode on target.
 
 ### Loop gain
 
-| Corner | T0 at -0.38 / 0 / +0.38 V (dB) | model (dB) | netlist with ideal loops (dB) | bench - model at +-0.38 V (dB) |
-|---|---|---|---|---|
-| tt | 79.7 / 80.3 / 79.7 | 79.4 / 79.8 / 79.4 | 79.35 / 79.77 / 79.35 | +0.3 |
-| ss_hot | 68.3 / 74.1 / 68.3 | 69.9 / 74.8 / 69.9 | 69.42 / 73.83 / 69.42 | -1.6 |
-| ff_cold | 82.9 / 83.4 / 82.9 | 83.2 / 83.6 / 83.2 | 82.37 / 82.74 / 82.37 | -0.3 |
+| Corner | T0 at -0.38 / 0 / +0.38 V (dB) | model at +-0.38 / 0 V (dB) | bench - model at +-0.38 V (dB) | UGF (MHz), model | phase margin (deg), model |
+|---|---|---|---|---|---|
+| tt | 79.81 / 80.33 / 79.81 | 79.36 / 79.79 | +0.45 | 64.2, 62.3 | 84.1, 84.1 |
+| ss_hot | 68.35 / 74.14 / 68.35 | 69.94 / 74.82 | -1.59 | 47.2, 48.3 | 84.3, 83.8 |
+| ff_cold | 83.02 / 83.43 / 83.02 | 83.21 / 83.60 | -0.19 | 81.4, 77.1 | 83.9, 84.0 |
 
-The least T0 is 68.3 dB at ss_hot at the ends of the swing, 8.3 dB over the loop_gain row
-before layout, and over the 63 dB at which the design would go back to the study. The
-model's least T0, 66.7 dB, has the output common mode 30 mV low. The cell's own common mode
-at ss_hot is 0.5436 V against the model's 0.5450 V.
+The unity-gain frequency and margin are those at the point of least T0 (-0.38 V); at zero
+output they differ by under 2.1 MHz and 0.3 degrees. The least T0 is 68.35 dB at ss_hot at
+the ends of the swing, 8.35 dB over the loop_gain row before layout, and over the 63 dB at
+which the design would go back to the study. The model's least T0, 66.7 dB, has the output
+common mode 30 mV low. With the sizing page's capacitances in place of the extracted array
+the bench reads 68.28 dB there and 50.0 MHz: the extracted array's Cp is 46 fF a side under
+the model's, and its Cf adds its bottom plate's 107 fF to each output (the capacitor
+array's page, Parasitics of each side).
+
+| Corner | A0 at +-0.38 / 0 V (dB) | model (dB) | A0 from the static error (dB) | T0 from the static error (dB) |
+|---|---|---|---|---|
+| tt | 87.18 / 87.73 | 86.20 / 86.63 | 87.50 | 80.10 |
+| ss_hot | 75.38 / 81.20 | 76.71 / 81.58 | 79.96 | 72.89 |
+| ff_cold | 91.38 / 91.82 | 90.16 / 90.55 | 91.59 | 83.20 |
+
+The model's A0 is its T0 over its feedback factor. The second simulation reads the gain
+from the closed loop's static error: between zero output and the positive end the
+differential output moves by 0.38 V while the error across the input pair's gates moves by
+a few tens of uV, and the ratio is the mean gain over that half of the swing. It lies
+between the injection's figures at the two points at every corner, as a mean must, and T0
+from it (the static gain plus the network's T0 less A0 at zero output) lies 0.30 dB over
+the injection's T0 at +0.38 V at tt (tests/test_opamp_loop.py holds it within 1 dB). An
+earlier version read the error from the outputs (1/(1 + A/2) of the step, 24 uV of 0.38 V),
+which ngspice did not resolve at ff_cold (1.9 dB under both points); the error across the
+gates is read directly.
+
+T0 lies under A0 times the feedback factor by 0.9 dB at tt: at 100 Hz the voltage injection
+alone reads 81.24 dB (A0 times 0.473), and the current injection shows that the opamp's
+input takes a share of the injected current (94 dB at 100 Hz, 102 dB at 1 kHz). The loop
+gain is flat within 0.13 dB from 100 Hz to 1 kHz, so the figure is T0's.
 
 A differential resistor equal to the opamp's own output resistance lowers T0 at zero
 output by 6.02 dB by hand, and the bench reads it within 0.3 dB at tt
 (tests/test_opamp_loop.py).
 
-The second simulation reads T0 from the closed loop's static error. Between zero output and
-the positive end the DC network (equal resistors, feedback factor 1/2) follows the input
-step short by 1/(1 + A/2), which gives A, and A times the capacitive feedback factor of
-the sizing page is T0. This averages the gain over the half swing.
-
-| Corner | T0 from the static error (dB) | double injection at 0 / +0.38 V (dB) |
-|---|---|---|
-| tt | 79.0 | 80.3 / 79.7 |
-| ss_hot | 72.3 | 74.1 / 68.3 |
-| ff_cold | 81.0 | 83.4 / 82.9 |
-
-At tt the two agree within 0.72 dB of the end's figure (tests/test_opamp_loop.py holds
-them within 1 dB). At ss_hot the gain falls by 5.8 dB across the half swing, so an average
-lies between the two points, as it does. At ff_cold the static figure lies 1.9 dB under
-both points. The error there is 6e-5 of the step, 24 uV of output, well inside ngspice's
-default convergence tolerance on the output (a relative tolerance of 1e-3, 0.67 mV), so the
-figure may not be resolved. A run with a relative tolerance of 1e-7 did not converge at
-ff_cold (at tt it gave the same figure), so the cause was not settled.
+Input pair at half length (R15): the pair is drawn at 0.13 um, the kit's shortest lv
+channel, so the halved pair (65 nm) lies outside the kit's models. The loop-gain bench
+refuses any device under 0.13 um as an invalid run (tests/test_opamp_loop.py), and no T0
+is reported for it. The fault row stays on the pending list for the stage's loop_gain.
 
 ### Operating point
 
@@ -193,50 +213,92 @@ tails take 4 of the booster tail's 7 fingers, where half would be 3.5, so the lo
 ### Settling of the amplify phase
 
 benches/opamp_settle.py holds the opamp at the previous residue in the amplify-phase network
-(the sizing page's Cs, Cf, array Cp and load) with bench-only switches, the load charged
-to that residue. The servo on cmfb lets go 1 ns before the amplify phase, before phi1 ends,
-and the refresh capacitors are preset by phi1. At T0 the network's DC paths open, phi2
-closes, and the input steps so that the output moves to the other level. The error is the
-differential output less the settled level, an operating point at the final input with
-the DC paths closed (its own loop-gain error differs from the capacitive network's by
-about 12 uV at ss_hot). The transient runs to 45 ns with steps of at most 10 ps and
-ngspice's default tolerances. A run is broken, and the bench fails naming its log, when
-an output, a fold node, a cascode gate or cmfb leaves the rails by more than 0.1 V, or the
-supply current moves more than 10 % from its DC value, after the first 5 ns.
+(the extracted array and the load) with bench-only switches, the load charged to that
+residue. The servo on cmfb lets go 1 ns before the amplify phase, before phi1 ends, and the
+refresh capacitors are preset by phi1. At T0 the network's DC paths open, phi2 closes, and
+the input steps so that the output moves to the other level. The error is the differential
+output less the settled level, an operating point at the final input with the DC paths
+closed. The transient runs to 45 ns with steps of at most 10 ps and ngspice's default
+tolerances. A run is broken, and the bench fails naming its log, when an output, a fold
+node, a cascode gate or cmfb leaves the rails by more than 0.1 V, or the supply current
+moves more than 10 % from its DC value, after the first 5 ns.
 
 The method is checked against a reference run of each case at each corner (steps of at
-most 2 ps, relative tolerance 1e-5): the two errors at 32 ns differ by at most 1.6 uV
-(ff_cold), against the 20 uV (0.02 mV) that the bench allows before it fails. On one core
-a case takes about 8 s with the bench's method and about 40 s with the reference.
+most 2 ps, relative tolerance 1e-5): the two errors at 32 ns differ by at most 0.75 uV,
+against the 20 uV (0.02 mV) that the bench allows before it fails. On one core a case takes
+about 8 s with the bench's method and about 40 s with the reference.
 
 | Corner | -0.38 V from +0.38 V, at 32 / 40 ns (uV) | 0 from -0.38 V | +0.38 V from -0.38 V | output common mode at 40 ns (V) |
 |---|---|---|---|---|
-| tt | 8.1 / -10.2 | 1.4 / 1.8 | -8.1 / 10.2 | 0.610 |
-| ss_hot | 146.4 / 68.8 | -13.3 / -3.5 | -146.4 / -68.8 | 0.546 |
-| ff_cold | -15.5 / -19.1 | 8.4 / 8.4 | 15.5 / 19.1 | 0.673 |
+| tt | -7.7 / -29.9 | 14.4 / 15.9 | 13.5 / 35.8 | 0.611 |
+| ss_hot | 201.0 / 67.5 | -9.4 / 8.3 | -189.1 / -61.9 | 0.546 |
+| ff_cold | -37.5 / -43.4 | 23.3 / 24.4 | 43.5 / 48.8 | 0.673 |
 
-The worst error at 32 ns, 146 uV at ss_hot, is 0.024 % of the 0.6 V full scale against
-the settling row's 0.05 %, and above the third of it (100 uV) that the sizing study keeps.
-The model predicted 94.5 uV there. These are the opamp's own figures before layout, not
-the stage's: the settling row is read on the whole stage.
+The worst error at 32 ns, 201 uV at ss_hot, is 0.034 % of the 0.6 V full scale against the
+settling row's 0.05 %, and twice the third of it (100 uV) that the sizing study keeps. The
+model predicted 94.5 uV there. With the sizing page's capacitances the same case reads
+136.5 uV (146.4 uV before the sense capacitor was no longer counted twice). The extracted
+array's output side explains part of the rest: in the network of the sizing page's
+capacitances, 107 fF more on each output gave 164.9 uV, and that with the extracted Cp
+(191.6 fF) 150.8 uV (probe runs of this bench, not kept). The remaining 50 uV come from the
+array's other couplings (Cf to the other side's Cs1, one side's bottom plates to the
+other's) and were not traced further. The two end cases differ by 12 uV, from the array's
+p/n difference. These are the opamp's own figures before layout, not the stage's: the
+settling row is read on the whole stage.
 
 A first version of the bench let the servo go at T0, after phi1's switches had kicked vocm
 by 31 mV through their charge injection, and the servo's last value took cmfb 32 mV low.
 The output common mode then ran up by 0.16 V within 40 ns and the differential error grew
 to 3 mV. vocm, two long diode-connected devices, recovers from that kick in about 40 ns.
 
+#### The servo's start against a clocked start
+
+`opamp_settle.py --clocked to_neg` runs the case from the servo's start and again from a
+clocked start: every node of the opamp at 0 V, the supply and the reference current ramped
+up in 1 us, and the stage's phases for 40 periods of 80 ns after the ramp, with the
+network's capacitors charged to the servo start's operating point (ngspice's wrnodev of
+every node of the network and the array) and its DC paths closed until the amplify phase,
+which starts at 4.2 us where a phi2 phase does and, as in the servo's start, lasts to the
+end of the run. Both runs take steps of at most 50 ps (the clocked run takes about 4
+minutes on one core this way, and about 9 with 10 ps steps).
+
+| Steps of at most | clocked less servo, differential at 32 / 40 ns (uV) | common mode at 32 / 40 ns (mV) |
+|---|---|---|
+| 50 ps (the CI step) | +7.1 / +2.4 | -3.28 / -3.46 |
+| 10 ps (the bench's own method, run by hand on the same tree) | +6.0 / +1.4 | -3.27 / -3.45 |
+
+The bench fails beyond 30 uV (0.03 mV) differential or 5 mV common mode. The servo's start
+agrees with the clocked one within 7.1 uV differential, and its output common mode lies
+3.3 to 3.5 mV over the clocked one's, within the bound but at 70 % of it. The cause of the
+common-mode difference was not traced; the servo holds cmfb at the steady state computed
+from vocm at DC, while in clocked operation phi1's switches kick vocm every period (the
+design review's row on that kick).
+
+A first version left out the input nodes from the charged nodes: ngspice charges a
+capacitor at a start without an operating point to the difference of its nodes' initial
+values, and takes 0 V for a node without one even where a source drives it, so Cs started
+empty and the opamp railed. A second version clocked phi2 as a pulse train, which ended the
+case's amplify phase at 39.4 ns, and its switch's charge moved the output before the 40 ns
+reading. Neither is kept.
+
 ### Common-mode loops
 
 Each loop is opened between its control node and the gates it drives, with a Middlebrook
-double injection, in the loop-gain bench's network at zero output. The main loop is seen
-through its sense capacitors with the clocks in phi1, as it acts between refreshes.
+double injection, in the loop-gain bench's network at zero output; T0 is read at 1 kHz.
+The main loop is seen through its sense capacitors with the clocks in phi1, as it acts
+between refreshes. The second simulation injects a common-mode current into the nodes
+each loop holds (f_p and f_n, q_p and q_n, the outputs) at 1 kHz, with the loop and with
+its control node shorted by 1 F to ground (open at DC, so the operating point is the same);
+the ratio of the two common-mode responses is 1 + T.
 
-| Corner | booster n: T0 (dB), UGF (MHz), margin (deg) | booster p | main, through the sense capacitors |
+| Corner | booster n: T0 (dB), second simulation (dB), UGF (MHz), margin (deg) | booster p | main, through the sense capacitors |
 |---|---|---|---|
-| tt | 24.4, 32.0, 71.0 | 13.6, 23.8, 51.5 | 11.6, 1.13, 98.9 |
-| ss_hot | 21.9, 23.9, 72.3 | 12.3, 19.0, 54.5 | 10.4, 1.00, 101.5 |
-| ff_cold | 26.1, 39.3, 70.4 | 13.7, 25.6, 58.2 | 11.8, 1.20, 97.9 |
+| tt | 24.38, 24.38, 32.2, 70.4 | 13.63, 13.64, 23.8, 51.3 | 11.36, 11.43, 1.07, 99.7 |
+| ss_hot | 21.94, 21.94, 24.0, 71.8 | 12.27, 12.27, 19.0, 54.3 | 10.22, 10.30, 0.96, 102.3 |
+| ff_cold | 26.07, 26.06, 39.4, 69.8 | 13.71, 13.72, 25.6, 58.0 | 11.52, 11.60, 1.14, 98.8 |
 
+The two methods agree within 0.01 dB for the boosters' loops and 0.08 dB for the main
+loop, where shorting cmfb also takes the sense capacitors off the outputs' common mode.
 Every loop is stable at every corner. The main loop has little gain between refreshes,
 because its sense capacitors are small against the 150 um of gate they drive. Its DC
 level is set by the refresh.
@@ -244,21 +306,43 @@ level is set by the refresh.
 ### Start-up
 
 Every node starts at 0 V, the supply and the reference current ramp up in 1 us, and the
-main loop is clocked with the stage's 40 ns phases. 12 us later the fold nodes, the
-boosters' nodes, the cascode gates, cmfb and the output common mode lie within 20 mV of the
-loop-gain bench's operating point at every corner (largest difference: the output common
-mode, -7.2 mV at tt and -10.1 mV at ss_hot; cmfb, -6.3 mV at ff_cold). A0 after start-up is
-taken to be the bench's, because the operating point is the same. It was not measured
-after the transient.
+main loop is clocked with the stage's 40 ns phases, in a network of 100 kOhm resistors.
+12 us later the fold nodes, the boosters' nodes, the cascode gates, cmfb and the output
+common mode lie within 20 mV of the loop-gain bench's operating point at every corner
+(largest difference: the output common mode, -7.2 mV at tt and -10.1 mV at ss_hot; cmfb,
+-6.3 mV at ff_cold). A0 after start-up is read from the loop-gain bench with its operating
+point seeded (.nodeset) with every node of the cell at the end of the start-up, so that a
+second state near the one reached would be kept: 87.73, 81.23 and 91.85 dB at tt, ss_hot
+and ff_cold, within 0.03 dB of the bench's own (the bench fails beyond 1 dB).
+
+### Noise
+
+benches/opamp_noise.py runs ngspice's noise analysis on the loop-gain bench's network at
+zero output, with the probe's sources off. The differential output noise is integrated
+from 1 kHz to 100 GHz, as the sizing model integrates its thermal noise, and referred to
+the stage's input by the square of the closed-loop gain (Cs + Cf)/Cf. The opamp's
+input-referred density is the output's at 10 MHz times the network's feedback factor.
+
+| Corner | referred to the input, from 1 kHz (uV) | from 1 MHz (uV) | model (uV) | bench / model, from 1 MHz | density at the opamp's input, 10 MHz (nV/sqrt(Hz)) |
+|---|---|---|---|---|---|
+| tt | 95.0 | 90.3 | 76.3 | 1.18 | 7.6 |
+| ss_hot | 103.5 | 97.2 | 82.3 | 1.18 | 9.6 |
+| ff_cold | 90.1 | 86.2 | 72.2 | 1.19 | 6.3 |
+
+The bench lies 18 to 19 % over the model from 1 MHz up, and 25 to 26 % from 1 kHz. The model
+takes the main amplifier's devices' thermal noise from the gm/ID tables; the bench has the
+boosters', the common-mode loops' and the bias network's devices too, and the kit's flicker
+noise, which still falls from 32 to 20 nV/sqrt(Hz) at the output between 1 and 10 MHz at
+ss_hot. The contributions were not split by device. With the bench's figure in place of
+the model's, the stage's noise at ss_hot by the model's sum would be 115.9 uV (with the
+sampled 52.2 uV) against 97.5 uV, and its SNR 68.8 dB against the 70.3 dB of the sizing
+page, both under the snr_ktc stretch row's 72 dB.
 
 ## Not built yet
 
 | Item | State |
 |---|---|
-| loop gain on the extracted array's capacitances | the bench takes the sizing page's Cs, Cf and Cp |
 | supply over a whole conversion with the stage's load and steps | the start-up bench's mean over one clock period only |
-| settling: the case after 40 clocked periods from a 1 us supply ramp against the servo's start | not built |
 | the stage's own settling cases and their cost in CI | not built (the stage is not built) |
-| input-referred noise | not built |
-| input-pair length halved (R15) | not run; 65 nm lies outside the kit |
-| a hand value or second simulation for the common-mode loops' gain | not built |
+| the noise of each device, and of both phases on the stage | not split; the stage's noise bench is not built |
+| the opamp's layout and its extracted figures | not built |
