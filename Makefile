@@ -82,8 +82,9 @@ signoff-stage: layout netlist gmid-doc size
 signoff-regfile:
 	$(SIGNOFF) run signoff/regfile.toml
 
+# one worker a core; a module's tests stay on one worker, so its module fixtures are built once
 test: $(GMID)
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $$(nproc) --dist loadscope tests
 
 clean:
 	rm -rf build

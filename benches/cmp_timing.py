@@ -20,7 +20,8 @@ CELL = "cmp_bank"
 NAMES = ("zero", "pos_quarter", "neg_quarter", "pos_half", "neg_half")
 THRESHOLDS_VR = (0.0, 0.25, -0.25, 0.5, -0.5)
 PINS = ("inp", "inn", "refp", "refn", "out", "outb")
-PORTS = ["clk", "vdd", "vss"] + [f"{pin}{k}" for k in range(len(NAMES)) for pin in PINS]
+SHARED = ("clk", "vdd", "vss")
+PORTS = list(SHARED) + [f"{pin}{k}" for k in range(len(NAMES)) for pin in PINS]
 # the interface's differential reference, and the common mode of inputs and references
 VR = 0.6
 VCM = 0.55
@@ -51,6 +52,63 @@ def read_cell(netlist):
     return text, ports
 
 
+def element_nets(line):
+    """The nets of one line of the cell, or None for a comment or a control line."""
+    fields = line.split()
+    if not fields or fields[0][0] in "*.":
+        return None
+    kind = fields[0][0].lower()
+    if kind == "x":
+        return [field for field in fields[1:] if "=" not in field][:-1]
+    if kind in "mcrdl":
+        return fields[1:5 if kind == "m" else 3]
+    raise BenchError(f"{CELL}: cannot tell the nets of '{line.strip()}' to separate its comparators")
+
+
+def isolate(text, ports, members):
+    """The cell with comparators `members` alone, as (text, ports): the elements on their nets, those
+    on clk, vdd and vss only, and their pins."""
+    match = re.search(rf"(?ims)^\.subckt\s+{CELL}\s[^\n]*\n(.*?)^\.ends\b", text)
+    chosen = set(members)
+    parent = {}
+
+    def root(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    # nets joined through any element but the shared ones
+    elements = []
+    for line in match[1].split("\n"):
+        nets = element_nets(line)
+        own = [net for net in nets or () if net not in SHARED]
+        for net in own[1:]:
+            parent[root(net)] = root(own[0])
+        elements.append((line, own[0] if own else None))
+    owners = {}
+    for k in range(len(NAMES)):
+        for pin in PINS:
+            owners.setdefault(root(f"{pin}{k}"), set()).add(k)
+    for group in owners.values():
+        if group & chosen and group - chosen:
+            *others, last = sorted(group)
+            raise BenchError(f"{CELL}: comparators {', '.join(map(str, others))} and {last} share nets other than "
+                             f"{', '.join(SHARED)}, so they can only be simulated together")
+
+    kept = [line for line, net in elements if net is None or owners.get(root(net), set()) & chosen]
+    pins = {f"{pin}{k}" for k in chosen for pin in PINS}
+    kept_ports = [port for port in ports if port in SHARED or port in pins]
+    cell = f".subckt {CELL} {' '.join(kept_ports)}\n" + "\n".join(kept)
+    return text[:match.start()] + cell + text[match.end(1):], kept_ports
+
+
+def present(ports):
+    """The comparators whose pins the cell has."""
+    return [k for k in range(len(NAMES)) if f"inp{k}" in ports]
+
+
 def read_vdd(header):
     match = re.search(r"(?im)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", Path(header).read_text())
     if not match:
@@ -63,7 +121,7 @@ def thresholds():
 
 
 def bank(name, ports, tests, r_source=None):
-    """One instance of the bank with its sources; tests[k] = differential input of the second cycle.
+    """One instance of the bank with its sources; tests[k] = differential input of comparator k in the second cycle.
     Every input and reference pin is driven through r_source, or straight from its source when None."""
     held = BANKS[name]
     lines = [f"vdd_{name} vdd_{name} 0 {{vdd}}"]
@@ -74,8 +132,9 @@ def bank(name, ports, tests, r_source=None):
             return [f"v{pin}s{k}_{name} {node} 0 {source}"]
         return [f"v{pin}s{k}_{name} {pin}s{k}_{name} 0 {source}", f"r{pin}{k}_{name} {pin}s{k}_{name} {node} {r_source:g}"]
 
-    for k, threshold in enumerate(thresholds()):
-        first, second = threshold + held * PRESET, tests[k]
+    for k, second in tests.items():
+        threshold = thresholds()[k]
+        first = threshold + held * PRESET
         for pin, sign in (("inp", +1), ("inn", -1)):
             a, b = VCM + sign * first / 2, VCM + sign * second / 2
             lines += drive(pin, k, f"pwl(0 {a:.7f} {SWITCH:.6g} {a:.7f} {SWITCH + 1e-9:.6g} {b:.7f})")
@@ -129,19 +188,20 @@ def decided_high(values, k, name, vdd, folder, label):
 
 def search(folder, header, cell_file, ports, vdd):
     """Trip points (V, against each threshold) of every comparator from below (bank lo) and above (bank hi)."""
-    bounds = {name: [[-SEARCH, SEARCH] for _ in NAMES] for name in BANKS}
-    measures = [f"meas tran o{k}_{name} find v(out{k}_{name}) at={2 * PERIOD - 1e-9:g}" for name in BANKS for k in range(len(NAMES))]
+    members = present(ports)
+    bounds = {name: {k: [-SEARCH, SEARCH] for k in members} for name in BANKS}
+    measures = [f"meas tran o{k}_{name} find v(out{k}_{name}) at={2 * PERIOD - 1e-9:g}" for name in BANKS for k in members]
     for step in range(BISECTIONS):
-        tests = {name: [threshold + sum(bounds[name][k]) / 2 for k, threshold in enumerate(thresholds())] for name in BANKS}
+        tests = {name: {k: thresholds()[k] + sum(bounds[name][k]) / 2 for k in members} for name in BANKS}
         label = f"search_{step}"
         values = simulate(folder, label, f"trip search, step {step + 1}", header, cell_file, ports, tests, 2 * PERIOD, measures)
         for name in BANKS:
-            for k in range(len(NAMES)):
+            for k in members:
                 middle = sum(bounds[name][k]) / 2
                 bounds[name][k][0 if not decided_high(values, k, name, vdd, folder, label) else 1] = middle
     trips = {}
     for name in BANKS:
-        for k, (low, high) in enumerate(bounds[name]):
+        for k, (low, high) in bounds[name].items():
             if low == -SEARCH or high == SEARCH:
                 raise BenchError(f"comparator {k} ({NAMES[k]}, bank {name}) did not trip within {SEARCH * 1e3:g} mV "
                                  f"of its threshold; see {folder}/search_*.log")
@@ -174,7 +234,7 @@ def vector(data, name, raw):
 
 def beyond(trips):
     """Second-cycle inputs OVERDRIVE past each comparator's own trip point, against its held decision."""
-    return {name: [threshold + trips[name, k] - held * OVERDRIVE for k, threshold in enumerate(thresholds())]
+    return {name: {k: thresholds()[k] + trip - held * OVERDRIVE for (side, k), trip in trips.items() if side == name}
             for name, held in BANKS.items()}
 
 
@@ -182,21 +242,22 @@ def timing(folder, header, cell_file, ports, vdd, trips):
     """Decision time (s) of each comparator, the worse of its two senses, and the mean supply current
     (A) of each bank over the second cycle, in which every comparator changes its decision."""
     raw = folder / "timing.raw"
+    members = present(ports)
     measures = []
     for name, held in BANKS.items():
         rising = "out" if held < 0 else "outb"
-        for k in range(len(NAMES)):
+        for k in members:
             measures.append(f"meas tran td{k}_{name} trig v(clk) val={vdd / 2:g} rise=2 "
                             f"targ v({rising}{k}_{name}) val={vdd / 2:g} rise=1 td={1.2 * PERIOD:g}")
             measures.append(f"meas tran o{k}_{name} find v(out{k}_{name}) at={2 * PERIOD - 1e-9:g}")
-    saved = (["v(clk)"] + [f"v({net}{k}_{name})" for name in BANKS for k in range(len(NAMES)) for net in ("out", "outb")]
-             + [f"i(v{pin}s{k}_{name})" for name in BANKS for k in range(len(NAMES)) for pin in ("inp", "inn")]
+    saved = (["v(clk)"] + [f"v({net}{k}_{name})" for name in BANKS for k in members for net in ("out", "outb")]
+             + [f"i(v{pin}s{k}_{name})" for name in BANKS for k in members for pin in ("inp", "inn")]
              + [f"i(vdd_{name})" for name in BANKS])
     measures.append(f"write {raw.name} " + " ".join(saved))
     values = simulate(folder, "timing", "decision time and supply current", header, cell_file, ports, beyond(trips),
                       2.5 * PERIOD, measures)
     for name, held in BANKS.items():
-        for k in range(len(NAMES)):
+        for k in members:
             if decided_high(values, k, name, vdd, folder, "timing") != (held < 0):
                 raise BenchError(f"comparator {k} ({NAMES[k]}, bank {name}) kept its held decision at {OVERDRIVE * 1e3:g} mV "
                                  f"past its own trip point; see {folder}/timing.log")
@@ -205,7 +266,7 @@ def timing(folder, header, cell_file, ports, vdd, trips):
     _, data = spice.read_raw(raw)
     time = vector(data, "time", raw)
     rise = 1.5 * PERIOD
-    decide = {k: max(values[f"td{k}_{name}"] for name in BANKS) for k in range(len(NAMES))}
+    decide = {k: max(values[f"td{k}_{name}"] for name in BANKS) for k in members}
     current = {name: -window_mean(time, vector(data, f"i(vdd_{name})", raw), rise, rise + PERIOD) for name in BANKS}
     return decide, current
 
@@ -215,7 +276,8 @@ def kickback(folder, header, cell_file, ports, trips, r_source):
     cycle's two clock edges and over its evaluation alone, and the charge (C) that flows into the
     worse pin while it evaluates."""
     raw = folder / "kickback.raw"
-    saved = [f"v({pin}{suffix}{k}_{name})" for name in BANKS for k in range(len(NAMES)) for pin in ("inp", "inn") for suffix in ("", "s")]
+    members = present(ports)
+    saved = [f"v({pin}{suffix}{k}_{name})" for name in BANKS for k in members for pin in ("inp", "inn") for suffix in ("", "s")]
     simulate(folder, "kickback", f"kickback through {r_source:g} ohm", header, cell_file, ports, beyond(trips), 2.5 * PERIOD,
              [f"write {raw.name} " + " ".join(saved)], r_source)
     _, data = spice.read_raw(raw)
@@ -224,7 +286,7 @@ def kickback(folder, header, cell_file, ports, trips, r_source):
     cycle = (time >= rise - 1e-9) & (time <= 2.5 * PERIOD)
     evaluating = (time >= rise - 1e-9) & (time <= fall - 1e-9)
     peaks, evaluation, charges = {}, {}, {}
-    for k in range(len(NAMES)):
+    for k in members:
         found_peaks, found_evaluation, found_charges = [], [], []
         for name in BANKS:
             for pin in ("inp", "inn"):
@@ -243,6 +305,9 @@ def main(argv=None):
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--source-ohm", type=float, default=R_SOURCE, help="resistance in series with every input and reference pin")
+    parser.add_argument("--comparator", type=int, action="append", choices=range(len(NAMES)), metavar="K",
+                        help="simulate comparator K (0 to 4) without the others, which are removed from the cell; may be "
+                             "given more than once. The bank's figures then cover these comparators only")
     args = parser.parse_args(argv)
     try:
         if not args.netlist:
@@ -254,6 +319,8 @@ def main(argv=None):
         folder = Path(args.dir or ".").resolve()
         folder.mkdir(parents=True, exist_ok=True)
         cell_text, ports = read_cell(args.netlist)
+        if args.comparator:
+            cell_text, ports = isolate(cell_text, ports, sorted(set(args.comparator)))
         vdd = read_vdd(args.header)
         if not (folder / ".spiceinit").is_file():
             kit = Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech/ngspice/.spiceinit")
@@ -266,12 +333,14 @@ def main(argv=None):
         if not args.source_ohm > 0:
             raise BenchError(f"--source-ohm {args.source_ohm:g} must be above 0")
         trips = search(folder, header, cell_file, ports, vdd)
-        for k, name in enumerate(NAMES):
+        for k in present(ports):
+            name = NAMES[k]
             print(f"trip_{name}_up_mv = {trips['lo', k] * 1e3:.4f}")
             print(f"trip_{name}_down_mv = {trips['hi', k] * 1e3:.4f}")
         decide, current = timing(folder, header, cell_file, ports, vdd, trips)
         peaks, evaluation, charges = kickback(folder, header, cell_file, ports, trips, args.source_ohm)
-        for k, name in enumerate(NAMES):
+        for k in present(ports):
+            name = NAMES[k]
             print(f"t_decide_{name}_ns = {decide[k] * 1e9:.4f}")
             print(f"kick_{name}_mv = {peaks[k] * 1e3:.4f}")
             print(f"kick_eval_{name}_mv = {evaluation[k] * 1e3:.4f}")

@@ -45,6 +45,10 @@ STOP_NS = RISE_NS + READ_NS
 CLOCK = f"{RISE_NS:g}n {EDGE_NS:g}n {EDGE_NS:g}n {EVAL_NS - EDGE_NS:g}n 100n"
 # without a maximum step ngspice takes STOP_NS/50 in the quiet stretches
 TMAX_NS = 1.0
+# the transient pauses at these accepted time points, and the bank is read at the first pause at
+# which every comparator read has settled, else at STOP_NS; a pause leaves the time steps as they
+# were, so the waveforms up to it are those of a full window
+CHECKPOINTS = range(40, 400, 3)
 # a regenerating latch at a tiny overdrive can stall the step control ("Timestep too small"); such
 # a decision is simulated again with this finer maximum step
 RETRY_TMAX_NS = 0.05
@@ -375,6 +379,8 @@ class Bank:
         self.session, self.vdd, self.log = session, vdd, log
         self.count, self.stalled, self.held = 0, 0, {k: False for k in BANK}
         self.session.command("save " + " ".join(f"out{k} outb{k} xdut.xp_{k} xdut.xn_{k}" for k in BANK))
+        for point in CHECKPOINTS:
+            self.session.command(f"stop after {point}")
 
     def clock(self, wanted, parked=None):
         """{k: (held high, mV)} -> {k: Trial}; the parked comparators are set alike and not read."""
@@ -388,13 +394,13 @@ class Bank:
             self.session.command(f"alter @vinp{k}[dc] = {VCM + difference / 2!r}")
             self.session.command(f"alter @vinn{k}[dc] = {VCM - difference / 2!r}")
         try:
-            self.session.command(f"tran {EDGE_NS:g}n {STOP_NS:g}n 0 {TMAX_NS:g}n")
+            self._run(TMAX_NS, wanted)
         except SessionError as error:
             if not any("timestep too small" in line.lower() for line in error.output):
                 raise
             self.stalled += 1
             self.session.command("destroy all")
-            self.session.command(f"tran {EDGE_NS:g}n {STOP_NS:g}n 0 {RETRY_TMAX_NS:g}n")
+            self._run(RETRY_TMAX_NS, wanted)
         time = self.session.vector("time") * 1e9
         after = time >= RISE_NS
         found = {}
@@ -407,6 +413,25 @@ class Bank:
             found[k] = Trial(float(mv), up, time[after] - RISE_NS, (xn - xp)[after])
         self.session.command("destroy all")
         return found
+
+    def _run(self, tmax, wanted):
+        """One decision's transient, resumed at each pause until every comparator read has settled
+        or the window has ended."""
+        self.session.command(f"tran {EDGE_NS:g}n {STOP_NS:g}n 0 {tmax:g}n")
+        while self.session.vector("time")[-1] < STOP_NS * 1e-9 * (1 - 1e-6) and not all(map(self._settled, wanted)):
+            self.session.command("resume")
+
+    def _settled(self, k):
+        last = [self.session.vector(name)[-1] for name in (f"out{k}", f"outb{k}", f"xdut.xp_{k}", f"xdut.xn_{k}")]
+        return settled(*last, self.vdd)
+
+
+def settled(out, outb, xp, xn, vdd):
+    """Whether a latch has regenerated: its outputs at clear levels, xp and xn apart, and the two
+    in agreement."""
+    high = out > HIGH * vdd and outb < LOW * vdd
+    low = out < LOW * vdd and outb > HIGH * vdd
+    return (high or low) and abs(xn - xp) >= SPLIT * vdd and high == (xn > xp)
 
 
 def decision(k, mv, held, out, outb, xp, xn, vdd):

@@ -48,6 +48,13 @@ def check(args):
     return 0 if report.passed else 1
 
 
+def balance(args):
+    from .check import balance as mirror
+    rows = mirror.check(args.netlist, args.bound_pct)
+    print(mirror.report(rows, args.bound_pct))
+    return 0 if all(row[-1] for row in rows) else 1
+
+
 def gmid(args):
     from .gmid import doc, sweep, table
     if args.action == "build":
@@ -91,7 +98,7 @@ def size(args):
           f"{rows['settling']['predicted']:.2e} % of FS, {rows['supply_current']['predicted']:.3f} mA, "
           f"SNR {rows['snr_ktc']['predicted']:.1f} dB")
     pair, worst = data["comparator"]["devices"]["ip"], data["comparator"]["worst"]
-    print(f"size: comparator pairs {pair['w_um']:g}/{pair['l_um']:g} um in {pair['ng']} fingers, 3 sigma + systematic "
+    print(f"size: comparator pairs {pair['w_um']:g}/{pair['l_um']:g} um in {pair['ng']} fingers, 3 sigma raised + layout shift "
           f"{worst['total_mv']:.1f} mV ({worst['row']}, {worst['corner']})")
 
 
@@ -132,13 +139,17 @@ def main(argv=None):
     sizing.add_argument("--tables", default="build/gmid", help="the gm/ID tables' folder")
     sizing.add_argument("--out", default="build/sizing", help="where stage.json and the page go")
     sizing.add_argument("--jobs", type=int, help="candidates evaluated at once (at most the cores this process may use)")
+    mirror = sub.add_parser("balance", help="the comparators' mirror nets' capacitance in the extracted bank")
+    mirror.add_argument("--netlist", default="build/extracted/cmp_bank.spice",
+                        help="the extracted bank (signoff extract signoff/stage.toml cmp_bank)")
+    mirror.add_argument("--bound-pct", type=float, default=1.0, help="the largest difference of a pair, in %%")
     ratio = sub.add_parser("ratio-stats", help="the ratio bench's figures of each side, from signoff's runs")
     ratio.add_argument("--runs", default="build/signoff/stage/spec/ratio", help="the ratio bench's run folders")
     ratio.add_argument("--corner", default="tt", help="the corner of the mismatch samples")
     args = parser.parse_args(argv)
     try:
         commands = {"layout": layout, "netlist": make_netlist, "check": check, "gmid": gmid, "size": size,
-                    "ratio-stats": ratio_stats}
+                    "ratio-stats": ratio_stats, "balance": balance}
         return commands[args.command](args) or 0
     except CanardError as error:
         print(f"canard {args.command}: {error}", file=sys.stderr)

@@ -456,15 +456,28 @@ needed, and low for documentation or cost.
        both designs within 1.5 dB, ``test_the_weaker_half_sets_the_combined_loop_gain`` in
        both orders), and the netlist check of every corner on the sizing page, compared
        by signoff's rebuilt check.
-   * - R17. The offset rows hold for the seeds they were run on, by 1.7 mV (+41.80 mV at
-       -0.5 Vr and ss_hot with 40 other seeds).
+   * - R17. The offset rows hold for the seeds they were run on, by 1.7 mV, and the
+       extracted bank trips +1.2 to +1.7 mV high without mismatch.
      - high
-     - Not fixed yet. The pairs are to be resized for +-32 mV on a pooled figure of three
-       disjoint seed sets, and dp/dn, xp/xn and the pins loaded alike. The aimed offset
-       bench gives the same rows within 0.1 mV (doc/comparator.md), so the margin is
-       unchanged.
-     - Pending ``review:cmp_offset_fresh_seed`` until the pooled figure of three seed sets
-       is within +-32 mV at every corner.
+     - Partly fixed. The pairs grew from 2.6 to 3.8 um (0.5 um long): the sizing raises the
+       hand sigma by 15 % and adds the layout's 1.1 mV before the 32 mV budget. Pooled over
+       three 40-sample seed sets every comparator lies within +-32 mV at every corner, on the
+       sets it was sized on (largest +31.4 mV) and on three sets drawn afterwards (largest
+       +30.9 mV), so ``review:cmp_offset_fresh_seed`` left the pending list. The pairs'
+       input pin, 10.0 fF, lies within the 15 fF that the opamp's load counts, which the
+       sizing checks; the kickback charge rose about 40 % (to 10 fC). The dp and dn buses
+       are bars over one span and the tail track crosses both alike: dp and dn differ by
+       0.91 % (2.05 % before) and the trip points without mismatch are +0.59 to +0.94 mV
+       (+1.14 to +1.58 mV before), not yet the wanted +-0.3 mV. What remains comes from the
+       reference pair's gate straps, vss and the tail; mirrored straps of equal length made
+       the pins less alike and were not kept, and the four pins still differ by up to 9 %.
+       Over 240 samples the hand sigma lies within 10 % of the Monte Carlo's except at
+       -0.25 Vr (up to 17 % under), whose cause was not found (doc/comparator.md).
+     - ``canard balance`` on the extracted bank in CI's build step (a pair over 1 % is a
+       listed miss), tests/test_balance.py (each pair just past 1 % in both orders, a
+       missing, garbled or incomplete netlist), tests/test_comparator_sizing.py (the
+       allowance and shift against a hand value, the keys just past their limits, the pin
+       load just past 15 fF), and the Monte Carlo over six seed sets (doc/comparator.md).
    * - R18. The offset bench and its fault take half of CI with two cells built.
      - medium
      - Partly fixed. The aimed search takes 7 to 14 decisions where the bisection took 13
@@ -490,3 +503,39 @@ needed, and low for documentation or cost.
        0.33 mV.
      - A hand probe (deck not kept), and signoff's 120 samples of both benches
        (doc/comparator.md).
+   * - R17. The offset rows hold for the seeds they were run on, by 1.7 mV, and the
+       extracted bank trips +1.2 to +1.7 mV high without mismatch.
+     - high
+     - Partly fixed. The pair rows' dp and dn buses are bars as tall as a via pad over one
+       span, and the tail track goes on across dn's bar as it crosses dp's, so that both
+       buses have the same Metal2 and the same crossings. dp and dn of every comparator now
+       differ by 0.88 % in extracted capacitance (2.05 % before), and the trip points
+       without mismatch moved from +1.14 to +1.58 mV to +0.69 to +1.08 mV at the three
+       corners (doc/comparator.md), against the +-0.3 mV that is wanted. What remains
+       comes from the reference pair's gate straps (A's gates lie outside B's), vss and
+       the tail (0.033, 0.034 and 0.019 fF more on dp). Mirrored straps of equal length
+       put one strap of each pair nearer the row and made the pins' loads less alike
+       (inp 1.50 against inn 0.71 fF to vss), so they were not kept. The four input pins
+       still differ (inp 3.17, inn 3.34, refn 2.38 and refp 2.59 fF). The pairs are not
+       resized yet, and the pooled Monte Carlo figure of three disjoint seed sets is not
+       met yet.
+     - ``canard balance`` on the extracted bank in CI's build step (a pair over 1 % is a
+       listed miss), tests/test_balance.py (each pair just past 1 % in both orders, a
+       missing, garbled or incomplete netlist). The pooled figure stays pending
+       (``review:cmp_offset_fresh_seed``).
+   * - R18. The offset bench and its fault take half of CI with two cells built.
+     - medium
+     - Partly fixed. The test suite runs on as many workers as there are cores
+       (pytest-xdist, one module a worker), and the comparator timing tests' fixture
+       simulates comparators 0 and 3 alone (``--comparator``): ``make test`` took 84 to
+       126 s on two busy cores against 236 s before. The offset bench reads each decision at
+       the first pause at which every comparator it reads has settled: 9.4 % fewer Newton
+       iterations and 4 to 8 % less CPU time on 15 sessions, with every figure the same. The
+       40 % that item 4 of the issue asks is out of reach while the figures must stay within
+       one step of today's, because the neighbours' pull ties each figure to the order of the
+       bench's decisions (a shorter reset moved figures by up to 0.29 mV), and no other part
+       of a session's time was found to shrink (doc/comparator.md, Cost). The time ledger
+       holds the budget table.
+     - The time ledger (CI runs on 2 cores), tests/test_offset_bench.py (the read at a pause,
+       a latch still regenerating at the window's end, the same figures with and without
+       pauses) and tests/test_cmp_timing.py (``--comparator``).

@@ -181,6 +181,18 @@ def test_worst_picks_the_largest_in_either_order(hand, found):
     assert comparator.worst(hand)[:2] == found
 
 
+def test_total_raises_three_sigma_by_the_allowance_and_adds_the_layout_shift(specification, design, tables):
+    """Hand value: with an allowance of 10 % and a shift of 1.1 mV the total grows by 0.3 sigma plus 1.1 mV,
+    and sigma itself does not move."""
+    corner = specification.corner("ss_hot")
+    sizes = comparator.devices_for(design, PAIR)
+    plain = comparator.offset(tables, corner, sizes, 0.55, 0.3, comparator.mismatch())
+    raised = comparator.offset(tables, corner, sizes, 0.55, 0.3, comparator.mismatch(), 0.1, 1.1)
+    assert raised["sigma_mv"] == plain["sigma_mv"] and plain["total_mv"] == pytest.approx(3 * plain["sigma_mv"])
+    assert raised["total_mv"] - plain["total_mv"] == pytest.approx(0.3 * plain["sigma_mv"] + 1.1)
+    assert raised["systematic_mv"] == pytest.approx(1.1)
+
+
 # sizing
 
 def test_sizing_meets_the_budget_with_the_narrowest_pair(sized, specification, design, tables):
@@ -215,6 +227,21 @@ def test_budget_out_of_reach_fails_naming_it(specification, design, tables):
         comparator.size(specification, tight, tables)
 
 
+@pytest.mark.parametrize("c_in_ff, fails", [(15.01, True), (14.99, False)])
+def test_a_pin_load_over_the_opamps_assumed_load_fails(design, c_in_ff, fails):
+    """The chosen pair's input pin must lie within the comparator load that the opamp study counts (15 fF)."""
+    assert design.comparator_ff == 15
+    if fails:
+        with pytest.raises(CanardError, match=r"15.01 fF, over the 15 fF \(load.comparator_ff\)"):
+            comparator.pin_within_load(c_in_ff * 1e-15, design)
+    else:
+        comparator.pin_within_load(c_in_ff * 1e-15, design)
+
+
+def test_the_chosen_pin_lies_within_the_opamps_load(sized, design):
+    assert sized["chosen"]["c_in"] * 1e15 <= design.comparator_ff
+
+
 def test_start_bias_balances_the_tail(specification, design, tables):
     """The tail carries what the four pair devices draw, and the pairs see gm/ID from the tables."""
     corner = specification.corner("ss_hot")
@@ -234,6 +261,11 @@ def test_start_bias_balances_the_tail(specification, design, tables):
     ("vcm = 0.55 ", "", "missing key vcm"),
     ("vcm = 0.55 ", "vcm = '0.55' ", "vcm = '0.55' is not a number"),
     ("offset_margin = 0.2", "offset_margin = 0.6", "offset_margin = 0.6 must be at most 0.5"),
+    ("sigma_allowance = 0.15", "sigma_allowance = 0.51", "sigma_allowance = 0.51 must be at most 0.5"),
+    ("sigma_allowance = 0.15", "sigma_allowance = -0.01", "sigma_allowance = -0.01 must be at least 0"),
+    ("sigma_allowance = 0.15\n", "", "missing key sigma_allowance"),
+    ("layout_shift_mv = 1.1", "layout_shift_mv = 10.01", "layout_shift_mv = 10.01 must be at most 10.0"),
+    ("layout_shift_mv = 1.1\n", "", "missing key layout_shift_mv"),
     ("pair_fingers_max = 16", "pair_fingers_max = 15", "pair_fingers_max = 15 must be even"),
     ("pair_l_um = [0.13, 0.18, 0.26, 0.36, 0.5]", "pair_l_um = [0.1]", "pair_l_um = 0.1 must be at least 0.13"),
     ("pair_finger_max_um = 5.0", "pair_finger_max_um = 12.0", "pair_finger_max_um = 12.0 must be at most 10.0"),

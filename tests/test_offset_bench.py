@@ -326,6 +326,75 @@ def test_other_failure_runs_no_second_analysis(tmp_path):
     assert sum(command.startswith("tran") for command in session.commands) == 1
 
 
+class Pausing:
+    """A session whose transient pauses at each of frames, a list of {k: (out, outb, xp, xn)} with
+    every comparator not listed settled low; the last frame is the window's end."""
+
+    def __init__(self, frames):
+        self.frames, self.at, self.commands = frames, 0, []
+
+    def command(self, text):
+        self.commands.append(text)
+        if text.startswith("tran"):
+            self.at = 0
+        elif text == "resume":
+            self.at += 1
+
+    def vector(self, name):
+        count = len(self.frames)
+        if name == "time":
+            return np.linspace(0.0, offset.STOP_NS * 1e-9 * (self.at + 1) / count, 20)
+        k = int(name[-1])
+        levels = dict(zip(["out", "outb", "xp", "xn"], self.frames[self.at].get(k, (0.0, 1.2, 1.2, 0.0))))
+        return np.full(20, levels[re.sub(r"\d$", "", name.split(".")[-1]).removesuffix("_")])
+
+
+SETTLED_HIGH, SETTLED_LOW = (1.2, 0.0, 0.0, 1.2), (0.0, 1.2, 1.2, 0.0)
+# xp and xn 0.59 VDD apart, just short of SPLIT
+REGENERATING = (1.2, 0.0, 0.3, 1.008)
+
+
+def test_bank_is_read_at_the_first_pause_at_which_every_comparator_read_has_settled(tmp_path):
+    session = Pausing([{2: REGENERATING}, {2: SETTLED_HIGH}, {2: SETTLED_HIGH}])
+    with open(tmp_path / "trials.log", "w") as log:
+        bank = offset.Bank(session, 1.2, log)
+        found = bank.clock({2: (False, 0.05), 3: (False, 0.0)})
+    assert [command for command in session.commands if command.startswith(("tran", "resume"))] == [
+        f"tran {offset.EDGE_NS:g}n {offset.STOP_NS:g}n 0 {offset.TMAX_NS:g}n", "resume"]
+    assert found[2].up and not found[3].up
+    assert [f"stop after {point}" for point in offset.CHECKPOINTS] == [command for command in session.commands
+                                                                       if command.startswith("stop")]
+
+
+def test_regenerating_parked_comparator_does_not_hold_the_read(tmp_path):
+    session = Pausing([{0: REGENERATING}, {0: SETTLED_HIGH}])
+    with open(tmp_path / "trials.log", "w") as log:
+        found = offset.Bank(session, 1.2, log).clock({1: (False, 0.0)}, {0: (False, 2.0)})
+    assert "resume" not in session.commands and not found[1].up
+
+
+def test_latch_regenerating_at_the_window_end_fails_undecided(tmp_path):
+    session = Pausing([{4: REGENERATING}] * 3)
+    with open(tmp_path / "trials.log", "w") as log:
+        with pytest.raises(offset.BenchError, match=r"undecided comparator 4 .* 4 ns after the clock edge"):
+            offset.Bank(session, 1.2, log).clock({4: (True, -0.05)})
+    assert session.commands.count("resume") == 2
+
+
+@pytest.mark.parametrize("levels, done", [
+    (SETTLED_HIGH, True), (SETTLED_LOW, True),
+    ((0.97, 0.23, 0.0, 0.73), True), ((0.23, 0.97, 0.73, 0.0), True),
+    ((0.95, 0.0, 0.0, 1.2), False), ((1.2, 0.25, 0.0, 1.2), False),
+    ((0.25, 1.2, 1.2, 0.0), False), ((0.0, 0.95, 1.2, 0.0), False),
+    (REGENERATING, False), ((0.0, 1.2, 1.008, 0.3), False),
+    ((1.2, 0.0, 1.2, 0.0), False), ((0.0, 1.2, 0.0, 1.2), False),
+], ids=["high", "low", "high_just_inside", "low_just_inside", "out_just_under_high", "outb_just_over_low",
+        "out_just_over_low", "outb_just_under_high", "apart_just_short_high", "apart_just_short_low",
+        "high_against_latch", "low_against_latch"])
+def test_settled_just_inside_and_past_each_limit(levels, done):
+    assert offset.settled(*levels, 1.2) is done
+
+
 # the bank in ngspice
 
 
@@ -373,6 +442,22 @@ def test_mismatch_samples_are_fixed_by_seed(sample, tmp_path):
     assert done.returncode == 0, done.stderr
     for figure in FIGURES:
         assert other[figure] != first[figure], figure
+
+
+def test_read_at_a_pause_prints_what_the_full_window_does(sample, tmp_path):
+    """The sample again with no pauses, every decision read at the window's end: the pauses leave
+    the time steps, the decisions and so every figure as they were."""
+    spice, text, _ = sample
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    script = ("import sys; sys.path.insert(0, sys.argv[1]); import offset; offset.CHECKPOINTS = range(0); "
+              "sys.exit(offset.main(sys.argv[2:]))")
+    done = subprocess.run([sys.executable, "-c", script, str(BENCH.parent), "--netlist", str(spice),
+                           "--header", str(header(tmp_path, 3)), "--dir", str(tmp_path / "run")],
+                          capture_output=True, text=True, env=env)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout == text
+    assert "condition met" in (spice.parent / "run" / "offset.log").read_text()
+    assert "condition met" not in (tmp_path / "run" / "offset.log").read_text()
 
 
 @pytest.mark.parametrize("corner, seed", [("ss_hot", 5), ("ff_cold", 6)])

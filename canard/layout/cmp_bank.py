@@ -131,6 +131,7 @@ class Item:
     hi: float
     level: int = 0
     places: tuple = ()  # via centres along a bus
+    bar: bool = False   # drawn as one bar as tall as a via pad
 
 
 def metal2_pad():
@@ -458,14 +459,20 @@ class Comparator:
                 continue
             items.append(Item(net, min(places) - PAD, max(places) + PAD, places=tuple(sorted(places))))
 
-        # a common-centroid row puts dp and dn at unlike places: with `even`, a bus and its mirror image get
-        # mirror-image spans, so that neither loads its net more
+        # a common-centroid row puts dp's strips outside dn's, so their pads and the gaps between them differ: with
+        # `even`, a bus and its mirror image are bars as tall as a pad over the span that either needs, mirrored
+        # about the comparator's middle, so that neither loads its net more
         by_net = {item.net: item for item in items} if even else {}
+        spans = {}
         for item in items:
             partner = by_net.get(MIRROR.get(item.net))
             if partner:
-                item.lo = snap(min(item.lo, self.width - partner.hi))
-                item.hi = snap(max(item.hi, self.width - partner.lo))
+                ends = (item.lo, item.hi, partner.lo, partner.hi)
+                spans[item.net] = (snap(min(min(ends), self.width - max(ends))), snap(max(max(ends), self.width - min(ends))))
+        for item in items:
+            if item.net in spans:
+                item.lo, item.hi = spans[item.net]
+                item.bar = True
         return items
 
     def strap_items(self, name):
@@ -625,11 +632,14 @@ class Drawing:
             self.buses(self.c.buses[name], bus_y)
 
     def buses(self, items, bus_y):
+        half = metal2_pad() / 2
         for item in items:
             y = bus_y[item.net]
-            self.route.wire("Metal2", item.lo + PAD, y, item.hi - PAD, y, LINE)
+            if item.bar:
+                self.route.rect("Metal2", item.lo + PAD - half, y - half, item.hi - PAD + half, y + half)
+            else:
+                self.route.wire("Metal2", item.lo + PAD, y, item.hi - PAD, y, LINE)
             # pads closer than the kit's space would leave a notch in the bus: fill it to the pads' own edges
-            half = metal2_pad() / 2
             for a, b in zip(item.places, item.places[1:]):
                 if b - a < 2 * half + router.min_space("Metal2"):
                     self.route.rect("Metal2", a, y - half, b, y + half)
@@ -684,6 +694,11 @@ class Drawing:
             if net == "clk":
                 low = min(low, plan.clock)
             spans[net] = (low, high)
+        if self.c.shared:
+            # the tail track runs down from the tail bus across dp's bar; it goes on across dn's bar above, so
+            # that both bars have the same crossing
+            low, high = spans["tail"]
+            spans["tail"] = (low, max(high, snap(min(self.track_y["dn"]) + PITCH / 2)))
         even = {}
         for net, (low, high) in spans.items():
             other_low, other_high = spans.get(MIRROR.get(net), (low, high))

@@ -184,9 +184,10 @@ def node_caps(tables, corner, sizes, v_tail=0.0):
     return {"d": d, "x": x, "out": out, "tail": tail}
 
 
-def offset(tables, corner, sizes, vcm, threshold, kit_mismatch):
+def offset(tables, corner, sizes, vcm, threshold, kit_mismatch, allowance=0.0, layout_shift_mv=0.0):
     """Hand offset of one comparator at one corner: input-referred sigma (V) of the pairs and the
-    latch, and the systematic shift (none predicted)."""
+    latch, and the systematic shift. total_mv, which the budget bounds, takes 3 sigma raised by the
+    allowance for the hand sigma's error and the extracted layout's shift without mismatch."""
     bias = start_bias(tables, corner, sizes, vcm, threshold)
     pairs = pair_sigma(bias["devices"], sizes, kit_mismatch)
     gains = latch_gains(tables, corner, sizes, bias)
@@ -196,13 +197,14 @@ def offset(tables, corner, sizes, vcm, threshold, kit_mismatch):
     pair_total = math.sqrt(sum(value ** 2 for value in pairs.values()))
     sigma = math.sqrt(pair_total ** 2 + sigma_n ** 2 + sigma_p ** 2)
     # the inverters hold yp and yn low through reset whatever the latch holds, so no pull of the
-    # held decision is predicted; the offset bench measures what remains as hysteresis
-    shift = 0.0
-    return {"sigma_mv": sigma * 1e3, "systematic_mv": shift * 1e3, "static_mv": 0.0,
+    # held decision is predicted; the offset bench measures what remains as hysteresis. The shift is
+    # the extracted layout's.
+    shift = layout_shift_mv * 1e-3
+    return {"sigma_mv": sigma * 1e3, "systematic_mv": shift * 1e3, "static_mv": 0.0, "allowance": allowance,
             "pairs_mv": pair_total * 1e3, **{f"pair_{name}_mv": value * 1e3 for name, value in pairs.items()},
             "latch_n_mv": sigma_n * 1e3, "latch_p_mv": sigma_p * 1e3, "a1": gains["a1"], "a2": gains["a2"],
             "v_tail": bias["v_tail"], "gm_id_ip": bias["devices"]["ip"]["gm_id"], "gm_id_in": bias["devices"]["in"]["gm_id"],
-            "i_side_ua": gains["i_side"] * 1e6, "total_mv": 3 * sigma * 1e3 + abs(shift) * 1e3}
+            "i_side_ua": gains["i_side"] * 1e6, "total_mv": 3 * sigma * (1 + allowance) * 1e3 + abs(shift) * 1e3}
 
 
 def budget_mv(spec, design):
@@ -237,7 +239,9 @@ def evaluate(tables, spec, design, pair, kit_mismatch):
     """{corner: {row: offset}} of one pair size."""
     sizes = devices_for(design, pair)
     vcm = design.comparator.vcm
-    return {corner.name: {row: offset(tables, corner, sizes, vcm, threshold, kit_mismatch)
+    spread = design.comparator
+    return {corner.name: {row: offset(tables, corner, sizes, vcm, threshold, kit_mismatch, spread.sigma_allowance,
+                                      spread.layout_shift_mv)
                           for row, threshold in thresholds(design.vr).items()}
             for corner in spec.corners}
 
@@ -260,6 +264,13 @@ def input_cap(tables, corner, pair, vcm):
     for _ in range(4):
         vth = nmos.at("vth", pair.l_um, vth, corner.vdd - vcm + vth, vcm - vth)
     return nmos.at("cgg_w", pair.l_um, vth, corner.vdd - vcm + vth, vcm - vth) * pair.w_um
+
+
+def pin_within_load(c_in, design):
+    """The opamp's load counts each comparator input at the design file's figure, which must cover the pin."""
+    if c_in * 1e15 > design.comparator_ff:
+        raise CanardError(f"comparator: one input pin loads the residue amplifier with {c_in * 1e15:.2f} fF, over "
+                          f"the {design.comparator_ff:g} fF (load.comparator_ff) that the opamp's load counts")
 
 
 def size(spec, design, tables, kit=kitfiles.KIT):
@@ -303,6 +314,7 @@ def size(spec, design, tables, kit=kitfiles.KIT):
         reasons = "; ".join(f"L {c['l_um']:g} um: {c['why']}" for c in candidates)
         raise CanardError(f"comparator: no pair length meets the offset budget of {limit:.1f} mV; {reasons}")
     chosen = min(feasible, key=lambda c: (c["c_in"], c["l_um"]))
+    pin_within_load(chosen["c_in"], design)
     return {"budget_mv": limit, "candidates": candidates, "chosen": chosen,
             "devices": devices_for(design, chosen["pair"]), "design": design.comparator}
 
@@ -319,6 +331,8 @@ def record(result, spec, design, tables):
         "devices": {role: devices[role] for role in sorted(devices)},
         "budget_mv": result["budget_mv"],
         "offset_margin": design.comparator.offset_margin,
+        "sigma_allowance": design.comparator.sigma_allowance,
+        "layout_shift_mv": design.comparator.layout_shift_mv,
         "thresholds_v": thresholds(design.vr),
         "hand": chosen["hand"],
         "worst": chosen["worst"],

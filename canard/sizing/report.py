@@ -425,12 +425,14 @@ def _comparator(c):
     pair = c["devices"]["ip"]
     lines = ["## Comparator bank", "",
              "Five StrongARM comparators, each with a reference pair beside its input pair, two inverters and a NOR latch "
-             "(doc/comparator.md). The pairs are the narrowest whose hand offset, 3 sigma plus the systematic shift, "
-             f"stays within {_f(c['budget_mv'])} mV at every corner and threshold: the offset rows' bound less "
-             f"{c['offset_margin'] * 100:.0f} %. Sigma is taken from the kit's mismatch model and the gm/ID tables at the bias "
-             "where the evaluation starts. No systematic shift is predicted, because the inverters keep the held decision off "
-             "xp and xn; the offset bench measures what remains as hysteresis.", "",
-             "| pair L (um) | narrowest W (um) | fingers | worst 3 sigma + shift (mV) | input load (fF) |", "|---|---|---|---|---|"]
+             "(doc/comparator.md). The pairs are the narrowest whose hand offset, 3 sigma raised by "
+             f"{c['sigma_allowance'] * 100:.0f} % for the hand sigma's error plus the extracted layout's shift without mismatch "
+             f"({_f(c['layout_shift_mv'])} mV), stays within {_f(c['budget_mv'])} mV at every corner and threshold: the offset "
+             f"rows' bound less {c['offset_margin'] * 100:.0f} %. Sigma is taken from the kit's mismatch model and the gm/ID "
+             "tables at the bias where the evaluation starts. No shift of the held decision is predicted, because the "
+             "inverters keep it off xp and xn; the offset bench measures what remains as hysteresis.", "",
+             "| pair L (um) | narrowest W (um) | fingers | worst 3 sigma raised + shift (mV) | input load (fF) |",
+             "|---|---|---|---|---|"]
     for cand in c["candidates"]:
         if cand["feasible"]:
             kept = " (kept)" if cand["l_um"] == pair["l_um"] else ""
@@ -441,8 +443,8 @@ def _comparator(c):
     lines += ["", f"The length whose pair loads the residue amplifier least is kept. One input pin loads it with "
               f"{_f(c['c_in_ff'])} fF while the bank resets (worst corner), against the {c['c_in_assumed_ff']:g} fF "
               "the opamp study assumes.", "",
-              "| comparator | corner | sigma (mV) | pairs / latch NMOS / latch PMOS (mV) | systematic (mV) "
-              "| 3 sigma + systematic (mV) | gm/ID ip / in | tail node (V) |",
+              "| comparator | corner | sigma (mV) | pairs / latch NMOS / latch PMOS (mV) | layout shift (mV) "
+              "| 3 sigma raised + shift (mV) | gm/ID ip / in | tail node (V) |",
               "|---|---|---|---|---|---|---|---|"]
     for corner, rows in c["hand"].items():
         for row, h in rows.items():

@@ -54,6 +54,8 @@ class Size:
 class ComparatorDesign:
     vcm: float
     offset_margin: float
+    sigma_allowance: float
+    layout_shift_mv: float
     pair_l_um: tuple
     pair_finger_max_um: float
     pair_finger_grid_um: float
@@ -254,7 +256,8 @@ def _size(where, table, key):
 
 
 def _comparator(where, table):
-    keys = ("vcm", "offset_margin", "pair_l_um", "pair_finger_max_um", "pair_finger_grid_um", "pair_fingers_max")
+    keys = ("vcm", "offset_margin", "sigma_allowance", "layout_shift_mv", "pair_l_um", "pair_finger_max_um",
+            "pair_finger_grid_um", "pair_fingers_max")
     if extra := sorted(set(table) - set(keys) - set(COMPARATOR_GROUPS)):
         raise CanardError(f"{where}: unknown key comparator.{extra[0]}")
     fingers = _number(where, table, "pair_fingers_max", kind=int, low=2)
@@ -263,6 +266,8 @@ def _comparator(where, table):
     return ComparatorDesign(
         vcm=_number(where, table, "vcm", low=0, low_open=True, high=1.0),
         offset_margin=_number(where, table, "offset_margin", low=0, high=0.5),
+        sigma_allowance=_number(where, table, "sigma_allowance", low=0, high=0.5),
+        layout_shift_mv=_number(where, table, "layout_shift_mv", low=0, high=10.0),
         pair_l_um=_numbers(where, table, "pair_l_um", L_MIN_UM, 4.0),
         pair_finger_max_um=_number(where, table, "pair_finger_max_um", low=FINGER_MIN_UM, high=FINGER_MAX_UM),
         pair_finger_grid_um=_number(where, table, "pair_finger_grid_um", low=0.005, high=1.0),

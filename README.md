@@ -90,7 +90,8 @@ as `canard size --limits my.limits.toml`. An example of a gm/ID query is
 
     make test
 
-The gm/ID tables are built first if they are missing, because the sizing tests read them.
+The gm/ID tables are built first if they are missing, because the sizing tests read them. The
+tests run on as many pytest workers as the machine gives cores (`nproc`).
 
 ## Layout of the repository
 
@@ -114,7 +115,8 @@ The gm/ID tables are built first if they are missing, because the sizing tests r
   schematic. For the capacitor array (`layout.py`) it checks for a closed dummy ring and
   coinciding group centroids. For each matched transistor pair (`guard.py`) it checks for
   common centroids in one row, a dummy finger at both ends and a closed, tied guard ring
-  of the right tap.
+  of the right tap. `balance.py` (`canard balance`) compares each comparator's dp and dn, and
+  xp and xn, by their total capacitance in the bank that signoff extracts.
 - `canard/ratio_stats.py` reads the ratio bench's logs of a signoff run (`canard ratio-stats`).
 - `canard/ngshared.py` runs ngspice's shared library in a bench's own process, so that a
   search reads each decision's waveforms and chooses the next input without parsing the

@@ -81,7 +81,7 @@ design file.
 
 ## Figures
 
-The figures below come from the opamp step of `.ci/run` in the CI run of commit RUNCOMMIT on
+The figures below come from the opamp step of `.ci/run` in the CI run of commit 048577d on
 a fresh clone (benches/opamp_loop.py, opamp_cmloop.py, opamp_noise.py, opamp_startup.py
 and opamp_settle.py at each corner, and opamp_settle.py's clocked start at ss_hot). The
 operating point and supply tables are from the same benches; their figures do not depend
@@ -93,7 +93,7 @@ signoff extracts it (`signoff extract signoff/stage.toml cap_array`), at the cor
 capacitor corner: both input groups of a side on its input source, Cf on the output, and
 the summing nodes on the input pair's gates. The load outside the array is the sizing
 page's (the next stage, the comparators, the wiring) less the common-mode sense capacitor,
-which the cell holds itself; the benches before commit RUNCOMMIT counted that capacitor
+which the cell holds itself; the benches before commit 048577d counted that capacitor
 twice (40 fF a side). The loop-gain bench sets the DC point with series 1 GOhm and 1 GH
 from each summing node to its input and its output, and reads T0 by a differential
 Middlebrook double injection at the input pair's gates, swept from 100 Hz up: T0 at 100 Hz,

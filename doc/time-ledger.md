@@ -3,47 +3,53 @@
 CI must finish within 60 minutes on 2 cores (CANARD architecture, Section 8). The table
 gives the minutes of each step of `.ci/run`, as the script prints them ("== ci: STEP took
 N min"). The run was `taskset -c 0,1 env HOME=<empty folder> CI=true bash .ci/run` in a
-fresh clone of commit 2e281da with a copy of the shared folder beside it, on this 8-core
-machine held to 2 cores, on 2026-12-21. Other work on the machine during the run was
-simulation of the opamp on the other cores. A line is renewed when its step changes.
+fresh clone of commit 048577d with a copy of the shared folder beside it, on this 8-core
+machine held to 2 cores, on 2026-12-21. The other six cores ran offset Monte Carlo sessions
+and test runs during it, so the machine was not idle. A line is renewed when its step changes.
 
 | step | what it does | minutes (2 cores) |
 |---|---|---|
-| install | apt-get update and the install of make and patch, then pip install -e '.[test]' (klayout, numpy, matplotlib and pytest were already installed in the machine's Python) | 0.20 |
-| gm/ID tables | `make gmid gmid-doc`, with 140 ngspice runs for the ten tables at 9 values of VSB each, then 44 runs of check tables, the page and the plots | 3.98 |
-| sizing | `make size`, the sizing study with four capacitor rounds of 36 candidates each in a pool of 2 workers, each candidate judged at three output common modes, the comparator pairs, and 27 ngspice runs of the chosen opamp's netlist check | 1.05 |
-| tests | `make test`, 421 pytest cases and 2 expected failures, run one after another. The gm/ID cases sweep small tables at three corners, the sizing cases read the tables just built and run the netlist check at ss_hot, and the comparator's timing and offset cases run the bank's schematic. | 5.63 |
-| build | `make layout netlist` (both cells through klayout -zz, their schematics) and `make check` (layout checker on both cells) | 0.22 |
-| signoff stage | `signoff run signoff/stage.toml`: DRC 20 s, LVS 8 s, PEX 8 s, spec 420 s (the ratio bench at 3 corners and 40 samples, and the offset bench over 120 samples on 2 workers), faults 910 s (three faults, of which comparator_width_halved reruns the 120 offset sessions on one worker), rebuilt 0 s | 22.18 |
+| install | apt-get update and the install of make and patch, then pip install -e '.[test]' (klayout, numpy, matplotlib and pytest were already installed in the machine's Python) | 0.18 |
+| gm/ID tables | `make gmid gmid-doc`, with 140 ngspice runs for the ten tables at 9 values of VSB each, then 44 runs of check tables, the page and the plots | 2.13 |
+| sizing | `make size`, the sizing study with four capacitor rounds of 36 candidates each in a pool of 2 workers, each candidate judged at three output common modes, the comparator pairs, and 27 ngspice runs of the chosen opamp's netlist check | 0.72 |
+| tests | `make test`, 504 pytest cases and 2 expected failures, run one after another | 4.25 |
+| build | `make layout netlist` (both cells through klayout -zz, their schematics) and `make check` (layout checker on both cells) | 0.10 |
+| opamp benches | the opamp's loop-gain, common-mode loop, noise, start-up and settling benches at three corners and the clocked start of one settling case at ss_hot, seven jobs in a pool of 2 workers, the longest first | 4.97 |
+| signoff stage | `signoff run signoff/stage.toml`: DRC 14 s, LVS 2 s, PEX 2 s, spec 261 s (the ratio bench at 3 corners and 40 samples, and the offset bench over 120 samples on 2 workers), faults 563 s (three faults, of which comparator_width_halved reruns the 120 offset sessions on one worker), rebuilt 0 s | 13.75 |
 | ratio figures of each side | `python3 -m canard ratio-stats` on the stage's ratio logs | 0.00 |
-| signoff regfile | `signoff run signoff/regfile.toml`, lock and spec rows only (nothing built yet) | 0.02 |
-| all | | 33.28 |
+| signoff regfile | `signoff run signoff/regfile.toml`, lock and spec rows only (nothing built yet) | 0.00 |
+| all | | 26.10 |
 
-That commit had no opamp cell yet. The CI run of commit 931db2c on a fresh clone, taken the
-same way on a quieter machine, took 29.32 minutes: install 0.20, gm/ID tables 3.35, sizing
-1.02, tests 5.70, build 0.15, the opamp step 2.18 (the loop-gain, common-mode loop, start-up
-and settling benches at three corners, each corner's benches one after another and the
-corners side by side), signoff stage 16.70 (spec 313 s, faults 689 s), ratio-stats 0.00
-and signoff regfile 0.02. The next commit runs the settling bench against its reference
-method as well, and the opamp step then took 5.11 minutes on 2 cores of this machine in its
-working tree (`taskset -c 2,3` on the step's own function). Of that, a settling case takes
-about 8 s on one core with the bench's method and about 40 s with the reference, and a
-start-up transient (12 us, clocked) about 45 s.
+The next commit runs the tests on as many workers as there are cores (pytest-xdist, one module
+a worker) with the comparator timing tests' fixture on two comparators alone. `make test` then
+took 1.41 to 2.10 minutes on two cores of this machine while the other cores were busy,
+against 3.93 minutes for the same tree run one test after another there. With that step the
+steps of today come to about 23.6 minutes on 2 cores, and its build step also extracts both
+cells and compares the bank's mirror nets (`signoff extract`, `canard balance`, a few seconds).
+The opamp step's longest job is the clocked start (about 4 minutes on one core), and each
+corner's settling cases with their reference runs take about 2.5 minutes on one core.
 
-The comparator fault is the largest item. signoff runs it on one worker while the two cores
-are held, so its 120 sessions run one after another and the second core idles for most of
-its 15 minutes. The offset rows and the fault together take 22 minutes of the 33.
+## Budget
 
-The same script on a fresh clone of commit 7009caf, with the earlier offset bench (a held-low
-bisection of 11 steps, one reset and two held-high probes a sample), took 50.62 minutes in
-all, with spec 831 s and faults 1651 s. During that run the other six cores were busy with
-development work, which slows a run held to two cores, so the figure is on the high side. The
-same steps before the signoff run took 9.24 minutes there against 11.08 here, where the
-sizing study and the tests had grown.
+The minutes of today's steps on 2 cores, and the minutes reserved for every item not built yet.
+A reserve is an estimate from the nearest thing that runs today, named in its row.
 
-Earlier ledger runs took 33.33 minutes (commit 250e0ec, the aimed offset bench), 58.90 minutes (commit f63ada8, the comparator fault under contention
-from a second CI run), 7.85 minutes (commit 8f45094) and 6.32 minutes (commit 008e5bd), the
-last two before the comparator bank.
+| item | minutes (2 cores) | basis |
+|---|---|---|
+| today's steps, with the parallel tests | 23.6 | the run above, the tests step as measured after it |
+| stage netlists and the q logic's transfer tests | 1.5 | a few short transients of the stage's digital parts |
+| stage settling cases | 12.0 | 9 cases (three outputs at three corners) and 8 cases at ss_hot (a threshold moved 40 mV, isel inside phase 2), each about 45 s on one core (the opamp alone takes 8 s for 47 ns; the stage has about 2.5 times its devices and a conversion before each case), and one reference run a corner (5 times a case) |
+| whole-stage DRC, LVS and extraction | 4.0 | Magic's extraction takes 2 to 3 minutes for 4,000 transistors (signoff's notes) |
+| stage loop gain and supply benches in signoff | 1.5 | the opamp's loop-gain bench takes 5 s a corner, the clocked supply one transient |
+| register file: pattern test, layout checks | 4.0 | the comparator bank's checks and one transient pattern a corner |
+| prediction test | 3.0 | four cases and one at reltol 1e-7 |
+| extractor study | 1.0 | NumPy over fixed-seed runs |
+| views (symbol, LEF, Verilog-A, datasheet) | 1.0 | file generation |
+| faults not built (input pair halved, Cp dropped) | 4.0 | each reruns one bench at three corners |
+| all | 55.6 | |
+
+The reserve leaves 4.4 minutes of the 60. The largest single item today is signoff's
+comparator fault, which reruns the 120 offset sessions on one worker (about 9 minutes).
 
 ## Other measurements
 
@@ -55,7 +61,12 @@ last two before the comparator bank.
 | `make gmid gmid-doc` | clone of commit c8eeaac with `build/gmid` removed, all 8 cores, 7 values of VSB | 71 s, of which 56 s for the ten tables |
 | `make gmid` | 9 values of VSB, 8 cores while other work ran | 61 s |
 | cold `pip install -e '.[test]'` | new virtual environment with an empty HOME, 2 cores, klayout, numpy, matplotlib and pytest downloaded from PyPI | 25 s |
+| offset session with the read at the first settled pause | extracted bank of commit 048577d, seeds 1 to 5 at each corner, alternating with the bench before on one core (doc/comparator.md, Cost) | 3.80 against 3.96 s (ss_hot, seed 2), 2.80 against 3.03 s (tt, seed 4) |
+| opamp settling case, the bench's method (10 ps steps) | one case to 47 ns, one core (doc/opamp.md) | about 8 s |
+| opamp settling case, the reference method (2 ps, reltol 1e-5) | the same case | about 40 s |
+| opamp clocked start (1 us ramp, 40 periods, then the case) | ss_hot, one core, steps of at most 50 ps and 10 ps | about 4 and 9 minutes |
+| opamp start-up bench (12 us, clocked) | one corner, one core | about 45 s |
+| opamp loop-gain, noise and common-mode loop benches | one corner, one core | about 5, 2 and 17 s |
+| offset Monte Carlo, 120 sessions a corner | extracted bank, four sessions at once on four cores | about 3 minutes a corner |
 
-The apt step on a machine with no apt lists was not measured. The settling runs and the
-whole-stage extractions, the other large items of the budget, are not built yet, and the
-budget table for them is not written yet.
+The apt step on a machine with no apt lists was not measured.
