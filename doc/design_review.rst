@@ -469,8 +469,10 @@ needed, and low for documentation or cost.
        are bars over one span and the tail track crosses both alike: dp and dn differ by
        0.91 % (2.05 % before) and the trip points without mismatch are +0.59 to +0.94 mV
        (+1.14 to +1.58 mV before), not yet the wanted +-0.3 mV. What remains comes from the
-       reference pair's gate straps, vss and the tail; mirrored straps of equal length made
-       the pins less alike and were not kept, and the four pins still differ by up to 9 %.
+       reference pair's gate straps, vss and the tail. Mirrored straps of equal length, and
+       straps crossed at the comparator's middle, were tried and not kept: the first made the
+       pins less alike, the second left dp and dn 0.081 fF apart. The four pins still differ
+       by up to 9 %.
        Over 240 samples the hand sigma lies within 10 % of the Monte Carlo's except at
        -0.25 Vr (up to 17 % under), whose cause was not found (doc/comparator.md).
      - ``canard balance`` on the extracted bank in CI's build step (a pair over 1 % is a

@@ -332,9 +332,15 @@ three seed sets, below). xp and xn differ by 0.09 % on every layout. The shift i
 0.94 mV, against the +-0.3 mV that the bank is to reach, and the sizing counts 1.1 mV of it
 (`layout_shift_mv`). Of dp's 0.072 fF over dn, 0.033 fF come from the
 reference pair's gate straps (the straps of A, whose gates lie outside B's, pass under more of
-the row), 0.034 fF from vss and 0.019 fF from the tail. Straps of equal, mirrored length were
-tried: they put one strap of each pair nearer its row, and the input pins' loads grew further
-apart (inp 1.50 fF to vss against inn 0.71 fF), so they were not kept. The four input pins
+the row), 0.034 fF from vss and 0.019 fF from the tail. Two changes of the straps were tried and
+not kept (layouts of the working tree after commit c7e9134 and before it, extracted the same
+way). Straps of equal, mirrored length put one strap of each pair nearer its row, and the input
+pins' loads grew further apart (inp 1.50 fF to vss against inn 0.71 fF). Straps crossed at the
+comparator's middle (A's near the row on the left and far on the right, B's the mirror image,
+A's halves joined in Metal2 and B's in Metal1) passed DRC and LVS and balanced dp's and dn's
+coupling to the inputs (0.753 against 0.754 fF), but dp then coupled 0.056 fF more than dn to
+the references, so dp and dn stayed 0.081 fF apart, and the Metal2 crossing put inp and refn
+0.32 and 0.33 fF over inn and refp. The four input pins
 carry 3.17 (inp), 3.34 (inn), 2.38 (refn) and 2.59 fF (refp) at comparator 3. The bars add
 0.25 fF to dp and to dn.
 
