@@ -37,8 +37,9 @@ $(STAMP): FORCE
 	@mkdir -p $(@D)
 	@stamp="$$(realpath --relative-to=. '$(SPEC)') sha256:$$(sha256sum < '$(SPEC)' | cut -c1-64)"; \
 	if [ "$$(cat $@ 2>/dev/null)" != "$$stamp" ]; then \
-	  rm -rf $(SIZING) $(SIZING_PAGE) $(GDS) $(NETLISTS) $(SCHEMATICS) $(CONFIGS:%=build/signoff/%); \
-	  echo "$$stamp" > $@; echo "design file $$stamp"; fi
+	  rm -rf $(SIZING) $(SIZING_PAGE) $(GDS) $(NETLISTS) $(SCHEMATICS) $(CONFIGS:%=build/signoff/%) || exit 1; \
+	  { echo "$$stamp" > $@; } 2>/dev/null || { echo "make: cannot write $@" >&2; exit 1; }; \
+	  echo "design file $$stamp"; fi
 
 gmid: $(GMID)
 $(GMID) &: $(GMID_SRC)

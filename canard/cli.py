@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import shutil
 import subprocess
@@ -7,13 +8,67 @@ import tempfile
 from pathlib import Path
 
 from . import DEFAULT_SPEC, ROOT, CanardError, netlist, params
+from .gmid.sweep import DEVICES
 from .layout import kit
 
 CELLS = ["cap_array", "cmp_bank"]
+LIMITS = str(ROOT / "signoff/stage.limits.toml")
+
+
+def writable(path, option, folder=True):
+    """Fails unless the folder path, or the file path when folder is false, can be written; creates nothing."""
+    existing = Path(path).absolute() if folder else Path(path).absolute().parent
+    while not existing.exists():
+        existing = existing.parent
+    if not existing.is_dir():
+        raise CanardError(f"{option} {path}: {existing} is not a folder")
+    try:
+        with tempfile.TemporaryFile(dir=existing):
+            pass
+    except OSError as error:
+        raise CanardError(f"{option} {path}: cannot write in {existing} ({error.strerror})") from None
+
+
+def jobs(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{count} is below 1")
+    return count
+
+
+def finite(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text} is not a finite number")
+    return value
+
+
+def bound(text):
+    value = finite(text)
+    if value < 0:
+        raise argparse.ArgumentTypeError(f"{text} is below 0")
+    return value
+
+
+class Help(argparse.HelpFormatter):
+    """Shows an option's default after its help when it has one."""
+
+    def _get_help_string(self, action):
+        text = action.help or ""
+        if action.option_strings and action.default not in (None, argparse.SUPPRESS) and "%(default)" not in text:
+            text += " (default: %(default)s)"
+        return text
 
 
 def layout(args):
     out = Path(args.out or f"build/gds/{args.cell}.gds").resolve()
+    writable(out, "--out", folder=False)
     klayout = shutil.which("klayout")
     if not klayout:
         raise CanardError("klayout is not on PATH")
@@ -31,13 +86,18 @@ def layout(args):
 
 
 def make_netlist(args):
-    out = netlist.write(args.cell, args.sizing, args.out or f"build/netlist/{args.cell}.spice")
+    out = args.out or f"build/netlist/{args.cell}.spice"
+    writable(out, "--out", folder=False)
+    out = netlist.write(args.cell, args.sizing, out)
     print(f"{args.cell}: schematic -> {out}")
 
 
 def check(args):
     from .check import guard
     from .check import layout as array
+    if args.cell not in CELLS and not (args.gds and args.schematic):
+        raise CanardError(f"cell {args.cell} is not built here ({', '.join(CELLS)} are); "
+                          "another cell needs --gds and --schematic")
     gds, schematic = args.gds or f"build/gds/{args.cell}.gds", args.schematic or f"build/netlist/{args.cell}.spice"
     # the MIM array's dummy ring and centroids, or the transistor pairs' rings, dummies and centroids
     if guard.holds_mos(schematic, args.cell):
@@ -57,9 +117,16 @@ def balance(args):
 
 def gmid(args):
     from .gmid import doc, sweep, table
+    if args.corner:
+        names = [corner.name for corner in sweep.corners(args.limits)]
+        if unknown := [name for name in args.corner if name not in names]:
+            raise CanardError(f"no corner {unknown[0]} in {args.limits} (it holds {', '.join(names)})")
     if args.action == "build":
+        writable(args.tables, "--tables")
         sweep.build(out=args.tables, limits=args.limits, jobs=args.jobs, devices=args.device, only=args.corner)
     elif args.action == "doc":
+        writable(Path(args.tables) / "check", "--tables")
+        writable(args.out, "--out")
         for path in doc.write(args.tables, args.out):
             print(f"gmid doc: {path}")
     else:
@@ -76,6 +143,7 @@ def gmid(args):
 def size(args):
     from .sizing import comparator, opamp, report, study
     from .sizing import spec as sizing_spec
+    writable(args.out, "--out")
     specification = sizing_spec.specification(args.limits)
     design = sizing_spec.design(args.spec)
     tables = opamp.Tables(args.tables)
@@ -107,52 +175,79 @@ def ratio_stats(args):
     print(stats.markdown(args.runs, args.corner))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="canard", description="Builds, sizes and checks the stage's cells.")
-    sub = parser.add_subparsers(dest="command", required=True)
-    for name, helptext in (("layout", "draw a cell's GDS"), ("netlist", "write a cell's SPICE schematic"), ("check", "layout rule checker")):
-        one = sub.add_parser(name, help=helptext)
-        if name != "check":
-            one.add_argument("--cell", choices=CELLS + ["opamp"] if name == "netlist" else CELLS, default="cap_array")
-            one.add_argument("--sizing", default=str(params.DEFAULT_SIZING), help="the sizing result (make size)")
-            one.add_argument("--out")
-        else:
-            one.add_argument("--cell", default="cap_array", help="the top cell and the schematic's subcircuit")
-            one.add_argument("--gds")
-            one.add_argument("--schematic")
-            one.add_argument("--tolerance", type=float, default=1.0, help="centroid tolerance in grid steps")
-    tables = sub.add_parser("gmid", help="gm/ID tables of the lv devices: build, query, document")
-    tables.add_argument("action", choices=["build", "query", "doc"])
+def parser():
+    top = argparse.ArgumentParser(prog="canard", description="Builds, sizes and checks the stage's cells.")
+    sub = top.add_subparsers(dest="command", required=True)
+
+    def command(name, helptext):
+        return sub.add_parser(name, help=helptext, formatter_class=Help)
+
+    # the built cells
+    for name, helptext, cells, out in (("layout", "draw a cell's GDS", CELLS, "build/gds/<cell>.gds"),
+                                       ("netlist", "write a cell's SPICE schematic", CELLS + ["opamp"],
+                                        "build/netlist/<cell>.spice")):
+        one = command(name, helptext)
+        one.add_argument("--cell", choices=cells, default="cap_array", help=f"the cell to {helptext.split()[0]}")
+        one.add_argument("--sizing", default=str(params.DEFAULT_SIZING), help="the sizing result (make size)")
+        one.add_argument("--out", help=f"the file written (default: {out})")
+    one = command("check", "layout rule checker")
+    one.add_argument("--cell", default="cap_array",
+                     help=f"the top cell and the schematic's subcircuit ({', '.join(CELLS)}, or another cell with "
+                          "--gds and --schematic)")
+    one.add_argument("--gds", help="the layout (default: build/gds/<cell>.gds)")
+    one.add_argument("--schematic", help="the schematic (default: build/netlist/<cell>.spice)")
+    one.add_argument("--tolerance", type=bound, default=1.0, help="centroid tolerance in grid steps")
+
+    # gm/ID tables
+    tables = command("gmid", "gm/ID tables of the lv devices: build, query, document")
+    tables.add_argument("action", choices=["build", "query", "doc"],
+                        help="build the tables, look up one operating point, or write their page and plots")
     tables.add_argument("--tables", default="build/gmid", help="the tables' folder")
-    tables.add_argument("--limits", default=str(ROOT / "signoff/stage.limits.toml"), help="the corners' source")
-    tables.add_argument("--jobs", type=int, help="parallel ngspice runs (at most the cores this process may use)")
-    tables.add_argument("--corner", action="append", help="build or query this corner only (repeatable)")
-    tables.add_argument("--device", action="append", help="build or query this device only (repeatable)")
-    tables.add_argument("--gm-id", type=float)
-    tables.add_argument("--l", type=float, help="channel length in um")
-    tables.add_argument("--vds", type=float)
-    tables.add_argument("--vsb", type=float, default=0.0)
+    tables.add_argument("--limits", default=LIMITS, help="the corners' source")
+    tables.add_argument("--jobs", type=jobs, help="parallel ngspice runs, 1 or more (default and ceiling: the cores "
+                                                  "this process may use)")
+    tables.add_argument("--corner", action="append",
+                        help="build or query this corner of the limits file only (repeatable; default: every corner)")
+    tables.add_argument("--device", action="append", choices=list(DEVICES),
+                        help="build or query this device only (repeatable; default: both)")
+    tables.add_argument("--gm-id", type=finite, help="the query's gm/ID in S/A")
+    tables.add_argument("--l", type=finite, help="the query's channel length in um")
+    tables.add_argument("--vds", type=finite, help="the query's drain-source voltage in V")
+    tables.add_argument("--vsb", type=finite, default=0.0, help="the query's source-bulk voltage in V")
     tables.add_argument("--out", default="build/gmid/doc", help="where doc writes the page and plots")
-    sizing = sub.add_parser("size", help="the sizing model: capacitors and the opamp study")
+
+    # sizing
+    sizing = command("size", "the sizing model: capacitors and the opamp study")
     sizing.add_argument("--spec", default=str(DEFAULT_SPEC), help="the design file")
-    sizing.add_argument("--limits", default=str(ROOT / "signoff/stage.limits.toml"), help="the specification's rows and corners")
+    sizing.add_argument("--limits", default=LIMITS, help="the specification's rows and corners")
     sizing.add_argument("--tables", default="build/gmid", help="the gm/ID tables' folder")
     sizing.add_argument("--out", default="build/sizing", help="where stage.json and the page go")
-    sizing.add_argument("--jobs", type=int, help="candidates evaluated at once (at most the cores this process may use)")
-    mirror = sub.add_parser("balance", help="the comparators' mirror nets' capacitance in the extracted bank")
+    sizing.add_argument("--jobs", type=jobs, help="candidates evaluated at once, 1 or more (default and ceiling: the "
+                                                  "cores this process may use)")
+
+    # extracted figures
+    mirror = command("balance", "the comparators' mirror nets' capacitance in the extracted bank")
     mirror.add_argument("--netlist", default="build/extracted/cmp_bank.spice",
                         help="the extracted bank (signoff extract signoff/stage.toml cmp_bank)")
-    mirror.add_argument("--bound-pct", type=float, default=1.0, help="the largest difference of a pair, in %%")
-    ratio = sub.add_parser("ratio-stats", help="the ratio bench's figures of each side, from signoff's runs")
+    mirror.add_argument("--bound-pct", type=bound, default=1.0, help="the largest difference of a pair, in %%")
+    ratio = command("ratio-stats", "the ratio bench's figures of each side, from signoff's runs")
     ratio.add_argument("--runs", default="build/signoff/stage/spec/ratio", help="the ratio bench's run folders")
     ratio.add_argument("--corner", default="tt", help="the corner of the mismatch samples")
-    args = parser.parse_args(argv)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    commands = {"layout": layout, "netlist": make_netlist, "check": check, "gmid": gmid, "size": size,
+                "ratio-stats": ratio_stats, "balance": balance}
     try:
-        commands = {"layout": layout, "netlist": make_netlist, "check": check, "gmid": gmid, "size": size,
-                    "ratio-stats": ratio_stats, "balance": balance}
         return commands[args.command](args) or 0
     except CanardError as error:
         print(f"canard {args.command}: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        where = f"{error.filename}: {error.strerror}" if error.filename is not None else error
+        print(f"canard {args.command}: {where}", file=sys.stderr)
         return 2
 
 

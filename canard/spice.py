@@ -1,13 +1,41 @@
+import ctypes
 import os
 import re
 import shutil
+import signal
 import subprocess
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 
 from . import CanardError
 from .layout import kit as kitfiles
+
+PR_SET_PDEATHSIG = 1
+# looked up here in the parent, because a child forked from a threaded process must not load a library
+_PRCTL = getattr(ctypes.CDLL(None, use_errno=True), "prctl", None)
+
+
+def end_with_parent(parent):
+    """Asks the kernel to kill this process with SIGKILL when its parent ends; run first in a new child
+    (a pool worker's initializer, a subprocess's preexec_fn) with the parent's pid.
+
+    The signal follows the thread that forked the child, and every caller here waits for its children
+    in the thread that started them, so it comes when the parent itself ends.
+    """
+    if _PRCTL is None or _PRCTL(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed: a child could outlive its parent")
+    # a parent that ended before the request sends no signal
+    if os.getppid() != parent:
+        os.kill(os.getpid(), signal.SIGKILL)
+
+
+def ending_with_this_process():
+    """A preexec_fn that ties a subprocess's life to this process."""
+    if _PRCTL is None:
+        raise CanardError("this system has no prctl: a child could outlive its parent")
+    return partial(end_with_parent, os.getpid())
 
 
 def subckt(path, cell, what="netlist"):
@@ -70,7 +98,7 @@ def run_batch(text, folder, name, guard_s, what="ngspice failed", kit=kitfiles.K
     log_path = folder / f"{name}.log"
     try:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                              env=dict(os.environ, PDK=kit), timeout=guard_s)
+                              env=dict(os.environ, PDK=kit), timeout=guard_s, preexec_fn=ending_with_this_process())
     except FileNotFoundError:
         raise CanardError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:

@@ -1,3 +1,4 @@
+import ast
 import io
 import json
 import math
@@ -9,9 +10,9 @@ import subprocess
 import numpy as np
 import pytest
 
-from canard import CanardError, spice
+from canard import CanardError, cli, spice
 from canard.gmid import doc, sweep, table
-from conftest import CASES, need_tools, pdk_root
+from conftest import CASES, ROOT, need_tools, pdk_root
 
 DECKS = CASES / "gmid"
 TYPICAL = sweep.Grid(lengths_um=(0.13, 0.36, 0.5), vsb=(0.0, 0.1, 0.2, 0.3))
@@ -302,13 +303,106 @@ def test_corners_follow_the_limits_file(tmp_path):
     with pytest.raises(CanardError, match="no corner with process tt"):
         sweep.corners(limits)
     limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 27\n')
-    with pytest.raises(CanardError, match="lacks a name, process, vdd or temp"):
+    with pytest.raises(CanardError, match="corner tt: missing key vdd"):
         sweep.corners(limits)
     limits.write_text('[[corner]\n')
     with pytest.raises(CanardError, match="not TOML"):
         sweep.corners(limits)
     with pytest.raises(CanardError, match="absent.toml"):
         sweep.corners(tmp_path / "absent.toml")
+
+
+CORNERS = {"tt": {"name": '"tt"', "process": '"tt"', "vdd": "1.2", "temp": "27"},
+           "ss_hot": {"name": '"ss_hot"', "process": '"ss"', "vdd": "1.08", "temp": "125"}}
+
+
+def limits_with(path, key, value):
+    """A limits file of two corners, the second's key set to a TOML value, or left out when the value is None."""
+    text = ""
+    for name, entry in CORNERS.items():
+        entry = dict(entry, **{key: value}) if name == "ss_hot" else entry
+        text += "[[corner]]\n" + "".join(f"{k} = {v}\n" for k, v in entry.items() if v is not None)
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("key, value, cause", [
+    ("vdd", '"1.08 V"', "corner ss_hot: vdd = '1.08 V' is not a number"),
+    ("vdd", "true", "corner ss_hot: vdd = True is not a number"),
+    ("vdd", "[1.08]", "corner ss_hot: vdd = [1.08] is not a number"),
+    ("vdd", "nan", "corner ss_hot: vdd = nan is not a finite number"),
+    ("vdd", "inf", "corner ss_hot: vdd = inf is not a finite number"),
+    ("vdd", "0", "corner ss_hot: vdd = 0 must be above 0"),
+    ("vdd", "-1.08", "corner ss_hot: vdd = -1.08 must be above 0"),
+    ("vdd", "1.51", "corner ss_hot: vdd = 1.51 must be at most 1.5"),
+    ("vdd", None, "corner ss_hot: missing key vdd"),
+    ("temp", '"125 C"', "corner ss_hot: temp = '125 C' is not a number"),
+    ("temp", "nan", "corner ss_hot: temp = nan is not a finite number"),
+    ("temp", "-inf", "corner ss_hot: temp = -inf is not a finite number"),
+    ("temp", "-273.15", "corner ss_hot: temp = -273.15 must be above -273.15"),
+    ("temp", None, "corner ss_hot: missing key temp"),
+    ("process", '"xx"', "corner ss_hot: process = 'xx' is not tt, ss, ff, sf or fs"),
+    ("process", "5", "corner ss_hot: process = 5 is not tt, ss, ff, sf or fs"),
+    ("process", None, "corner ss_hot: missing key process"),
+    ("name", '"../hot"', "corner 2: name = '../hot' is not a word of letters, digits and _ (it names a folder)"),
+    ("name", '""', "corner 2: name = '' is not a word of letters, digits and _ (it names a folder)"),
+    ("name", "5", "corner 2: name = 5 is not a word of letters, digits and _ (it names a folder)"),
+    ("name", '"tt"', "corner 2: name = 'tt' is taken by corner 1"),
+    ("name", None, "corner 2: missing key name"),
+])
+def test_bad_corner_value_fails_naming_corner_key_and_value(tmp_path, key, value, cause):
+    with pytest.raises(CanardError) as refusal:
+        sweep.corners(limits_with(tmp_path / "limits.toml", key, value))
+    assert str(refusal.value) == f"limits file {tmp_path / 'limits.toml'}: {cause}"
+
+
+@pytest.mark.parametrize("key, value", [("vdd", "1.5"), ("vdd", "1"), ("temp", "-273"), ("temp", "200")])
+def test_corner_values_at_their_limits_are_read(tmp_path, key, value):
+    found = {c.name: c for c in sweep.corners(limits_with(tmp_path / "limits.toml", key, value))}
+    assert getattr(found["ss_hot"], key) == float(value)
+
+
+@pytest.mark.parametrize("text, cause", [
+    ("corner = 5\n", "corner = 5 is not a list of [[corner]] tables"),
+    ("corner = [5]\n", "corner 1: 5 is not a table"),
+])
+def test_garbled_corner_list_fails(tmp_path, text, cause):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(CanardError) as refusal:
+        sweep.corners(limits)
+    assert str(refusal.value) == f"limits file {limits}: {cause}"
+
+
+def test_gmid_build_names_the_bad_value(tmp_path, capsys):
+    limits = limits_with(tmp_path / "limits.toml", "vdd", '"1.08 V"')
+    assert cli.main(["gmid", "build", "--limits", str(limits), "--tables", str(tmp_path / "gmid")]) == 2
+    assert capsys.readouterr().err == f"canard gmid: limits file {limits}: corner ss_hot: vdd = '1.08 V' is not a number\n"
+    assert not (tmp_path / "gmid").exists()
+
+
+def test_gm_id_modules_import_one_way():
+    """No module of the gm/ID package imports, at any depth, one that imports it back."""
+    package = ROOT / "canard" / "gmid"
+    imports = {}
+    for path in package.glob("*.py"):
+        found = set()
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.ImportFrom) and node.level == 1:
+                found |= {node.module} if node.module else {alias.name for alias in node.names}
+        imports[path.stem] = found & {p.stem for p in package.glob("*.py")}
+
+    def reached(start):
+        seen, todo = set(), list(imports[start])
+        while todo:
+            name = todo.pop()
+            if name not in seen:
+                seen.add(name)
+                todo += imports[name]
+        return seen
+
+    circles = sorted(name for name in imports if name in reached(name))
+    assert not circles, f"modules in an import circle: {', '.join(circles)} ({imports})"
 
 
 def test_supply_off_the_grid_fails():

@@ -185,3 +185,15 @@ def test_fault_builds_keep_the_copys_sizing_result_whatever_the_caller_set(tree)
             assert done.returncode == 0, done.stderr
             assert {name: (root / name).read_text() for name in kept} == kept
             assert (root / "build/gds/cap_array.gds").read_text().endswith("patched")
+
+
+def test_a_stamp_that_cannot_be_written_stops_make(tree):
+    # a folder in the stamp's place, because the tests run as root and a folder's permissions do not stop root
+    root = tree[0]
+    (root / "build/design.stamp").mkdir(parents=True)
+    done = make(tree, "size")
+    assert done.returncode != 0
+    assert "design file" not in done.stdout
+    assert "cannot write build/design.stamp" in done.stderr
+    assert not (root / "build/sizing/stage.json").exists()
+

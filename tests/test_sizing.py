@@ -417,7 +417,7 @@ def test_infeasible_specification_names_the_row(tmp_path):
 
 @pytest.mark.parametrize("change, cause", [
     (("vr", "'0.6'"), "vr = '0.6' is not a number"),
-    (("decision_ns", "41"), "decision_ns = 41 must be at most 40"),
+    (("decision_ns", "41"), "decision_ns = 41 must be below amplify_ns = 40"),
     (("versions", '["folded"]'), "versions"),
     (("input_l_um", "[0.1]"), "input_l_um = 0.1 must be at least 0.13"),
     (("comparators", "5.5"), "comparators = 5.5 is not an integer"),
@@ -541,3 +541,24 @@ def test_slowest_corner_in_either_order(specification, design, tables, order):
     corners = tuple(specification.corners[k] for k in order)
     work = study.Study(replace(specification, corners=corners), design, tables)
     assert work._slowest_corner().name == "ss_hot"
+
+
+def test_a_page_that_cannot_be_written_leaves_no_result_behind(tmp_path, monkeypatch):
+    """The record and the page are made before either is written; a failing page leaves neither
+    stage.json nor stage.json.tmp, and a NaN in the record is refused rather than written."""
+    from canard.sizing import report
+
+    def broken(data):
+        raise TypeError("a figure that is no number")
+
+    monkeypatch.setattr(report, "markdown", broken)
+    with pytest.raises(TypeError):
+        report.write({"figure": 1.0}, tmp_path / "out")
+    assert not list((tmp_path / "out").glob("stage.json*"))
+    monkeypatch.setattr(report, "markdown", lambda data: "page\n")
+    with pytest.raises(ValueError):
+        report.write({"figure": float("nan")}, tmp_path / "nan")
+    assert not list((tmp_path / "nan").glob("stage.json*"))
+    path, page = report.write({"figure": 1.0}, tmp_path / "good")
+    assert path.read_text() == '{\n "figure": 1.0\n}\n' and page.read_text() == "page\n"
+    assert not (tmp_path / "good" / "stage.json.tmp").exists()

@@ -17,11 +17,15 @@ import numpy as np
 
 from .. import ROOT, CanardError, spice
 from ..layout import kit as kitfiles
+from .table import QUANTITIES, load
 
 DEVICES = {"sg13_lv_nmos": +1, "sg13_lv_pmos": -1}
 LENGTHS_UM = (0.13, 0.15, 0.18, 0.22, 0.26, 0.3, 0.36, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0)
 VGS_STEP = 0.01
 VDS_STEP = 0.02
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+# the lv devices are 1.2 V devices, so a supply past 1.5 V is a slipped decimal point, not a corner
+VDD_MAX = 1.5
 # VSB reaches 0.9 V because an NMOS pair sensing a node near VDD (the PMOS cascodes' booster) sits that high
 VSB_VALUES = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.75, 0.9)
 # per-W figures hold for this finger width only, because the kit's ID/W moves with the width of a finger
@@ -32,10 +36,6 @@ HANG_GUARD_S = 900
 
 # the PSP operating-point values read from every point
 OP_VALUES = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "cgsol", "cgdol", "cbd", "cjd", "vth", "vdss", "sid")
-QUANTITIES = {
-    "id_w": "A/um", "gm_id": "1/V", "gm_gds": "1", "ft": "Hz", "cgg_w": "F/um", "cgs_w": "F/um",
-    "cgd_w": "F/um", "cdb_w": "F/um", "vth": "V", "vdsat": "V", "sid_w": "A2/Hz/um",
-}
 KIT_FILES = ("libs.tech/ngspice/models/cornerMOSlv.lib", "libs.tech/ngspice/models/sg13g2_moslv_mod.lib",
              "libs.tech/ngspice/models/sg13g2_moslv_parm.lib", "libs.tech/ngspice/osdi/psp103.osdi")
 
@@ -72,12 +72,26 @@ def corners(limits=LIMITS):
         raise CanardError(f"limits file {limits}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise CanardError(f"limits file {limits}: not TOML ({error})") from None
-    found = []
-    for entry in table.get("corner", []):
-        try:
-            found.append(Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]), float(entry["temp"])))
-        except (KeyError, TypeError, ValueError):
-            raise CanardError(f"limits file {limits}: a [[corner]] lacks a name, process, vdd or temp") from None
+    entries = table.get("corner", [])
+    if not isinstance(entries, list):
+        raise CanardError(f"limits file {limits}: corner = {entries!r} is not a list of [[corner]] tables")
+    found, numbers = [], {}
+    for index, entry in enumerate(entries):
+        where = f"limits file {limits}: corner {index + 1}"
+        if not isinstance(entry, dict):
+            raise CanardError(f"{where}: {entry!r} is not a table")
+        name = _value(where, entry, "name")
+        if not isinstance(name, str) or not re.fullmatch(r"\w+", name):
+            raise CanardError(f"{where}: name = {name!r} is not a word of letters, digits and _ (it names a folder)")
+        if name in numbers:
+            raise CanardError(f"{where}: name = {name!r} is taken by corner {numbers[name]}")
+        numbers[name] = index + 1
+        where = f"limits file {limits}: corner {name}"
+        process = _value(where, entry, "process")
+        if process not in PROCESSES:
+            raise CanardError(f"{where}: process = {process!r} is not {', '.join(PROCESSES[:-1])} or {PROCESSES[-1]}")
+        vdd = _number(where, entry, "vdd", above=0, most=VDD_MAX)
+        found.append(Corner(name, process, vdd, _number(where, entry, "temp", above=-273.15)))
     typical = [c for c in found if c.process == "tt"]
     if not typical:
         raise CanardError(f"limits file {limits}: no corner with process tt")
@@ -85,6 +99,25 @@ def corners(limits=LIMITS):
         if all(c.process != process for c in found):
             found.append(Corner(process, process, typical[0].vdd, typical[0].temp))
     return found
+
+
+def _value(where, entry, key):
+    if key not in entry:
+        raise CanardError(f"{where}: missing key {key}")
+    return entry[key]
+
+
+def _number(where, entry, key, above, most=None):
+    value = _value(where, entry, key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise CanardError(f"{where}: {key} = {value!r} is not a number")
+    if not math.isfinite(value):
+        raise CanardError(f"{where}: {key} = {value!r} is not a finite number")
+    if value <= above:
+        raise CanardError(f"{where}: {key} = {value!r} must be above {above}")
+    if most is not None and value > most:
+        raise CanardError(f"{where}: {key} = {value!r} must be at most {most}")
+    return float(value)
 
 
 def kit_version(kit=kitfiles.KIT):
@@ -142,7 +175,7 @@ def run(device, corner, length_um, grid, folder, kit=kitfiles.KIT):
     env = dict(os.environ, PDK=kit)
     try:
         done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                              timeout=HANG_GUARD_S)
+                              timeout=HANG_GUARD_S, preexec_fn=spice.ending_with_this_process())
     except FileNotFoundError:
         raise RunFailed(f"ngspice is not on PATH; see {log}") from None
     except subprocess.TimeoutExpired:
@@ -216,8 +249,8 @@ def build(out="build/gmid", limits=LIMITS, jobs=None, grid=Grid(), devices=None,
           progress=sys.stderr):
     """Builds every table into out/<corner>/<device>.npz; a failed run stops the build and no table is written."""
     out = Path(out)
-    version = kit_version(kit)
     chosen = [c for c in corners(limits) if only is None or c.name in only]
+    version = kit_version(kit)
     if only and (unknown := sorted(set(only) - {c.name for c in chosen})):
         raise CanardError(f"no corner {unknown[0]} in {limits}")
     devices = list(devices or DEVICES)
@@ -266,8 +299,6 @@ def build(out="build/gmid", limits=LIMITS, jobs=None, grid=Grid(), devices=None,
         if not isinstance(error, (RunFailed, CanardError)):
             raise error
         raise CanardError(f"run {device} {corner.name} L = {length:g} um failed: {error}; no table was written")
-    from .table import load
-
     try:
         for corner in chosen:
             for device in devices:

@@ -6,9 +6,12 @@ from pathlib import Path
 import numpy as np
 
 from .. import CanardError
-from .sweep import QUANTITIES
 
 AXES = ("l_um", "vsb", "vds", "vgs")
+QUANTITIES = {
+    "id_w": "A/um", "gm_id": "1/V", "gm_gds": "1", "ft": "Hz", "cgg_w": "F/um", "cgs_w": "F/um",
+    "cgd_w": "F/um", "cdb_w": "F/um", "vth": "V", "vdsat": "V", "sid_w": "A2/Hz/um",
+}
 META_KEYS = ("device", "corner", "process", "vdd", "temp", "finger_um", "kit", "units")
 # gm/ID is undefined where VDS is 0, as ID is 0 there
 UNDEFINED_AT_ZERO_VDS = ("gm_id",)

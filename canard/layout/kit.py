@@ -4,9 +4,7 @@ import re
 from functools import lru_cache
 from pathlib import Path
 
-from .. import CanardError
-
-KIT = "ihp-sg13g2"
+from .. import KIT, CanardError
 
 
 def kit_root(kit=KIT):

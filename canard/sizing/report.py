@@ -192,11 +192,17 @@ def comparator_entry(result, spec, design, tables):
 def write(data, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    # both texts are made before either file is written, so a failure leaves no half of them behind
+    record = json.dumps(data, indent=1, sort_keys=True, allow_nan=False) + "\n"
+    text = markdown(data)
     staged = folder / "stage.json.tmp"
-    staged.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
-    page = folder / "sizing.md"
-    page.write_text(markdown(data))
-    staged.replace(folder / "stage.json")
+    try:
+        staged.write_text(record)
+        page = folder / "sizing.md"
+        page.write_text(text)
+        staged.replace(folder / "stage.json")
+    finally:
+        staged.unlink(missing_ok=True)
     return folder / "stage.json", page
 
 
@@ -216,7 +222,7 @@ def markdown(d):
         f"{d['specification']['path']} (sha256 {d['specification']['sha256']}) and a design file of sha256 "
         f"{d['design_file']['sha256']}, with the gm/ID tables that "
         f"{d['tables']['simulator']} swept on {d['tables']['kit']} ({d['tables']['changelog']}); `make docs` copies it "
-        "here. Do not edit. The model and its assumptions are described in the sizing model's page (doc/sizing_model.md).",
+        "here. Do not edit. The model and its assumptions are described in the page Sizing model.",
         "",
     ]
     if not d["feasible"]:
@@ -424,8 +430,8 @@ COMPARATOR_GROUPS = (("tail", ("tail",)), ("input and reference pairs", ("ip", "
 def _comparator(c):
     pair = c["devices"]["ip"]
     lines = ["## Comparator bank", "",
-             "Five StrongARM comparators, each with a reference pair beside its input pair, two inverters and a NOR latch "
-             "(doc/comparator.md). The pairs are the narrowest whose hand offset, 3 sigma raised by "
+             "Five StrongARM comparators, each with a reference pair beside its input pair, two inverters and a NOR latch, "
+             "described in the page Comparator bank (cmp_bank). The pairs are the narrowest whose hand offset, 3 sigma raised by "
              f"{c['sigma_allowance'] * 100:.0f} % for the hand sigma's error plus the extracted layout's shift without mismatch "
              f"({_f(c['layout_shift_mv'])} mV), stays within {_f(c['budget_mv'])} mV at every corner and threshold: the offset "
              f"rows' bound less {c['offset_margin'] * 100:.0f} %. Sigma is taken from the kit's mismatch model and the gm/ID "

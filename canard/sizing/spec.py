@@ -1,9 +1,11 @@
+import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import DEFAULT_SPEC, ROOT, CanardError
 from ..gmid.sweep import Corner
+from .stage import MIM_MAX_AREA_UM2, MIM_MIN_UM
 
 DEFAULT_LIMITS = ROOT / "signoff" / "stage.limits.toml"
 VERSIONS = ("pmos_input", "nmos_input")
@@ -110,17 +112,28 @@ def _read(path, what):
         raise CanardError(f"{what} {path}: not TOML ({error})") from None
 
 
-def _number(where, table, key, kind=float, low=None, high=None, low_open=False):
+def _number(where, table, key, kind=float, low=None, high=None, low_open=False, high_open=False, high_name=None):
     if not isinstance(table, dict) or key not in table:
         raise CanardError(f"{where}: missing key {key}")
     value = table[key]
     wrong = isinstance(value, bool) or not isinstance(value, (int, float)) or (kind is int and not isinstance(value, int))
     if wrong:
         raise CanardError(f"{where}: {key} = {value!r} is not {'an integer' if kind is int else 'a number'}")
+
+    # TOML reads nan and inf as floats, and nan passes every bound below because each comparison
+    # with it is false. An integer beyond a float's range would overflow in the sizing's arithmetic.
+    try:
+        finite = math.isfinite(value)
+    except OverflowError:
+        raise CanardError(f"{where}: {key} = {value!r} lies outside a float's range") from None
+    if not finite:
+        raise CanardError(f"{where}: {key} = {value!r} is not a finite number")
+
     if low is not None and (value <= low if low_open else value < low):
         raise CanardError(f"{where}: {key} = {value!r} must be {'above' if low_open else 'at least'} {low}")
-    if high is not None and value > high:
-        raise CanardError(f"{where}: {key} = {value!r} must be at most {high}")
+    if high is not None and (value >= high if high_open else value > high):
+        limit = f"{high_name} = {high}" if high_name else f"{high}"
+        raise CanardError(f"{where}: {key} = {value!r} must be {'below' if high_open else 'at most'} {limit}")
     return kind(value)
 
 
@@ -144,22 +157,29 @@ def specification(path=None):
         cap = entry.get("cap", "typ")
         if cap not in ("typ", "wcs", "bcs"):
             raise CanardError(f"{where}: cap = {cap!r} is not typ, wcs or bcs")
-        corners.append(Corner(entry["name"], entry["process"], _number(where, entry, "vdd", low=0, low_open=True),
-                              _number(where, entry, "temp", low=-273.15, low_open=True), cap))
+        # the lv devices are 1.2 V devices: 1.5 V leaves room over the fast corner's supply and
+        # stops a misplaced decimal point
+        vdd = _number(where, entry, "vdd", low=0, low_open=True, high=1.5)
+        corners.append(Corner(entry["name"], entry["process"], vdd, _number(where, entry, "temp", low=-273.15, low_open=True), cap))
     if not corners:
         raise CanardError(f"specification {path}: no [[corner]]")
     rows = {entry.get("name"): entry for entry in table.get("spec") or [] if isinstance(entry, dict)}
 
-    def bound(row, key):
+    def bound(row, key, **limits):
         if row not in rows:
             raise CanardError(f"specification {path}: no [[spec]] row {row}")
-        return _number(f"specification {path}: row {row}", rows[row], key)
+        return _number(f"specification {path}: row {row}", rows[row], key, **limits)
 
-    return Specification(path=path, corners=tuple(corners), loop_gain_db=bound("loop_gain", "min"),
-                         settling_pct_fs=bound("settling", "max"), supply_ma=bound("supply_current", "max"),
-                         snr_db=bound("snr_ktc", "min"), ratio_pct=bound("cap_ratio_mismatch", "max"),
-                         offset_mv=bound("cmp_offset_zero", "max"),
-                         cmp_offsets_mv={name: (bound(f"cmp_offset_{name}", "min"), bound(f"cmp_offset_{name}", "max"))
+    # every bound is above 0, because the sizing divides by the error bounds and a loop gain or SNR
+    # of 0 dB or less bounds nothing. An offset row's lower bound lies below 0.
+    positive = {"low": 0, "low_open": True}
+    return Specification(path=path, corners=tuple(corners), loop_gain_db=bound("loop_gain", "min", **positive),
+                         settling_pct_fs=bound("settling", "max", **positive),
+                         supply_ma=bound("supply_current", "max", **positive), snr_db=bound("snr_ktc", "min", **positive),
+                         ratio_pct=bound("cap_ratio_mismatch", "max", **positive),
+                         offset_mv=bound("cmp_offset_zero", "max", **positive),
+                         cmp_offsets_mv={name: (bound(f"cmp_offset_{name}", "min", high=0, high_open=True),
+                                                bound(f"cmp_offset_{name}", "max", **positive))
                                          for name in COMPARATOR_ROWS})
 
 
@@ -201,21 +221,32 @@ def design(path=None):
     versions = opamp.get("versions")
     if not isinstance(versions, list) or not versions or any(v not in VERSIONS for v in versions):
         raise CanardError(f"{where('opamp')}: versions = {versions!r} must list {' and/or '.join(VERSIONS)}")
-    amplify = _number(where("stage"), stage, "amplify_ns", low=0, low_open=True)
+
+    positive = {"low": 0, "low_open": True}
+    # the references lie between the rails, so Vr is at most the 1.2 V supply
+    vr = _number(where("stage"), stage, "vr", **positive, high=1.2)
+    # the amplify phase fits in the 100 ns conversion period, and the decision must leave it time to settle
+    amplify = _number(where("stage"), stage, "amplify_ns", **positive, high=100)
+    decision = _number(where("stage"), stage, "decision_ns", **positive, high=stage["amplify_ns"], high_open=True,
+                       high_name="amplify_ns")
+    # between the kit's smallest cap_cmim side and the side of its largest area
+    unit_max = _number(where("array"), array, "unit_max_um", low=MIM_MIN_UM, high=math.sqrt(MIM_MAX_AREA_UM2))
+    # the stages keep or shrink their size along the pipeline
+    next_stage = _number(where("load"), load, "next_stage", **positive, high=1.0)
     return Design(
         path=path,
-        vr=_number(where("stage"), stage, "vr", low=0, low_open=True),
+        vr=vr,
         amplify_ns=amplify,
-        decision_ns=_number(where("stage"), stage, "decision_ns", low=0, high=amplify),
-        unit_max_um=_number(where("array"), array, "unit_max_um", low=0, low_open=True),
-        unit_grid_um=_number(where("array"), array, "unit_grid_um", low=0.005),
-        cp_per_unit_ff=_number(where("array"), array, "cp_per_unit_ff", low=0),
+        decision_ns=decision,
+        unit_max_um=unit_max,
+        unit_grid_um=_number(where("array"), array, "unit_grid_um", low=0.005, high=1.0),
+        cp_per_unit_ff=_number(where("array"), array, "cp_per_unit_ff", **positive),
         amp_noise_share=_number(where("array"), array, "amp_noise_share", low=0, high=0.95),
-        next_stage=_number(where("load"), load, "next_stage", low=0),
-        comparators=_number(where("load"), load, "comparators", kind=int, low=0),
-        comparator_ff=_number(where("load"), load, "comparator_ff", low=0),
-        cmfb_sense_ff=_number(where("load"), load, "cmfb_sense_ff", low=0),
-        wire_ff=_number(where("load"), load, "wire_ff", low=0),
+        next_stage=next_stage,
+        comparators=_number(where("load"), load, "comparators", kind=int, low=1),
+        comparator_ff=_number(where("load"), load, "comparator_ff", **positive),
+        cmfb_sense_ff=_number(where("load"), load, "cmfb_sense_ff", **positive),
+        wire_ff=_number(where("load"), load, "wire_ff", **positive),
         versions=tuple(versions),
         input_gm_id=_numbers(where("opamp"), opamp, "input_gm_id", 1, 30),
         input_l_um=_numbers(where("opamp"), opamp, "input_l_um", 0.13, 4.0),
@@ -231,10 +262,10 @@ def design(path=None):
         roles={name: role("opamp", name) for name in ROLES},
         booster_roles={name: role("booster", name) for name in BOOSTER_ROLES},
         booster_cmfb=_number(where("booster"), booster, "cmfb", low=0),
-        booster_min_ua=_number(where("booster"), booster, "min_ua", low=0, low_open=True),
+        booster_min_ua=_number(where("booster"), booster, "min_ua", **positive),
         booster_ugf_ratio=_number(where("booster"), booster, "ugf_ratio", low=1),
-        bias_branches=_number(where("bias"), bias, "branches", kind=int, low=0),
-        bias_branch_ua=_number(where("bias"), bias, "branch_ua", low=0),
+        bias_branches=_number(where("bias"), bias, "branches", kind=int, low=1),
+        bias_branch_ua=_number(where("bias"), bias, "branch_ua", **positive),
         comparator=comparator,
     )
 
@@ -260,7 +291,9 @@ def _comparator(where, table):
             "pair_finger_grid_um", "pair_fingers_max")
     if extra := sorted(set(table) - set(keys) - set(COMPARATOR_GROUPS)):
         raise CanardError(f"{where}: unknown key comparator.{extra[0]}")
-    fingers = _number(where, table, "pair_fingers_max", kind=int, low=2)
+    # every even count up to pair_fingers_max is tried at every width on the grid, and 64 keeps that
+    # search short
+    fingers = _number(where, table, "pair_fingers_max", kind=int, low=2, high=64)
     if fingers % 2:
         raise CanardError(f"{where}: pair_fingers_max = {fingers} must be even (the pairs' rows are common-centroid)")
     return ComparatorDesign(

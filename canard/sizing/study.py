@@ -6,7 +6,7 @@ from dataclasses import replace
 
 import numpy as np
 
-from .. import CanardError
+from .. import CanardError, spice
 from ..gmid.sweep import workers
 from . import netcheck, opamp, stage
 from .spec import Role
@@ -332,7 +332,7 @@ class Study:
             return [_candidate(point, (self, array)) for point in grid]
         global _WORK
         _WORK = (self, array)
-        with ProcessPoolExecutor(self.jobs, mp_context=multiprocessing.get_context("fork")) as pool:
+        with worker_pool(self.jobs) as pool:
             return list(pool.map(_candidate, grid))
 
     def netlist_check(self, chosen, folder, corners=None):
@@ -414,6 +414,12 @@ class Study:
 
 
 _WORK = None
+
+
+def worker_pool(jobs):
+    """A pool of forked workers that the kernel ends when this process ends."""
+    start = spice.ending_with_this_process()
+    return ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("fork"), initializer=start)
 
 
 def _candidate(point, work=None):

@@ -21,11 +21,11 @@ shared folder must sit beside the checkout (`../shared`), because signoff compar
 lock with the project's `signoff/` files.
 
     apt-get update && apt-get install -y make patch
-    python3 -m pip install -e '.[test]'
+    python3 -m venv .venv && . .venv/bin/activate && python3 -m pip install -e '.[test]'
 
-The install is editable, so it points at this checkout. To keep it apart from other
-checkouts on the same machine, create and activate a virtual environment before the
-second command (`python3 -m venv .venv && . .venv/bin/activate`).
+The install is editable, so it points at this checkout, and it goes into a virtual
+environment in the checkout (`.venv`, which git ignores), so that it stays apart from other
+checkouts on the same machine. Later shells activate it again with `. .venv/bin/activate`.
 
 The project needs these tools on PATH: `ngspice`, `klayout`, `magic`, `netgen` and
 `signoff`, and ngspice's shared library (`libngspice`), which the offset bench loads. `PDK_ROOT` must point at the folder that holds `ihp-sg13g2`. `signoff` is the
@@ -41,8 +41,14 @@ This sweeps the gm/ID tables and writes their page, then runs the sizing model
 (`canard size`) on the design file `spec/stage.toml` and the specification
 `signoff/stage.limits.toml`. From the sizing result it builds every layout and schematic
 and runs the layout checker, and then it runs `signoff run signoff/stage.toml` and
-`signoff run signoff/regfile.toml`. The gm/ID tables take about 1 minute on 8 cores and 4
-on 2, and `canard size` about a minute (CI time ledger).
+`signoff run signoff/regfile.toml`. The gm/ID tables and their page take about 1 minute on
+8 cores and 2 on 2, and `canard size` under a minute (CI time ledger).
+
+The whole of `make signoff` took 16.1 minutes on 2 cores in a fresh clone of commit f728cf0
+(`taskset -c 6,7`, with other work on the machine), of which 13.7 minutes were the stage's
+signoff run. signoff prints each step's line when the step ends, so that run prints nothing
+for long stretches: 3.8 minutes while its spec step runs the ratio bench and the 120 offset
+sessions, and then 9.8 minutes while its faults step rebuilds and reruns each planted fault.
 
 `make signoff` ends with one summary line for each configuration, the last line of the
 stage's signoff run and that of the register file's, so neither verdict is hidden above
@@ -51,12 +57,14 @@ the other.
 | result | path |
 |---|---|
 | gm/ID tables | `build/gmid/<corner>/<device>.npz` |
+| gm/ID page and plots | `build/gmid/doc/` (`gmid_figures.md`, `gmid_<corner>.png` of all five corners) |
 | sizing result and its page | `build/sizing/stage.json`, `build/sizing/sizing.md` |
 | layouts | `build/gds/` (`cap_array.gds`, `cmp_bank.gds`) |
 | schematics | `build/netlist/` (`cap_array.spice`, `cmp_bank.spice`, `opamp.spice`) |
 | extracted array for the opamp's benches | `build/extracted/cap_array.spice` (`signoff extract`) |
 | opamp bench runs | `build/opamp/<bench>_<corner>/` (deck and ngspice log of each run) |
 | signoff reports | `build/signoff/stage/report.json`, `build/signoff/regfile/report.json` |
+| `make signoff`'s output of each configuration and its exit status | `build/signoff-stage.out`, `build/signoff-regfile.out`, with `.rc` beside each |
 
 The array can be viewed with `klayout build/gds/cap_array.gds`. After the stage's signoff
 run, `python3 -m canard ratio-stats` prints the ratio bench's figures of each side (the
@@ -75,7 +83,7 @@ unity-gain frequency and phase margin, A0, the supply current's branches), `opam
 (each common-mode loop's gain and margin, with a second simulation of its gain),
 `opamp_noise.py`, `opamp_startup.py` (start-up from 0 V with the clocks running) and
 `opamp_settle.py` (the amplify phase's settling; `--compare` checks its transient method,
-`--clocked CASE` its start). Their figures are in `doc/opamp.md`.
+`--clocked CASE` its start). Their figures are in the page Opamp (opamp), section Figures.
 
 `make` alone builds and checks everything short of the signoff runs, and `make docs`
 copies the generated gm/ID and sizing pages and the gm/ID plots into `doc/`. Every built
@@ -104,11 +112,11 @@ tests run on as many pytest workers as the machine gives cores (`nproc`).
   (`cap_array.py`) and the comparator bank's generator (`cmp_bank.py`).
 - `canard/gmid/` holds the sweep of the gm/ID tables (`sweep.py`), their look-up and
   inverse queries (`table.py`), and their generated page and plots (`doc.py`). They are
-  described in `doc/gmid.md`.
+  described in the page gm/ID tables.
 - `canard/sizing/` holds the sizing model (`canard size`), with the stage formulas and
   capacitors (`stage.py`), the opamp's bias and small-signal network (`opamp.py`), the
   study (`study.py`), the comparator pairs (`comparator.py`) and its record and page
-  (`report.py`). It is described in `doc/sizing_model.md` and `doc/comparator.md`.
+  (`report.py`). It is described in the pages Sizing model and Comparator bank (cmp_bank).
 - `canard/netlist.py` writes the SPICE schematics from the sizing result alone, on a path
   apart from the layout.
 - `canard/check/` holds the layout rule checker (`canard check`). It reads the GDS and the
@@ -128,9 +136,18 @@ tests run on as many pytest workers as the machine gives cores (`nproc`).
   `signoff sim signoff/stage.toml cmp --corner tt`, and the opamp's run by hand and in CI.
 - `tests/` holds the pytest cases, with the project's own test inputs in `tests/cases/`
   and the planted faults in `tests/faults/` (patches that `signoff` applies to a copy).
-- `doc/` holds the design review table (`design_review.rst`), the gm/ID tables' page
-  (`gmid.md`, with the generated `gmid_figures.md` and plots that `make docs` copies in),
-  the sizing model (`sizing_model.md`, with the generated `sizing.md`), the array's
-  figures (`cap_array.md`), the comparator bank (`comparator.md`), the opamp (`opamp.md`)
-  and the CI time ledger
-  (`time-ledger.md`).
+- `doc/` holds the project's pages. They cite each other by title and section, and the
+  table below gives each title's file. `make docs` copies the generated pages and the gm/ID
+  plots in.
+
+| page | file |
+|---|---|
+| Design review | `doc/design_review.rst` |
+| gm/ID tables | `doc/gmid.md` |
+| gm/ID tables: gm/gds, interpolation and finger width (generated) | `doc/gmid_figures.md`, with the plots `doc/gmid_<corner>.png` |
+| Sizing model | `doc/sizing_model.md` |
+| Sizing: the stage's capacitors and the opamp study (generated) | `doc/sizing.md` |
+| Capacitor array (cap_array) | `doc/cap_array.md` |
+| Comparator bank (cmp_bank) | `doc/comparator.md` |
+| Opamp (opamp) | `doc/opamp.md` |
+| CI time ledger | `doc/time-ledger.md` |

@@ -22,7 +22,7 @@ read them from there.
 
 | Parameter | Value | Reason |
 |---|---|---|
-| unit | 11 um x 11 um cap_cmim | 3.67 pF a side, where the sizing study's capacitor rounds stop within the supply_current row and its design margin (doc/sizing.md) |
+| unit | 11 um x 11 um cap_cmim | 3.67 pF a side, where the sizing study's capacitor rounds stop within the supply_current row and its design margin (the generated sizing page, The study) |
 | counts a side | Cs1 = 5, Cs2 = 5, Cf = 10 | radix 2 with Cs split into equal halves |
 | unit capacitance | 183.26 fF by hand | 1.5 fF/um2 x 121 um2 + 0.04 fF/um x 44 um (the kit's cap_cmim model) |
 
@@ -139,8 +139,9 @@ unlike.
 
 The sizing model takes `cp_per_unit_ff` = 11.9 fF a unit for Cp, the largest of the three
 5/5/10 arrays extracted so far (9.58 fF a unit with 11 um units, 11.90 fF with 11.4 um and
-11.50 fF with 11.7 um). With 9.6 fF the study picks the 11.7 um array at 1.340 mA, whose Cp
-is 11.5 fF a unit, so a figure taken from whichever array was drawn last would not settle.
+11.50 fF with 11.7 um). With 9.6 fF the study picks the 11.7 um array at 1.340 mA (a `canard
+size` probe run with that value on the tree before commit 2e281da, not kept), whose Cp is
+11.5 fF a unit, so a figure taken from whichever array was drawn last would not settle.
 On this array the model's Cp is 46 fF a side above the extracted one, and its beta 0.4590 at
 ss_hot (sizing page) lies under the extracted 0.4774, so the model's loop gain and settling
 are on the safe side.

@@ -48,8 +48,9 @@ A double-tail comparator needs clk and its complement and a second tail stage, a
 devices more a comparator, and loads the clock twice. The StrongARM needs one clock phase,
 draws no static current, and has the fewest devices. Its drawback is the stack of four devices
 (tail, pair, latch NMOS, latch PMOS) from one supply. At ss_hot with 1.08 V and the 0.55 V
-common mode the bank still decides in 1.37 ns with 1 mV of overdrive (table below), well
-inside the 8 ns that the settling budget gives the decision and the q logic together.
+common mode the bank still decides in 2.01 ns with 1 mV of overdrive (Timing, kickback and
+current, below), well inside the 8 ns that the settling budget gives the decision and the q
+logic together.
 
 ## Devices
 
@@ -75,8 +76,8 @@ threshold falls as the channel lengthens (0.43 V at 0.13 um, 0.27 V at 0.5 um, t
 longer pair runs at a lower gm/ID at the same gate voltage. From 0.18 um up the offset budget
 needs about the same gate area (1.4 to 1.6 um2), and a longer pair of that area has less
 overlap capacitance. At 0.13 um it needs 2.5 um2, because the device 0.15 V below the common
-mode is off at ±0.5 Vr and the drawn length's spread is largest. The sizing page
-(doc/sizing.md) lists the narrowest width at each length.
+mode is off at ±0.5 Vr and the drawn length's spread is largest. The generated sizing page
+(Sizing: the stage's capacitors and the opamp study) lists the narrowest width at each length.
 
 ## Offset budget
 
@@ -120,19 +121,21 @@ pair's is divided by A1 A2 as well, with A2 = (gm/ID of the latch NMOS) |Vtp|.
 
 The first version hung a NAND SR latch on xp and xn directly. The NAND NMOS gated by xp has its
 channel on while out is low and nearly off while out is high, so xp carried more capacitance
-after a low decision and the comparator tended to repeat it. With the provisional sizes (pairs
-4/0.2 um, latch 2/0.13 um, NAND 1/0.13 um, tail 4/0.13 um) the offset bench at tt found trip
-points of +9.6 and -9.6 mV at comparator 0 from the two held decisions, and +15.5 and -15.1 mV
-at comparator 3. The mean of each pair was within 0.2 mV of the threshold, so the shift came
-from the held decision and not from the curvature of the pairs.
+after a low decision and the comparator tended to repeat it. With the provisional sizes of
+tests/cases/comparator/sizing_provisional.json (pairs 4/0.2 um, latch 2/0.13 um, NAND 1/0.13
+um, tail 4/0.13 um) the offset bench at tt without mismatch, on the schematic of the tree of
+commit c7dc6a7, found trip points of +9.6 and -9.6 mV at comparator 0 from the two held
+decisions, and +15.5 and -15.1 mV at comparator 3. The mean of each pair was within 0.2 mV of
+the threshold, so the shift came from the held decision and not from the curvature of the
+pairs.
 
 The inverters remove it. During reset xp and xn are high, so both inverters hold yp and yn low
 whatever the NOR latch holds, and xp and xn see the same load before every evaluation. On the
 same provisional sizes the two held decisions then gave trip points within the search's 0.1 mV
-resolution at every comparator (offset bench at tt), and the sizing predicts no systematic
-shift. The offset bench still searches the trip point holding low and then clocks the
-held-high state at the bracket's end, so that any hysteresis that could make the figure worse
-shows (figures below).
+resolution at every comparator (the same bench on the tree of commit e03aa83, which added the
+inverters and the NOR latch), and the sizing predicts no systematic shift. The offset bench
+still searches the trip point holding low and then clocks the held-high state at the bracket's
+end, so that any hysteresis that could make the figure worse shows (figures below).
 
 ## Layout
 
@@ -399,7 +402,7 @@ minus 3 sigma within +-40 mV. The figures below come from `signoff run signoff/s
 Mean and sigma (n - 1) are computed from the 40 sample logs of each corner
 (build/signoff/stage/spec/offset/), and the largest mean plus or minus 3 sigma of each
 comparator is signoff's figure of its row. The last two columns are the sizing model's hand
-sigma and 3 sigma (doc/sizing.md).
+sigma and 3 sigma (the generated sizing page, Comparator bank).
 
 | Comparator | Corner | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) | Hand sigma (mV) | Hand 3 sigma (mV) |
 |---|---|---|---|---|---|---|---|
@@ -505,8 +508,9 @@ The pin dips at the rising clock edge, when the tail pulls the pairs' sources do
 channels form, and rises further at the falling edge, when the reset switches pull dp and dn
 back to VDD through the pairs' gate-drain capacitance. Each pulse is short, so behind 1 kOhm
 alone the pin swings far, while the residue amplifier's output, loaded by the next stage's
-capacitors, moves by about the charge over that load. About 10 fC on the 3.47 pF that the
-sizing model gives the opamp's output at tt (doc/sizing.md) is 2.9 mV.
+capacitors, moves by about the charge over that load. About 10 fC on the 3.30 pF that the
+sizing model gives the opamp's output at tt (C_Leff in the generated sizing page, Opamp) is
+3.0 mV.
 
 The tests (tests/test_cmp_timing.py) read the decision time again from the saved waveform,
 compare the kickback charge with the current of the ideal sources of the decision run, and
@@ -516,9 +520,12 @@ compare the supply current with the charge that the switched nodes draw by hand 
 ## Simulation tolerance
 
 The decision rests on node differences far below ngspice's default reltol of 1e-3. With the
-default and a 0.1 ns step, comparators 3 and 4 at ff_cold decided against up to 30 mV of
-input, and the decisions changed with the time step. The timing bench sets reltol=1e-5. At
-ss_hot, reltol=1e-6 left the trip points unchanged and moved the decision time by less than
-1 %. The offset bench sets reltol=1e-4 with the gear method. In the bisecting form of the
-bench that agreed with a 0.1 ns step at reltol 1e-5 within 0.1 to 0.4 mV on the schematic, which
-is the size of the neighbours' pull described above.
+default and a 0.1 ns step, comparators 3 and 4 at ff_cold decided against up to 30 mV of input,
+and the decisions changed with the time step. The timing bench sets reltol=1e-5. At ss_hot,
+reltol=1e-6 left the trip points unchanged and moved the decision time by less than 1 %. These
+were probe runs made while the timing bench was written, before it entered the repository with
+reltol=1e-5 in commit dd48d1a, and they were not kept. The offset bench sets reltol=1e-4 with
+the gear method. In the bisecting form of the bench that agreed with a 0.1 ns step at reltol
+1e-5 within 0.1 to 0.4 mV on the schematic, which is the size of the neighbours' pull described
+above (a probe run made before that bench entered with these options in commit 3dc88f2, not
+kept).

@@ -31,12 +31,14 @@ stage. The skewed corners sf and fs are added at the typical corner's supply and
 Every device is swept as one finger of 5 um (w=5u, ng=1). A PMOS is described by magnitudes,
 so its VGS, VDS, VSB, ID and Vth are positive numbers in the tables and in every query.
 
-The width of a finger matters in this kit. At equal gm/ID the current density of a 1 um
-NMOS finger is up to 12.5 % lower than that of a 5 um finger, and that of a 1 um PMOS finger
-up to 11 % higher (the generated page below gives the figures for 1, 2 and 10 um). The
-tables therefore hold for 5 um fingers only, and a device sized from them is drawn in fingers
-of 5 um. Scaling by the number of fingers of one width holds within 2 % (checked by
-`test_width_scaling_at_one_finger_width`).
+The width of a finger matters in this kit. At equal gm/ID, tt and VDS = 0.6 V the current
+density of a 1 um NMOS finger is up to 12.5 % lower than that of a 5 um finger, and that of a
+1 um PMOS finger up to 11 % higher. These figures come from the check tables that
+`make gmid-doc` sweeps at 1, 2 and 10 um, and the generated gm/ID page gives them at each of
+those widths (gm/ID tables: gm/gds, interpolation and finger width, section Finger width).
+The tables therefore hold for 5 um fingers only, and a device sized from them is drawn in
+fingers of 5 um. Scaling by the number of fingers of one width holds within 2 %, which
+`test_width_scaling_at_one_finger_width` checks at 1 and 10 fingers.
 
 ## Quantities
 
@@ -120,17 +122,17 @@ value. The decks are in `tests/cases/gmid/`.
 A look-up on a grid point returns the stored value exactly, and an inverse query at a
 stored gm/ID returns the stored VGS.
 
-The generated page [gmid_figures.md](gmid_figures.md) (`make gmid-doc`) gives gm/gds of both
-devices at gm/ID 10 and 15 for L = 0.13, 0.26, 0.5, 1 and 2 um at each corner, the error of
-the inverse query at the midpoint of every pair of grid lengths against a table swept at that
-length, and the finger-width figures. Signoff compares the committed page with the one built
-in the same run (its rebuilt check).
+The generated gm/ID page (gm/ID tables: gm/gds, interpolation and finger width, written by
+`make gmid-doc`) gives gm/gds of both devices at gm/ID 10 and 15 for L = 0.13, 0.26, 0.5, 1
+and 2 um at each corner, the error of the inverse query at the midpoint of every pair of
+grid lengths against a table swept at that length, and the finger-width figures. Signoff
+compares the committed page with the one built in the same run (its rebuilt check).
 
 ## Listed misses
 
 | test | outcome | reason |
 |---|---|---|
-| `test_width_scaling_across_finger_widths` | fails, marked as an expected failure | ID/W of one 10 um finger against one 1 um finger at L = 0.5 um, VGS = VDS = 0.6 V and tt differs by +29.7 % for the NMOS (39.21 against 30.22 uA/um) and by -11.4 % for the PMOS (4.578 against 5.169 uA/um). The kit's models do not scale with finger width, so the tables fix it at 5 um. |
+| `test_width_scaling_across_finger_widths` | fails, marked as an expected failure | ID/W of one 10 um finger against one 1 um finger at L = 0.5 um, VGS = VDS = 0.6 V and tt differs by +29.7 % for the NMOS (39.21 against 30.22 uA/um) and by -11.4 % for the PMOS (4.578 against 5.169 uA/um), read from the test's failures with `pytest --runxfail` on commit f728cf0. The kit's models do not scale with finger width, so the tables fix it at 5 um. |
 
 ## Plots
 

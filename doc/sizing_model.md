@@ -25,18 +25,20 @@ Cs = Cs1 + Cs2 in two equal halves and Cf = Cs.
 | sampled noise | 2kT/(Cs + Cf), differential |
 | ratio mismatch | sigma of (Cs1 + Cs2)/Cf = s sqrt(1/A_Cs + 1/A_Cf), with s the kit's spread of one um2 |
 
-Cp is the summing node's capacitance in differential mode. It is the array's own
-parasitic, taken from the design file as `cp_per_unit_ff` times the number of units, plus
-the input pair's gate capacitance from the tables. The design file's 11.9 fF a unit is the
-largest of the 5/5/10 arrays extracted with the present wiring (9.58 fF a unit with 11 um
-units, 11.90 fF with 11.4 um and 11.50 fF with 11.7 um, the capacitor array's page). The
-study picks the 11 um array with it, so the model's Cp lies 46 fF a side above the drawn
-array's, and its beta and loop gain are on the safe side. A figure taken from the array
-drawn last does not settle, because with 9.6 fF the study picks the 11.7 um array. The
-first wiring extracted 13.6 fF a unit on the 4/4/8 array (CI run of 8a8c65a) and 15.7 fF
-on the 5/5/10 array of 11.4 um units (CI run of 23250d8). A0
-is T0/beta of the study's opamp at the same corner. After layout the prediction test will
-read Cs1, Cs2, Cf and Cp from the extracted array instead. That test is not built yet.
+Cp is the summing node's capacitance in differential mode. It is the array's own parasitic,
+taken from the design file as `cp_per_unit_ff` times the number of units, plus the input
+pair's gate capacitance from the tables. The design file's 11.9 fF a unit is the largest of
+the 5/5/10 arrays extracted with the present wiring (9.58 fF a unit with 11 um units, 11.90
+fF with 11.4 um and 11.50 fF with 11.7 um, the capacitor array's page). The study picks the
+11 um array with it, so the model's Cp lies 46 fF a side above the drawn array's, and its
+beta and loop gain are on the safe side. A figure taken from the array drawn last does not
+settle, because with 9.6 fF the study picks the 11.7 um array (a `canard size` probe run with
+that value on the tree before commit 2e281da, not kept). The first wiring extracted
+13.6 fF a unit on the 4/4/8 array (CI run of 8a8c65a), 15.7 fF on the 5/5/10 array of 11.5
+um units (CI run of 23250d8) and 15.6 fF on the 5/5/10 array of 11.4 um units (the
+capacitor array page, Parasitics of each side). A0 is T0/beta of the study's opamp at the
+same corner. After layout the prediction test will read Cs1, Cs2, Cf and Cp from the
+extracted array instead. That test is not built yet.
 
 The largest residue is 0.5 Vr plus twice the comparator offset bound, 0.38 V differential
 with the specification's 40 mV (CANARD design review, R2). Settling is judged on a step
@@ -125,12 +127,13 @@ CMFB sense capacitor and wiring) are part of it. From this network:
   sources and cascodes, integrated at the output over 1 kHz to 100 GHz and referred to
   the input by G^2, plus 2kT/(Cs + Cf).
 
-Each booster is a transconductor into its output conductance. Its transconductance is
-the input device's gm times the share of the signal current that leaves the booster's
-fold node through its cascode, (gm + gds)/(g_fold + gm + gds) of the cascode, because the
-rest flows into the fold node's current source and the input device's gds. Leaving that
-share out overstated the boosters' gain by 8 to 11 % at ss_hot on the first sizing's
-design, and T0 at zero output by 0.8 dB, against the netlist below.
+Each booster is a transconductor into its output conductance. Its transconductance is the
+input device's gm times the share of the signal current that leaves the booster's fold node
+through its cascode, (gm + gds)/(g_fold + gm + gds) of the cascode, because the rest flows
+into the fold node's current source and the input device's gds. Leaving that share out
+overstated the boosters' gain by 8 to 11 % at ss_hot on the first sizing's design, and T0
+at zero output by 0.8 dB, against the netlist below (probe runs on the working tree that
+became commit 883963a, not kept).
 
 Each booster's unity-gain frequency is set at `ugf_ratio` (3) times the loop's closed-loop
 bandwidth beta gm/C at the corner of lowest supply. Its current is at least `min_ua`, and
@@ -161,8 +164,8 @@ sigma at the bias where the evaluation starts, stays within the offset rows' bou
 `offset_margin` (20 %) at every corner and threshold, and it keeps the length whose pair loads
 the residue amplifier least. Sigma comes from the kit's MOS mismatch parameters, read from the
 kit's files, and from the gm/ID tables. The other devices of the bank are given in the design
-file's `[comparator]` table. The comparator's page (doc/comparator.md) describes the budget and
-compares it with the Monte Carlo after extraction.
+file's `[comparator]` table. The comparator page describes the budget (Offset budget) and
+compares it with the Monte Carlo after extraction (Offset after extraction).
 
 ## Not in the model
 
@@ -226,8 +229,8 @@ tables.
 ## Results
 
 The figures below come from `make size` on the default design file and specification, in
-the CI run recorded in the time ledger. The generated page (doc/sizing.md) has every
-figure per corner.
+the CI run recorded in the time ledger. The generated sizing page has every figure per
+corner.
 
 | figure | value |
 |---|---|
@@ -250,26 +253,28 @@ the PMOS-input version the NMOS sinks carry the folded current, the NMOS cascode
 keeps a gain above 100, and the weaker half at the ends is the low side, which the common
 mode 30 mV low binds (62.7 dB for that half and 66.7 dB combined).
 
-Three choices of the design file bring the PMOS-input version over 66 dB within the
-current row. The boosters' input pairs run at gm/ID 20 and L = 0.36 um, and their loads
-at L = 2 um, which raises their gain at ss_hot from 75 and 19 to 126 and 31. The current
-sources may take L = 2 um as well as 1 um. With the boosters of the first sizing (gm/ID
-15, L = 0.5 um, 1 um loads) the best PMOS-input candidate reached 63.4 dB at 1.491 mA, over
-the current row less its margin, and 64.6 dB at 1.537 mA (probe runs of the study on the
-5/5/10 array of 11.4 um units, not kept).
-The current sources at gm/ID 18 keep the output window widest. Sources at gm/ID 12
-and 14 leave T0 at 59 to 64 dB.
+Three choices of the design file bring the PMOS-input version over 66 dB within the current
+row. The boosters' input pairs run at gm/ID 20 and L = 0.36 um, and their loads at L = 2
+um, which raises their gain at ss_hot from 75 and 19 (the first sizing's boosters in the
+same model, a probe run not kept) to 126 and 31. The current sources may take L = 2 um as
+well as 1 um. With the boosters of the first sizing (gm/ID 15, L = 0.5 um, 1 um loads) the
+best PMOS-input candidate reached 63.4 dB at 1.491 mA, over the current row less its
+margin, and 64.6 dB at 1.537 mA (probe runs of the study on the 5/5/10 array of 11.4 um
+units, on the working tree that became commit 883963a, not kept). The current sources at
+gm/ID 18 keep the output window widest. Sources at gm/ID 12 and 14 leave T0 at 59 to 64 dB
+(the generated sizing page, The study).
 
 An earlier probe of a PMOS-input design, outside this study (pair 60/0.13 um at 150 uA a
 side, sinks 300/1 um, cascodes 100/0.5 and 200/0.26 um, one folded booster on each cascode
-pair, ideal common-mode loops, 0.86 mA), reached A0 80.5 dB at 0.19 V a side at ss_hot.
-The model, given those sizes with this study's sources, tail and boosters on the kept
-array, reads A0 74.2, 80.3 and 78.0 dB for the low, mid and high half circuits at ss_hot,
-and 75.9 dB for the two ends combined. Its T0 at +-0.38 V is 69.2 dB with the common mode
-on target and 66.1 dB with it 30 mV low, at 0.90 mA. Its settling error at ss_hot, 0.043 %
-of FS, misses a third of the settling row, so the study would need more input current for
-it (a probe run of the model, not kept). The probe's own boosters are not known to the
-model, so the two A0 figures are not of the same circuit.
+pair, ideal common-mode loops, 0.86 mA), reached A0 80.5 dB at 0.19 V a side at ss_hot
+(CANARD architecture, Section 3). The model, given those sizes with this study's sources,
+tail and boosters on the kept array, reads A0 74.2, 80.3 and 78.0 dB for the low, mid and
+high half circuits at ss_hot, and 75.9 dB for the two ends combined. Its T0 at +-0.38 V is
+69.2 dB with the common mode on target and 66.1 dB with it 30 mV low, at 0.90 mA. Its
+settling error at ss_hot, 0.043 % of FS, misses a third of the settling row, so the study
+would need more input current for it (a probe run of the model on the working tree that
+became commit 883963a, not kept). The probe's own boosters are not known to the model, so
+the two A0 figures are not of the same circuit.
 
 The design still misses snr_ktc within the supply_current row. The current sources must
 run at high gm/ID to fit 0.38 V of swing into 1.08 V at ss_hot, and there the drain noise of

@@ -3,31 +3,29 @@
 CI must finish within 60 minutes on 2 cores (CANARD architecture, Section 8). The table
 gives the minutes of each step of `.ci/run`, as the script prints them ("== ci: STEP took
 N min"). The run was `taskset -c 0,1 env HOME=<empty folder> CI=true bash .ci/run` in a
-fresh clone of commit 048577d with a copy of the shared folder beside it, on this 8-core
-machine held to 2 cores, on 2026-12-21. The other six cores ran offset Monte Carlo sessions
-and test runs during it, so the machine was not idle. A line is renewed when its step changes.
+fresh clone of commit c7e9134 with a copy of the shared folder beside it, on this 8-core
+machine held to 2 cores, on 2026-12-21. The other six cores ran test and layout work during
+it, so the machine was not idle. A line is renewed when its step changes.
 
 | step | what it does | minutes (2 cores) |
 |---|---|---|
 | install | apt-get update and the install of make and patch, then pip install -e '.[test]' (klayout, numpy, matplotlib and pytest were already installed in the machine's Python) | 0.18 |
 | gm/ID tables | `make gmid gmid-doc`, with 140 ngspice runs for the ten tables at 9 values of VSB each, then 44 runs of check tables, the page and the plots | 2.13 |
-| sizing | `make size`, the sizing study with four capacitor rounds of 36 candidates each in a pool of 2 workers, each candidate judged at three output common modes, the comparator pairs, and 27 ngspice runs of the chosen opamp's netlist check | 0.72 |
-| tests | `make test`, 504 pytest cases and 2 expected failures, run one after another | 4.25 |
-| build | `make layout netlist` (both cells through klayout -zz, their schematics) and `make check` (layout checker on both cells) | 0.10 |
-| opamp benches | the opamp's loop-gain, common-mode loop, noise, start-up and settling benches at three corners and the clocked start of one settling case at ss_hot, seven jobs in a pool of 2 workers, the longest first | 4.97 |
-| signoff stage | `signoff run signoff/stage.toml`: DRC 14 s, LVS 2 s, PEX 2 s, spec 261 s (the ratio bench at 3 corners and 40 samples, and the offset bench over 120 samples on 2 workers), faults 563 s (three faults, of which comparator_width_halved reruns the 120 offset sessions on one worker), rebuilt 0 s | 13.75 |
+| sizing | `make size`, the sizing study with four capacitor rounds of 36 candidates each in a pool of 2 workers, each candidate judged at three output common modes, the comparator pairs, and 27 ngspice runs of the chosen opamp's netlist check | 0.58 |
+| tests | `make test`, 553 pytest cases and 2 expected failures on 2 workers, one test module a worker | 1.45 |
+| build | `make layout netlist` (both cells through klayout -zz, their schematics), `make check` (layout checker on both cells), `signoff extract` of both cells and `canard balance` on the bank | 0.10 |
+| opamp benches | the opamp's loop-gain, common-mode loop, noise, start-up and settling benches at three corners and the clocked start of one settling case at ss_hot, seven jobs in a pool of 2 workers, the longest first | 5.02 |
+| signoff stage | `signoff run signoff/stage.toml`: DRC 9 s, LVS 1 s, PEX 1 s, spec 260 s (the ratio bench at 3 corners and 40 samples, and the offset bench over 120 samples on 2 workers), faults 557 s (three faults, of which comparator_width_halved reruns the 120 offset sessions on one worker), rebuilt 0 s | 13.62 |
 | ratio figures of each side | `python3 -m canard ratio-stats` on the stage's ratio logs | 0.00 |
-| signoff regfile | `signoff run signoff/regfile.toml`, lock and spec rows only (nothing built yet) | 0.00 |
-| all | | 26.10 |
+| signoff regfile | `signoff run signoff/regfile.toml`, lock and spec rows only (nothing built yet) | 0.02 |
+| all | | 23.07 |
 
-The next commit runs the tests on as many workers as there are cores (pytest-xdist, one module
-a worker) with the comparator timing tests' fixture on two comparators alone. `make test` then
-took 1.41 to 2.10 minutes on two cores of this machine while the other cores were busy,
-against 3.93 minutes for the same tree run one test after another there. With that step the
-steps of today come to about 23.6 minutes on 2 cores, and its build step also extracts both
-cells and compares the bank's mirror nets (`signoff extract`, `canard balance`, a few seconds).
-The opamp step's longest job is the clocked start (about 4 minutes on one core), and each
-corner's settling cases with their reference runs take about 2.5 minutes on one core.
+The CI run of commit 048577d, the same way, took 26.10 minutes, with the tests run one after
+another (4.25 minutes for 504 cases). The tests now run on as many workers as there are cores
+(pytest-xdist, one module a worker), with the comparator timing tests' fixture on two
+comparators alone. The opamp step's longest job is the clocked start (about 4 minutes on one
+core), and each corner's settling cases with their reference runs take about 2.5 minutes on
+one core.
 
 ## Budget
 
@@ -36,7 +34,7 @@ A reserve is an estimate from the nearest thing that runs today, named in its ro
 
 | item | minutes (2 cores) | basis |
 |---|---|---|
-| today's steps, with the parallel tests | 23.6 | the run above, the tests step as measured after it |
+| today's steps | 23.1 | the CI run of commit c7e9134 above |
 | stage netlists and the q logic's transfer tests | 1.5 | a few short transients of the stage's digital parts |
 | stage settling cases | 12.0 | 9 cases (three outputs at three corners) and 8 cases at ss_hot (a threshold moved 40 mV, isel inside phase 2), each about 45 s on one core (the opamp alone takes 8 s for 47 ns; the stage has about 2.5 times its devices and a conversion before each case), and one reference run a corner (5 times a case) |
 | whole-stage DRC, LVS and extraction | 4.0 | Magic's extraction takes 2 to 3 minutes for 4,000 transistors (signoff's notes) |
@@ -46,23 +44,23 @@ A reserve is an estimate from the nearest thing that runs today, named in its ro
 | extractor study | 1.0 | NumPy over fixed-seed runs |
 | views (symbol, LEF, Verilog-A, datasheet) | 1.0 | file generation |
 | faults not built (input pair halved, Cp dropped) | 4.0 | each reruns one bench at three corners |
-| all | 55.6 | |
+| all | 55.1 | |
 
-The reserve leaves 4.4 minutes of the 60. The largest single item today is signoff's
+The reserve leaves 4.9 minutes of the 60. The largest single item today is signoff's
 comparator fault, which reruns the 120 offset sessions on one worker (about 9 minutes).
 
 ## Other measurements
 
 | measurement | conditions | wall clock |
 |---|---|---|
-| offset session, earlier and aimed bench | extracted bank, seeds 1 and 2 at each corner, one core each, two such pairs at once (doc/comparator.md) | 9.8 to 19.2 s earlier, 5.0 to 9.0 s aimed, and 58 % of the CPU time over the six |
+| offset session, earlier and aimed bench | extracted bank, seeds 1 and 2 at each corner, one core each, two such pairs at once (the comparator page, Cost) | 9.8 to 19.2 s earlier, 5.0 to 9.0 s aimed, and 58 % of the CPU time over the six |
 | `canard size` alone | working tree before commit aa3ac75 (the study of that commit, whose slewing model was corrected later), 2 cores | 49 s |
 | `canard size` alone | the same, all 8 cores, with the same result file for file | 20 s |
 | `make gmid gmid-doc` | clone of commit c8eeaac with `build/gmid` removed, all 8 cores, 7 values of VSB | 71 s, of which 56 s for the ten tables |
 | `make gmid` | 9 values of VSB, 8 cores while other work ran | 61 s |
 | cold `pip install -e '.[test]'` | new virtual environment with an empty HOME, 2 cores, klayout, numpy, matplotlib and pytest downloaded from PyPI | 25 s |
-| offset session with the read at the first settled pause | extracted bank of commit 048577d, seeds 1 to 5 at each corner, alternating with the bench before on one core (doc/comparator.md, Cost) | 3.80 against 3.96 s (ss_hot, seed 2), 2.80 against 3.03 s (tt, seed 4) |
-| opamp settling case, the bench's method (10 ps steps) | one case to 47 ns, one core (doc/opamp.md) | about 8 s |
+| offset session with the read at the first settled pause | extracted bank of commit 048577d, seeds 1 to 5 at each corner, alternating with the bench before on one core (the comparator page, Cost) | 3.80 against 3.96 s (ss_hot, seed 2), 2.80 against 3.03 s (tt, seed 4) |
+| opamp settling case, the bench's method (10 ps steps) | one case to 47 ns, one core (the opamp page, Settling of the amplify phase) | about 8 s |
 | opamp settling case, the reference method (2 ps, reltol 1e-5) | the same case | about 40 s |
 | opamp clocked start (1 us ramp, 40 periods, then the case) | ss_hot, one core, steps of at most 50 ps and 10 ps | about 4 and 9 minutes |
 | opamp start-up bench (12 us, clocked) | one corner, one core | about 45 s |
