@@ -25,7 +25,7 @@ SIZING_SRC = $(wildcard canard/sizing/*.py) canard/gmid/table.py canard/params.p
 GDS = $(CELLS:%=build/gds/%.gds)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 # drawn as a schematic only until its layout is built
-SCHEMATICS = build/netlist/opamp.spice
+SCHEMATICS = build/netlist/opamp.spice build/netlist/qlogic.spice
 LAYOUT_SRC = $(wildcard canard/*.py canard/layout/*.py)
 
 .PHONY: all gmid gmid-doc size docs layout netlist check signoff signoff-stage signoff-regfile test clean FORCE

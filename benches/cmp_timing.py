@@ -160,7 +160,8 @@ def simulate(folder, label, what, header, cell_file, ports, tests, stop, measure
     path.write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2")
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S, env=env)
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S, env=env,
+                              preexec_fn=spice.ending_with_this_process())
     except FileNotFoundError:
         raise BenchError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:

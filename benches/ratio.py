@@ -57,7 +57,8 @@ def run(cell_text, ports, header, folder):
     path = folder / "ratio.sp"
     path.write_text(deck)
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600,
+                              preexec_fn=spice.ending_with_this_process())
     except FileNotFoundError:
         raise BenchError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:

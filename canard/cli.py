@@ -7,7 +7,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import DEFAULT_SPEC, ROOT, CanardError, netlist, params
+from . import DEFAULT_SPEC, ROOT, CanardError, netlist, params, spice
 from .gmid.sweep import DEVICES
 from .layout import kit
 
@@ -78,7 +78,7 @@ def layout(args):
     # folder and deletes them after loading, so two klayout runs at once race; each gets its own
     with tempfile.TemporaryDirectory(prefix="canard-klayout-") as private:
         env = dict(os.environ, KLAYOUT_PATH=str(kit.kit_root() / "libs.tech/klayout"), TMPDIR=private)
-        done = subprocess.run(command, env=env, text=True, capture_output=True)
+        done = subprocess.run(command, env=env, text=True, capture_output=True, preexec_fn=spice.ending_with_this_process())
     sys.stdout.write(done.stdout)
     if done.returncode != 0 or not out.is_file():
         sys.stderr.write(done.stderr)
@@ -184,7 +184,7 @@ def parser():
 
     # the built cells
     for name, helptext, cells, out in (("layout", "draw a cell's GDS", CELLS, "build/gds/<cell>.gds"),
-                                       ("netlist", "write a cell's SPICE schematic", CELLS + ["opamp"],
+                                       ("netlist", "write a cell's SPICE schematic", CELLS + ["opamp", "qlogic"],
                                         "build/netlist/<cell>.spice")):
         one = command(name, helptext)
         one.add_argument("--cell", choices=cells, default="cap_array", help=f"the cell to {helptext.split()[0]}")

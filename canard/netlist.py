@@ -256,7 +256,104 @@ def _half(stack):
     return params.Stack(stack.kind, stack.w_um / stack.ng * ng, stack.l_um, ng, stack.current_ua * ng / stack.ng)
 
 
-CELLS = {"cap_array": (params.array, cap_array), "cmp_bank": (params.comparator, cmp_bank), "opamp": (params.opamp, opamp)}
+QLOGIC_PORTS = ("vdd", "vss", "z", "p1", "n1", "p2", "n2", "qr1", "qr2", "isel_pos", "isel_neg", "phi1", "phi1b", "phi2d",
+                "c1p", "c1z", "c1m", "c2p", "c2z", "c2m", "djp", "djm", "qp", "qm", "frag")
+# static CMOS at the kit's shortest length; a series stack widens each device by its depth
+GATE_N_UM, GATE_P_UM, GATE_L_UM = 0.5, 1.0, 0.13
+
+
+class Gates:
+    """Static CMOS gates and transmission-gate latches, one device a line."""
+
+    def __init__(self):
+        self.lines = []
+
+    def _device(self, name, kind, drain, gate, source, w_um):
+        body = "vss" if kind == "nmos" else "vdd"
+        self.lines.append(_mos(name, kind, drain, gate, source, body, w_um, GATE_L_UM, 1))
+
+    def inv(self, name, a, y):
+        self._device(f"{name}_p", "pmos", y, a, "vdd", GATE_P_UM)
+        self._device(f"{name}_n", "nmos", y, a, "vss", GATE_N_UM)
+
+    def nand(self, name, inputs, y):
+        for k, a in enumerate(inputs):
+            self._device(f"{name}_p{k}", "pmos", y, a, "vdd", GATE_P_UM)
+        nodes = [y] + [f"{name}_s{k}" for k in range(len(inputs) - 1)] + ["vss"]
+        for k, a in enumerate(inputs):
+            self._device(f"{name}_n{k}", "nmos", nodes[k], a, nodes[k + 1], GATE_N_UM * len(inputs))
+
+    def nor(self, name, inputs, y):
+        nodes = ["vdd"] + [f"{name}_s{k}" for k in range(len(inputs) - 1)] + [y]
+        for k, a in enumerate(inputs):
+            self._device(f"{name}_p{k}", "pmos", nodes[k + 1], a, nodes[k], GATE_P_UM * len(inputs))
+        for k, a in enumerate(inputs):
+            self._device(f"{name}_n{k}", "nmos", y, a, "vss", GATE_N_UM)
+
+    def tg(self, name, a, b, on, off):
+        """A transmission gate from a to b, conducting while `on` is high and `off` low."""
+        self._device(f"{name}_n", "nmos", b, on, a, GATE_N_UM)
+        self._device(f"{name}_p", "pmos", b, off, a, GATE_P_UM)
+
+    def latch(self, name, d, q, phi, phib):
+        """q follows d while phi is high and holds from phi's falling edge."""
+        self.tg(f"{name}_in", d, f"{name}_x", phi, phib)
+        self.inv(f"{name}_i1", f"{name}_x", f"{name}_y")
+        self.inv(f"{name}_i2", f"{name}_y", q)
+        self.tg(f"{name}_fb", q, f"{name}_x", phib, phi)
+
+    def mux_and(self, name, select, when_low, when_high, nselect, y):
+        """y = when_low while select is low, when_high while it is high (two NAND levels)."""
+        self.nand(f"{name}_a", [nselect, when_low], f"{name}_na")
+        self.nand(f"{name}_b", [select, when_high], f"{name}_nb")
+        self.nand(f"{name}_o", [f"{name}_na", f"{name}_nb"], y)
+
+
+def qlogic(_=None):
+    """qlogic: the stage's q logic. z, p1, n1, p2 and n2 are the held decisions of the comparators at
+    0, +0.25, -0.25, +0.5 and -0.5 Vr (high above the threshold). qr1, qr2, isel_pos and isel_neg are
+    latched on phi1's falling edge. Regions: A2 above +0.5 Vr (q = +1), A1 between 0 and +0.5 Vr
+    (q = +1 when qr1 is high, else 0), B1 between -0.5 Vr and 0 (q = -1 when qr2 is high, else 0), B2
+    below -0.5 Vr (q = -1). Dj is +1 above +0.25 Vr and -1 below -0.25 Vr. The fragment that takes q is
+    isel_pos in A1 and A2 and isel_neg in B1 and B2 (frag high: fragment 2); the other takes Dj. Each
+    fragment's controls (c<f>p to +Vr, c<f>z to the common level, c<f>m to -Vr on side p, and the
+    opposite references on side n) are one-hot while phi2d is high and all low otherwise; djp, djm,
+    qp, qm and frag hold through phase 2."""
+    g = Gates()
+    # latched pins
+    for pin in ("qr1", "qr2", "isel_pos", "isel_neg"):
+        g.latch(f"l_{pin}", pin, f"{pin}_held", "phi1", "phi1b")
+    # decisions and their complements
+    for pin in ("z", "p1", "n1", "p2", "n2"):
+        g.inv(f"i_{pin}", pin, f"{pin}_b")
+    # q: +1 in A2, qr1 in A1; -1 in B2, qr2 in B1
+    g.nand("t_qp", ["z", "p2_b", "qr1_held"], "qp_a1")
+    g.nand("o_qp", ["p2_b", "qp_a1"], "qp")
+    g.nand("t_qm", ["z_b", "n2", "qr2_held"], "qm_b1")
+    g.nand("o_qm", ["n2", "qm_b1"], "qm")
+    g.nor("o_q0", ["qp", "qm"], "q0")
+    # Dj
+    g.inv("o_djp", "p1_b", "djp")
+    g.inv("o_djm", "n1", "djm")
+    g.nor("o_dj0", ["djp", "djm"], "dj0")
+    # the fragment that takes q
+    g.nand("s_pos", ["z", "isel_pos_held"], "sel_pos")
+    g.nand("s_neg", ["z_b", "isel_neg_held"], "sel_neg")
+    g.nand("s_sel", ["sel_pos", "sel_neg"], "frag")
+    g.inv("s_nsel", "frag", "frag_b")
+    # each fragment's level, then the DAC phase
+    for fragment, (takes_q_when_low) in ((1, True), (2, False)):
+        for level, q_net, dj_net in (("p", "qp", "djp"), ("z", "q0", "dj0"), ("m", "qm", "djm")):
+            low, high = (q_net, dj_net) if takes_q_when_low else (dj_net, q_net)
+            raw = f"f{fragment}{level}"
+            g.mux_and(f"m_{raw}", "frag", low, high, "frag_b", raw)
+            g.nand(f"e_{raw}", ["phi2d", raw], f"{raw}_b")
+            g.inv(f"o_{raw}", f"{raw}_b", f"c{fragment}{level}")
+    return "\n".join([".subckt qlogic " + " ".join(QLOGIC_PORTS)] + g.lines + [".ends qlogic"]) + "\n"
+
+
+CELLS = {"cap_array": (params.array, cap_array), "cmp_bank": (params.comparator, cmp_bank), "opamp": (params.opamp, opamp),
+         "qlogic": (lambda path: None, qlogic)}
 
 
 def write(cell, sizing, out):

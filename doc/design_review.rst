@@ -65,10 +65,14 @@ needed, and low for documentation or cost.
        not built yet, pending ``stage:spec:settling*``).
    * - R6. One unlatched isel pin cannot follow the fragment swap.
      - high
-     - isel_pos and isel_neg are chosen by the 0 comparator, and qr1, qr2 and both
-       selects are latched on the falling edge of phase 1.
-     - Settle cases with isel_pos != isel_neg and each pin's edge inside phase 2 (not
-       built yet, pending ``brief:stage_netlists``).
+     - Built in the q logic cell. isel_pos and isel_neg are chosen by the 0 comparator,
+       and qr1, qr2 and both selects pass transmission-gate latches that close on the
+       falling edge of phase 1; the DAC controls are gated by the DAC phase phi2d (the q
+       logic's section of the stage page).
+     - tests/test_qlogic.py (the truth table at tt and ss_hot with every pin turned over
+       10 ns into phase 2, and each failure on waveforms drawn by hand). Settle cases with
+       isel_pos != isel_neg on the whole stage are not built yet (pending
+       ``brief:stage_netlists``).
    * - R7. The offset Monte Carlo cannot fit CI on the whole stage.
      - medium
      - Built. The comparator bank (cmp_bank) is extracted alone, and the offset bench runs
@@ -178,10 +182,11 @@ needed, and low for documentation or cost.
        seed other figures).
    * - Case 2. The stage does not tell the back end which q it applied.
      - high
-     - The q logic brings the applied q and the selected fragment out as pins beside Dj,
-       held through phase 2.
-     - Test that the pins and the residue reconstruct the input in every region (not
-       built yet, pending ``brief:stage_netlists``).
+     - Partly built. The q logic cell brings the applied q (qp, qm) and the selected
+       fragment (frag) out as pins beside Dj (djp, djm), held through phase 2.
+     - tests/test_qlogic.py (the pins against the scheme's table in every region). The
+       test that the pins and the residue reconstruct the input is not built yet (pending
+       ``brief:stage_netlists``).
    * - Case 3. cap_ratio read on the array alone misses the coupling added by the stage.
      - medium
      - cap_ratio is to be read on the whole extracted stage, and the array-only figure
@@ -585,10 +590,11 @@ needed, and low for documentation or cost.
      - tests/test_cli.py, tests/test_cli_layout.py and tests/test_make.py.
    * - Killing make during ``canard size`` left its pool workers running.
      - medium
-     - Fixed for the sizing's pool and the ngspice runs of canard.spice and the gm/ID sweep:
-       each asks the kernel to end it with its parent. The ratio and timing benches' ngspice
-       runs and the layout's klayout run are not tied to their parent.
-     - tests/test_workers.py (a real ``canard size`` and two ngspice runs killed).
+     - Fixed. The sizing's pool workers, every ngspice run (canard.spice, the gm/ID sweep,
+       the ratio and timing benches) and the layout's klayout run ask the kernel to end them
+       with their parent. ``canard size`` itself is not tied to make.
+     - tests/test_workers.py (a real ``canard size``, and ngspice under the batch runner, the
+       sweep and both benches, each killed).
    * - The command line took any text where the set is fixed, accepted ``--jobs 0``, and
        several options had no help, unit or default.
      - low

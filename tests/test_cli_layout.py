@@ -9,7 +9,9 @@ from canard import cli
 def test_each_klayout_run_gets_its_own_temporary_folder(tmp_path, monkeypatch):
     seen = []
 
-    def fake(command, env, text, capture_output):
+    def fake(command, env, text, capture_output, preexec_fn):
+        # klayout is tied to this process, as every tool run is
+        assert callable(preexec_fn)
         folder = Path(env["TMPDIR"])
         seen.append((folder, folder.is_dir()))
         Path(next(word for word in command if word.startswith("out=")).split("=", 1)[1]).write_text("gds")

@@ -116,3 +116,27 @@ def test_sweep_ngspice_ends_with_its_caller(tmp_path):
     left = orphans_after_kill(["-c", script, str(tmp_path)], lambda found: "ngspice" in
                               [name for name, _ in found.values()], startup_s=60, folder=tmp_path)
     assert not left, f"ngspice left running after its caller was killed: {left}"
+
+
+@pytest.mark.parametrize("bench", ["ratio", "cmp_timing"])
+def test_bench_ngspice_ends_with_its_bench(tmp_path, bench):
+    """The ratio and timing benches run ngspice themselves; their deck template is swapped for an
+    endless one, and ngspice must end when the bench is killed."""
+    need_tools("ngspice")
+    (tmp_path / "templates").mkdir()
+    (tmp_path / "templates" / f"{bench}.sp").write_text(ENDLESS)
+    if bench == "ratio":
+        call = "module.run('', [], None, folder)"
+    else:
+        call = "module.simulate(folder, 'endless', 'endless', 'none', 'none', [], {}, 1e-9, [])"
+    script = ("import sys\n"
+              "from pathlib import Path\n"
+              f"sys.path.insert(0, {str(ROOT / 'benches')!r})\n"
+              f"import {bench} as module\n"
+              "module.HERE = Path(sys.argv[1]) / 'templates'\n"
+              "module.BANKS = []\n"
+              "folder = Path(sys.argv[1])\n"
+              f"{call}\n")
+    left = orphans_after_kill(["-c", script, str(tmp_path)], lambda found: "ngspice" in
+                              [name for name, _ in found.values()], startup_s=60, folder=tmp_path)
+    assert not left, f"ngspice left running after the {bench} bench was killed: {left}"

@@ -10,7 +10,8 @@ Built so far are the gm/ID tables of both lv devices at every corner, the sizing
 (the stage's capacitors, the opamp topology study and the comparators' pairs), the stage's
 capacitor array (cell `cap_array`) with its generators and its ratio bench, the comparator
 bank (cell `cmp_bank`) with its generators, its offset bench and its timing bench, the
-opamp's schematic (cell `opamp`, no layout yet) with its benches, the project's layout rule
+opamp's schematic (cell `opamp`, no layout yet) with its benches, the q logic's schematic
+(cell `qlogic`, no layout yet) with its truth-table bench, the project's layout rule
 checker, and the sign-off configurations. Everything not built or not met yet is listed, a row
 each, in `signoff/pending`.
 
@@ -60,7 +61,7 @@ the other.
 | gm/ID page and plots | `build/gmid/doc/` (`gmid_figures.md`, `gmid_<corner>.png` of all five corners) |
 | sizing result and its page | `build/sizing/stage.json`, `build/sizing/sizing.md` |
 | layouts | `build/gds/` (`cap_array.gds`, `cmp_bank.gds`) |
-| schematics | `build/netlist/` (`cap_array.spice`, `cmp_bank.spice`, `opamp.spice`) |
+| schematics | `build/netlist/` (`cap_array.spice`, `cmp_bank.spice`, `opamp.spice`, `qlogic.spice`) |
 | extracted array for the opamp's benches | `build/extracted/cap_array.spice` (`signoff extract`) |
 | opamp bench runs | `build/opamp/<bench>_<corner>/` (deck and ngspice log of each run) |
 | signoff reports | `build/signoff/stage/report.json`, `build/signoff/regfile/report.json` |
@@ -131,9 +132,11 @@ tests run on as many pytest workers as the machine gives cores (`nproc`).
   deck again.
 - `benches/` holds the ngspice benches: the ratio bench (`ratio.py` with `ratio.sp`), the
   comparators' offset bench (`offset.py` with `offset.sp`), their timing bench
-  (`cmp_timing.py` with `cmp_timing.sp`) and the opamp's benches (`opamp_*.py` with their
-  decks). signoff runs the first two; the timing bench has no row and runs with
-  `signoff sim signoff/stage.toml cmp --corner tt`, and the opamp's run by hand and in CI.
+  (`cmp_timing.py` with `cmp_timing.sp`), the opamp's benches (`opamp_*.py` with their
+  decks) and the q logic's truth-table bench (`qlogic.py` with `qlogic.sp`). signoff runs the
+  first two; the timing bench has no row and runs with
+  `signoff sim signoff/stage.toml cmp --corner tt`, the opamp's run by hand and in CI, and the
+  q logic's by hand (`python3 benches/qlogic.py --corner tt`) and in the tests.
 - `tests/` holds the pytest cases, with the project's own test inputs in `tests/cases/`
   and the planted faults in `tests/faults/` (patches that `signoff` applies to a copy).
 - `doc/` holds the project's pages. They cite each other by title and section, and the
@@ -150,4 +153,5 @@ tests run on as many pytest workers as the machine gives cores (`nproc`).
 | Capacitor array (cap_array) | `doc/cap_array.md` |
 | Comparator bank (cmp_bank) | `doc/comparator.md` |
 | Opamp (opamp) | `doc/opamp.md` |
+| Stage (stage), with the q logic | `doc/stage.md` |
 | CI time ledger | `doc/time-ledger.md` |

@@ -65,6 +65,7 @@ comparator fault, which reruns the 120 offset sessions on one worker (about 9 mi
 | opamp clocked start (1 us ramp, 40 periods, then the case) | ss_hot, one core, steps of at most 50 ps and 10 ps | about 4 and 9 minutes |
 | opamp start-up bench (12 us, clocked) | one corner, one core | about 45 s |
 | opamp loop-gain, noise and common-mode loop benches | one corner, one core | about 5, 2 and 17 s |
+| q logic truth-table bench (benches/qlogic.py), 96 cases | one corner, one core | about 1 minute at tt and ss_hot, 50 s at ff_cold |
 | offset Monte Carlo, 120 sessions a corner | extracted bank, four sessions at once on four cores | about 3 minutes a corner |
 
 The apt step on a machine with no apt lists was not measured.
