@@ -76,18 +76,24 @@ def deck(netlist, sizing, corner, ibias_ua, case, method="fast", array=None, kee
     closed = [f"alter @vin_p[pwl] = [ 0 {levels['p'][1]:.6f} 1 {levels['p'][1]:.6f} ]",
               f"alter @vin_n[pwl] = [ 0 {levels['n'][1]:.6f} 1 {levels['n'][1]:.6f} ]",
               "op", "let settled = v(outp) - v(outn)", "print settled"]
-    values = {"PROCESS": corner.process, "CAP": corner.cap, "TEMP": f"{corner.temp:g}", "VDD": f"{corner.vdd:g}",
-              "CELL": str(Path(netlist).resolve()), "IBIAS": f"{ibias_ua:.6g}u", "T0": f"{T0_S:g}",
-              "T0_EDGE": f"{T0_S + EDGE_S:g}", "SERVO_END": f"{T0_S - 1.0e-9:g}", "SERVO_OFF": f"{T0_S - 1.0e-9 + EDGE_S:g}",
-              "PHI1_END": f"{T0_S - 0.6e-9:g}", "PHI1_LOW": f"{T0_S - 0.5e-9:g}",
+    values = {"T0": f"{T0_S:g}", "T0_EDGE": f"{T0_S + EDGE_S:g}", "SERVO_END": f"{T0_S - 1.0e-9:g}",
+              "SERVO_OFF": f"{T0_S - 1.0e-9 + EDGE_S:g}", "PHI1_END": f"{T0_S - 0.6e-9:g}", "PHI1_LOW": f"{T0_S - 0.5e-9:g}",
               "PHI2_HIGH": f"{T0_S + 0.1e-9:g}", "NETWORK": network(caps, levels, array),
               "RUNS": "\n".join(transient + closed)}
-    text = (HERE / "opamp_settle.sp").read_text()
-    for key, value in values.items():
+    return fill("opamp_settle.sp", netlist, corner, ibias_ua, method, values), levels
+
+
+def fill(template, netlist, corner, ibias_ua, method, values):
+    """A deck from its template: the corner, the cell and the reference current, the given values, and
+    the method's options before the control section."""
+    text = (HERE / template).read_text()
+    common = {"PROCESS": corner.process, "CAP": corner.cap, "TEMP": f"{corner.temp:g}", "VDD": f"{corner.vdd:g}",
+              "CELL": str(Path(netlist).resolve()), "IBIAS": f"{ibias_ua:.6g}u"}
+    for key, value in (common | values).items():
         text = text.replace("{" + key + "}", value)
     if METHODS[method]["options"]:
         text = text.replace(".control", METHODS[method]["options"] + "\n.control", 1)
-    return text, levels
+    return text
 
 
 def measures(t0, stop, step, uic=False):
@@ -140,18 +146,11 @@ def clocked_deck(netlist, sizing, corner, ibias_ua, case, initial, method="fast"
     levels = case_levels(vicm, vocm, swing, case)
     step = METHODS[method]["max_step_s"]
     stop = CLOCKED_T0_S + STOP_S - T0_S
-    values = {"PROCESS": corner.process, "CAP": corner.cap, "TEMP": f"{corner.temp:g}", "VDD": f"{corner.vdd:g}",
-              "CELL": str(Path(netlist).resolve()), "IBIAS": f"{ibias_ua:.6g}u", "RAMP": f"{RAMP_S:g}",
-              "T0": f"{CLOCKED_T0_S:g}", "T0_EDGE": f"{CLOCKED_T0_S + EDGE_S:g}",
+    values = {"RAMP": f"{RAMP_S:g}", "T0": f"{CLOCKED_T0_S:g}", "T0_EDGE": f"{CLOCKED_T0_S + EDGE_S:g}",
               "NETWORK": network(caps, levels, array, CLOCKED_T0_S),
               "IC": " ".join(f"v({node})={value:.9f}" for node, value in initial.items()),
               "RUNS": "\n".join(measures(CLOCKED_T0_S, stop, step, uic=True))} | clocks(corner.vdd)
-    text = (HERE / "opamp_settle_clocked.sp").read_text()
-    for key, value in values.items():
-        text = text.replace("{" + key + "}", value)
-    if METHODS[method]["options"]:
-        text = text.replace(".control", METHODS[method]["options"] + "\n.control", 1)
-    return text
+    return fill("opamp_settle_clocked.sp", netlist, corner, ibias_ua, method, values)
 
 
 def clocks(vdd):
