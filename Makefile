@@ -25,10 +25,10 @@ SIZING_SRC = $(wildcard canard/sizing/*.py) canard/gmid/table.py canard/params.p
 GDS = $(CELLS:%=build/gds/%.gds)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 # drawn as a schematic only until its layout is built
-SCHEMATICS = build/netlist/opamp.spice build/netlist/qlogic.spice
+SCHEMATICS = build/netlist/opamp.spice build/netlist/qlogic.spice build/netlist/stage.spice
 LAYOUT_SRC = $(wildcard canard/*.py canard/layout/*.py)
 
-.PHONY: all gmid gmid-doc size docs layout netlist check signoff signoff-stage signoff-regfile test clean FORCE
+.PHONY: all gmid gmid-doc size docs transfer layout netlist check signoff signoff-stage signoff-regfile test clean FORCE
 all: gmid size layout netlist check
 
 # design file's path and sha256; a new one removes every view built from the old
@@ -54,8 +54,16 @@ $(SIZING) $(SIZING_PAGE) &: $(SIZING_SRC) $(GMID)
 	rm -f $(SIZING) $(SIZING_PAGE) $(GDS) $(NETLISTS) $(SCHEMATICS)
 	$(CANARD) size --spec $(SPEC) --out build/sizing
 
-docs: gmid-doc size
+# the stage's transfer sweep on its schematic at tt and ss_hot (about 10 minutes of one core each)
+TRANSFER = $(foreach corner,tt ss_hot,build/transfer/$(corner)_sequence/transfer.tsv)
+transfer: $(TRANSFER)
+build/transfer/%_sequence/transfer.tsv: build/netlist/stage.spice benches/stage_transfer.py benches/stage_transfer.sp
+	$(PYTHON) benches/stage_transfer.py --corner $* --run sequence
+
+docs: gmid-doc size $(TRANSFER)
 	cp $(GMID_DOC) $(SIZING_PAGE) $(foreach corner,tt ss_hot ff_cold,build/gmid/doc/gmid_$(corner).png) doc/
+	$(PYTHON) benches/stage_transfer_plot.py $(foreach corner,tt ss_hot,$(corner)=build/transfer/$(corner)_sequence/transfer.tsv) \
+	  --sizing $(SIZING) --out doc/stage_transfer.png
 
 layout: $(GDS)
 build/gds/%.gds: $(SIZING) $(STAMP) $(LAYOUT_SRC)

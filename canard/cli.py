@@ -154,6 +154,8 @@ def size(args):
         result["netlist_check"] = work.netlist_check(result["chosen"], out / "netlist_check")
     data = report.record(result, specification, design, tables)
     data["comparator"] = report.comparator_entry(comparator.size(specification, design, tables), specification, design, tables)
+    if data["feasible"]:
+        data["switches"] = report.switch_entry(specification, design, tables, data)
     if not data["feasible"]:
         (out / "stage.json").unlink(missing_ok=True)
         out.mkdir(parents=True, exist_ok=True)
@@ -184,7 +186,7 @@ def parser():
 
     # the built cells
     for name, helptext, cells, out in (("layout", "draw a cell's GDS", CELLS, "build/gds/<cell>.gds"),
-                                       ("netlist", "write a cell's SPICE schematic", CELLS + ["opamp", "qlogic"],
+                                       ("netlist", "write a cell's SPICE schematic", CELLS + ["opamp", "qlogic", "stage"],
                                         "build/netlist/<cell>.spice")):
         one = command(name, helptext)
         one.add_argument("--cell", choices=cells, default="cap_array", help=f"the cell to {helptext.split()[0]}")

@@ -352,8 +352,85 @@ def qlogic(_=None):
     return "\n".join([".subckt qlogic " + " ".join(QLOGIC_PORTS)] + g.lines + [".ends qlogic"]) + "\n"
 
 
+# the decision of comparator k of the bank, as the q logic names it (thresholds 0, +-0.25 and +-0.5 Vr)
+DECISIONS = ("z", "p1", "n1", "p2", "n2")
+STAGE_PORTS = (("vdd", "vss", "inp", "inn", "outp", "outn", "vrefp", "vrefc", "vrefn", "vcmi", "ibias", "cmfb",
+                "phi1", "phi1b", "phi1e", "phi2", "phi2b", "phi2d", "qr1", "qr2", "isel_pos", "isel_neg")
+               + tuple(f"{pin}{k}" for k in range(params.COMPARATORS) for pin in ("refp", "refn"))
+               + ("djp", "djm", "qp", "qm", "frag"))
+# the DAC controls' buffers: a small inverter after the q logic's output, then two that drive the
+# switches' NMOS gates (the control) and PMOS gates (its complement)
+BUFFER_SMALL_UM, BUFFER_LARGE_UM = (1.0, 0.5), (8.0, 4.0)
+
+
+def _switch(name, kind, device, a, b, on, off):
+    """A switch between a and b: an NMOS gated by `on`, a PMOS gated by `off`, or both."""
+    lines = []
+    if kind in ("nmos", "tg"):
+        lines.append(_mos(f"{name}_n", "nmos", a, on, b, "vss", device.w_um, device.l_um, device.ng))
+    if kind in ("pmos", "tg"):
+        lines.append(_mos(f"{name}_p", "pmos", a, off, b, "vdd", device.w_um, device.l_um, device.ng))
+    return lines
+
+
+def stage_cell(sw):
+    """stage: the radix-2 1.5-bit flip-around MDAC with Cs split into two fragments, fully differential
+    with bottom-plate sampling. Phase 1 (phi1): the input on the bottom plates of Cs1, Cs2 and Cf, the
+    summing nodes at vcmi while phi1e is high (it falls first), the outputs shorted. Phase 2: Cf to
+    the output (phi2); from phi2d each fragment's bottom plate to vrefp, vrefc or vrefn as the q logic
+    chooses (side n takes the opposite reference). The comparators decide on phi2's rising edge
+    against refp<k> - refn<k>. outp - outn = 2 (inp - inn) - (D1 + D2) Vr / 2, with D1 and D2 the
+    fragments' levels (+1, 0 or -1) and Vr = vrefp - vrefn."""
+    kinds = params.SWITCH_KINDS
+    lines = [".subckt stage " + " ".join(STAGE_PORTS)]
+    # the array: Cs1 and Cs2 (the fragments) and Cf of each side, top plates on the summing nodes
+    lines.append("Xarray sum_p sum_n b1_p b2_p bf_p b1_n b2_n bf_n vss cap_array")
+    lines.append("Xamp vdd vss sum_p sum_n outp outn cmfb ibias phi1 phi1b phi2 phi2b opamp")
+    bank = ["phi2", "vdd", "vss"]
+    for k, decision in enumerate(DECISIONS):
+        bank += ["inp", "inn", f"refp{k}", f"refn{k}", decision, f"{decision}_b"]
+    lines.append("Xbank " + " ".join(bank) + " cmp_bank")
+    lines.append("Xq vdd vss " + " ".join(DECISIONS) + " qr1 qr2 isel_pos isel_neg phi1 phi1b phi2d "
+                 "c1p c1z c1m c2p c2z c2m djp djm qp qm frag qlogic")
+    for side, pin, out, upper, lower in (("p", "inp", "outp", "vrefp", "vrefn"), ("n", "inn", "outn", "vrefn", "vrefp")):
+        lines += _switch(f"sw_sample1_{side}", kinds["sample_s"], sw["sample_s"], pin, f"b1_{side}", "phi1", "phi1b")
+        lines += _switch(f"sw_sample2_{side}", kinds["sample_s"], sw["sample_s"], pin, f"b2_{side}", "phi1", "phi1b")
+        lines += _switch(f"sw_samplef_{side}", kinds["sample_f"], sw["sample_f"], pin, f"bf_{side}", "phi1", "phi1b")
+        lines += _switch(f"sw_reset_{side}", kinds["reset"], sw["reset"], f"sum_{side}", "vcmi", "phi1e", None)
+        lines += _switch(f"sw_flip_{side}", kinds["flip"], sw["flip"], f"bf_{side}", out, "phi2", "phi2b")
+        # side p's '+' control takes the upper reference, side n's the lower, so both add +Vr
+        for fragment in (1, 2):
+            for level, ref in (("p", upper), ("z", "vrefc"), ("m", lower)):
+                control = f"c{fragment}{level}"
+                switch = {"vrefp": "dac_p", "vrefc": "dac_c", "vrefn": "dac_n"}[ref]
+                lines += _switch(f"sw_dac{fragment}{level}_{side}", kinds[switch], sw[switch], f"b{fragment}_{side}", ref,
+                                 f"{control}_t", f"{control}_f")
+    lines += _switch("sw_short", kinds["short"], sw["short"], "outp", "outn", "phi1", "phi1b")
+    for fragment in (1, 2):
+        for level in ("p", "z", "m"):
+            control = f"c{fragment}{level}"
+            for name, a, y, (wp, wn) in ((f"buf_{control}_a", control, f"{control}_i", BUFFER_SMALL_UM),
+                                         (f"buf_{control}_t", f"{control}_i", f"{control}_t", BUFFER_LARGE_UM),
+                                         (f"buf_{control}_f", f"{control}_t", f"{control}_f", BUFFER_LARGE_UM)):
+                lines += [_mos(f"{name}_p", "pmos", y, a, "vdd", "vdd", wp, GATE_L_UM, max(1, math.ceil(wp / 5 - 1e-9))),
+                          _mos(f"{name}_n", "nmos", y, a, "vss", "vss", wn, GATE_L_UM, 1)]
+    lines.append(".ends stage")
+    return "\n".join(lines) + "\n"
+
+
+def _stage_parts(path):
+    return {"array": params.array(path), "comparator": params.comparator(path), "opamp": params.opamp(path),
+            "switches": params.switches(path)}
+
+
+def stage(parts):
+    """The stage's netlist with every cell it holds: cap_array, cmp_bank, opamp, qlogic and stage."""
+    return "".join([cap_array(parts["array"]), cmp_bank(parts["comparator"]), opamp(parts["opamp"]), qlogic(),
+                    stage_cell(parts["switches"])])
+
+
 CELLS = {"cap_array": (params.array, cap_array), "cmp_bank": (params.comparator, cmp_bank), "opamp": (params.opamp, opamp),
-         "qlogic": (lambda path: None, qlogic)}
+         "qlogic": (lambda path: None, qlogic), "stage": (_stage_parts, stage)}
 
 
 def write(cell, sizing, out):

@@ -148,6 +148,40 @@ def comparator(path=None):
     return Comparator(float(vcm), devices)
 
 
+# the stage's switches and the kind each one is drawn as: an NMOS, a PMOS, or a transmission gate
+SWITCH_KINDS = {"sample_s": "tg", "sample_f": "tg", "reset": "nmos", "dac_p": "pmos", "dac_c": "tg", "dac_n": "nmos",
+                "flip": "tg", "short": "tg"}
+
+
+def switches(path=None):
+    """{switch: Device} of the stage's switches; a transmission gate's NMOS and PMOS are both this size."""
+    path, section = _section(path, "switches")
+    given = section.get("devices")
+    if not isinstance(given, dict):
+        raise CanardError(f"sizing result {path}: no switches.devices entry")
+    out = {}
+    for name, kind in SWITCH_KINDS.items():
+        where = f"switches.devices.{name}"
+        entry = given.get(name)
+        if not isinstance(entry, dict):
+            raise CanardError(f"sizing result {path}: missing key {where}")
+        if entry.get("kind") != kind:
+            raise CanardError(f"sizing result {path}: {where}.kind = {entry.get('kind')!r} is not {kind}")
+        w, l, ng = entry.get("w_um"), entry.get("l_um"), entry.get("ng")
+        for key, value in (("w_um", w), ("l_um", l)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise CanardError(f"sizing result {path}: {where}.{key} = {value!r} is not a number")
+        if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
+            raise CanardError(f"sizing result {path}: {where}.ng = {ng!r} is not a positive integer")
+        if l < MOS_L_MIN_UM - 1e-9:
+            raise CanardError(f"sizing result {path}: {where}.l_um = {l} is under the kit's {MOS_L_MIN_UM} um")
+        if not MOS_W_MIN_UM - 1e-9 <= w / ng <= MOS_FINGER_MAX_UM + 1e-9:
+            raise CanardError(f"sizing result {path}: {where} has fingers of {w / ng:g} um, outside "
+                              f"{MOS_W_MIN_UM} to {MOS_FINGER_MAX_UM} um")
+        out[name] = Device(kind, float(w), float(l), ng)
+    return out
+
+
 @dataclass(frozen=True)
 class Stack:
     """A device of the opamp as the sizing study drew it, with the current it carries."""

@@ -36,9 +36,13 @@ needed, and low for documentation or cost.
        either way (R16). The least T0 is 66.7 dB at ss_hot at the ends of the swing with
        the common mode 30 mV low, and 74.8 dB at the middle (the generated sizing page,
        Opamp).
-     - Sizing model (the generated sizing page). Settle cases at the +-0.38 V residues
-       with one threshold shifted 40 mV, and the least T0 of the ``loopgain`` bench (not
-       built yet, pending ``stage:spec:settling*`` and ``stage:spec:loop_gain*``).
+     - Sizing model (the generated sizing page). On the stage's schematic, the transfer
+       bench's shifted run moves the +-0.25 Vr thresholds by 40 mV through their reference
+       pins, and the residue reaches +-377.93 mV at ss_hot and +-377.96 mV at tt, 1 mV
+       inside the thresholds, and no further (the stage page, Transfer test; CI runs it at
+       ss_hot). Settle cases at the +-0.38 V residues and the least T0 on the extracted
+       stage are not built yet (pending ``stage:spec:settling*`` and
+       ``stage:spec:loop_gain*``).
    * - R3. The prediction test compares errors that nominal capacitor ratios cannot
        predict.
      - high
@@ -70,9 +74,11 @@ needed, and low for documentation or cost.
        falling edge of phase 1; the DAC controls are gated by the DAC phase phi2d (the q
        logic's section of the stage page).
      - tests/test_qlogic.py (the truth table at tt and ss_hot with every pin turned over
-       10 ns into phase 2, and each failure on waveforms drawn by hand). Settle cases with
-       isel_pos != isel_neg on the whole stage are not built yet (pending
-       ``brief:stage_netlists``).
+       10 ns into phase 2, and each failure on waveforms drawn by hand), and the stage's
+       transfer bench, whose pins change inside phase 2 of the conversion before each one
+       (72 conversions at tt and at ss_hot in CI, every Dj, q and fragment as the table).
+       Settle cases with isel_pos != isel_neg on the whole stage are not built yet
+       (pending ``stage:spec:settling*``).
    * - R7. The offset Monte Carlo cannot fit CI on the whole stage.
      - medium
      - Built. The comparator bank (cmp_bank) is extracted alone, and the offset bench runs
@@ -90,8 +96,9 @@ needed, and low for documentation or cost.
      - medium
      - Each layout fault re-extracts only its own small cell. Both faults of cap_array
        rebuild and re-extract cap_array alone.
-     - CI time ledger under 60 minutes on 2 cores, which measures every CI step. The
-       stage's transients are not built yet.
+     - CI time ledger under 60 minutes on 2 cores, which measures every CI step, with the
+       stage's transfer sweeps at tt and ss_hot in the bench step (about 10 minutes of one
+       core each).
    * - R9. Stacked cascodes do not fit 1.08 V, and the input-length fault may not fail.
      - high
      - Stacked cascodes are dropped, and the sizing study picks the PMOS-input
@@ -155,8 +162,12 @@ needed, and low for documentation or cost.
      - medium
      - Each case's cost is to be measured on the first transistor-level stage before the
        case list is fixed. The opamp alone takes about 8 s a case on one core with the
-       bench's method and 40 s with the reference (time ledger). The stage is not built
-       yet.
+       bench's method and 40 s with the reference (time ledger). The stage's schematic
+       takes about 8 s of one core a conversion (500 devices, about 7.6 ms a Newton
+       iteration and 1,100 to 1,500 iterations a period at a relative tolerance of 1e-4)
+       and 12 s for its operating point (the stage page, Transfer test). A settling case
+       on the stage, a conversion before it and the case itself, will cost about 30 s, 3.5
+       times the opamp's.
      - The time ledger's settling line on 2 cores (pending ``stage:spec:settling*``).
    * - R15. Halving a 0.13 um input pair leaves the model, so the fault says nothing.
      - medium
@@ -184,9 +195,10 @@ needed, and low for documentation or cost.
      - high
      - Partly built. The q logic cell brings the applied q (qp, qm) and the selected
        fragment (frag) out as pins beside Dj (djp, djm), held through phase 2.
-     - tests/test_qlogic.py (the pins against the scheme's table in every region). The
-       test that the pins and the residue reconstruct the input is not built yet (pending
-       ``brief:stage_netlists``).
+     - tests/test_qlogic.py (the pins against the scheme's table in every region), and the
+       stage's transfer bench in CI at tt and ss_hot: the input rebuilt from Dj, q and the
+       residue lies within the stage's gain error plus half the settling allowance of the
+       applied input at every conversion (the stage page, Transfer test).
    * - Case 3. cap_ratio read on the array alone misses the coupling added by the stage.
      - medium
      - cap_ratio is to be read on the whole extracted stage, and the array-only figure
@@ -247,9 +259,11 @@ needed, and low for documentation or cost.
      - high
      - No longer applies. The study now chooses the PMOS-input version, whose input
        common mode is 0.179 V at every corner, where an NMOS switch conducts. The
-       switches are sized with the stage.
-     - Sizing study (the generated sizing page, Opamp). Stage netlists not built yet
-       (pending ``brief:stage_netlists``).
+       summing-node switch is an NMOS of 3.18 um, 455 ohm at ss_hot (the stage page,
+       Switches).
+     - Sizing study (the generated sizing page, Opamp and Switches), the stage's transfer
+       bench at tt and ss_hot, and tests/test_switches.py (the input switch's resistance
+       in ngspice against the tables').
    * - ``make signoff SPEC=my.toml`` always failed, because SPEC leaked into signoff's
        fault builds through MAKEFLAGS.
      - high
@@ -502,13 +516,21 @@ needed, and low for documentation or cost.
      - Partly fixed. The aimed search takes 7 to 14 decisions where the bisection took 13
        to 20, each 5 ns instead of 8.1 ns, and needs no reset: 58 % of the earlier CPU
        time over six samples at three corners on one core (tt 52 %, ss_hot 82 %, ff_cold
-       48 %). At ss_hot a decision near the trip point costs about twice one far from it,
-       and the aimed search makes most of its decisions near it. CI on 2 cores took
-       33.33 minutes (commit 250e0ec) against 50.62 minutes (commit 7009caf), of which
-       the offset rows and the comparator fault 24 minutes. signoff runs the fault's 120
-       sessions on one worker. The 40 % aim, the test suite's 2.5 minutes, the budget
-       table and today's steps within 25 minutes are not met yet.
-     - The CI time ledger on 2 cores, and tests/test_offset_bench.py.
+       48 %); CI on 2 cores went from 50.62 minutes (commit 7009caf) to 33.33 minutes
+       (commit 250e0ec). Reading each decision at the first pause at which every
+       comparator it reads has settled then gave 9.4 % fewer Newton iterations and 4 to
+       8 % less CPU time on 15 sessions with every figure the same. The 40 % that the
+       third review asks is out of reach while the figures must stay within one step of
+       the bench before, because the neighbours' pull ties each figure to the order of the
+       bench's decisions (a shorter reset moved figures by up to 0.29 mV), and no other
+       part of a session's time was found to shrink (the comparator page, Cost). The test
+       suite runs on as many workers as there are cores (pytest-xdist, one module a
+       worker), and the comparator timing tests' fixture simulates comparators 0 and 3
+       alone. The time ledger holds the budget table; signoff still runs the fault's 120
+       sessions on one worker.
+     - The CI time ledger on 2 cores, tests/test_offset_bench.py (the read at a pause, a
+       latch still regenerating at the window's end, the same figures with and without
+       pauses) and tests/test_cmp_timing.py (``--comparator``).
    * - Comparators of the bank pull each other's trip points when they regenerate slowly
        at the same time (comparator 3, ff_cold, seed 1: 7.114 mV with its neighbours
        0.5 mV from their own trip points, 6.908 mV with them 0.05 mV above).
@@ -522,42 +544,6 @@ needed, and low for documentation or cost.
        0.33 mV.
      - A hand probe (deck not kept), and signoff's 120 samples of both benches (the
        comparator page, Agreement with the earlier bench).
-   * - R17. The offset rows hold for the seeds they were run on, by 1.7 mV, and the
-       extracted bank trips +1.2 to +1.7 mV high without mismatch.
-     - high
-     - Partly fixed. The pair rows' dp and dn buses are bars as tall as a via pad over one
-       span, and the tail track goes on across dn's bar as it crosses dp's, so that both
-       buses have the same Metal2 and the same crossings. dp and dn of every comparator
-       now differ by 0.88 % in extracted capacitance (2.05 % before), and the trip points
-       without mismatch moved from +1.14 to +1.58 mV to +0.69 to +1.08 mV at the three
-       corners (the comparator page, Systematic offset of the layout), against the +-0.3
-       mV that is wanted. What remains comes from the reference pair's gate straps (A's
-       gates lie outside B's), vss and the tail (0.033, 0.034 and 0.019 fF more on dp).
-       Mirrored straps of equal length put one strap of each pair nearer the row and made
-       the pins' loads less alike (inp 1.50 against inn 0.71 fF to vss), so they were not
-       kept. The four input pins still differ (inp 3.17, inn 3.34, refn 2.38 and refp 2.59
-       fF). The pairs are not resized yet, and the pooled Monte Carlo figure of three
-       disjoint seed sets is not met yet.
-     - ``canard balance`` on the extracted bank in CI's build step (a pair over 1 % is a
-       listed miss), tests/test_balance.py (each pair just past 1 % in both orders, a
-       missing, garbled or incomplete netlist). The pooled figure stays pending
-       (``review:cmp_offset_fresh_seed``).
-   * - R18. The offset bench and its fault take half of CI with two cells built.
-     - medium
-     - Partly fixed. The test suite runs on as many workers as there are cores
-       (pytest-xdist, one module a worker), and the comparator timing tests' fixture
-       simulates comparators 0 and 3 alone (``--comparator``): ``make test`` took 84 to
-       126 s on two busy cores against 236 s before. The offset bench reads each decision
-       at the first pause at which every comparator it reads has settled: 9.4 % fewer
-       Newton iterations and 4 to 8 % less CPU time on 15 sessions, with every figure the
-       same. The 40 % that item 4 of the issue asks is out of reach while the figures must
-       stay within one step of today's, because the neighbours' pull ties each figure to
-       the order of the bench's decisions (a shorter reset moved figures by up to 0.29
-       mV), and no other part of a session's time was found to shrink (the comparator
-       page, Cost). The time ledger holds the budget table.
-     - The time ledger (CI runs on 2 cores), tests/test_offset_bench.py (the read at a pause,
-       a latch still regenerating at the window's end, the same figures with and without
-       pauses) and tests/test_cmp_timing.py (``--comparator``).
    * - A design-file value of nan, inf, zero or a negative number was accepted, or failed
        late in a pool worker or the page writer (``branch_ua = 0``, ``decision_ns = nan``,
        ``amplify_ns = inf``, ``vr = nan``), and a failed page left stage.json.tmp behind.
@@ -607,3 +593,24 @@ needed, and low for documentation or cost.
      - Fixed. Each figure names its run or says it was a probe run that is not kept, and the
        documents cite each other by title and section.
      - A read of every document.
+   * - A wide summing-node switch puts a charge that follows the input on the summing
+       nodes: its channel charge divides by the impedance on either side, and on the
+       summing node's side that is the input switches' level-dependent resistance.
+     - medium
+     - Fixed. The switch was first sized for a 0.5 ns time constant (12.72 um), which gave
+       a differential step of 24 to 60 uV on four inputs at tt and residue errors up to
+       150 uV. Sized for 2 ns (3.18 um, still 19 time constants in phase 1) it gives 3 uV
+       on the same inputs, and over the sweeps at most 14.4 uV at ss_hot, 6.2 uV at tt
+       and 10.9 uV at ff_cold (the stage page, Charge injection on the summing nodes).
+     - The transfer bench's ``transfer.sum_diff_step_uv`` and its rebuilt-input rule at tt
+       and ss_hot in CI; the design file's reason beside ``reset_tau_ns``.
+   * - The stage's transfer sweeps at tt and ss_hot cost about 20 minutes of one core,
+       where the budget table kept 1.5 minutes on 2 cores for the stage's netlists and
+       the q logic's tests.
+     - medium
+     - None for the test: 61 inputs and the ten inputs by the thresholds at two corners
+       are the least the stage needs, and a looser tolerance moved the residue by 16 to 25
+       uV (relative tolerance 1e-3 against 1e-4, the stage page, Transfer test). The
+       sweeps run beside the opamp's benches in one pool, and the time ledger's budget
+       table carries the new minutes and what they take from the items not built yet.
+     - The CI time ledger on 2 cores.

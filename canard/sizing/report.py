@@ -189,6 +189,18 @@ def comparator_entry(result, spec, design, tables):
     return _round(comparator.record(result, spec, design, tables))
 
 
+def switch_entry(spec, design, tables, data):
+    """The switches' stage.json entry: each switch's size and worst time constant, and the summing-node
+    switch's injection at each corner."""
+    from . import switches
+    corners = [(corner, data["corners"][corner.name] | {"vicm": data["opamp"]["vicm"], "swing_v": data["swing_v"]})
+               for corner in spec.corners if corner.name in data["corners"]]
+    sized = switches.size(design, tables, corners)
+    return _round({"devices": sized,
+                   "injection": {corner.name: switches.injection(design, tables, corner, figures, sized["reset"])
+                                 for corner, figures in corners}})
+
+
 def write(data, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -354,8 +366,30 @@ def markdown(d):
                          f"| {dev['current_ua']:.1f} | | | | |")
     if "comparator" in d:
         lines += [""] + _comparator(d["comparator"])
+    if "switches" in d:
+        lines += [""] + _switches(d["switches"])
     lines += [""] + _candidates(d)
     return "\n".join(lines) + "\n"
+
+
+def _switches(s):
+    """The switches' sizes and worst time constants, and the summing-node switch's injection."""
+    lines = ["## Switches", "",
+             "Each switch's on-resistance is the gm/ID tables' 20 mV over the drain current at 20 mV across, its gate at "
+             "the rail; its width is the least that meets the design file's time constant with the capacitance it drives, "
+             "at the worst of the corners and of the levels it passes. A transmission gate's NMOS and PMOS have the same width.",
+             "", "| switch | kind | W (um) | L (um) | fingers | worst corner | level (V) | R (ohm) | C (pF) | time constant (ns) "
+             "| target (ns) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name, dev in s["devices"].items():
+        lines.append(f"| {name} | {dev['kind']} | {dev['w_um']:g} | {dev['l_um']:g} | {dev['ng']} | {dev['corner']} "
+                     f"| {dev['level_v']:.3f} | {dev['r_ohm']:.0f} | {dev['c_pf']:.3f} | {dev['tau_ns']:.3f} | {dev['target_tau_ns']:g} |")
+    lines += ["", "The summing-node switch's charge as it opens: half its channel charge (the tables' gate capacitance "
+              "times the overdrive) and its overlap's feedthrough, over the summing node's Cs + Cf + Cp.", "",
+              "| corner | channel charge to each side (fC) | feedthrough (fC) | Cs + Cf + Cp (pF) | common-mode step (mV) |",
+              "|---|---|---|---|---|"]
+    for name, inj in s["injection"].items():
+        lines.append(f"| {name} | {inj['channel_fc']:.3f} | {inj['feedthrough_fc']:.3f} | {inj['c_sum_pf']:.3f} | {inj['step_mv']:+.3f} |")
+    return lines
 
 
 def _loop_gain(d):

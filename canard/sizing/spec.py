@@ -66,6 +66,16 @@ class ComparatorDesign:
 
 
 @dataclass(frozen=True)
+class SwitchDesign:
+    l_um: float
+    sample_tau_ns: float
+    reset_tau_ns: float
+    dac_tau_ns: float
+    flip_tau_ns: float
+    short_tau_ns: float
+
+
+@dataclass(frozen=True)
 class Design:
     path: Path
     vr: float
@@ -100,6 +110,7 @@ class Design:
     bias_branches: int
     bias_branch_ua: float
     comparator: ComparatorDesign
+    switches: SwitchDesign
 
 
 def _read(path, what):
@@ -186,7 +197,7 @@ def specification(path=None):
 def design(path=None):
     """The design file's sizing tables: the stage, the array, the load and the opamp's choices."""
     table, path = _read(path or DEFAULT_SPEC, "design file")
-    known = ("stage", "array", "load", "opamp", "booster", "bias", "comparator")
+    known = ("stage", "array", "load", "opamp", "booster", "bias", "comparator", "switch")
     if extra := sorted(set(table) - set(known)):
         raise CanardError(f"design file {path}: unknown table [{extra[0]}]")
     for name in known:
@@ -267,6 +278,7 @@ def design(path=None):
         bias_branches=_number(where("bias"), bias, "branches", kind=int, low=1),
         bias_branch_ua=_number(where("bias"), bias, "branch_ua", **positive),
         comparator=comparator,
+        switches=_switches(where("switch"), table["switch"]),
     )
 
 
@@ -284,6 +296,17 @@ def _size(where, table, key):
     ng = _number(here, entry, "ng", kind=int, low=1)
     w = _number(here, entry, "w_um", low=FINGER_MIN_UM * ng, high=FINGER_MAX_UM * ng)
     return Size(w, _number(here, entry, "l_um", low=L_MIN_UM, high=4.0), ng)
+
+
+SWITCH_TAUS = ("sample_tau_ns", "reset_tau_ns", "dac_tau_ns", "flip_tau_ns", "short_tau_ns")
+
+
+def _switches(where, table):
+    if extra := sorted(set(table) - {"l_um", *SWITCH_TAUS}):
+        raise CanardError(f"{where}: unknown key switch.{extra[0]}")
+    # a time constant is above 0 and at most a tenth of the 40 ns phase it has to settle in
+    taus = {key: _number(where, table, key, low=0, low_open=True, high=4.0) for key in SWITCH_TAUS}
+    return SwitchDesign(l_um=_number(where, table, "l_um", low=L_MIN_UM, high=1.0), **taus)
 
 
 def _comparator(where, table):

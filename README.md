@@ -11,8 +11,9 @@ Built so far are the gm/ID tables of both lv devices at every corner, the sizing
 capacitor array (cell `cap_array`) with its generators and its ratio bench, the comparator
 bank (cell `cmp_bank`) with its generators, its offset bench and its timing bench, the
 opamp's schematic (cell `opamp`, no layout yet) with its benches, the q logic's schematic
-(cell `qlogic`, no layout yet) with its truth-table bench, the project's layout rule
-checker, and the sign-off configurations. Everything not built or not met yet is listed, a row
+(cell `qlogic`, no layout yet) with its truth-table bench, the switches (sized by the sizing
+model) and the whole stage's schematic (cell `stage`, no layout yet) with its transfer bench,
+the project's layout rule checker, and the sign-off configurations. Everything not built or not met yet is listed, a row
 each, in `signoff/pending`.
 
 ## Set-up
@@ -61,9 +62,10 @@ the other.
 | gm/ID page and plots | `build/gmid/doc/` (`gmid_figures.md`, `gmid_<corner>.png` of all five corners) |
 | sizing result and its page | `build/sizing/stage.json`, `build/sizing/sizing.md` |
 | layouts | `build/gds/` (`cap_array.gds`, `cmp_bank.gds`) |
-| schematics | `build/netlist/` (`cap_array.spice`, `cmp_bank.spice`, `opamp.spice`, `qlogic.spice`) |
+| schematics | `build/netlist/` (`cap_array.spice`, `cmp_bank.spice`, `opamp.spice`, `qlogic.spice`, and `stage.spice`, which holds every cell of the stage) |
 | extracted array for the opamp's benches | `build/extracted/cap_array.spice` (`signoff extract`) |
 | opamp bench runs | `build/opamp/<bench>_<corner>/` (deck and ngspice log of each run) |
+| stage transfer runs | `build/transfer/<corner>_<run>/` (deck, log and `transfer.tsv`, a conversion a line) |
 | signoff reports | `build/signoff/stage/report.json`, `build/signoff/regfile/report.json` |
 | `make signoff`'s output of each configuration and its exit status | `build/signoff-stage.out`, `build/signoff-regfile.out`, with `.rc` beside each |
 
@@ -86,8 +88,20 @@ unity-gain frequency and phase margin, A0, the supply current's branches), `opam
 `opamp_settle.py` (the amplify phase's settling; `--compare` checks its transient method,
 `--clocked CASE` its start). Their figures are in the page Opamp (opamp), section Figures.
 
+The stage's transfer bench converts a sweep of inputs on the stage's schematic, one a clock
+period, and judges each conversion's residue, Dj, q and fragment against the scheme's table:
+
+    python3 benches/stage_transfer.py --corner ss_hot --run sequence
+
+`--run shifted` moves two thresholds by 40 mV through their reference pins, and `--run
+complement` takes the pins' sequence inverted. A sweep of 73 conversions takes about 10
+minutes on one core (`make transfer` runs tt and ss_hot). Its figures are in the page Stage
+(stage).
+
 `make` alone builds and checks everything short of the signoff runs, and `make docs`
-copies the generated gm/ID and sizing pages and the gm/ID plots into `doc/`. Every built
+copies the generated gm/ID and sizing pages and the gm/ID plots into `doc/` and draws the
+stage's transfer plot there from the transfer sweeps at tt and ss_hot (which it runs first
+when they are missing or older than the stage's schematic). Every built
 view depends on `build/design.stamp`, which records the design file's path and sha256, so
 a change of either rebuilds the views and removes the earlier ones first.
 
