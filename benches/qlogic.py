@@ -126,13 +126,14 @@ def crossings(time, wave, level, start, stop):
     return found
 
 
-def level_at(time, wave, t, vdd, name, case):
+def level_at(time, wave, t, vdd, name, where):
+    """1 or 0 of a logic output at time t; one between the levels fails, named with `where`."""
     value = float(np.interp(t, time, wave))
     if value > HIGH * vdd:
         return 1
     if value < LOW * vdd:
         return 0
-    raise BenchError(f"case {case}: {name} sits at {value:.3f} V at {t * 1e9:.1f} ns, neither low nor high")
+    raise BenchError(f"{where}: {name} sits at {value:.3f} V at {t * 1e9:.1f} ns, neither low nor high")
 
 
 def judge(vectors, case_list, vdd):
@@ -155,7 +156,8 @@ def judge(vectors, case_list, vdd):
             if late:
                 raise BenchError(f"case {case}: decision {name} changes {(late[0] - enable) * 1e9:.2f} ns after the "
                                  "DAC phase starts")
-        read = {name: level_at(time, vectors[f"v({name})"], t + READ * 1e-9, vdd, name, case) for name in CONTROLS + HELD}
+        read = {name: level_at(time, vectors[f"v({name})"], t + READ * 1e-9, vdd, name, f"case {case}")
+                for name in CONTROLS + HELD}
         want = expected(decisions, pins)
         wrong = [name for name in CONTROLS + HELD if read[name] != want[name]]
         if wrong:

@@ -24,6 +24,7 @@ sys.path.insert(0, str(HERE))
 from canard import CanardError, netlist as cells, params, spice  # noqa: E402
 from canard.sizing.spec import design, specification  # noqa: E402
 import opamp_loop as loop  # noqa: E402
+from qlogic import BenchError, level_at  # noqa: E402
 
 CELL = "stage"
 # the comparators' thresholds in units of Vr, in the bank's order (z, p1, n1, p2, n2)
@@ -47,7 +48,6 @@ WARM_UP = 1
 POINTS, NEAR_V, SPAN_VR = 62, 1e-3, 0.75
 # the shifted run: the thresholds moved and how far, and the residue the opamp is designed for
 SHIFT_V, SHIFTED = 0.040, {1: +1, 2: -1}
-HIGH, LOW = 0.8, 0.2
 # the transient: the largest step (ns) and the tolerances
 TMAX_NS, OPTIONS = 0.5, ".options reltol=1e-4"
 HANG_GUARD_S = 3600
@@ -55,10 +55,6 @@ HANG_GUARD_S = 3600
 SEED = 19
 # the hand point: +0.3 Vr with q = 0; the reset switch's injection estimate holds within this factor
 HAND_VR, HAND_STEP_FACTOR = 0.3, 1.6
-
-
-class BenchError(Exception):
-    pass
 
 
 def sweep(vr, points=POINTS, near=NEAR_V, span=SPAN_VR):
@@ -197,15 +193,6 @@ def deck(netlist, sizing, corner, inputs, pins, vr, raw, shifted=False):
     for key, value in values.items():
         text = text.replace("{" + key + "}", value)
     return text, thresholds
-
-
-def level_at(time, wave, t, vdd, name, where):
-    value = float(np.interp(t, time, wave))
-    if value > HIGH * vdd:
-        return 1
-    if value < LOW * vdd:
-        return 0
-    raise BenchError(f"{where}: {name} sits at {value:.3f} V, neither low nor high")
 
 
 def read(vectors, count, vdd):

@@ -105,6 +105,30 @@ class Comparator:
         return dict(self.devices)
 
 
+def _device(path, where, entry, kinds):
+    """A device entry of the sizing result (kind, w_um, l_um, ng), its kind one of kinds, its length
+    and finger width within the kit's."""
+    if not isinstance(entry, dict):
+        raise CanardError(f"sizing result {path}: missing key {where}")
+    for key in ("kind", "w_um", "l_um", "ng"):
+        if key not in entry:
+            raise CanardError(f"sizing result {path}: missing key {where}.{key}")
+    kind, w, l, ng = entry["kind"], entry["w_um"], entry["l_um"], entry["ng"]
+    if kind not in kinds:
+        raise CanardError(f"sizing result {path}: {where}.kind = {kind!r} is not {' or '.join(kinds)}")
+    for key, value in (("w_um", w), ("l_um", l)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise CanardError(f"sizing result {path}: {where}.{key} = {value!r} is not a number")
+    if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
+        raise CanardError(f"sizing result {path}: {where}.ng = {ng!r} is not a positive integer")
+    if l < MOS_L_MIN_UM - 1e-9:
+        raise CanardError(f"sizing result {path}: {where}.l_um = {l} is under the kit's {MOS_L_MIN_UM} um")
+    if not MOS_W_MIN_UM - 1e-9 <= w / ng <= MOS_FINGER_MAX_UM + 1e-9:
+        raise CanardError(f"sizing result {path}: {where} has fingers of {w / ng:g} um, outside "
+                          f"{MOS_W_MIN_UM} to {MOS_FINGER_MAX_UM} um")
+    return Device(kind, float(w), float(l), ng)
+
+
 def comparator(path=None):
     path, section = _section(path, "comparator")
     vcm = section.get("vcm")
@@ -117,27 +141,7 @@ def comparator(path=None):
         raise CanardError(f"sizing result {path}: unknown device comparator.devices.{extra[0]}")
     devices = {}
     for role in COMPARATOR_ROLES:
-        where = f"comparator.devices.{role}"
-        entry = given.get(role)
-        if not isinstance(entry, dict):
-            raise CanardError(f"sizing result {path}: missing key {where}")
-        for key in ("kind", "w_um", "l_um", "ng"):
-            if key not in entry:
-                raise CanardError(f"sizing result {path}: missing key {where}.{key}")
-        kind, w, l, ng = entry["kind"], entry["w_um"], entry["l_um"], entry["ng"]
-        if kind not in ("nmos", "pmos"):
-            raise CanardError(f"sizing result {path}: {where}.kind = {kind!r} is not nmos or pmos")
-        for key, value in (("w_um", w), ("l_um", l)):
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise CanardError(f"sizing result {path}: {where}.{key} = {value!r} is not a number")
-        if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
-            raise CanardError(f"sizing result {path}: {where}.ng = {ng!r} is not a positive integer")
-        if l < MOS_L_MIN_UM - 1e-9:
-            raise CanardError(f"sizing result {path}: {where}.l_um = {l} is under the kit's {MOS_L_MIN_UM} um")
-        if not MOS_W_MIN_UM - 1e-9 <= w / ng <= MOS_FINGER_MAX_UM + 1e-9:
-            raise CanardError(f"sizing result {path}: {where} has fingers of {w / ng:g} um, outside "
-                              f"{MOS_W_MIN_UM} to {MOS_FINGER_MAX_UM} um")
-        devices[role] = Device(kind, float(w), float(l), ng)
+        devices[role] = _device(path, f"comparator.devices.{role}", given.get(role), ("nmos", "pmos"))
     for a, b in (("ip", "in"), ("rn", "rp"), ("lnp", "lnn"), ("lpp", "lpn"), ("sxp", "sxn"), ("sdp", "sdn"),
                  ("bpp", "bpn"), ("bnp", "bnn"), ("gpa", "hpa"), ("gpb", "hpb"), ("gna", "hna"), ("gnb", "hnb")):
         if devices[a] != devices[b]:
@@ -161,24 +165,7 @@ def switches(path=None):
         raise CanardError(f"sizing result {path}: no switches.devices entry")
     out = {}
     for name, kind in SWITCH_KINDS.items():
-        where = f"switches.devices.{name}"
-        entry = given.get(name)
-        if not isinstance(entry, dict):
-            raise CanardError(f"sizing result {path}: missing key {where}")
-        if entry.get("kind") != kind:
-            raise CanardError(f"sizing result {path}: {where}.kind = {entry.get('kind')!r} is not {kind}")
-        w, l, ng = entry.get("w_um"), entry.get("l_um"), entry.get("ng")
-        for key, value in (("w_um", w), ("l_um", l)):
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise CanardError(f"sizing result {path}: {where}.{key} = {value!r} is not a number")
-        if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
-            raise CanardError(f"sizing result {path}: {where}.ng = {ng!r} is not a positive integer")
-        if l < MOS_L_MIN_UM - 1e-9:
-            raise CanardError(f"sizing result {path}: {where}.l_um = {l} is under the kit's {MOS_L_MIN_UM} um")
-        if not MOS_W_MIN_UM - 1e-9 <= w / ng <= MOS_FINGER_MAX_UM + 1e-9:
-            raise CanardError(f"sizing result {path}: {where} has fingers of {w / ng:g} um, outside "
-                              f"{MOS_W_MIN_UM} to {MOS_FINGER_MAX_UM} um")
-        out[name] = Device(kind, float(w), float(l), ng)
+        out[name] = _device(path, f"switches.devices.{name}", given.get(name), (kind,))
     return out
 
 

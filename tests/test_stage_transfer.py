@@ -225,7 +225,7 @@ def test_a_held_output_between_the_levels_fails():
     out = bench.read(vectors, count, 1.2)
     assert out[0]["residue"] == pytest.approx(0.1) and out[0]["djp"] == 0
     vectors["v(qp)"] = np.full_like(time, 0.6)
-    with pytest.raises(bench.BenchError, match=r"conversion 0: qp sits at 0\.600 V, neither low nor high"):
+    with pytest.raises(bench.BenchError, match=r"conversion 0: qp sits at 0\.600 V at 159\.2 ns, neither low nor high"):
         bench.read(vectors, count, 1.2)
 
 
