@@ -284,7 +284,8 @@ DAC's own step.
 The figures come from `python3 benches/stage_transfer.py --corner C --run R` on the working tree
 after commit 78f0d93, one core each, six runs at once on cores that no other job used. A sweep took
 9.6 to 10.7 minutes and a shifted run about 2 minutes. CI runs the sweep at tt and ss_hot and the
-shifted run at ss_hot, each a job of the bench step (the CI time ledger).
+shifted run at ss_hot, each a job of the bench step (the CI time ledger). The CI run of commit
+1dc225c on a clean clone printed the same figures for those three runs.
 
 ![Transfer characteristic](stage_transfer.png)
 
