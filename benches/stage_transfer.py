@@ -282,6 +282,13 @@ def hand_checks(vin, results, vr, thresholds, gain, allowance, injection, hand_l
     return {"residue": residue, "step": step, "misses": misses}
 
 
+def largest(values):
+    """The value of the largest magnitude, with its sign; an empty list fails."""
+    if not values:
+        raise BenchError("no values to pick the largest from")
+    return max(values, key=abs)
+
+
 def fit(inputs, pins, results, vr, thresholds):
     """(gain, offset V) of the least-squares line through the residues against the ideal residues."""
     ideal = [ideal_residue(vin, vr, *expected(vin, vr, setting, thresholds)[:2]) for vin, setting in zip(inputs, pins)]
@@ -365,11 +372,11 @@ def main(argv=None):
     print(f"transfer.conversions = {len(inputs)}")
     print(f"transfer.residue_max_mv = {max(residues) * 1e3:.4f}")
     print(f"transfer.residue_min_mv = {min(residues) * 1e3:.4f}")
-    print(f"transfer.error_max_uv = {max(errors, key=abs) * 1e6:.2f}")
+    print(f"transfer.error_max_uv = {largest(errors) * 1e6:.2f}")
     print(f"transfer.gain = {gain:.6f}")
     print(f"transfer.offset_uv = {offset * 1e6:.2f}")
     print(f"transfer.sum_cm_step_mv = {np.mean([r['sum_cm_step'] for r in results]) * 1e3:.4f}")
-    print(f"transfer.sum_diff_step_uv = {max((r['sum_diff_step'] for r in results), key=abs) * 1e6:.2f}")
+    print(f"transfer.sum_diff_step_uv = {largest([r['sum_diff_step'] for r in results]) * 1e6:.2f}")
     if args.run != "shifted":
         print(f"transfer.hand_input_mv = {inputs[-1] * 1e3:.3f}")
         print(f"transfer.hand_residue_mv = {results[-1]['residue'] * 1e3:.4f}")

@@ -229,6 +229,17 @@ def test_a_held_output_between_the_levels_fails():
         bench.read(vectors, count, 1.2)
 
 
+@pytest.mark.parametrize("values, want", [([1e-6, -2e-6], -2e-6), ([-2e-6, 1e-6], -2e-6), ([2e-6, -1e-6], 2e-6),
+                                          ([-1e-6, 2e-6], 2e-6)])
+def test_largest_keeps_the_sign_in_either_order(values, want):
+    assert bench.largest(values) == want
+
+
+def test_largest_of_nothing_fails():
+    with pytest.raises(bench.BenchError, match="no values"):
+        bench.largest([])
+
+
 def test_fit_recovers_a_known_line():
     inputs = bench.sweep(VR)
     pins = bench.sequence(len(inputs))
