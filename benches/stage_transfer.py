@@ -24,7 +24,7 @@ sys.path.insert(0, str(HERE))
 from canard import CanardError, netlist as cells, params, spice  # noqa: E402
 from canard.sizing.spec import design, specification  # noqa: E402
 import opamp_loop as loop  # noqa: E402
-from qlogic import BenchError, level_at  # noqa: E402
+from qlogic import BenchError, expected as scheme, level_at  # noqa: E402
 
 CELL = "stage"
 # the comparators' thresholds in units of Vr, in the bank's order (z, p1, n1, p2, n2)
@@ -76,25 +76,12 @@ def sequence(count, seed=SEED, complement=False):
 
 
 def expected(vin, vr, pins, thresholds=None):
-    """(Dj, q, fragment) of one conversion by the scheme's rules, from the input and the thresholds
-    (V; the nominal ones unless given): regions A2 above +0.5 Vr (q = +1), A1 from 0 to +0.5 Vr
-    (q = +1 when qr1 is set, else 0), B1 from -0.5 Vr to 0 (q = -1 when qr2 is set, else 0), B2 below
-    -0.5 Vr (q = -1); Dj +1 above +0.25 Vr and -1 below -0.25 Vr; the fragment (1 or 2) that takes q
-    is 2 when isel_pos is set in A1 and A2, and when isel_neg is set in B1 and B2."""
+    """(Dj, q, fragment 1 or 2) of one conversion: the comparators' decisions from the input and the
+    thresholds (V; the nominal ones unless given), through the q logic bench's table of the scheme."""
     t = thresholds or [x * vr for x in THRESHOLDS_VR]
-    qr1, qr2, isel_pos, isel_neg = pins
-    above = [vin > level for level in t]
-    z, p1, n1, p2, n2 = above
-    if p2:
-        q = 1
-    elif z:
-        q = 1 if qr1 else 0
-    elif n2:
-        q = -1 if qr2 else 0
-    else:
-        q = -1
-    dj = 1 if p1 else (-1 if not n1 else 0)
-    fragment = 2 if (isel_pos if z else isel_neg) else 1
+    out = scheme([vin > level for level in t], pins)
+    dj, q = out["djp"] - out["djm"], out["qp"] - out["qm"]
+    fragment = 2 if out["frag"] else 1
     return dj, q, fragment
 
 

@@ -105,20 +105,22 @@ class Comparator:
         return dict(self.devices)
 
 
-def _device(path, where, entry, kinds):
-    """A device entry of the sizing result (kind, w_um, l_um, ng), its kind one of kinds, its length
-    and finger width within the kit's."""
+def _entry(path, where, entry, kinds, extra=(), positive=False):
+    """(kind, w_um, l_um, ng, *extra) of a device entry of the sizing result, its kind one of kinds, its
+    numbers above 0 where positive, its length and finger width within the kit's."""
     if not isinstance(entry, dict):
         raise CanardError(f"sizing result {path}: missing key {where}")
-    for key in ("kind", "w_um", "l_um", "ng"):
+    keys = ("kind", "w_um", "l_um", "ng") + extra
+    for key in keys:
         if key not in entry:
             raise CanardError(f"sizing result {path}: missing key {where}.{key}")
-    kind, w, l, ng = entry["kind"], entry["w_um"], entry["l_um"], entry["ng"]
+    kind, w, l, ng = (entry[key] for key in keys[:4])
     if kind not in kinds:
         raise CanardError(f"sizing result {path}: {where}.kind = {kind!r} is not {' or '.join(kinds)}")
-    for key, value in (("w_um", w), ("l_um", l)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise CanardError(f"sizing result {path}: {where}.{key} = {value!r} is not a number")
+    for key in ("w_um", "l_um") + extra:
+        value = entry[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or (positive and not value > 0):
+            raise CanardError(f"sizing result {path}: {where}.{key} = {value!r} is not a {'positive ' if positive else ''}number")
     if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
         raise CanardError(f"sizing result {path}: {where}.ng = {ng!r} is not a positive integer")
     if l < MOS_L_MIN_UM - 1e-9:
@@ -126,7 +128,11 @@ def _device(path, where, entry, kinds):
     if not MOS_W_MIN_UM - 1e-9 <= w / ng <= MOS_FINGER_MAX_UM + 1e-9:
         raise CanardError(f"sizing result {path}: {where} has fingers of {w / ng:g} um, outside "
                           f"{MOS_W_MIN_UM} to {MOS_FINGER_MAX_UM} um")
-    return Device(kind, float(w), float(l), ng)
+    return (kind, float(w), float(l), ng) + tuple(float(entry[key]) for key in extra)
+
+
+def _device(path, where, entry, kinds):
+    return Device(*_entry(path, where, entry, kinds))
 
 
 def comparator(path=None):
@@ -191,25 +197,7 @@ BOOSTER_ROLES = {"ncasc": ("input", "tail", "sink", "source", "ncasc"), "pcasc":
 
 
 def _stack(path, where, entry):
-    if not isinstance(entry, dict):
-        raise CanardError(f"sizing result {path}: missing key {where}")
-    for key in ("kind", "w_um", "l_um", "ng", "current_ua"):
-        if key not in entry:
-            raise CanardError(f"sizing result {path}: missing key {where}.{key}")
-    kind, w, l, ng, current = (entry[key] for key in ("kind", "w_um", "l_um", "ng", "current_ua"))
-    if kind not in ("nmos", "pmos"):
-        raise CanardError(f"sizing result {path}: {where}.kind = {kind!r} is not nmos or pmos")
-    for key, value in (("w_um", w), ("l_um", l), ("current_ua", current)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-            raise CanardError(f"sizing result {path}: {where}.{key} = {value!r} is not a positive number")
-    if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
-        raise CanardError(f"sizing result {path}: {where}.ng = {ng!r} is not a positive integer")
-    if l < MOS_L_MIN_UM - 1e-9:
-        raise CanardError(f"sizing result {path}: {where}.l_um = {l} is under the kit's {MOS_L_MIN_UM} um")
-    if not MOS_W_MIN_UM - 1e-9 <= w / ng <= MOS_FINGER_MAX_UM + 1e-9:
-        raise CanardError(f"sizing result {path}: {where} has fingers of {w / ng:g} um, outside "
-                          f"{MOS_W_MIN_UM} to {MOS_FINGER_MAX_UM} um")
-    return Stack(kind, float(w), float(l), ng, float(current))
+    return Stack(*_entry(path, where, entry, ("nmos", "pmos"), extra=("current_ua",), positive=True))
 
 
 def opamp(path=None):
