@@ -216,7 +216,10 @@ needed, and low for documentation or cost.
        capacitors.
      - medium
      - Each case is preceded by a conversion to the opposite extreme residue on a
-       switched C_next that keeps its charge.
+       switched C_next that keeps its charge. The row holds only for a next stage whose
+       sampling network settles several times faster than this stage's 2.5 ns at ss_hot.
+       One drawn by this stage's switch rules at half size fails it at ss_hot (the stage
+       page, Ports).
      - Settle bench (not built yet, pending ``stage:spec:settling*``).
    * - ID/W of the lv devices depends on the finger width, so per-W tables do not scale
        to other fingers.
@@ -614,3 +617,9 @@ needed, and low for documentation or cost.
        sweeps run beside the opamp's benches in one pool, and the time ledger's budget
        table carries the new minutes and what they take from the items not built yet.
      - The CI time ledger on 2 cores.
+   * - Threshold references at another common mode than the input's scale the trip
+       points of comparators 1 to 4.
+     - low
+     - Documented. Both sit at VDD/2 in the stage (the stage page, Ports, and the
+       comparator page, Ports).
+     - No bench. The offset and transfer benches hold both at one level.

@@ -16,7 +16,7 @@ high and resets while clk is low. All five comparators are sized and drawn alike
 | refp*k*, refn*k* | the reference levels of comparator k |
 | out*k*, outb*k* | the held decision of comparator k: out*k* high when inp*k* - inn*k* exceeded refp*k* - refn*k* at the last rising edge of clk |
 
-Inputs and references share a common mode of 0.55 V.
+Inputs and references share one common mode (0.55 V in the bank's benches, VDD/2 in the stage).
 
 | Comparator | Threshold | refp - refn | Offset row |
 |---|---|---|---|

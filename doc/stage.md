@@ -35,7 +35,7 @@ complement to the PMOS gates.
 |---|---|
 | vdd, vss | supply |
 | inp, inn | the stage's differential input, common mode at the opamp's output common mode (VDD/2) |
-| outp, outn | the residue |
+| outp, outn | the residue, into the next stage's Cs + Cf, comparator inputs and wire (the design file's `[load]`). The settling row holds only for a next stage whose sampling network (its switches with C_next) settles several times faster than this stage's own 2.5 ns at ss_hot (Sampling time constant). A next stage drawn by this stage's switch rules at half size makes the stage fail the settling row at ss_hot. Once the settling bench is built, it uses such a next stage and states its time constant. |
 | vrefp, vrefc, vrefn | the DAC references, at the common mode plus Vr/2, the common mode, and the common mode less Vr/2 |
 | vcmi | the summing nodes' level in phase 1, the opamp's input common mode (0.179 V) |
 | ibias | the opamp's reference current, sunk into the pin |
@@ -47,7 +47,7 @@ complement to the PMOS gates.
 | phi2d | the DAC phase, phase 2 from the comparators' decision on |
 | qr1, qr2 | the two pseudorandom sequences' bits, latched on phi1's falling edge |
 | isel_pos, isel_neg | the fragment that takes q for a positive and for a negative input, latched on phi1's falling edge |
-| refp0 to refp4, refn0 to refn4 | the thresholds of comparators 0 to 4 (0, +0.25, -0.25, +0.5 and -0.5 Vr), as refp<k> - refn<k> |
+| refp0 to refp4, refn0 to refn4 | the thresholds of comparators 0 to 4 (0, +0.25, -0.25, +0.5 and -0.5 Vr), as refp<k> - refn<k>, at the input's common mode (VDD/2). A difference between the two moves the trip points of comparators 1 to 4 in proportion to their thresholds. |
 | djp, djm | Dj = +1 and Dj = -1, held through phase 2 |
 | qp, qm | the applied q = +1 and q = -1, held through phase 2 |
 | frag | the fragment that took q (high: fragment 2), held through phase 2 |
